@@ -1,0 +1,40 @@
+"""Descriptions of the drawn cells: one source for the netlister and the tiler."""
+
+from dataclasses import dataclass, field
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+# cap_mim_m3_1 at tt: C = ca (w + dw) (l + dw)
+MIM_CA = 2.0e-15  # F/um^2
+MIM_DW = 0.15  # um
+
+
+def mim_capacitance(w, l, ca=MIM_CA, dw=MIM_DW):
+    """Model capacitance of one cap_mim_m3_1 in farad, w and l in um."""
+    return ca * (w + dw) * (l + dw)
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: tuple
+    params: dict
+    slot: tuple = None  # (row, column) in the array, dummies included
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    pattern: list = None
+    about: dict = field(default_factory=dict)
+
+
+
+def registry():
+    from . import cf_bank, input_pair
+    return {"cf_bank": cf_bank.describe, "input_pair": input_pair.describe}

@@ -1,0 +1,49 @@
+"""Batch ngspice runs in their own folder, one thread each."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"no model library at {path}")
+    return path
+
+
+def run(deck, folder, name="run", timeout=600):
+    """Run a deck with ngspice -b in folder; returns the printed output."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice timed out on {path}") from error
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*Error|fatal", output, re.MULTILINE | re.IGNORECASE):
+        raise SpiceError(f"ngspice failed on {path}; log in {folder / (name + '.log')}")
+    return output
+
+
+def printed(output, name):
+    """The value of a 'name = value' line in ngspice output."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    if not match:
+        raise SpiceError(f"ngspice printed no value for {name}")
+    return float(match.group(1))
