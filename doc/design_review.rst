@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was read against the specification twice before any block was drawn. The first reading gave eight findings; the second gave four cases. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
+Two reviews of the plan against the specification are on record. The first gave eight findings and the second four cases. A third table holds what we found while drawing the blocks. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
 
 First review
 ------------
@@ -65,7 +65,7 @@ Second review
    * - 2
      - One fixed-seed 256-period transient scatters by about 8 % in density at 10 kHz, so it can pass a 54 fA/rtHz design or fail a 48 fA/rtHz one.
      - The noise bench, with its row figure taken from ``.noise`` folded over the 500 kHz aliases plus the reset charge, and the transient kept as a cross-check within its standard error.
-     - Not built. The rule is in the pending row of the noise figure.
+     - Not built. The rule is in the pending row of the noise figure. The case holds and is worse than stated. ``doc/studies/periodogram_scatter.py`` draws 2000 seeded records of white plus 1/f noise (corner assumed at 2 kHz) at 500 kHz, fits A + B/f over the 127 bins of each 256-sample periodogram and reads the density at 10 kHz. Its run of 2026-12-24 gave a scatter of 11 % to 15 % in density for the three fits tried (Cramer-Rao bound 20.6 % in power). A 54 fA/rtHz design read below 50 for 20 % to 26 % of seeds, and a 48 fA/rtHz design read above 50 for 33 % to 46 %.
    * - 3
      - A noise bench left at trim code 0 sees too small a C_F at the hot corners and reads low.
      - Every ``tia`` bench uses the code from the 27 C search for its corner and prints it.
@@ -73,4 +73,21 @@ Second review
    * - 4
      - Four fixed 125 fF units are 571 fF at cap high, 136.9 dB before any lag, and the trim can only add capacitance.
      - ``tests/test_cf_trim_bench.py`` runs the ``cf_trim`` bench at cap high on the plan's four 7.76 um units and reads 136.87 dB. The ``cf_trim_code0`` and ``cf_trim_code31`` rows run the same bench on the extracted ``cf_bank`` at every corner.
-     - Fixed. Each side is four smaller units and a five-bit trim of about 124 fF, so that code 0 reaches 138 dB from above at cap high and code 31 reaches it from below at cap low for any lag of 5 % or more.
+     - Fixed. Each side is four 7.01 um units (102.5 fF from the model at tt, plus about 4.4 fF of plate fringe) and a five-bit trim of 124 fF in 4 fF steps. In the sign-off run of 2026-12-24 (``signoff run signoff/tia.toml`` on this tree), code 0 gives an ideal 138.23 dB at the cap high corners and code 31 gives 138.29 dB at the cap low corners, so the trim reaches 138 dB at 27 C everywhere when the lag is below 2.7 % at cap high and above 5 % at cap low. With the plan's 9 % lag at 27 C, a cap high die stops at code 0 near 137.4 dB, inside the row but 0.6 dB under its centre. The next table says why the fixed part was not made smaller.
+
+Found while drawing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Case
+     - Test or run that shows it
+     - State
+   * - 1
+     - With four fixed units, a trim that reaches 138 dB at cap high and an extra-unit fault that fails the gain row at tt cannot both hold. Cap high lowers the gain by 1.13 dB on the extracted bank, so the fault must cost more than 2.13 dB to fall below 137 dB from a die that reaches 138 dB there. That needs one unit to exceed 28 % of the code 0 capacitance, and four units give at most 25 %. On the drawn bank (428 fF at tt, code 0) one unit of about 107 fF costs 1.94 dB, so the fault fails the gain row at tt only when the lag there exceeds 4.8 %.
+     - Figures from the ``cf_trim`` rows of the sign-off run and a hand calculation. The gain bench at tt with the extra-unit fault and at the cap high corners will show it.
+     - Not built. Either side of the trade gives up about 0.2 dB. The bank is left as drawn until the sizer sets the lag, and the fault's pending row carries the 4.8 % condition.
+
