@@ -1,6 +1,4 @@
 * cf_bank: C_F of both sides at trim codes 0 and 31, as ideal gain 2T/C_F
-.param tint = 1.99u
-.param freq = 1meg
 
 vin in 0 dc 0 ac 1
 
@@ -17,6 +15,7 @@ vfb ob1 0 0
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
+let tint = 1.99e-6
 let w = 2 * pi * 1meg
 let cfa0 = abs(imag(i(vza))) / w
 let cfb0 = abs(imag(i(vzb))) / w
@@ -29,8 +28,8 @@ let cfb31_ff = cfb31 * 1e15
 * worst side for each bound: the larger C_F at code 0, the smaller at code 31
 let cmax0 = (cfa0 + cfb0 + abs(cfa0 - cfb0)) / 2
 let cmin31 = (cfa31 + cfb31 - abs(cfa31 - cfb31)) / 2
-let gain0_db = 20 * log10(2 * 1.99e-6 / cmax0)
-let gain31_db = 20 * log10(2 * 1.99e-6 / cmin31)
+let gain0_db = 20 * log10(2 * tint / cmax0)
+let gain31_db = 20 * log10(2 * tint / cmin31)
 print cfa0_ff cfb0_ff cfa31_ff cfb31_ff
 print gain0_db gain31_db
 .endc

@@ -73,7 +73,7 @@ Second review
    * - 4
      - Four fixed 125 fF units are 571 fF at cap high, 136.9 dB before any lag, and the trim can only add capacitance.
      - ``tests/test_cf_trim_bench.py`` runs the ``cf_trim`` bench at cap high on the plan's four 7.76 um units and reads 136.87 dB. The ``cf_trim_code0`` and ``cf_trim_code31`` rows run the same bench on the extracted ``cf_bank`` at every corner.
-     - Fixed. Each side is four 7.01 um units (102.5 fF from the model at tt, plus about 4.4 fF of plate fringe) and a five-bit trim of 124 fF in 4 fF steps. In the sign-off run of 2026-12-24 (``signoff run signoff/tia.toml`` on this tree), code 0 gives an ideal 138.23 dB at the cap high corners and code 31 gives 138.29 dB at the cap low corners, so the trim reaches 138 dB at 27 C everywhere when the lag is below 2.7 % at cap high and above 5 % at cap low. With the plan's 9 % lag at 27 C, a cap high die stops at code 0 near 137.4 dB, inside the row but 0.6 dB under its centre. The next table says why the fixed part was not made smaller.
+     - Fixed. Each side is four 7.01 um units (102.5 fF each from the model at tt) and a five-bit trim of 124 fF in 4 fF steps. In the sign-off run of 2026-12-24 (``signoff run signoff/tia.toml`` on this tree), the extracted side holds 428.4 fF at code 0 at tt, 18.4 fF above the model's 410 fF for four units, and 558.2 fF at code 31. Code 0 gives an ideal 138.23 dB at the cap high corners and code 31 gives 138.29 dB at the cap low corners, so the trim reaches 138 dB at 27 C everywhere when the lag is below 2.7 % at cap high and above 5 % at cap low. With the plan's 9 % lag at 27 C, a cap high die stops at code 0 near 137.4 dB, inside the row but 0.6 dB under its centre. The next table says why the fixed part was not made smaller.
 
 Found while drawing
 -------------------
@@ -88,6 +88,6 @@ Found while drawing
      - State
    * - 1
      - With four fixed units, a trim that reaches 138 dB at cap high and an extra-unit fault that fails the gain row at tt cannot both hold. Cap high lowers the gain by 1.13 dB on the extracted bank, so the fault must cost more than 2.13 dB to fall below 137 dB from a die that reaches 138 dB there. That needs one unit to exceed 28 % of the code 0 capacitance, and four units give at most 25 %. On the drawn bank (428 fF at tt, code 0) one unit of about 107 fF costs 1.94 dB, so the fault fails the gain row at tt only when the lag there exceeds 4.8 %.
-     - Figures from the ``cf_trim`` rows of the sign-off run and a hand calculation. The gain bench at tt with the extra-unit fault and at the cap high corners will show it.
+     - Figures from the ``cf_trim`` rows of the sign-off run of 2026-12-24 and a hand calculation from them. The gain bench at tt with the extra-unit fault and at the cap high corners will show it.
      - Not built. Either side of the trade gives up about 0.2 dB. The bank is left as drawn until the sizer sets the lag, and the fault's pending row carries the 4.8 % condition.
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from .shapes import box, layer
+from .shapes import box, cut_centres, layer
 from .tech import RULES
 
 VIA3 = RULES["via3.size"]
@@ -41,15 +41,6 @@ class Canvas:
             cell.shapes(layer(layout, name)).insert(kdb.Text(text, kdb.Trans(origin.x, origin.y)))
 
 
-def cuts(start, stop, size, pitch):
-    """Centres of the most cuts of a given size and pitch that fit in [start, stop]."""
-    count = int((stop - start - size) / pitch + 1e-9) + 1
-    if count < 1:
-        return []
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
-    return [first + index * pitch for index in range(count)]
-
-
 @dataclass
 class Mim:
     x: float
@@ -68,8 +59,8 @@ class Mim:
 
     def via3_centres(self):
         x1, y1, x2, y2 = self.capm
-        xs = cuts(x1 + CAPM_VIA3, x2 - CAPM_VIA3, VIA3, VIA3_PITCH)
-        ys = cuts(y1 + CAPM_VIA3, y2 - CAPM_VIA3, VIA3, VIA3_PITCH)
+        xs = cut_centres(x1 + CAPM_VIA3, x2 - CAPM_VIA3, VIA3, VIA3_PITCH)
+        ys = cut_centres(y1 + CAPM_VIA3, y2 - CAPM_VIA3, VIA3, VIA3_PITCH)
         if not xs or not ys:
             raise ValueError(f"a {self.w} x {self.l} um capm holds no via3")
         return xs, ys
@@ -113,7 +104,7 @@ def via_row(canvas, via, y, x1, x2, metals, enclosures):
 
 def _via_line(canvas, via, size, pitch, centre, start, stop, metals, enclosures, vertical):
     half = size / 2
-    positions = cuts(start, stop, size, pitch)
+    positions = cut_centres(start, stop, size, pitch)
     if not positions:
         raise ValueError(f"no {via} fits between {start} and {stop}")
     for position in positions:

@@ -29,20 +29,27 @@ def add(layout, cell, name, x1, y1, x2, y2):
     return (x1, y1, x2, y2)
 
 
+def cut_centres(start, stop, size, pitch):
+    """Centres of the most cuts of a given size and pitch that fit in [start, stop], centred."""
+    count = int((stop - start - size) / pitch + 1e-6) + 1
+    if count < 1:
+        return []
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    return [first + index * pitch for index in range(count)]
+
+
 def cut_row(x1, y1, x2, y2, size, space, margin=0.0):
     """Square cuts centred in the box, in a row along its longer side; [] if none fit."""
     horizontal = (x2 - x1) >= (y2 - y1)
-    length = (x2 - x1) if horizontal else (y2 - y1)
-    usable = length - 2 * margin
-    if usable < size - 1e-9:
+    low = x1 if horizontal else y1
+    high = x2 if horizontal else y2
+    if high - low - 2 * margin < size - 1e-9:
         return []
-    pitch = size + space
-    count = int((usable - size) / pitch + 1e-6) + 1
-    span = size + (count - 1) * pitch
-    start = snap_down((length - span) / 2)
+    centres = cut_centres(low + margin, high - margin, size, size + space)
+    start = snap_down(centres[0] - size / 2 - low)
     cuts = []
-    for index in range(count):
-        offset = start + index * pitch
+    for index in range(len(centres)):
+        offset = start + index * (size + space)
         if horizontal:
             centre = snap_down((y1 + y2 - size) / 2)
             cuts.append((x1 + offset, centre, x1 + offset + size, centre + size))
