@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Two reviews of the plan against the specification are on record. The first gave eight findings and the second four cases. A third table holds what we found while drawing the blocks. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
+Three reviews are on record. The first read the plan against the specification and gave eight findings, the second gave four cases, and the third read the landed tiler core and gave four more, numbered 9 to 12 as in that review. A fourth table holds what we found while drawing the blocks. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
    * - 2
      - No fixed C_F meets the 2 dB gain window, because the MIM moves by +14.2 % and -13.1 % and the integration lag adds 5 % to 13 %.
      - MIM unit at the cap high and cap low corners against a hand calculation from the kit's parameters; gain bench at ss_cold, ff_hot and ff_cold with the trim code printed; extra-unit fault at tt.
-     - Partly built. ``tests/test_mim_model.py`` runs the unit at tt, cap high and cap low in ngspice against the model's own formula. ``cf_bank`` carries a five-bit trim, and the ``cf_trim_*`` rows of ``signoff/tia.toml`` check its coverage on the extracted layout at every corner. The gain bench and the fault are not built.
+     - Partly built. ``tests/test_mim_model.py`` runs the unit at tt, cap high and cap low in ngspice against the model's own formula. ``cf_bank`` carries a five-bit switched trim, and the ``cf_trim_*`` rows of ``signoff/tia.toml`` check its coverage on the extracted layout at every corner. The gain bench and the fault are not built.
    * - 3
      - Reset noise is kT (C_F + C_IN + C_P), not kT C_F.
      - Transient of the reset sources alone at C_IN + C_P = 0 and 0.3 pF; reset source size against integrated ``.noise``; noise bench at ff_hot and ss_hot.
@@ -73,7 +73,35 @@ Second review
    * - 4
      - Four fixed 125 fF units are 571 fF at cap high, 136.9 dB before any lag, and the trim can only add capacitance.
      - ``tests/test_cf_trim_bench.py`` runs the ``cf_trim`` bench at cap high on the plan's four 7.76 um units and reads 136.87 dB. The ``cf_trim_code0`` and ``cf_trim_code31`` rows run the same bench on the extracted ``cf_bank`` at every corner.
-     - Fixed. Each side is four 7.01 um units (102.5 fF each from the model at tt) and a five-bit trim of 124 fF in 4 fF steps. In the sign-off run of 2026-12-24 (``signoff run signoff/tia.toml`` on this tree), the extracted side holds 428.4 fF at code 0 at tt, 18.4 fF above the model's 410 fF for four units, and 558.2 fF at code 31. Code 0 gives an ideal 138.23 dB at the cap high corners and code 31 gives 138.29 dB at the cap low corners, so the trim reaches 138 dB at 27 C everywhere when the lag is below 2.7 % at cap high and above 5 % at cap low. With the plan's 9 % lag at 27 C, a cap high die stops at code 0 near 137.4 dB, inside the row but 0.6 dB under its centre. The next table says why the fixed part was not made smaller.
+     - Fixed. Each side is four 7.01 um units (102.5 fF each from the model at tt) and a five-bit trim of 124 fF in 4 fF steps. In the sign-off run of 2026-12-24 (``signoff run signoff/tia.toml`` on this tree, with the switched trim of the third review's case 9), the extracted side holds 428.8 fF at code 0 at tt, 18.7 fF above the model's 410.1 fF for four units, and 558.6 fF at code 31. Code 0 gives an ideal 138.23 dB at the cap high corners and code 31 gives 138.28 dB at the cap low corners, so the trim reaches 138 dB at 27 C everywhere when the lag is below 2.7 % at cap high and above 5 % at cap low. With the plan's 9 % lag at 27 C, a cap high die stops at code 0 near 137.4 dB, inside the row but 0.6 dB under its centre. The table of what we found while drawing says why the fixed part was not made smaller.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Case
+     - Test or run that shows it
+     - State
+   * - 9
+     - Each trim capacitor had its plate on the input node and was switched at its other plate, so an off bit hung from the virtual ground. At tt the 27 C search leaves about 97 fF of the 124 fF trim off, and at the cap high corners all of it, which raises the reset part of the noise and the amplifier's noise gain.
+     - ``tests/test_cf_bank.py`` refuses a trim capacitor on ``ina`` or ``inb``. The ``cf_input_load_code0`` and ``cf_input_load_code31`` rows of ``signoff/tia.toml`` measure, on the extracted bank at every corner, what each input node carries besides its own C_F with the inputs in antiphase, at most 30 fF. ``tests/test_cf_trim_bench.py`` checks that figure against a known capacitor on either side and between the sides.
+     - Fixed. Each trim capacitor now hangs from the output (top plate on a switched node, bottom plate on ``out*``). A series ``nfet_01v8_lvt`` of 0.42/0.15 um joins the node to the input when the bit is set, and a return switch of the same size ties it to ``vcmi`` when the bit is clear. In the sign-off run of 2026-12-24 the input load is 18.1 fF to 18.6 fF at code 0 and 25.6 fF to 27.1 fF at code 31, most of it the array's own wiring. On the schematic the switches alone give 0.73 fF and 4.2 fF at tt. The bank as first drawn, extracted from the previous commit and driven in phase by a one-off deck at tt, put 137.7 fF on each input node at code 0. The cf_trim figures moved by at most 0.01 dB. The sizer must count this load in C_P; its pending row says so.
+   * - 10
+     - The extra-unit fault was judged at tt only. The gain row is simulated at every corner, and at the three cap high corners code 0 is the least C_F that the trim can give.
+     - ``tests/test_cf_trim_bench.py`` runs the ``cf_trim`` bench at ss_cold (ss transistors, cap high, -40 C) on a stand-in with five fixed 7.01 um units per side.
+     - Corrected in the row. The stand-in reads 136.63 dB at code 0, the model's hand calculation gives the same within 0.01 dB, and scaling the extracted code 0 capacitance of the sign-off run of 2026-12-24 (488.2 fF for four units at ss_cold) by 5/4 gives about 136.3 dB. Both lie below 137 dB before any lag, so the fault fails the gain row at ss_cold, ff_cold and sf_cold whatever the lag. The fault itself waits for the gain bench.
+   * - 11
+     - ``odelta/layout/readback.py`` compared the devices of a GDS with the netlist, which is what sign-off's lvs item does.
+     - Sign-off's lvs item on both cells.
+     - Fixed. The module and its tests are removed. The own layout check, when built, reads only array geometry.
+   * - 12
+     - ``signoff/pending`` held a wildcard row that would cover any listed miss.
+     - The pending list that CI prints.
+     - Fixed. The row is removed. A real miss will get a row of its own with its figure.
 
 Found while drawing
 -------------------
@@ -89,5 +117,9 @@ Found while drawing
    * - 1
      - With four fixed units, a trim that reaches 138 dB at cap high and an extra-unit fault that fails the gain row at tt cannot both hold. Cap high lowers the gain by 1.13 dB on the extracted bank, so the fault must cost more than 2.13 dB to fall below 137 dB from a die that reaches 138 dB there. That needs one unit to exceed 28 % of the code 0 capacitance, and four units give at most 25 %. On the drawn bank (428 fF at tt, code 0) one unit of about 107 fF costs 1.94 dB, so the fault fails the gain row at tt only when the lag there exceeds 4.8 %.
      - Figures from the ``cf_trim`` rows of the sign-off run of 2026-12-24 and a hand calculation from them. The gain bench at tt with the extra-unit fault and at the cap high corners will show it.
-     - Not built. Either side of the trade gives up about 0.2 dB. The bank is left as drawn until the sizer sets the lag, and the fault's pending row carries the 4.8 % condition.
+     - Stands for tt only. The third review (case 10) showed that the fault is caught at the cap high corners whatever the lag, so the trade no longer decides whether the fault is caught. Either side of it gives up about 0.2 dB, and the bank is left as drawn until the sizer sets the lag.
+   * - 2
+     - The return switches of the two sides sit on opposite sides of the array, and both outputs leave across a dummy row in met2, so no met1 or met2 path inside the guard ring joins the two ``vcmi`` pieces. Two pieces of one port fail lvs as an open port.
+     - Sign-off's lvs item on ``cf_bank``.
+     - Fixed. A met5 wire over the bottom dummy row joins both ``vcmi`` buses and carries the port's label.
 

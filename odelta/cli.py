@@ -1,5 +1,3 @@
-"""The odelta command."""
-
 import argparse
 import sys
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""SPICE subcircuits from the cell descriptions."""
-
 from pathlib import Path
 
 

@@ -1,5 +1,3 @@
-"""Batch ngspice runs in their own folder, one thread each."""
-
 import os
 import re
 import shutil

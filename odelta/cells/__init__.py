@@ -1,5 +1,3 @@
-"""Descriptions of the drawn cells: one source for the netlister and the tiler."""
-
 from dataclasses import dataclass, field
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"

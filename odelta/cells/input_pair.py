@@ -1,5 +1,3 @@
-"""Input pair: two pfet_01v8_lvt in fingers on a common-centroid pattern."""
-
 from ..layout.arrays import check_centroids, parse_pattern, slots_with_dummy_ring
 from . import Cell, Device, PFET_LVT
 

@@ -1,5 +1,3 @@
-"""Common-centroid patterns: parsing, the centroid check and unit placement."""
-
 from dataclasses import dataclass
 
 

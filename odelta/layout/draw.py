@@ -1,5 +1,3 @@
-"""Draw a described cell and write its GDS."""
-
 from pathlib import Path
 
 import klayout.db as kdb

@@ -1,5 +1,3 @@
-"""Input pair layout: the common-centroid units, their dummy ring and the n+ guard ring."""
-
 from collections import defaultdict
 
 import klayout.db as kdb

@@ -1,5 +1,3 @@
-"""cap_mim_m3_1 units drawn from klayout.db shapes."""
-
 from collections import defaultdict
 from dataclasses import dataclass
 

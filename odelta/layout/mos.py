@@ -1,5 +1,3 @@
-"""MOS finger groups: shared diffusion, contacted strips and a contacted gate bar."""
-
 from dataclasses import dataclass, field
 
 from ..cells import NFET_LVT, PFET_LVT

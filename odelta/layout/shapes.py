@@ -1,5 +1,3 @@
-"""Small drawing helpers shared by the tiler's generators."""
-
 import math
 
 import klayout.db as kdb

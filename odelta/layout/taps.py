@@ -1,5 +1,3 @@
-"""Substrate and well taps, and closed guard rings."""
-
 import klayout.db as kdb
 
 from .shapes import box, cut_row, layer, snap

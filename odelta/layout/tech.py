@@ -1,5 +1,3 @@
-"""SKY130 layers and the drawing rules that the tiler uses."""
-
 KIT = "sky130"
 
 # GDS layer, datatype
@@ -29,6 +27,10 @@ LAYERS = {
     "met4": (71, 20),
     "met4_label": (71, 5),
     "met4_pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "met5_pin": (72, 16),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -90,6 +92,10 @@ RULES = {
     "met4.width": 0.3,
     "met4.space": 0.3,
     "met4.space_wide": 0.4,
+    "via4.size": 0.8,
+    "via4.met4_enc": 0.19,
+    "via4.met5_enc": 0.31,
+    "met5.width": 1.6,
     "capm.width": 1.0,
     "capm.space": 0.84,
     "capm.met3_enc": 0.14,

@@ -39,6 +39,6 @@ Every package named in the plan so far is served under its own name; none was re
 
 | Cell | Contents | Schematic | Layout |
 |---|---|---|---|
-| `cf_bank` | both sides' C_F: four fixed `cap_mim_m3_1` units each in one common-centroid array (ABBA over BAAB), five binary trim capacitors per side, a ring of dummy units and a p+ guard ring | `cells/cf_bank.spice` | `build/gds/cf_bank.gds` |
+| `cf_bank` | both sides' C_F: four fixed `cap_mim_m3_1` units each in one common-centroid array (ABBA over BAAB), five binary trim capacitors per side hung from the output and switched to the input node or to `vcmi` by `nfet_01v8_lvt` pairs, a ring of dummy units and a p+ guard ring (notes in `doc/cf_bank.md`) | `cells/cf_bank.spice` | `build/gds/cf_bank.gds` |
 | `input_pair` | two `pfet_01v8_lvt` of W = 20 um, L = 1 um in two-finger units on ABBA over BAAB, shared source, dummy ring, n+ guard ring in the n-well | `cells/input_pair.spice` | `build/gds/input_pair.gds` |
 | `tia` | not drawn yet | | |
