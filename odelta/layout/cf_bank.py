@@ -270,10 +270,7 @@ class Bank:
 
     def ring_tie(self, x, y):
         """met3 down to the guard ring's met1 by via2 and via1."""
-        for via, size in (("via2", RULES["via2.size"]), ("via1", RULES["via1.size"])):
-            self.canvas.box(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        pad = RULES["via2.size"] / 2 + RULES["via2.met2_enc_end"]
-        self.canvas.box("met2", x - pad, y - pad, x + pad, y + pad)
+        stack(lambda name, box: self.canvas.box(name, *box), x, y, "via1", "via2")
 
     # TRIM CAPACITORS
 
