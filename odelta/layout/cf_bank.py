@@ -3,7 +3,7 @@ import klayout.db as kdb
 from ..cells import MIM, NFET_LVT
 from . import mos
 from .mim import VIA2, VIA3, VIA_CLEARANCE, Canvas, Mim, via_column, via_row
-from .shapes import add, label
+from .shapes import add, grow, label
 from .taps import METAL_INSET, RING_WIDTH, guard_ring
 from .tech import DBU, RULES
 
@@ -58,7 +58,7 @@ def rotated(box):
 
 
 def square(x, y, size):
-    return (x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    return grow((x, y, x, y), size / 2)
 
 
 def stack(draw, x, y, bottom, top):
