@@ -1,8 +1,9 @@
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from . import devices
 
 
 class SpiceError(RuntimeError):
@@ -10,13 +11,10 @@ class SpiceError(RuntimeError):
 
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SpiceError(f"no model library at {path}")
-    return path
+    try:
+        return devices.library()
+    except devices.KitError as error:
+        raise SpiceError(str(error)) from None
 
 
 def run(deck, folder, name="run", timeout=600):

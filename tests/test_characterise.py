@@ -1,0 +1,101 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from odelta import characterise, devices
+from odelta.characterise import CharacteriseError
+from odelta.cli import main
+
+NVT = ["characterise", "--device", "nfet_03v3_nvt", "--corner", "tt", "--temp", "27"]
+
+
+def fake_kit(tmp_path, models=True):
+    combined = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (combined / "sky130.lib.spice").write_text("* no models\n")
+    if models:
+        shutil.copy(devices.model_file(), combined / "continuous" / "models_fet.spice")
+    return tmp_path
+
+
+# BAD INPUT
+def test_no_pdk_root_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(NVT + ["--out", str(tmp_path)]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+
+
+def test_missing_model_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, models=False)))
+    assert main(NVT + ["--out", str(tmp_path / "tables")]) == 1
+    path = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    assert f"no model file at {path}" in capsys.readouterr().err
+    assert not (tmp_path / "tables").exists()
+
+
+def test_other_kit_fails(tmp_path, capsys):
+    assert main(["--kit", "nokit"] + NVT + ["--out", str(tmp_path)]) == 1
+    assert "kit 'nokit' is not supported" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option, message", [
+    (["--device", "nfet_nodevice"], "no device 'nfet_nodevice'"),
+    (["--corner", "xx"], "no corner 'xx'"),
+    (["--temp", "85"], "no temperature 85 C"),
+    (["--jobs", "0"], "--jobs must be 1 or more"),
+])
+def test_bad_options_fail(tmp_path, capsys, option, message):
+    assert main(["characterise", "--out", str(tmp_path)] + option) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_failed_ngspice_run_names_device_corner_temperature_and_log(tmp_path, monkeypatch, capsys):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'odelta-done -40'\necho 'Error: singular matrix'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    out = tmp_path / "tables"
+    assert main(["characterise", "--device", "nfet_03v3_nvt", "--corner", "sf", "--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    log = out / "runs" / "nfet_03v3_nvt_sf" / "run.log"
+    assert f"ngspice failed on nfet_03v3_nvt at corner sf, 27 C; log in {log}" in err
+    assert "singular matrix" in log.read_text()
+    assert not (out / "nfet_03v3_nvt.npz").exists()
+
+
+# GARBLED RUN OUTPUT
+def test_unparsed_line_fails(tmp_path):
+    path = tmp_path / "noise_27"
+    path.write_text(" frequency onoise.m.x0.msky130_fd_pr__nfet_03v3_nvt.id\n 1.0 2.0e-12\n 1.0 garbled\n")
+    with pytest.raises(CharacteriseError, match=f"{path}: unparsed line"):
+        characterise._blocks(path)
+
+
+def test_short_sweep_fails(tmp_path):
+    dev = devices.device("nfet_03v3_nvt")
+    path = tmp_path / "dc_27"
+    names = ["v-sweep", "v(g)", "v(d)", "v(b)"] + [f"@m.x0.{dev.inner}[{p}]" for p in characterise.OP]
+    path.write_text(" ".join(names) + "\n" + " ".join(["0"] * len(names)) + "\n")
+    with pytest.raises(CharacteriseError, match="1 sweeps, expected 10"):
+        characterise._dc(path, dev, 1)
+
+
+def test_missing_output_file_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="ngspice wrote no"):
+        characterise._blocks(tmp_path / "dc_27")
+
+
+# ONE SMALL RUN
+def test_one_corner_builds_a_table_that_reads_back(tmp_path, capsys):
+    assert main(NVT + ["--out", str(tmp_path)]) == 0
+    assert "[1 of 1] nfet_03v3_nvt tt 27 C" in capsys.readouterr().out
+    from odelta import tables
+    table = tables.load("nfet_03v3_nvt", tmp_path)
+    assert table.corners == ["tt"] and table.temps == [27.0]
+    assert table.lookup("gm_id", corner="tt", temp=27, l=0.6, vds=0.3, vgs=0.4) > 0
+    assert not (tmp_path / "runs").exists()
+    assert sorted(p.name for p in Path(tmp_path).iterdir()) == ["nfet_03v3_nvt.npz"]

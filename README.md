@@ -1,6 +1,6 @@
 # ODELTA
 
-ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today the tiler draws the C_F bank and the input pair; everything else of the plan stands in `signoff/pending`.
+ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables and its tiler draws the C_F bank and the input pair; everything else of the plan stands in `signoff/pending`.
 
 ## Use
 
@@ -9,16 +9,16 @@ On a fresh machine, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make` | sets up `.venv`, writes every netlist and layout from source, then runs `signoff run signoff/tia.toml` |
-| `make check` | sets up `.venv`, runs the tests, then everything that `make` runs |
+| `make check` | sets up `.venv`, builds the gm/ID tables, runs the tests, then everything that `make` runs |
 
-Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description.
+Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description. `make tables` builds the 45 gm/ID tables into `build/tables` (`odelta characterise`, notes in `doc/characterisation.md`), and `make bench-tables` rebuilds them elsewhere and prints the wall time and core count.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command (DRC in Magic and KLayout, LVS in Magic and netgen, extraction, benches, faults). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list. |
-| ngspice | model checks in the tests and every bench |
+| ngspice | the gm/ID tables, model checks in the tests and every bench |
 | Magic, netgen, KLayout | run by `signoff` |
 | Python 3.11 | the `odelta` package, with `klayout` (the klayout.db module) and `numpy` from PyPI, and `pytest` for the tests |
 
@@ -28,11 +28,11 @@ Every package named in the plan so far is served under its own name; none was re
 
 | Folder | Contents |
 |---|---|
-| `odelta/` | the package: `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
+| `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
 | `cells/` | schematic netlists written by `odelta netlist` (committed, rebuilt and compared by sign-off) |
 | `benches/` | ngspice decks that sign-off runs |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
-| `doc/` | design review table and notes |
+| `doc/` | design review table and notes, with the generators of their figures |
 | `tests/` | pytest; `cases/` for inputs we wrote, `fixtures/` for files from elsewhere, `faults/` for planted faults |
 
 ## Cells
