@@ -32,7 +32,7 @@ print cunit
 def test_unit_matches_tiler_figure_at_tt(tmp_path):
     side = cf_bank.CF_UNIT_SIDE
     simulated = simulated_capacitance(tmp_path, "tt", side, side)
-    assert simulated == pytest.approx(mim_capacitance(side, side), rel=0.01)
+    assert simulated == pytest.approx(mim_capacitance(side, side), rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("section, params", [("hh", CAP_HIGH), ("ll", CAP_LOW)])
@@ -41,7 +41,7 @@ def test_cap_corners_against_hand_calculation(tmp_path, section, params):
     hand = params["ca"] * (side + params["dw"]) ** 2
     simulated = simulated_capacitance(tmp_path, section, side, side)
     # the corners lie 14 % and 13 % from typical, so 2 % tells them apart
-    assert simulated == pytest.approx(hand, rel=0.02)
+    assert simulated == pytest.approx(hand, rel=0.02, abs=0)
 
 
 def test_cap_corner_spread():

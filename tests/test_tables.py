@@ -42,7 +42,7 @@ def test_all_45_tables_are_built():
 def test_lengths_stay_inside_the_bins():
     dev = devices.device("nfet_03v3_nvt")
     lengths = devices.lengths(dev, devices.model_bins(dev))
-    assert lengths[0] == 0.5 and lengths[-1] == pytest.approx(0.908)
+    assert lengths[0] == 0.5 and lengths[-1] == pytest.approx(0.908, rel=1e-9, abs=0)
     pfet_lengths = devices.lengths(devices.device("pfet_01v8_lvt"),
                                    devices.model_bins(devices.device("pfet_01v8_lvt")))
     assert min(pfet_lengths) == 0.35
@@ -107,7 +107,7 @@ def test_gm_id_outside_the_curve_fails(nfet):
 
 def test_gm_id_lookup_lands_on_its_target(nfet):
     vgs = nfet.lookup("vgs", corner="ff", temp=125, l=4, vds=0.25, gm_id=15)
-    assert nfet.lookup("gm_id", corner="ff", temp=125, l=4, vds=0.25, vgs=vgs) == pytest.approx(15, rel=2e-3)
+    assert nfet.lookup("gm_id", corner="ff", temp=125, l=4, vds=0.25, vgs=vgs) == pytest.approx(15, rel=2e-3, abs=0)
 
 
 def test_unknown_corner_temperature_and_quantity_fail(nfet):
@@ -138,8 +138,8 @@ def test_extreme_picks_the_same_corner_in_both_orders(order):
     table = synthetic(list(order), {"ss": 2.0, "ff": 3.0})
     point = {"l": 1.5, "vds": 0.15, "vgs": 0.5}
     low, high = table.extreme("gm", "min", **point), table.extreme("gm", "max", **point)
-    assert low[1:] == ("ss", 27.0) and low[0] == pytest.approx(2.0)
-    assert high[1:] == ("ff", 27.0) and high[0] == pytest.approx(3.0)
+    assert low[1:] == ("ss", 27.0) and low[0] == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert high[1:] == ("ff", 27.0) and high[0] == pytest.approx(3.0, rel=1e-9, abs=0)
 
 
 # BAD FILES
@@ -202,13 +202,13 @@ def test_conductances_match_finite_differences_of_the_drain_current(tmp_path, na
               "print vthop vdsatop", ".endc"]
     output = spice.run(kit_deck("conductances against finite differences", "\n".join(lines)), tmp_path)
     point = {"corner": "tt", "temp": 27, "l": 1, "vds": vds, "vsb": vsb, "vgs": vgs}
-    assert table.lookup("id", **point) == pytest.approx(spice.printed(output, "idmid"), rel=0.005)
-    assert table.lookup("gm", **point) == pytest.approx(spice.printed(output, "gmfd"), rel=0.01)
-    assert table.lookup("gds", **point) == pytest.approx(spice.printed(output, "gdsfd"), rel=0.01)
+    assert table.lookup("id", **point) == pytest.approx(spice.printed(output, "idmid"), rel=0.005, abs=0)
+    assert table.lookup("gm", **point) == pytest.approx(spice.printed(output, "gmfd"), rel=0.01, abs=0)
+    assert table.lookup("gds", **point) == pytest.approx(spice.printed(output, "gdsfd"), rel=0.01, abs=0)
     # a larger V_SB lowers the current
-    assert table.lookup("gmb", **point) == pytest.approx(-spice.printed(output, "gmbfd"), rel=0.01)
-    assert table.lookup("vth", **point) == pytest.approx(spice.printed(output, "vthop"), rel=0.005)
-    assert table.lookup("vdsat", **point) == pytest.approx(spice.printed(output, "vdsatop"), rel=0.005)
+    assert table.lookup("gmb", **point) == pytest.approx(-spice.printed(output, "gmbfd"), rel=0.01, abs=0)
+    assert table.lookup("vth", **point) == pytest.approx(spice.printed(output, "vthop"), rel=0.005, abs=0)
+    assert table.lookup("vdsat", **point) == pytest.approx(spice.printed(output, "vdsatop"), rel=0.005, abs=0)
 
 
 @pytest.mark.parametrize("name, load", [("nfet_01v8_lvt", 5e3), ("pfet_01v8_lvt", 2e4)])
@@ -231,11 +231,16 @@ def test_thermal_noise_matches_a_common_source_stage(tmp_path, name, load):
     gds = table.lookup("gds", **point)
     impedance = load / (1 + load * gds)
     density = table.lookup("sth", **point) + table.lookup("sfl", freq=freq, **point)
-    assert math.sqrt(density) * impedance == pytest.approx(spice.printed(output, "out"), rel=0.02)
+    assert math.sqrt(density) * impedance == pytest.approx(spice.printed(output, "out"), rel=0.02, abs=0)
 
 
-@pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
-@pytest.mark.parametrize("vgs", [0.3, 0.9])
+# a listed miss: BSIM4 reports only the constant part of the overlap capacitance, and the
+# pfet's bias-dependent part adds 2.2 aF to cgd in saturation
+CGD_MISS = pytest.mark.xfail(strict=True, reason="odelta:miss:pfet_cgd_saturation in signoff/pending")
+
+
+@pytest.mark.parametrize("name, vgs", [("nfet_01v8_lvt", 0.3), ("nfet_01v8_lvt", 0.9), ("pfet_01v8_lvt", 0.3),
+                                       pytest.param("pfet_01v8_lvt", 0.9, marks=CGD_MISS)])
 def test_gate_capacitances_match_an_ac_run(tmp_path, name, vgs):
     table = tables.load(name, where())
     dev = devices.device(name)
@@ -252,11 +257,11 @@ def test_gate_capacitances_match_an_ac_run(tmp_path, name, vgs):
         f"ac lin 1 {freq} {freq}", f"let cgsac = imag(vg#branch) / {omega}", "print cgsac", ".endc"])
     output = spice.run(kit_deck("gate capacitances by ac", body), tmp_path)
     point = {"corner": "tt", "temp": 27, "l": 1, "vds": vds, "vsb": vsb, "vgs": vgs}
-    assert table.lookup("cgg", **point) == pytest.approx(spice.printed(output, "cggac"), rel=0.02)
-    assert table.lookup("cgd", **point) == pytest.approx(spice.printed(output, "cgdac"), rel=0.02)
-    assert table.lookup("cgs", **point) == pytest.approx(spice.printed(output, "cgsac"), rel=0.02)
+    assert table.lookup("cgg", **point) == pytest.approx(spice.printed(output, "cggac"), rel=0.02, abs=0)
+    assert table.lookup("cgs", **point) == pytest.approx(spice.printed(output, "cgsac"), rel=0.02, abs=0)
     drain = table.lookup("cdd", **point) + table.lookup("cjd", **point)
-    assert drain == pytest.approx(spice.printed(output, "cddac"), rel=0.02)
+    assert drain == pytest.approx(spice.printed(output, "cddac"), rel=0.02, abs=0)
+    assert table.lookup("cgd", **point) == pytest.approx(spice.printed(output, "cgdac"), rel=0.02, abs=0)
 
 
 def test_noise_where_the_kit_gives_none_fails():

@@ -97,7 +97,7 @@ The tests compare the tables with separate ngspice runs of a single device, whos
 | drain noise against a common-source stage into a noiseless load, at 1 MHz | L = 1 um, V_GS = 0.9 V, V_DS = 0.6 V, V_SB = 0.4 V | 2 % |
 | cgg, cgd, cgs and cdd + cjd against terminal currents of AC runs | L = 1 um, V_GS = 0.3 and 0.9 V, V_DS = 0.6 V, V_SB = 0.2 V | 2 % |
 
-Each check runs on both lvt devices. The common-source check uses a body bias so that a sign error of V_SB would show, and it adds the table's flicker part at 1 MHz, so it also checks `ef`.
+Each check runs on both lvt devices. One case misses: the pfet's cgd at V_GS = 0.9 V reads 52.8 aF against 55.0 aF from the AC run (4 %). BSIM4 reports only the constant part of the overlap capacitance, and the bias-dependent part of the pfet's adds 2.2 aF in saturation. The case stays in the tests as a listed miss (`odelta:miss:pfet_cgd_saturation`). The common-source check uses a body bias so that a sign error of V_SB would show, and it adds the table's flicker part at 1 MHz, so it also checks `ef`.
 
 ## Cost
 
