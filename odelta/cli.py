@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -35,6 +36,29 @@ def run_characterise(args):
     characterise.characterise(args.out, args.device, args.corner or None, args.temp or None, args.jobs)
 
 
+def run_noise(args):
+    from . import noise
+    styles = {
+        "common gate": noise.common_gate(args.rd, args.s_bias ** 2, args.temp),
+        "resistive": noise.resistive(args.rf, args.cin, args.vn_white ** 2 + args.vn_flicker ** 2 / args.freq,
+                                     args.freq, args.temp),
+        "capacitive": noise.capacitive(args.cf, args.cin, args.cp, args.tint, args.period, args.temp,
+                                       args.vn_white ** 2, args.vn_flicker ** 2 / args.freq, args.fcl,
+                                       args.freq, args.lag),
+    }
+    print(f"input-referred noise in fA/rtHz at {args.freq:g} Hz and {args.temp:g} C")
+    print(f"{'term':<20}" + "".join(f"{name:>14}" for name in styles))
+    rows = list(dict.fromkeys(term for terms in styles.values() for term in terms))
+    for term in rows + ["total"]:
+        cells = []
+        for terms in styles.values():
+            value = noise.total(terms) if term == "total" else terms.get(term)
+            cells.append(f"{value ** 0.5 * 1e15:14.2f}" if value is not None else f"{'':>14}")
+        print(f"{term:<20}" + "".join(cells))
+    gains = (2 * args.rd, 2 * args.rf, noise.integration_gain(args.cf, args.tint, args.lag, args.freq))
+    print(f"{'gain (dB ohm)':<20}" + "".join(f"{20 * math.log10(g):14.2f}" for g in gains))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="odelta")
     parser.add_argument("--kit", default="sky130", help="process kit (sky130 only)")
@@ -57,6 +81,24 @@ def main(argv=None):
     step.add_argument("--temp", action="append", type=int, help="one temperature in C (repeat for more)")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs; the usable cores by default")
     step.set_defaults(run=run_characterise)
+
+    step = commands.add_parser("noise", help="input-referred noise of the three TIA styles")
+    for flag, default, text in (
+            ("--freq", 1e4, "frequency (Hz)"), ("--temp", 27.0, "temperature (C)"),
+            ("--rd", 3.98e6, "common gate: load resistor R_D (ohm)"),
+            ("--s-bias", 0.0, "common gate: drain noise of one bias device (A/rtHz)"),
+            ("--rf", 3.98e6, "resistive: feedback resistor R_F (ohm)"),
+            ("--cf", 0.5e-12, "capacitive: feedback capacitor C_F (F)"),
+            ("--cin", 0.0, "amplifier input capacitance per side (F)"),
+            ("--cp", 0.0, "capacitive: wiring and switch capacitance on each input node (F)"),
+            ("--tint", 1.99e-6, "capacitive: integration time T (s)"),
+            ("--period", 2e-6, "capacitive: period (s)"),
+            ("--lag", 0.0, "capacitive: lag tau of the output behind the ideal ramp (s)"),
+            ("--fcl", 1e6, "capacitive: closed-loop bandwidth (Hz)"),
+            ("--vn-white", 0.0, "amplifier differential input noise, white part (V/rtHz)"),
+            ("--vn-flicker", 0.0, "amplifier differential input noise, flicker part at 1 Hz (V/rtHz)")):
+        step.add_argument(flag, type=float, default=default, help=f"{text}; {default:g} by default")
+    step.set_defaults(run=run_noise)
 
     args = parser.parse_args(argv)
     try:

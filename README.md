@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
 | `make` | sets up `.venv`, writes every netlist and layout from source, then runs `signoff run signoff/tia.toml` |
 | `make check` | sets up `.venv`, builds the gm/ID tables, runs the tests, then everything that `make` runs |
 
-Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description. `make tables` builds the 45 gm/ID tables into `build/tables` (`odelta characterise`, notes in `doc/characterisation.md`), and `make bench-tables` rebuilds them elsewhere and prints the wall time and core count.
+Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description. `make tables` builds the 45 gm/ID tables into `build/tables` (`odelta characterise`, notes in `doc/characterisation.md`), and `make bench-tables` rebuilds them elsewhere and prints the wall time and core count. `odelta noise` prints the input-referred noise of the three TIA styles for values given on its command line (notes in `doc/noise.md`).
 
 ## Tools
 
@@ -28,7 +28,7 @@ Every package named in the plan so far is served under its own name; none was re
 
 | Folder | Contents |
 |---|---|
-| `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
+| `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `noise.py` (noise equations), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
 | `cells/` | schematic netlists written by `odelta netlist` (committed, rebuilt and compared by sign-off) |
 | `benches/` | ngspice decks that sign-off runs |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |

@@ -1,0 +1,84 @@
+# Noise equations
+
+`odelta/noise.py` gives the input-referred current noise density of the three TIA styles of "Exploring the Noise Limits of Fully-Differential Micro-Watt Transimpedance Amplifiers for Sub-pA/rtHz Sensitivity" (Section II), term by term, in A^2/Hz. The sizer reads them, and `odelta noise` prints them side by side.
+
+| Style | Terms |
+|---|---|
+| common gate, Eq. 1 | load resistors 2kT/R_D, bias devices i_n,M1^2/2 |
+| resistive feedback, Eq. 4 | feedback resistors 2kT/R_F, amplifier v_n^2 (1 + (w R_F C_IN)^2)/(4 R_F^2) |
+| capacitive feedback, Eq. 11 and two terms of our own | amplifier, aliasing, reset |
+
+The capacitive form refers everything to the input through the gain 2(T - tau)/C_F times the integration's sinc at the frequency of interest, where tau is the lag of the output behind the ideal ramp. Its three terms are:
+
+- Amplifier: v_n^2 ((C_F + C_IN + C_P)/C_F)^2 over the gain squared. With C_P = 0 and no lag this is Eq. 11. The noise gain counts the whole input node, wiring and switches (C_P) included.
+- Aliasing: the output is sampled once a period, so the white part of the amplifier's output noise, with a single-pole closed-loop bandwidth f_cl, folds onto the band. The folded density is the in-band density times the sum over aliases, (pi f_cl T_s) sinh(2 pi f_cl T_s)/(cosh(2 pi f_cl T_s) - cos(2 pi f T_s)), which tends to pi f_cl T_s for a wide loop. The term holds the excess over the unfolded white part. The flicker part is not folded.
+- Reset: when the reset opens, each input node freezes a charge of variance kT (C_F + C_IN + C_P), which the amplifier then moves onto C_F. Sampled once a period it is white, 4kT (C_F + C_IN + C_P) T_s / C_F^2 at the differential output.
+
+The amplifier's differential input noise comes from the tables (`amplifier_noise`, `folded_cascode`). Each device group's drain noise, thermal and flicker at the frequency of interest, is scaled from the table's reference width by the group's current and referred to the input through the input pair's gm. The input pair, the folding sinks and the PMOS loads each add 2 S_id/gm_in^2. The tail's noise is common mode and the cascodes are degenerated, so both add nothing. `dominant` names the group with the largest share.
+
+Inputs are checked: a capacitance, resistance, period or integration time of zero or less, an input or parasitic capacitance below zero, an integration time longer than the period, a lag not shorter than T and a temperature at or below absolute zero each raise `NoiseError`, and the command exits with 1.
+
+## The three styles at the specification's point
+
+Printed by `python doc/noise_figures.py` (run of 2026-12-24, tables of the characterisation run of the same day), at tt and 10 kHz, for a gain of 138 dB (R_D = R_F = 3.98 Mohm, C_F = 0.5 pF with T = 1.99 us in a 2 us period). The amplifier is a folded cascode at the plan's starting current split, with gm/ID chosen for this note, not by the sizer: a `pfet_01v8_lvt` pair of L = 1 um at gm/ID = 15 and 0.7 uA per device, `nfet_01v8_lvt` sinks of L = 4 um at gm/ID = 8 and 1 uA, and `pfet_01v8_lvt` loads of L = 4 um at gm/ID = 8 and 0.3 uA. C_P is the C_F bank's largest input load, 27 fF. The common gate's bias devices are `nfet_01v8_lvt` of L = 4 um at gm/ID = 8 and 0.15 uA, which leaves 0.6 V across each R_D.
+
+Amplifier input noise by group (nV/rtHz):
+
+| Group | 27 C white | 27 C flicker | 125 C white | 125 C flicker |
+|---|---|---|---|---|
+| input | 45.5 | 68.0 | 48.9 | 42.9 |
+| sink | 64.0 | 105.4 | 76.6 | 80.2 |
+| load | 24.1 | 13.2 | 28.3 | 11.9 |
+| tail | 0.0 | 0.0 | 0.0 | 0.0 |
+| total | 82.1 | 126.1 | 95.1 | 91.8 |
+
+Input-referred current noise (fA/rtHz), with gm_in = 10.5 uS, C_IN = 14.9 fF at 27 C and 50.6 fF at 125 C, f_cl near 1.4 MHz and a lag of 7.4 % and 7.9 % of T:
+
+| Style | Term | 27 C | 125 C |
+|---|---|---|---|
+| common gate | load resistors | 45.6 | 52.6 |
+| common gate | bias devices | 257.8 | 232.1 |
+| common gate | total | 261.8 | 238.0 |
+| resistive | feedback resistors | 45.6 | 52.6 |
+| resistive | amplifier | 18.9 | 16.6 |
+| resistive | total | 49.4 | 55.1 |
+| capacitive | amplifier | 22.1 | 20.8 |
+| capacitive | aliasing | 34.9 | 41.1 |
+| capacitive | reset | 36.4 | 43.5 |
+| capacitive | total | 55.0 | 63.4 |
+
+This straw-man amplifier misses the 50 fA/rtHz row. The folding sinks dominate: `nfet_01v8_lvt` reads a thermal noise well above the square-law value (gamma near 1.75, see the device tables' note), and at 1 uA their gm is 8 uS against the pair's 10.5 uS. Lowering the sinks' gm/ID to 4 at L = 8 um takes their white part from 64 to 48 nV/rtHz at 27 C but raises their flicker part, since a narrower device has more. The sizer has to trade the sinks' gm against the pair's and the current split, which is the second review's first case.
+
+The reset term alone takes 36 fA/rtHz at 27 C and 44 fA/rtHz at 125 C here, above the 32 and 37 of an ideal node because of C_IN, C_P and the lag.
+
+`odelta noise` prints the same styles for values given on the command line, for example the 125 C column with the amplifier given by its noise:
+
+```
+odelta noise --temp 125 --cin 50.6e-15 --cp 27e-15 --lag 0.157e-6 --fcl 1.36e6 --vn-white 95.1e-9 --vn-flicker 9.18e-6
+```
+
+(`--vn-flicker` is the flicker amplitude at 1 Hz of a 1/f spectrum, here 91.8 nV/rtHz at 10 kHz.) It prints a capacitive total of 63.43 fA/rtHz and a gain of 137.30 dB, the lag's cost before trim.
+
+## Checks
+
+Hand calculations in the tests, each to 0.3 %:
+
+| Case | Figure |
+|---|---|
+| Eq. 4, R_F = 4 Mohm, noiseless amplifier, 27 C | 45.5 fA/rtHz |
+| reset, C_F = 0.5 pF, T = 1.99 us, 2 us period, C_IN + C_P = 0, 27 C and 125 C | 32.3 and 37.3 fA/rtHz |
+| reset, as above with C_IN + C_P = 0.1 pF, 125 C | 40.8 fA/rtHz |
+| Eq. 11, v_n = 10 nV/rtHz, C_F = 0.5 pF, C_IN = 0.1 pF, before aliasing | 1.51 fA/rtHz |
+| aliasing of a 1 MHz loop sampled every 2 us | 2 pi in power, 2.5 in amplitude |
+| C_IN = 0.5 C_F against C_IN = 0 | amplifier and aliasing terms 2.25 times, reset 1.5 times |
+
+Second simulations in ngspice at tt, 27 C and 10 kHz, each TIA built from kit devices, with an ideal current source between the inputs and the noise read as `inoise_spectrum` (`tests/test_noise.py`, run of 2026-12-24):
+
+| TIA | Devices | Equation terms (fA/rtHz) | Equation total | .noise |
+|---|---|---|---|---|
+| common gate | R_D `res_xhigh_po` 1 x 50 um (106 kohm), common-gate `nfet_01v8_lvt` 2/1 um, bias `nfet_01v8_lvt` 2/4 um at V_GS = 0.45 V | load resistors 279.7, bias devices 201.1 | 344.5 | 346.0 |
+| resistive feedback | R_F `res_xhigh_po` 1 x 470 um (1 Mohm), amplifier a pseudo-differential `nfet_01v8_lvt` 2/0.5 um common-source pair with `pfet_01v8_lvt` 2/0.35 um loads | feedback resistors 91.2, amplifier 83.0 | 123.3 | 124.9 |
+
+The resistive case is drawn with gm R_F near 170, because Eq. 4 assumes an ideal amplifier. A first try with gm R_F of 0.47 read 11 % above `.noise`. There the stage refers a drain noise current i_d to the input as i_d/|1 - gm R_F|, while Eq. 4 takes i_d/(gm R_F), 13 % more on the amplifier term.
+
+ngspice gives the body of `res_xhigh_po` no thermal noise. Its value depends on its own voltage, so ngspice builds it as a behavioural element, and only the two head resistors are noisy: a 1 x 50 um resistor of 106 kohm reads 15.4 fA/rtHz against 395 fA/rtHz from 4kT/R. A test keeps that on record. The two TIAs above add the body's noise back with a resistor of the same value in parallel with a noiseless negative conductance, so that DC and AC are untouched. Every bench that relies on the noise of `res_xhigh_po`, such as the crossover stretch row's, must do the same.
