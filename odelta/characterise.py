@@ -198,15 +198,17 @@ def run_one(dev, corner, lengths, temps, folder, progress):
     (folder / "run.sp").write_text(deck(dev, corner, lengths, temps, devices.library()))
     log = folder / "run.log"
     done, lines = [], []
-    with subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True) as proc:
+    # warnings go to stderr, kept apart so that they cannot split a marker line
+    with open(folder / "run.err", "w") as errors, \
+            subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                             stderr=errors, text=True) as proc:
         for line in proc.stdout:
             lines.append(line)
             match = re.match(r"odelta-done (-?\d+)", line)
             if match:
                 done.append(int(match.group(1)))
                 progress.tick(f"{dev.name} {corner} {match.group(1)} C")
-    output = "".join(lines)
+    output = "".join(lines) + (folder / "run.err").read_text()
     log.write_text(output)
     failed = re.search(r"^\s*(Error|ERROR)\b|fatal", output, re.M)
     if proc.returncode != 0 or failed or done != list(temps):

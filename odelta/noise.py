@@ -93,7 +93,10 @@ def capacitive(c_f, c_in, c_p, t_int, period, temp, v_white2, v_flicker2, f_cl, 
             "reset": reset / gain2}
 
 
-# FOLDED CASCODE
+# AMPLIFIER GROUPS
+QUIET = ("tail", "cascode_n", "cascode_p")
+
+
 @dataclass
 class Group:
     device: str
@@ -136,9 +139,6 @@ def amplifier_noise(groups, corner, temp, freq, where=None):
         factor = 0.0 if name in QUIET else 2 / gm_in ** 2
         result[name] = (white * factor, flicker * factor)
     return result, gm_in
-
-
-QUIET = ("tail", "cascode_n", "cascode_p")
 
 
 def folded_cascode(groups, corner, temp, freq, where=None):

@@ -99,3 +99,18 @@ def test_one_corner_builds_a_table_that_reads_back(tmp_path, capsys):
     assert table.lookup("gm_id", corner="tt", temp=27, l=0.6, vds=0.3, vgs=0.4) > 0
     assert not (tmp_path / "runs").exists()
     assert sorted(p.name for p in Path(tmp_path).iterdir()) == ["nfet_03v3_nvt.npz"]
+
+
+def test_a_warning_on_stderr_does_not_split_a_marker(tmp_path, monkeypatch, capsys):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'odelta-done -40'\nprintf 'odelta-don'\necho 'Warning: Eta0' >&2\n"
+                    "echo 'e 27'\necho 'Error: stop here'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    out = tmp_path / "tables"
+    assert main(["characterise", "--device", "nfet_03v3_nvt", "--corner", "ss", "--out", str(out)]) == 1
+    captured = capsys.readouterr()
+    assert "[2 of 3] nfet_03v3_nvt ss 27 C" in captured.out
+    assert "at corner ss, 125 C" in captured.err

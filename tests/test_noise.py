@@ -1,18 +1,15 @@
 import math
-from pathlib import Path
 
 import pytest
 
-from odelta import devices, noise, spice, tables
+from odelta import noise, spice, tables
 from odelta.cli import main
 from odelta.noise import Group, NoiseError
 
-FOLDER = Path(__file__).parents[1] / "build" / "tables"
+from kit import kit_deck, tables_folder
+
 K_B = 1.380649e-23
 
-
-def where():
-    return tables.folder() if tables.folder().is_absolute() else FOLDER
 
 
 def amplitude(terms, term=None):
@@ -127,9 +124,9 @@ def test_folded_cascode_refers_each_group_through_the_input_gm():
               "sink": Group("nfet_01v8_lvt", 4.0, 12, 1.0e-6, 0.25),
               "load": Group("pfet_01v8_lvt", 4.0, 12, 0.3e-6, 0.25),
               "tail": Group("pfet_01v8_lvt", 4.0, 12, 1.4e-6, 0.25)}
-    parts, gm_in = noise.folded_cascode(groups, "tt", 27, 1e4, where())
+    parts, gm_in = noise.folded_cascode(groups, "tt", 27, 1e4, tables_folder())
     assert gm_in == pytest.approx(20 * 0.7e-6, rel=1e-9, abs=0)
-    nfet = tables.load("nfet_01v8_lvt", where())
+    nfet = tables.load("nfet_01v8_lvt", tables_folder())
     point = {"corner": "tt", "temp": 27, "l": 4.0, "vds": 0.25, "gm_id": 12}
     scale = 1.0e-6 / nfet.lookup("id", **point)
     assert parts["sink"][0] == pytest.approx(2 * nfet.lookup("sth", **point) * scale / gm_in ** 2, rel=1e-9, abs=0)
@@ -137,9 +134,6 @@ def test_folded_cascode_refers_each_group_through_the_input_gm():
 
 
 # SECOND SIMULATIONS
-def kit_deck(title, body):
-    return f"* {title}\n.lib \"{devices.library()}\" tt\n.temp 27\n{body}\n.end\n"
-
 
 def xhigh_resistance(folder, w, l, volts):
     body = "\n".join([f"va a 0 {volts}", f"x1 a 0 0 sky130_fd_pr__res_xhigh_po w={w} l={l}",
@@ -165,7 +159,7 @@ def test_xhigh_body_is_noiseless_in_ngspice(tmp_path):
 
 
 def test_common_gate_tia_against_noise_analysis(tmp_path):
-    nfet = tables.load("nfet_01v8_lvt", where())
+    nfet = tables.load("nfet_01v8_lvt", tables_folder())
     w, l, freq = 1, 50, 1e4
     r_d = xhigh_resistance(tmp_path, w, l, 0.05)
     lines = ["vdd vdd 0 1.8", "vcg gcg 0 1.0", "vbn gbn 0 0.45", "iin srcn srcp dc 0 ac 1"]
@@ -187,8 +181,8 @@ def test_common_gate_tia_against_noise_analysis(tmp_path):
 
 
 def test_resistive_feedback_tia_against_noise_analysis(tmp_path):
-    nfet = tables.load("nfet_01v8_lvt", where())
-    pfet = tables.load("pfet_01v8_lvt", where())
+    nfet = tables.load("nfet_01v8_lvt", tables_folder())
+    pfet = tables.load("pfet_01v8_lvt", tables_folder())
     # Eq. 4 assumes a high loop gain: gm R_F near 170 here, so the equation holds within 1 %
     w, l, freq, vbp = 1, 470, 1e4, 1.2
     r_f = xhigh_resistance(tmp_path, w, l, 0.05)
@@ -208,7 +202,7 @@ def test_resistive_feedback_tia_against_noise_analysis(tmp_path):
     load = {"corner": "tt", "temp": 27, "l": 0.35, "vds": 1.8 - drain, "vgs": 1.8 - vbp}
     groups = {"input": Group("nfet_01v8_lvt", 0.5, nfet.lookup("gm_id", **amp), current, drain),
               "load": Group("pfet_01v8_lvt", 0.35, pfet.lookup("gm_id", **load), current, 1.8 - drain)}
-    parts, gm = noise.amplifier_noise(groups, "tt", 27, freq, where())
+    parts, gm = noise.amplifier_noise(groups, "tt", 27, freq, tables_folder())
     v_n2 = sum(white + flicker for white, flicker in parts.values())
     terms = noise.resistive(r_f, nfet.lookup("cgg", **amp), v_n2, freq, 27)
     assert amplitude(terms) == pytest.approx(spice.printed(output, "tia"), rel=0.1, abs=0)

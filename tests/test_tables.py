@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,28 +6,26 @@ import pytest
 from odelta import characterise, devices, spice, tables
 from odelta.tables import DeviceTable, TableError
 
-FOLDER = Path(__file__).parents[1] / "build" / "tables"
+from kit import kit_deck, tables_folder
+
 
 
 @pytest.fixture(scope="module")
 def nfet():
-    return tables.load("nfet_01v8_lvt", tables.folder() if tables.folder().is_absolute() else FOLDER)
+    return tables.load("nfet_01v8_lvt", tables_folder())
 
 
 @pytest.fixture(scope="module")
 def pfet():
-    return tables.load("pfet_01v8_lvt", tables.folder() if tables.folder().is_absolute() else FOLDER)
+    return tables.load("pfet_01v8_lvt", tables_folder())
 
-
-def where():
-    return tables.folder() if tables.folder().is_absolute() else FOLDER
 
 
 # WHOLE SET
 def test_all_45_tables_are_built():
     count = 0
     for name, dev in devices.DEVICES.items():
-        table = tables.load(name, where())
+        table = tables.load(name, tables_folder())
         assert table.corners == list(devices.CORNERS)
         assert table.temps == [float(t) for t in devices.TEMPS]
         bins = devices.model_bins(dev)
@@ -178,13 +175,10 @@ def test_interrupted_write_leaves_no_table(tmp_path, monkeypatch):
 
 
 # SECOND SIMULATIONS
-def kit_deck(title, body):
-    return f"* {title}\n.lib \"{devices.library()}\" tt\n.temp 27\n{body}\n.end\n"
-
 
 @pytest.mark.parametrize("name", ["nfet_01v8_lvt", "pfet_01v8_lvt"])
 def test_conductances_match_finite_differences_of_the_drain_current(tmp_path, name):
-    table = tables.load(name, where())
+    table = tables.load(name, tables_folder())
     dev = devices.device(name)
     pol, vgs, vds, vsb, step = dev.polarity, 0.6, 0.3, 0.2, 1e-3
     current = f"@m.x1.{dev.inner}[id]"
@@ -213,7 +207,7 @@ def test_conductances_match_finite_differences_of_the_drain_current(tmp_path, na
 
 @pytest.mark.parametrize("name, load", [("nfet_01v8_lvt", 5e3), ("pfet_01v8_lvt", 2e4)])
 def test_thermal_noise_matches_a_common_source_stage(tmp_path, name, load):
-    table = tables.load(name, where())
+    table = tables.load(name, tables_folder())
     dev = devices.device(name)
     pol, vgs, vds, vsb, freq = dev.polarity, 0.9, 0.6, 0.4, 1e6
     point = {"corner": "tt", "temp": 27, "l": 1, "vds": vds, "vsb": vsb, "vgs": vgs}
@@ -242,7 +236,7 @@ CGD_MISS = pytest.mark.xfail(strict=True, reason="odelta:miss:pfet_cgd_saturatio
 @pytest.mark.parametrize("name, vgs", [("nfet_01v8_lvt", 0.3), ("nfet_01v8_lvt", 0.9), ("pfet_01v8_lvt", 0.3),
                                        pytest.param("pfet_01v8_lvt", 0.9, marks=CGD_MISS)])
 def test_gate_capacitances_match_an_ac_run(tmp_path, name, vgs):
-    table = tables.load(name, where())
+    table = tables.load(name, tables_folder())
     dev = devices.device(name)
     pol, vds, vsb, freq = dev.polarity, 0.6, 0.2, 1e6
     omega = 2 * math.pi * freq
@@ -265,7 +259,7 @@ def test_gate_capacitances_match_an_ac_run(tmp_path, name, vgs):
 
 
 def test_noise_where_the_kit_gives_none_fails():
-    table = tables.load("nfet_03v3_nvt", where())
+    table = tables.load("nfet_03v3_nvt", tables_folder())
     with pytest.raises(TableError, match="the model gives no sth for nfet_03v3_nvt"):
         table.lookup("sth", corner="tt", temp=27, l=0.5, vds=0.05, vgs=1.8)
     assert table.lookup("sth", corner="tt", temp=27, l=0.5, vds=0.6, vgs=1.8) > 0
