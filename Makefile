@@ -11,7 +11,9 @@ endef
 JOBS ?= $(shell nproc)
 TABLES = build/tables/.done
 
-.PHONY: all setup tables bench-tables netlist cells layout test signoff check clean
+DESIGN = build/tia/design.json
+
+.PHONY: all setup tables bench-tables size netlist cells layout test signoff check clean
 
 all: netlist layout signoff
 
@@ -32,17 +34,23 @@ bench-tables: setup
 	@start=$$(date +%s); $(ODELTA) characterise --out build/bench-tables --jobs $(JOBS) >/dev/null \
 		|| exit 1; echo "bench-tables: 45 tables in $$(( $$(date +%s) - start )) s on $(JOBS) cores"
 
+# sized TIA, from the tables and specs/tia.toml
+size: $(DESIGN)
+
+$(DESIGN): $(TABLES) specs/tia.toml signoff/tia.limits.toml odelta/sizing.py odelta/noise.py odelta/tables.py
+	$(call stage,size,$(ODELTA) size specs/tia.toml --out $@)
+
 # fresh netlists for the rebuilt check; `make cells` refreshes the committed ones
-netlist: setup
+netlist: setup $(DESIGN)
 	$(call stage,netlist,$(ODELTA) netlist --out build/cells)
 
-cells: setup
+cells: setup $(DESIGN)
 	$(ODELTA) netlist --out cells
 
 layout: setup
 	$(call stage,layout,$(ODELTA) layout --out build/gds)
 
-test: setup $(TABLES)
+test: setup $(TABLES) $(DESIGN)
 	$(call stage,test,$(PYTHON) -m pytest -q)
 
 signoff: netlist layout

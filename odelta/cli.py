@@ -10,8 +10,7 @@ from .tables import TableError
 from .layout.tech import check_kit
 
 
-def _selected(names):
-    known = cells.registry()
+def _selected(names, known):
     for name in names:
         if name not in known:
             raise SystemExit(f"odelta: no cell '{name}'; cells are {', '.join(known)}")
@@ -19,14 +18,14 @@ def _selected(names):
 
 
 def run_netlist(args):
-    for name, describe in _selected(args.cell):
+    for name, describe in _selected(args.cell, cells.registry(args.design)):
         path = netlist.write(describe(), args.out)
         print(f"netlist {name}: {path}")
 
 
 def run_layout(args):
     from .layout import draw
-    for name, describe in _selected(args.cell):
+    for name, describe in _selected(args.cell, cells.drawn()):
         path = draw.write(describe(), Path(args.out) / f"{name}.gds")
         print(f"layout {name}: {path}")
 
@@ -34,6 +33,17 @@ def run_layout(args):
 def run_characterise(args):
     from . import characterise
     characterise.characterise(args.out, args.device, args.corner or None, args.temp or None, args.jobs)
+
+
+def run_size(args):
+    from . import sizing
+    design, table = sizing.run(args.spec, args.out)
+    print(table)
+    print(f"gain boosting: {'used' if design['gain_boosting']['used'] else 'not used'}, "
+          f"{design['gain_boosting']['why']}")
+    for miss in design["misses"]:
+        print(f"miss: {miss}")
+    print(f"design: {args.out}")
 
 
 def run_noise(args):
@@ -67,6 +77,7 @@ def main(argv=None):
     step = commands.add_parser("netlist", help="write cells/*.spice")
     step.add_argument("cell", nargs="*")
     step.add_argument("--out", default="cells")
+    step.add_argument("--design", default="build/tia/design.json", help="sized design for ota and tia")
     step.set_defaults(run=run_netlist)
 
     step = commands.add_parser("layout", help="write build/gds/*.gds")
@@ -81,6 +92,11 @@ def main(argv=None):
     step.add_argument("--temp", action="append", type=int, help="one temperature in C (repeat for more)")
     step.add_argument("--jobs", type=int, help="parallel ngspice runs; the usable cores by default")
     step.set_defaults(run=run_characterise)
+
+    step = commands.add_parser("size", help="size the TIA into build/tia/design.json")
+    step.add_argument("spec")
+    step.add_argument("--out", default="build/tia/design.json")
+    step.set_defaults(run=run_size)
 
     step = commands.add_parser("noise", help="input-referred noise of the three TIA styles")
     for flag, default, text in (

@@ -133,6 +133,11 @@ def amplifier_noise(groups, corner, temp, freq, where=None):
         if group.device not in loaded:
             loaded[group.device] = tables.load(group.device, where)
         raw[name] = drain_noise(group, loaded[group.device], corner, temp, freq)
+    return refer(raw)
+
+
+def refer(raw):
+    """{group: (gm, white, flicker)} of one device each to the differential input, V^2/Hz."""
     gm_in = raw["input"][0]
     result = {}
     for name, (_, white, flicker) in raw.items():

@@ -192,6 +192,21 @@ class DeviceTable:
             found.append(vgs[peak + j - 1] + t * (vgs[peak + j] - vgs[peak + j - 1]))
         return found[0] if np.ndim(gm_id) == 0 else np.array(found)
 
+    def vgs_for_current(self, current, corner, temp, l, vds, vsb=0.0):
+        """V_GS at which one reference-width device carries current (A), on the rising I_D curve."""
+        curve = self.curve("id", corner, temp, l, vds, vsb)
+        vgs = self.axes["vgs"]
+        if not curve[0] < current <= curve[-1]:
+            raise TableError(f"I_D = {current:g} A is outside the table's range {curve[0]:.3g} to {curve[-1]:.3g} A "
+                             f"at L = {l:g} um, V_DS = {vds:g} V, V_SB = {vsb:g} V")
+        j = int(np.argmax(curve >= current))
+        a, b = curve[j - 1], curve[j]
+        if a > 0 and b > 0:
+            t = math.log(current / a) / math.log(b / a)
+        else:
+            t = (current - a) / (b - a)
+        return vgs[j - 1] + t * (vgs[j] - vgs[j - 1])
+
     # LOOKUP
     def lookup(self, out, *, corner, temp, l, vds, vsb=0.0, vgs=None, gm_id=None, freq=1.0):
         """out (a quantity, a ratio such as gm_id, or ft, gamma, vgs) at V_GS or at gm/ID.

@@ -30,9 +30,16 @@ class Cell:
     devices: list = field(default_factory=list)
     pattern: list = None
     about: dict = field(default_factory=dict)
+    children: list = field(default_factory=list)
 
 
-
-def registry():
+def drawn():
     from . import cf_bank, input_pair
     return {"cf_bank": cf_bank.describe, "input_pair": input_pair.describe}
+
+
+def registry(design=None):
+    """Every cell with a netlist; ota and tia are read from the sized design."""
+    from . import ota, tia
+    path = design or ota.DESIGN
+    return {**drawn(), "ota": lambda: ota.describe(ota.load(path)), "tia": lambda: tia.describe(ota.load(path))}

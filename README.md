@@ -1,6 +1,6 @@
 # ODELTA
 
-ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables and its tiler draws the C_F bank and the input pair; everything else of the plan stands in `signoff/pending`.
+ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables, sizes the TIA and writes its netlists, and its tiler draws the C_F bank and the input pair; everything else of the plan stands in `signoff/pending`.
 
 ## Use
 
@@ -8,10 +8,10 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | sets up `.venv`, writes every netlist and layout from source, then runs `signoff run signoff/tia.toml` |
-| `make check` | sets up `.venv`, builds the gm/ID tables, runs the tests, then everything that `make` runs |
+| `make` | sets up `.venv`, builds the gm/ID tables, sizes the TIA, writes every netlist and layout from source, then runs `signoff run signoff/tia.toml` |
+| `make check` | sets up `.venv`, builds the gm/ID tables, sizes the TIA, runs the tests, then everything that `make` runs |
 
-Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description. `make tables` builds the 45 gm/ID tables into `build/tables` (`odelta characterise`, notes in `doc/characterisation.md`), and `make bench-tables` rebuilds them elsewhere and prints the wall time and core count. `odelta noise` prints the input-referred noise of the three TIA styles for values given on its command line (notes in `doc/noise.md`).
+Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description. `make tables` builds the 45 gm/ID tables into `build/tables` (`odelta characterise`, notes in `doc/characterisation.md`), and `make bench-tables` rebuilds them elsewhere and prints the wall time and core count. `make size` (`odelta size specs/tia.toml`) sizes the TIA into `build/tia/design.json` and prints its rows at every corner with each miss (notes in `doc/sizing.md`). `odelta noise` prints the input-referred noise of the three TIA styles for values given on its command line (notes in `doc/noise.md`).
 
 ## Tools
 
@@ -28,7 +28,8 @@ Every package named in the plan so far is served under its own name; none was re
 
 | Folder | Contents |
 |---|---|
-| `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `noise.py` (noise equations), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
+| `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `noise.py` (noise equations), `sizing.py` (the sizer), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
+| `specs/` | sizing inputs |
 | `cells/` | schematic netlists written by `odelta netlist` (committed, rebuilt and compared by sign-off) |
 | `benches/` | ngspice decks that sign-off runs |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
@@ -41,4 +42,5 @@ Every package named in the plan so far is served under its own name; none was re
 |---|---|---|---|
 | `cf_bank` | both sides' C_F: four fixed `cap_mim_m3_1` units each in one common-centroid array (ABBA over BAAB), five binary trim capacitors per side hung from the output and switched to the input node or to `vcmi` by `nfet_01v8_lvt` pairs, a ring of dummy units and a p+ guard ring (notes in `doc/cf_bank.md`) | `cells/cf_bank.spice` | `build/gds/cf_bank.gds` |
 | `input_pair` | two `pfet_01v8_lvt` of W = 20 um, L = 1 um in two-finger units on ABBA over BAAB, shared source, dummy ring, n+ guard ring in the n-well | `cells/input_pair.spice` | `build/gds/input_pair.gds` |
-| `tia` | not drawn yet | | |
+| `ota` | folded cascode with its bias network, sized by `odelta size` | `cells/ota.spice` | not drawn yet |
+| `tia` | `ota`, `cf_bank`, reset switches with dummies, SC-CMFB and trim inverters | `cells/tia.spice` | not drawn yet |
