@@ -6,15 +6,15 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import devices, noise, tables
-from .cells import cf_bank, mim_capacitance
+from .cells import MIM_CA, MIM_DW, cf_bank, mim_capacitance
 
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19
 TARGET_DB = 20 * math.log10(7.96e6)
 ROWS = ("gain", "noise", "current", "loop_gain", "phase_margin", "nonlinearity")
 # kit cap corners: ca (F/um^2) and dw (um) of cap_mim_m3_1
-MIM_CORNERS = {"nom": (2.0e-15, 0.15), "high": (2.0e-15 + 2.3e-16, 0.15 + 0.095),
-               "low": (2.0e-15 - 2.2e-16, 0.15 - 0.095)}
+MIM_CORNERS = {"nom": (MIM_CA, MIM_DW), "high": (MIM_CA + 2.3e-16, MIM_DW + 0.095),
+               "low": (MIM_CA - 2.2e-16, MIM_DW - 0.095)}
 
 
 class SizingError(ValueError):

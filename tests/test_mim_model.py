@@ -55,3 +55,10 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
     with pytest.raises(spice.SpiceError, match="no model library"):
         spice.kit_library()
+
+
+def test_sizer_cap_corners_are_the_simulated_ones():
+    from odelta import sizing
+    # the two cases above hold these against ngspice
+    assert sizing.MIM_CORNERS["high"] == pytest.approx((CAP_HIGH["ca"], CAP_HIGH["dw"]), rel=1e-12, abs=0)
+    assert sizing.MIM_CORNERS["low"] == pytest.approx((CAP_LOW["ca"], CAP_LOW["dw"]), rel=1e-12, abs=0)
