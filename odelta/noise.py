@@ -2,8 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import tables
-
-K_B = 1.380649e-23
+from .tables import K_B
 
 
 class NoiseError(ValueError):

@@ -3,12 +3,13 @@ import json
 import math
 import tomllib
 from dataclasses import asdict, dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from . import devices, noise, tables
 from .cells import MIM_CA, MIM_DW, cf_bank, mim_capacitance
 
-K_B = 1.380649e-23
+K_B = noise.K_B
 Q_E = 1.602176634e-19
 TARGET_DB = 20 * math.log10(7.96e6)
 ROWS = ("gain", "noise", "current", "loop_gain", "phase_margin", "nonlinearity")
@@ -196,13 +197,16 @@ def cap_setting(corner):
     return corner.get("cap", "nom")
 
 
+@lru_cache(maxsize=None)
+def fixed_units():
+    return sum(1 for d in cf_bank.describe().devices if d.name.startswith("CU") and d.nets[0] == "ina")
+
+
 def c_f(code, cap):
     ca, dw = MIM_CORNERS[cap]
-    bank = cf_bank.describe()
     unit = mim_capacitance(cf_bank.CF_UNIT_SIDE, cf_bank.CF_UNIT_SIDE, ca, dw)
     trims = [mim_capacitance(cf_bank.trim_side(b), cf_bank.trim_side(b), ca, dw) for b in range(cf_bank.TRIM_BITS)]
-    fixed = sum(1 for d in bank.devices if d.name.startswith("CU") and d.nets[0] == "ina")
-    return fixed * unit + sum(t for b, t in enumerate(trims) if code >> b & 1)
+    return fixed_units() * unit + sum(t for b, t in enumerate(trims) if code >> b & 1)
 
 
 def evaluate(spec, devs, groups, corner, temp=None):
@@ -274,6 +278,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
         margins["cascode_n"] = min(margins.get("cascode_n", math.inf), saturation(cn))
         margins["cascode_p"] = min(margins.get("cascode_p", math.inf), saturation(cp))
     a_0 = min(gains.values())
+    _, cn, cp = r_out(lv["vcmo"])
 
     # capacitances
     c_in = ops["input"]["cgg"]

@@ -7,7 +7,7 @@ import numpy as np
 
 from .characterise import DC, NOISE
 
-K_B = 1.380649e-23
+K_B = 1.380649e-23  # J/K
 META = ("device", "kit", "w", "corners", "temps", "l", "vsb", "vds", "vds_noise", "vgs", "models", "ef")
 AXIS_NAMES = {"l": "L (um)", "vsb": "V_SB (V)", "vds": "V_DS (V)", "vds_noise": "V_DS of the noise axis (V)",
               "vgs": "V_GS (V)"}

@@ -23,7 +23,7 @@ The length points are read from the model file each time: every bin edge that ho
 
 Voltages are magnitudes, so a pfet point at V_GS = 0.5 V has its gate 0.5 V below its source and its body V_SB above it.
 
-The noise axis of V_DS is shorter than the DC one because each `.noise` run costs about 4 ms against well under 1 ms for a DC point. On the full V_DS axis the noise alone would take about 28 minutes of one core for the 45 tables, nearly three times the budget of the whole characterisation. Noise varies slowly with V_DS in saturation, and the points are densest where the stacked devices of the TIA sit (0.1 to 0.4 V).
+The noise axis of V_DS is shorter than the DC one because each `.noise` run costs about 4 ms against well under 1 ms for a DC point (timed on probe decks of 17 instances on 2026-12-24). On the full V_DS axis the noise alone would take about 28 minutes of one core for the 45 tables, nearly three times the budget of the whole characterisation. Noise varies slowly with V_DS in saturation, and the points are densest where the stacked devices of the TIA sit (0.1 to 0.4 V).
 
 ## Quantities
 
@@ -38,7 +38,7 @@ The noise axis of V_DS is shorter than the DC one because each `.noise` run cost
 | `sth` | drain current thermal noise density | A^2/Hz |
 | `sfl` | drain current flicker noise density at 1 Hz | A^2/Hz |
 
-All are for the reference width. BSIM4's own `cgg`, `cgs`, `cgd` and `cdd` leave out the overlap capacitances, which it reports as `cgso`, `cgdo` and `cgbo`, so the table adds them back. Without them `cgg` of a 2/1 um nfet at V_GS = 0 reads 3.8 fF against 4.8 fF from an AC run. ngspice reports a pfet's current, threshold and saturation voltage as magnitudes, and the table keeps them so.
+All are for the reference width. BSIM4's own `cgg`, `cgs`, `cgd` and `cdd` leave out the overlap capacitances, which it reports as `cgso`, `cgdo` and `cgbo`, so the table adds them back. Without them `cgg` of a 2/1 um nfet at V_GS = 0 read 3.8 fF against 4.8 fF from an AC run (probe deck of 2026-12-24, tt, 27 C, V_DS = 0.6 V, not kept). ngspice reports a pfet's current, threshold and saturation voltage as magnitudes, and the table keeps them so.
 
 Flicker noise at another frequency is `sfl / f^ef`. The kit's cards give ef = 1.2 for `nfet_01v8_lvt`, 0.88 for `pfet_01v8_lvt` and 1.0 for `nfet_03v3_nvt`.
 

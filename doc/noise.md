@@ -79,6 +79,6 @@ Second simulations in ngspice at tt, 27 C and 10 kHz, each TIA built from kit de
 | common gate | R_D `res_xhigh_po` 1 x 50 um (106 kohm), common-gate `nfet_01v8_lvt` 2/1 um, bias `nfet_01v8_lvt` 2/4 um at V_GS = 0.45 V | load resistors 279.7, bias devices 201.1 | 344.5 | 346.0 |
 | resistive feedback | R_F `res_xhigh_po` 1 x 470 um (1 Mohm), amplifier a pseudo-differential `nfet_01v8_lvt` 2/0.5 um common-source pair with `pfet_01v8_lvt` 2/0.35 um loads | feedback resistors 91.2, amplifier 83.0 | 123.3 | 124.9 |
 
-The resistive case is drawn with gm R_F near 170, because Eq. 4 assumes an ideal amplifier. A first try with gm R_F of 0.47 read 11 % above `.noise`. There the stage refers a drain noise current i_d to the input as i_d/|1 - gm R_F|, while Eq. 4 takes i_d/(gm R_F), 13 % more on the amplifier term.
+The resistive case is drawn with gm R_F near 170, because Eq. 4 assumes an ideal amplifier. An earlier draft of this test (2026-12-24), with gm R_F of 0.47, read 11 % above `.noise`. There the stage refers a drain noise current i_d to the input as i_d/|1 - gm R_F|, while Eq. 4 takes i_d/(gm R_F), 13 % more on the amplifier term.
 
 ngspice gives the body of `res_xhigh_po` no thermal noise. Its value depends on its own voltage, so ngspice builds it as a behavioural element, and only the two head resistors are noisy: a 1 x 50 um resistor of 106 kohm reads 15.4 fA/rtHz against 395 fA/rtHz from 4kT/R. A test keeps that on record. The two TIAs above add the body's noise back with a resistor of the same value in parallel with a noiseless negative conductance, so that DC and AC are untouched. Every bench that relies on the noise of `res_xhigh_po`, such as the crossover stretch row's, must do the same.

@@ -21,9 +21,9 @@
 
 ## How each group is chosen
 
-The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA so that the current row holds at the 1.8 V corners: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: a first cut with 5 um fingers read a tail current 19 % below the table in ngspice, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. Each mirror's current, each node voltage and each device's operating point are read from the tables at its own V_DS and V_SB.
+The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. Each mirror's current, each node voltage and each device's operating point are read from the tables at its own V_DS and V_SB.
 
-A search over the input pair (L = 1 or 2 um, gm/ID = 15 or 20), the sinks and the loads (L = 4 or 8 um, gm/ID = 10 or 14) keeps the candidate whose least margin is largest. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The cascodes use L = 4 um, the nfet at gm/ID = 20 and the pfet at 15. The sinks and loads keep 0.18 V at the design point (`stack_vds`). Of 0.16, 0.18, 0.2 and 0.22 V, 0.18 V gave the best worst-case loop gain: 56.3 dB, against 44.5 dB at 0.22 V.
+A search over the input pair (L = 1 or 2 um, gm/ID = 15 or 20), the sinks and the loads (L = 4 or 8 um, gm/ID = 10 or 14) keeps the candidate whose least margin is largest. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The cascodes use L = 4 um, the nfet at gm/ID = 20 and the pfet at 15. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on this tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept.
 
 Per corner the sizer computes:
 
@@ -39,7 +39,7 @@ Per corner the sizer computes:
 - The saturation margin V_DS - (4 U_T + overdrive) of every device.
 - Reset settling at ss_cold and sf_cold, and the input switch's leakage at ff_hot.
 
-Gain boosting was not used. The loop gain is short by up to 16.1 dB, and boosting amplifiers are not built yet. The output says so.
+Gain boosting was not used. The loop gain is short by up to 13.1 dB, and boosting amplifiers are not built yet. The output says so.
 
 ## The sized design
 
@@ -48,38 +48,38 @@ From `odelta size specs/tia.toml`, run of 2026-12-24 on this tree (tables of the
 | Group | Device | W (um) | L (um) | Fingers | I_D (uA) | gm/ID at tt, 27 C |
 |---|---|---|---|---|---|---|
 | input | `pfet_01v8_lvt` | 4.92 | 1 | 3 | 0.675 | 15 |
-| tail | `pfet_01v8_lvt` | 30.45 | 4 | 15 | 1.35 | 14 |
-| sink | `nfet_01v8_lvt` | 4.59 | 8 | 3 | 0.975 | 14 |
+| tail | `pfet_01v8_lvt` | 57.4 | 8 | 28 | 1.35 | 14 |
+| sink | `nfet_01v8_lvt` | 4.74 | 8 | 3 | 0.975 | 14 |
 | cascode_n | `nfet_01v8_lvt` | 2.5 | 4 | 2 | 0.3 | 20 |
 | cascode_p | `pfet_01v8_lvt` | 8.5 | 4 | 5 | 0.3 | 15 |
-| load | `pfet_01v8_lvt` | 7.44 | 4 | 4 | 0.3 | 14 |
-| bias_n, mirror_n | `nfet_01v8_lvt` | 0.55 | 12.71 | 1 | 0.08 | 13.8 |
-| bias_p | `pfet_01v8_lvt` | 1.88 | 4 | 1 | 0.08 | 14.1 |
-| bias_cn | `nfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.17 | 7.3 |
-| mirror_p | `pfet_01v8_lvt` | 4.0 | 4 | 2 | 0.17 | 14.1 |
-| bias_cp | `pfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.029 | 7.6 |
-| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.029 | 13.7 |
+| load | `pfet_01v8_lvt` | 14.14 | 8 | 7 | 0.3 | 14 |
+| bias_n, mirror_n | `nfet_01v8_lvt` | 0.57 | 12.71 | 1 | 0.08 | 13.9 |
+| bias_p | `pfet_01v8_lvt` | 3.6 | 8 | 2 | 0.08 | 14.2 |
+| bias_cn | `nfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.142 | 7.9 |
+| mirror_p | `pfet_01v8_lvt` | 6.4 | 8 | 4 | 0.142 | 14.2 |
+| bias_cp | `pfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.024 | 8.1 |
+| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.024 | 13.8 |
 | output reset | `nfet_01v8_lvt` | 10 | 0.15 | 4 | | |
 | input reset | `nfet_01v8_lvt` | 2 | 0.25 | 1 | | |
 | CMFB switches | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
 
-The input reset switch is 2/0.25 um. At 0.15 um and 5 um it leaked 369 pA at ff_hot, more than the 50 pA that is 0.1 % of full scale.
+The input reset switch is 2/0.25 um. An earlier sizing run of the same day with a 5/0.15 um switch predicted 369 pA of leakage at ff_hot, more than the 50 pA that is 0.1 % of full scale.
 
 Predicted rows:
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 137 to 139 | 138.01 | 138.04 | 137.88 | 137.92 | 137.91 | 137.94 | 137.89 | 137.91 |
-| noise (fA/rtHz) | at most 50 | 56.39 | 56.42 | 49.86 | 66.64 | 66.20 | 49.77 | 49.77 | 66.94 |
-| current (uA) | at most 2.5 | 2.45 | 2.29 | 2.21 | 2.39 | 2.30 | 2.47 | 2.20 | 2.46 |
-| loop gain (dB) | at least 70 | 66.63 | 63.76 | 65.64 | 56.39 | 59.73 | 66.94 | 65.82 | 53.88 |
-| phase margin (deg) | at least 60 | 85.78 | 85.80 | 85.14 | 86.18 | 85.98 | 85.30 | 85.17 | 86.28 |
-| nonlinearity (%) | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.01 | 0.01 | 0.00 | 0.00 | 0.02 |
-| trim code | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 31 |
+| gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
+| noise (fA/rtHz) | at most 50 | 56.36 | 56.35 | 49.89 | 66.84 | 66.32 | 49.91 | 49.80 | 66.88 |
+| current (uA) | at most 2.5 | 2.37 | 2.24 | 2.17 | 2.30 | 2.25 | 2.40 | 2.17 | 2.34 |
+| loop gain (dB) | at least 70 | 65.29 | 64.16 | 64.64 | 59.00 | 61.58 | 65.13 | 64.78 | 56.94 |
+| phase margin (deg) | at least 60 | 85.25 | 85.25 | 84.60 | 85.61 | 85.40 | 84.81 | 84.64 | 85.68 |
+| nonlinearity (%) | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.01 | 0.01 | 0.00 | 0.00 | 0.01 |
+| trim code | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
 
-The current at tt, 1.8 V and 125 C is 2.47 uA. The least saturation margin is -96 mV, at fs_hot, where the sinks and both cascodes leave saturation at the ends of the swing. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
+The current at tt, 1.8 V and 125 C is 2.38 uA. The least saturation margin is -89 mV, at fs_hot. The sinks miss it by up to 85 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
 
-Misses: noise at five corners (worst 66.94 fA/rtHz at fs_hot), loop gain at all eight (worst 53.88 dB at fs_hot), and saturation at the hot corners. The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 66.88 fA/rtHz at fs_hot), loop gain at all eight (worst 56.94 dB at fs_hot), and saturation at every corner, worst at the hot ones. The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
 - The cascode-bias diodes are narrow, long devices in moderate inversion. They do not follow the weak-inversion cascodes over temperature, so at 125 C the folding node rises and the cascodes leave saturation at the swing ends. A bias that replicates the cascode at its own density, or gain boosting, is the next step.
 - The `nfet_01v8_lvt` sinks carry most of the noise. Their gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set it.
@@ -87,4 +87,4 @@ Misses: noise at five corners (worst 66.94 fA/rtHz at fs_hot), loop gain at all 
 
 ## Check against ngspice
 
-`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. On this design it reads 70.9 dB of A_0 against the sizer's 70.6 dB at the centre of the swing, 1.62 MHz of unity-gain frequency against 1.74 MHz, and 14.7 fF of input capacitance against 14.6 fF. The tail, load and sink currents agree within 2 % (tolerances 20 % and 10 %; run of 2026-12-24).
+`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. On this design it reads 70.0 dB of A_0 against the sizer's 68.5 dB at the centre of the swing, which is 19.6 % in linear terms, close to the test's 20 % bound. It reads 1.49 MHz of unity-gain frequency against 1.63 MHz and 14.1 fF of input capacitance against 14.0 fF. The tail, load and sink currents agree within 3 % (tolerances 20 % and 10 %; run of 2026-12-24).
