@@ -17,11 +17,11 @@ First review
    * - 1
      - A transmission-gate reset switch from a 1.2 V supply cannot settle the output in 10 ns at ss and -40 C.
      - Reset bench at ss_cold and sf_cold (residue below 0.1 % after 10 ns); gain bench with +I, +I, -I, -I.
-     - Not built. The switches, the TIA and both benches do not exist yet.
+     - Built on the schematic. ``benches/reset.sp`` at trim code 31 leaves at most 0.017 % at ss_cold and sf_cold and 0.036 % at ss_hot, held at 0.1 % by a goal in ``signoff/tia.toml``. ``benches/gain.sp`` prints the difference of the two +I periods, at most 242 uV of a 309 mV output (fs_hot), which comes from the common-mode state, not the reset (sign-off run of 2026-12-25). The leakage check at ff_hot is still the sizer's (26 pA). The extracted TIA is not laid out.
    * - 2
      - No fixed C_F meets the 2 dB gain window, because the MIM moves by +14.2 % and -13.1 % and the integration lag adds 5 % to 13 %.
      - MIM unit at the cap high and cap low corners against a hand calculation from the kit's parameters; gain bench at ss_cold, ff_hot and ff_cold with the trim code printed; extra-unit fault at tt.
-     - Partly built. ``tests/test_mim_model.py`` runs the unit at tt, cap high and cap low in ngspice against the model's own formula. ``cf_bank`` carries a five-bit switched trim, and the ``cf_trim_*`` rows of ``signoff/tia.toml`` check its coverage on the extracted layout at every corner. The gain bench and the fault are not built.
+     - Partly built. ``tests/test_mim_model.py`` runs the unit at tt, cap high and cap low in ngspice against the model's own formula. ``cf_bank`` carries a five-bit switched trim, and the ``cf_trim_*`` rows of ``signoff/tia.toml`` check its coverage on the extracted layout at every corner. ``benches/gain.sp`` searches the code at 27 C at every corner and prints it; on the schematic the gain reads 137.70 dB to 138.02 dB, with codes 0 at the three cap-high corners and 28 or 29 at the cap-low ones (sign-off run of 2026-12-25). The extra-unit fault is not built, because it is planted in the tiler and only the extracted TIA can show it.
    * - 3
      - Reset noise is kT (C_F + C_IN + C_P), not kT C_F.
      - Transient of the reset sources alone at C_IN + C_P = 0 and 0.3 pF; reset source size against integrated ``.noise``; noise bench at ff_hot and ss_hot.
@@ -37,11 +37,11 @@ First review
    * - 6
      - A sizer that stops on an unmet row leaves nothing to draw or sign off.
      - Unreachable limit still writes a design; missing table exits non-zero naming the file; a point with no solution counts as a miss.
-     - Not built.
+     - Partly built. ``tests/test_sizing.py`` puts a limit just past the sized design and finds the design written with the miss listed, and a missing table raises an error naming the file. ``odelta predict``, whose points count as misses when they do not size, is not built.
    * - 7
      - gm/gds read at 0.6 V overstates the loop gain at 1.2 V.
      - Loop bench at ff_hot and fs_hot; the sizer's A_0 against an open-loop ``.ac`` of the schematic.
-     - Not built.
+     - Partly built. ``tests/test_sizing.py`` runs ``ota`` open-loop at tt, 1.8 V, and reads 70.0 dB of A_0 against the sizer's 68.5 dB at the centre of the swing. The loop bench is not built.
    * - 8
      - The CI budget left out the noise transients.
      - Timed noise bench on the extracted TIA at tt; ``make check`` timed on two cores.

@@ -160,10 +160,16 @@ def choose(spec, devs, choice):
     return groups
 
 
+def longest(table):
+    """The longest L inside the model bins: ngspice in HSPICE mode, as sign-off runs it, finds no bin
+    for an L on the top edge of the last one."""
+    return round(float(table.axes["l"][-1]) * 0.99, 2)
+
+
 def narrow_diode(devs, name, device, vgs, w=0.42):
     """The longest diode of width w, with the current that puts it at vgs."""
     table = devs.tables[device]
-    l = float(table.axes["l"][-1])
+    l = longest(table)
     current = table.lookup("id", corner="tt", temp=27, l=l, vds=vgs, vgs=vgs) * w / table.w
     gm_id = table.lookup("gm_id", corner="tt", temp=27, l=l, vds=vgs, vgs=vgs)
     return Group(name, device, l, w, 1, current, round(gm_id, 2))
@@ -173,7 +179,7 @@ def diode_for(devs, name, device, vgs, current, l):
     """A device that carries current at vgs with V_DS = vgs; lengthened where the width would
     fall below 0.42 um."""
     table = devs.tables[device]
-    lengths = [x for x in table.axes["l"] if x >= l - 1e-9]
+    lengths = [x for x in table.axes["l"][:-1] if x >= l - 1e-9] + [longest(table)]
     for length in lengths:
         per_ref = table.lookup("id", corner="tt", temp=27, l=length, vds=vgs, vgs=vgs)
         w = current * table.w / per_ref

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -17,12 +18,19 @@ def kit_library():
         raise SpiceError(str(error)) from None
 
 
-def run(deck, folder, name="run", timeout=600):
-    """Run a deck with ngspice -b in folder; returns the printed output."""
+# the kit's models want HSPICE compatibility, which also finds no bin for an L on a bin's top edge;
+# numdgt keeps times that the benches' control sections substitute with $& exact
+KIT_INIT = ("set ngbehavior=hsa", "set numdgt=10")
+
+
+def run(deck, folder, name="run", timeout=600, init=()):
+    """Run a deck with ngspice -b in folder, with init as its .spiceinit; returns the printed output."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if init:
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
@@ -39,7 +47,13 @@ def run(deck, folder, name="run", timeout=600):
 
 def printed(output, name):
     """The value of a 'name = value' line in ngspice output."""
-    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.MULTILINE)
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
     if not match:
         raise SpiceError(f"ngspice printed no value for {name}")
-    return float(match.group(1))
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SpiceError(f"ngspice printed {match.group(1)!r} for {name}") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"ngspice printed {match.group(1)!r} for {name}")
+    return value

@@ -5,10 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from odelta import cells, netlist
+from odelta import cells, devices, netlist
 from odelta.cells import MIM, NFET_LVT, PFET_LVT
 
 ALLOWED = {MIM, NFET_LVT, PFET_LVT}
+TOP_L = {devices.device(name).subckt: max(b.lmax for b in devices.model_bins(devices.device(name)))
+         for name in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
 DESIGN = Path(__file__).parents[1] / "build" / "tia" / "design.json"
 
 
@@ -38,6 +40,10 @@ def test_netlist_form(name):
             assert float(params["w"]) >= 0.42
         if model == PFET_LVT:
             assert float(params["l"]) >= 0.35
+        if model != MIM:
+            # strictly inside the bins: ngspice in HSPICE mode, as sign-off runs it, finds no bin
+            # for an L on the top edge of the last one
+            assert float(params["l"]) < TOP_L[model] - 1e-9, line
 
 
 def test_netlist_command_writes_every_cell(tmp_path):

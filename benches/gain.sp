@@ -1,0 +1,253 @@
+* gain: trim search at 27 C, then periods at 0, +I, +I, -I, -I; gain from the second +I and the second -I
+
+* TIMING
+* power-up for tpre: rst high, and the CMFB control node held by a bench switch that opens 20 ns
+* before the first period, at its steady state (below)
+* period k starts at tpre + k*per: rst high 10 ns, phi1 from 2 to 8 ns, phi2 from 12 ns to 2 ns
+* before the next period; a period's output is read as rst rises at its end
+.param per=2u trst=10n tpre=100n edge=0.1n
+.param iin=40n ibias=80n
+.csparam per={per}
+.csparam tpre={tpre}
+.csparam iin={iin}
+
+* DUT
+xdut vdd 0 inp inn outp outn vcmi vcmo ibias rst rst_b phi1 phi2 t4 t3 t2 t1 t0 tia
+vdd vdd 0 {vdd}
+vcmi vcmi 0 dc 0.35
+vcmo vcmo 0 dc 0.6
+ib 0 ibias dc {ibias}
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* TRIM CODE, set by alter
+vt4 t4 0 dc 0
+vt3 t3 0 dc 0
+vt2 t2 0 dc 0
+vt1 t1 0 dc 0
+vt0 t0 0 dc 0
+
+* CLOCKS, 0 to 1.8 V at any vdd
+vrsta rst rsta pwl(0 1.8 {tpre+trst-edge} 1.8 {tpre+trst} 0)
+vrstb rsta 0 pulse(0 1.8 {tpre+per} {edge} {edge} {trst-2*edge} {per})
+brstb rst_b 0 v = 1.8 - v(rst)
+vphi1 phi1 0 pulse(0 1.8 {tpre+2n} {edge} {edge} {6n-2*edge} {per})
+vphi2 phi2 0 pulse(0 1.8 {tpre+trst+2n} {edge} {edge} {per-trst-4n-2*edge} {per})
+
+* POWER-UP: the control node starts at vcms, set by the control section
+vinit init 0 pwl(0 1.8 {tpre-20n} 1.8 {tpre-20n+edge} 0)
+vcms cms 0 dc 0
+sinit xdut.cmfb cms init 0 swinit
+.model swinit sw vt=0.9 vh=0 ron=1 roff=1e15
+btemp tsense 0 v = temper
+
+* INPUT: into inp and out of inn, changed in the middle of a reset
+* search: +I, -I; measure: 0, +I, +I, -I, -I; vks and vkm choose the pattern
+vsa sa 0 pwl(0 0 {tpre+5n} 0 {tpre+6n} 1 {tpre+per+5n} 1 {tpre+per+6n} -1)
+vsm sm 0 pwl(0 0 {tpre+per+5n} 0 {tpre+per+6n} 1 {tpre+3*per+5n} 1 {tpre+3*per+6n} -1)
+vks ks 0 dc 0
+vkm km 0 dc 0
+biinp 0 inp i = {iin} * (v(sa) * v(ks) + v(sm) * v(km))
+biinn inn 0 i = {iin} * (v(sa) * v(ks) + v(sm) * v(km))
+
+.control
+set num_threads=1
+let target = 138.02
+let step = 10n
+let ts1 = tpre + per
+let ts2 = tpre + 2 * per
+let ts3 = tpre + 3 * per
+let ts4 = tpre + 4 * per
+let ts5 = tpre + 5 * per
+let tx4 = tpre + 4 * per + 11n
+* each run goes on 20 ns into the next reset, past its last reading
+let tend2 = ts2 + 20n
+let tend5 = ts5 + 20n
+
+* period starts, read after phi1 and before phi2, while the control node is alone
+let tx0 = tpre + 11n
+let tx1 = tpre + per + 11n
+let tx2 = tpre + 2 * per + 11n
+let tcm = tx2 + 1n
+let xs = 0
+let rho = 0
+let vb = 0
+
+* the corner's temperature, before the search moves it
+op
+let tcor = v(tsense)
+set tcorner = "$&tcor"
+destroy
+
+option temp=27
+alter vks dc = 0
+alter vkm dc = 0
+* CMFB STEADY STATE
+* The control node settles over several periods. From the bias reference, three period starts with
+* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+op
+let vb = v(ibias)
+alter vcms dc = $&vb
+destroy
+tran $&step $&tcm
+meas tran x0 find v(xdut.cmfb) at = $&tx0
+meas tran x1 find v(xdut.cmfb) at = $&tx1
+meas tran x2 find v(xdut.cmfb) at = $&tx2
+let dd = x2 - 2 * x1 + x0
+let xs = x2
+let rho = 0
+if abs(x1 - x0) > 1e-7
+  let rho = (x2 - x1) / (x1 - x0)
+end
+if abs(dd) > 1e-7
+  let xs = x0 - (x1 - x0) * (x1 - x0) / dd
+end
+destroy
+alter vcms dc = $&xs
+
+* TRIM SEARCH AT 27 C
+* the largest code whose gain reaches the target, bit by bit, then the nearer of it and the next code
+alter vks dc = 1
+let c = 0
+let w = 16
+let tc = 16
+let gc = 0
+let gn = 0
+let known_c = 0
+let known_n = 0
+let go = 1
+while go > 0
+  let r = tc
+  let v4 = 1.8 * floor(r / 16)
+  let r = r - 16 * floor(r / 16)
+  let v3 = 1.8 * floor(r / 8)
+  let r = r - 8 * floor(r / 8)
+  let v2 = 1.8 * floor(r / 4)
+  let r = r - 4 * floor(r / 4)
+  let v1 = 1.8 * floor(r / 2)
+  let v0 = 1.8 * (r - 2 * floor(r / 2))
+  alter vt4 dc = $&v4
+  alter vt3 dc = $&v3
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
+  tran $&step $&tend2
+  meas tran sp_p find v(outp) at = $&ts1
+  meas tran sn_p find v(outn) at = $&ts1
+  meas tran sp_n find v(outp) at = $&ts2
+  meas tran sn_n find v(outn) at = $&ts2
+  let g = 20 * log10(((sp_p - sn_p) - (sp_n - sn_n)) / (2 * iin))
+  echo search code $&tc gain $&g
+  if w >= 1
+    if g >= target
+      let c = tc
+      let gc = g
+      let known_c = 1
+      let known_n = 0
+    else
+      if w eq 1
+        let gn = g
+        let known_n = 1
+      end
+    end
+    let w = w / 2
+  else
+    if tc eq c
+      let gc = g
+      let known_c = 1
+    else
+      let gn = g
+      let known_n = 1
+    end
+  end
+  destroy
+  let go = 0
+  if w >= 1
+    let tc = c + w
+    let go = 1
+  else
+    if known_c eq 0
+      let tc = c
+      let go = 1
+    else
+      if known_n eq 0
+        if c < 31
+          let tc = c + 1
+          let go = 1
+        end
+      end
+    end
+  end
+end
+let code = c
+if known_n eq 1
+  if abs(gn - target) < abs(gc - target)
+    let code = c + 1
+  end
+end
+
+* MEASURE AT THE CORNER'S TEMPERATURE
+option temp=$tcorner
+let r = code
+let v4 = 1.8 * floor(r / 16)
+let r = r - 16 * floor(r / 16)
+let v3 = 1.8 * floor(r / 8)
+let r = r - 8 * floor(r / 8)
+let v2 = 1.8 * floor(r / 4)
+let r = r - 4 * floor(r / 4)
+let v1 = 1.8 * floor(r / 2)
+let v0 = 1.8 * (r - 2 * floor(r / 2))
+alter vt4 dc = $&v4
+alter vt3 dc = $&v3
+alter vt2 dc = $&v2
+alter vt1 dc = $&v1
+alter vt0 dc = $&v0
+alter vks dc = 0
+alter vkm dc = 0
+* CMFB STEADY STATE
+* The control node settles over several periods. From the bias reference, three period starts with
+* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+op
+let vb = v(ibias)
+alter vcms dc = $&vb
+destroy
+tran $&step $&tcm
+meas tran x0 find v(xdut.cmfb) at = $&tx0
+meas tran x1 find v(xdut.cmfb) at = $&tx1
+meas tran x2 find v(xdut.cmfb) at = $&tx2
+let dd = x2 - 2 * x1 + x0
+let xs = x2
+let rho = 0
+if abs(x1 - x0) > 1e-7
+  let rho = (x2 - x1) / (x1 - x0)
+end
+if abs(dd) > 1e-7
+  let xs = x0 - (x1 - x0) * (x1 - x0) / dd
+end
+destroy
+alter vcms dc = $&xs
+alter vks dc = 0
+alter vkm dc = 1
+tran $&step $&tend5
+meas tran xe find v(xdut.cmfb) at = $&tx4
+let cmfb_mv = 1e3 * xs
+let cmfb_drift_mv = 1e3 * (xe - xs)
+let cmfb_rho = rho
+meas tran o1p find v(outp) at = $&ts2
+meas tran o1n find v(outn) at = $&ts2
+meas tran o2p find v(outp) at = $&ts3
+meas tran o2n find v(outn) at = $&ts3
+meas tran o4p find v(outp) at = $&ts5
+meas tran o4n find v(outn) at = $&ts5
+meas tran t_meas find v(tsense) at = $&ts1
+let out1 = o1p - o1n
+let out2 = o2p - o2n
+let out4 = o4p - o4n
+let trim_code = code
+let gain_db = 20 * log10((out2 - out4) / (2 * iin))
+let repeat_uv = 1e6 * (out2 - out1)
+let out_pos_mv = 1e3 * out2
+let out_neg_mv = 1e3 * out4
+print trim_code gain_db repeat_uv out_pos_mv out_neg_mv t_meas cmfb_mv cmfb_drift_mv cmfb_rho
+.endc
+.end

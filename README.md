@@ -1,6 +1,6 @@
 # ODELTA
 
-ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables, sizes the TIA and writes its netlists, and its tiler draws the C_F bank and the input pair; everything else of the plan stands in `signoff/pending`.
+ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables, sizes the TIA and writes its netlists, its tiler draws the C_F bank and the input pair, and sign-off runs the gain, nonlinearity, current and reset benches on the TIA's schematic; everything else of the plan stands in `signoff/pending`.
 
 ## Use
 
@@ -31,7 +31,7 @@ Every package named in the plan so far is served under its own name; none was re
 | `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `noise.py` (noise equations), `sizing.py` (the sizer), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
 | `specs/` | sizing inputs |
 | `cells/` | schematic netlists written by `odelta netlist` (committed, rebuilt and compared by sign-off) |
-| `benches/` | ngspice decks that sign-off runs |
+| `benches/` | ngspice decks that sign-off runs (notes in `doc/benches.md`) |
 | `signoff/` | `tia.toml`, the locked `tia.limits.toml`, and `pending`, the list of what is not met or not built |
 | `doc/` | design review table and notes, with the generators of their figures |
 | `tests/` | pytest; `cases/` for inputs we wrote, `fixtures/` for files from elsewhere, `faults/` for planted faults |

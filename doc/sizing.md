@@ -43,7 +43,7 @@ Gain boosting was not used. The loop gain is short by up to 13.1 dB, and boostin
 
 ## The sized design
 
-From `odelta size specs/tia.toml`, run of 2026-12-24 on this tree (tables of the characterisation run of the same day):
+From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the characterisation run of 2026-12-24):
 
 | Group | Device | W (um) | L (um) | Fingers | I_D (uA) | gm/ID at tt, 27 C |
 |---|---|---|---|---|---|---|
@@ -55,10 +55,10 @@ From `odelta size specs/tia.toml`, run of 2026-12-24 on this tree (tables of the
 | load | `pfet_01v8_lvt` | 14.14 | 8 | 7 | 0.3 | 14 |
 | bias_n, mirror_n | `nfet_01v8_lvt` | 0.57 | 12.71 | 1 | 0.08 | 13.9 |
 | bias_p | `pfet_01v8_lvt` | 3.6 | 8 | 2 | 0.08 | 14.2 |
-| bias_cn | `nfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.142 | 7.9 |
-| mirror_p | `pfet_01v8_lvt` | 6.4 | 8 | 4 | 0.142 | 14.2 |
-| bias_cp | `pfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.024 | 8.1 |
-| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 20.2 | 1 | 0.024 | 13.8 |
+| bias_cn | `nfet_01v8_lvt` | 0.42 | 20 | 1 | 0.143 | 7.9 |
+| mirror_p | `pfet_01v8_lvt` | 6.48 | 8 | 4 | 0.143 | 14.2 |
+| bias_cp | `pfet_01v8_lvt` | 0.42 | 20 | 1 | 0.024 | 8.1 |
+| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 20 | 1 | 0.024 | 13.8 |
 | output reset | `nfet_01v8_lvt` | 10 | 0.15 | 4 | | |
 | input reset | `nfet_01v8_lvt` | 2 | 0.25 | 1 | | |
 | CMFB switches | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
@@ -70,16 +70,18 @@ Predicted rows:
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
-| noise (fA/rtHz) | at most 50 | 56.36 | 56.35 | 49.89 | 66.84 | 66.32 | 49.91 | 49.80 | 66.88 |
-| current (uA) | at most 2.5 | 2.37 | 2.24 | 2.17 | 2.30 | 2.25 | 2.40 | 2.17 | 2.34 |
-| loop gain (dB) | at least 70 | 65.29 | 64.16 | 64.64 | 59.00 | 61.58 | 65.13 | 64.78 | 56.94 |
+| noise (fA/rtHz) | at most 50 | 56.36 | 56.35 | 49.89 | 66.84 | 66.33 | 49.91 | 49.80 | 66.88 |
+| current (uA) | at most 2.5 | 2.38 | 2.24 | 2.17 | 2.31 | 2.25 | 2.40 | 2.17 | 2.34 |
+| loop gain (dB) | at least 70 | 65.30 | 64.16 | 64.64 | 59.01 | 61.58 | 65.13 | 64.79 | 56.95 |
 | phase margin (deg) | at least 60 | 85.25 | 85.25 | 84.60 | 85.61 | 85.40 | 84.81 | 84.64 | 85.68 |
 | nonlinearity (%) | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.01 | 0.01 | 0.00 | 0.00 | 0.01 |
 | trim code | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
 
-The current at tt, 1.8 V and 125 C is 2.38 uA. The least saturation margin is -89 mV, at fs_hot. The sinks miss it by up to 85 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
+The current at tt, 1.8 V and 125 C is 2.38 uA.
 
-Misses: noise at five corners (worst 66.88 fA/rtHz at fs_hot), loop gain at all eight (worst 56.94 dB at fs_hot), and saturation at every corner, worst at the hot ones. The hot corners also run the trim to its top code. The causes, in the order to mend them:
+The longest diodes are 20 um, not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer now keeps every L 1 % inside the top edge, and `tests/test_netlist.py` checks it. The change moved the rows by 0.01 at most. The least saturation margin is -89 mV, at fs_hot. The sinks miss it by up to 85 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
+
+Misses: noise at five corners (worst 66.88 fA/rtHz at fs_hot), loop gain at all eight (worst 56.95 dB at fs_hot), and saturation at every corner, worst at the hot ones. The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
 - The cascode-bias diodes are narrow, long devices in moderate inversion. They do not follow the weak-inversion cascodes over temperature, so at 125 C the folding node rises and the cascodes leave saturation at the swing ends. A bias that replicates the cascode at its own density, or gain boosting, is the next step.
 - The `nfet_01v8_lvt` sinks carry most of the noise. Their gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set it.
@@ -87,4 +89,6 @@ Misses: noise at five corners (worst 66.88 fA/rtHz at fs_hot), loop gain at all 
 
 ## Check against ngspice
 
-`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. On this design it reads 70.0 dB of A_0 against the sizer's 68.5 dB at the centre of the swing, which is 19.6 % in linear terms, close to the test's 20 % bound. It reads 1.49 MHz of unity-gain frequency against 1.63 MHz and 14.1 fF of input capacitance against 14.0 fF. The tail, load and sink currents agree within 3 % (tolerances 20 % and 10 %; run of 2026-12-24).
+`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. On this design it reads 70.0 dB of A_0 against the sizer's 68.5 dB at the centre of the swing, which is 19.6 % in linear terms, close to the test's 20 % bound. It reads 1.49 MHz of unity-gain frequency against 1.63 MHz and 14.1 fF of input capacitance against 14.0 fF. The tail, load and sink currents agree within 3 % (tolerances 20 % and 10 %; run of 2026-12-24, and the same figures again on the 20 um diodes on 2026-12-25).
+
+The transient benches of the whole TIA, and how their gain, codes, nonlinearity and current compare with these predictions, are in the note on the benches.
