@@ -17,11 +17,11 @@ First review
    * - 1
      - A transmission-gate reset switch from a 1.2 V supply cannot settle the output in 10 ns at ss and -40 C.
      - Reset bench at ss_cold and sf_cold (residue below 0.1 % after 10 ns); gain bench with +I, +I, -I, -I.
-     - Built on the schematic. ``benches/reset.sp`` at trim code 31 leaves at most 0.017 % at ss_cold and sf_cold and 0.036 % at ss_hot, held at 0.1 % by a goal in ``signoff/tia.toml``. ``benches/gain.sp`` prints the difference of the two +I periods, at most 242 uV of a 309 mV output (fs_hot), which comes from the common-mode state, not the reset (sign-off run of 2026-12-25). The leakage check at ff_hot is still the sizer's (26 pA). The extracted TIA is not laid out.
+     - Built on the schematic. ``benches/reset.sp`` at trim code 31 leaves at most 0.019 % at ss_cold and 0.017 % at sf_cold, and 0.040 % at ss_hot, held at 0.1 % by a goal in ``signoff/tia.toml``. ``benches/gain.sp`` prints the difference of the two +I periods, at most 93 uV of a 309 mV output (ss_cold) (sign-off run of 2026-12-25). The leakage check at ff_hot is still the sizer's (26 pA). The extracted TIA is not laid out.
    * - 2
      - No fixed C_F meets the 2 dB gain window, because the MIM moves by +14.2 % and -13.1 % and the integration lag adds 5 % to 13 %.
      - MIM unit at the cap high and cap low corners against a hand calculation from the kit's parameters; gain bench at ss_cold, ff_hot and ff_cold with the trim code printed; extra-unit fault at tt.
-     - Partly built. ``tests/test_mim_model.py`` runs the unit at tt, cap high and cap low in ngspice against the model's own formula. ``cf_bank`` carries a five-bit switched trim, and the ``cf_trim_*`` rows of ``signoff/tia.toml`` check its coverage on the extracted layout at every corner. ``benches/gain.sp`` searches the code at 27 C at every corner and prints it; on the schematic the gain reads 137.70 dB to 138.02 dB, with codes 0 at the three cap-high corners and 28 or 29 at the cap-low ones (sign-off run of 2026-12-25). The extra-unit fault is not built, because it is planted in the tiler and only the extracted TIA can show it.
+     - Partly built. ``tests/test_mim_model.py`` runs the unit at tt, cap high and cap low in ngspice against the model's own formula. ``cf_bank`` carries a five-bit switched trim, and the ``cf_trim_*`` rows of ``signoff/tia.toml`` check its coverage on the extracted layout at every corner. ``benches/gain.sp`` searches the code at 27 C at every corner and prints it; on the schematic the gain reads 137.76 dB to 138.01 dB, with code 0 at the three cap-high corners and 29 or 30 at the cap-low ones (sign-off run of 2026-12-25). The extra-unit fault is not built, because it is planted in the tiler and only the extracted TIA can show it.
    * - 3
      - Reset noise is kT (C_F + C_IN + C_P), not kT C_F.
      - Transient of the reset sources alone at C_IN + C_P = 0 and 0.3 pF; reset source size against integrated ``.noise``; noise bench at ff_hot and ss_hot.
@@ -29,7 +29,7 @@ First review
    * - 4
      - The loop and noise benches have no valid operating point in the integration phase.
      - Loop and noise benches print their operating point at every corner and fail beyond 10 mV from the transient state or with a device out of saturation.
-     - Not built.
+     - Partly built. ``benches/loop.py`` adds DC-only paths (inductors in place of the plan's resistors, which the switches' leakage would outweigh) and prints its operating point at every corner: at most 0.74 mV from the transient state, least saturation margin 15.3 mV at fs_hot (sign-off run of 2026-12-25). The noise bench is not built.
    * - 5
      - A half-width input pair may move the noise too little to fail the noise row.
      - Noise bench at tt and the hot corners, clean and with the fault.
@@ -41,7 +41,7 @@ First review
    * - 7
      - gm/gds read at 0.6 V overstates the loop gain at 1.2 V.
      - Loop bench at ff_hot and fs_hot; the sizer's A_0 against an open-loop ``.ac`` of the schematic.
-     - Partly built. ``tests/test_sizing.py`` runs ``ota`` open-loop at tt, 1.8 V, and reads 70.0 dB of A_0 against the sizer's 68.5 dB at the centre of the swing. The loop bench is not built.
+     - Built on the schematic. The loop probe read 59.9 dB at fs_hot and 64.0 dB at ff_hot on the unboosted design, and 75.5 dB and 79.3 dB with the NMOS cascodes boosted (sign-off runs of 2026-12-25). ``tests/test_sizing.py`` runs ``ota`` open-loop at tt, 1.8 V, and reads 87.5 dB of A_0 against the sizer's 87.3 dB at the centre of the swing. The extracted TIA is not laid out.
    * - 8
      - The CI budget left out the noise transients.
      - Timed noise bench on the extracted TIA at tt; ``make check`` timed on two cores.

@@ -38,6 +38,8 @@ def load_spec(path):
     need = {"timing": ("t_int", "period", "reset"), "load": ("c_l", "c_wiring"),
             "levels": ("vcmi", "vcmo", "swing", "stack_vds"), "current": ("tail", "branch", "ibias"),
             "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w"),
+            "boost": ("cascode_l", "tail_w", "input_w", "input_l", "mirror_n_w", "mirror_n_l", "mirror_p_w",
+                      "mirror_p_l", "c_comp", "replica_w", "replica_l", "replica_sink_w", "replica_sink_l"),
             "margin": ROWS}
     for section, keys in need.items():
         for key in keys:
@@ -122,7 +124,7 @@ def fingered(name, device, l, w, current, gm_id, finger_max=2.1):
 def choose(spec, devs, choice):
     """Groups of one candidate: choice = (pair L, pair gm/ID, sink L, sink gm/ID, load L, load gm/ID)."""
     pair_l, pair_gmid, sink_l, sink_gmid, load_l, load_gmid = choice
-    cur, stack = spec["current"], spec["levels"]["stack_vds"]
+    cur, stack, boost = spec["current"], spec["levels"]["stack_vds"], spec["boost"]
     nfet, pfet = devs.tables["nfet_01v8_lvt"], devs.tables["pfet_01v8_lvt"]
     half, branch = cur["tail"] / 2, cur["branch"]
     sink = half + branch
@@ -133,30 +135,50 @@ def choose(spec, devs, choice):
                          width_for(pfet, load_l, load_gmid, cur["tail"], 0.35), cur["tail"], load_gmid),
         "sink": fingered("sink", "nfet_01v8_lvt", sink_l,
                          width_for(nfet, sink_l, sink_gmid, sink, stack), sink, sink_gmid),
-        "cascode_n": fingered("cascode_n", "nfet_01v8_lvt", 4.0,
-                              width_for(nfet, 4.0, 20, branch, 0.2, 0.2), branch, 20),
+        "cascode_n": fingered("cascode_n", "nfet_01v8_lvt", boost["cascode_l"],
+                              width_for(nfet, boost["cascode_l"], 20, branch, 0.2, 0.2), branch, 20),
         "cascode_p": fingered("cascode_p", "pfet_01v8_lvt", 4.0,
                               width_for(pfet, 4.0, 15, branch, 0.2, 0.2), branch, 15),
         "load": fingered("load", "pfet_01v8_lvt", load_l,
                          width_for(pfet, load_l, load_gmid, branch, stack), branch, load_gmid),
     }
     # bias: ibias into an nfet diode at the sinks' V_GS (vbn, the CMFB's reference), mirrored into
-    # a pfet diode at the loads' V_GS (vbp). Each cascode-bias diode is a narrow, long device whose
-    # current sets its V_GS to the cascode's V_GS plus the V_DS left across the sink or load.
+    # a pfet diode at the loads' V_GS (vbp). The PMOS cascodes' gate comes from a narrow, long diode
+    # at their V_GS plus the V_DS left across the loads.
     ib = cur["ibias"]
     sink_op = devs.op(groups["sink"], "tt", 27, sink, stack)
     load_op = devs.op(groups["load"], "tt", 27, branch, stack)
     groups["bias_n"] = diode_for(devs, "bias_n", "nfet_01v8_lvt", sink_op["vgs"], ib, sink_l)
     groups["mirror_n"] = Group("mirror_n", **{k: v for k, v in asdict(groups["bias_n"]).items() if k != "name"})
     groups["bias_p"] = diode_for(devs, "bias_p", "pfet_01v8_lvt", load_op["vgs"], ib, load_l)
-    casc_n = devs.op(groups["cascode_n"], "tt", 27, branch, 0.3, stack)
     casc_p = devs.op(groups["cascode_p"], "tt", 27, branch, 0.3, stack)
-    groups["bias_cn"] = narrow_diode(devs, "bias_cn", "nfet_01v8_lvt", casc_n["vgs"] + stack)
     groups["bias_cp"] = narrow_diode(devs, "bias_cp", "pfet_01v8_lvt", casc_p["vgs"] + stack)
-    groups["mirror_p"] = diode_for(devs, "mirror_p", "pfet_01v8_lvt", load_op["vgs"], groups["bias_cn"].current,
-                                   load_l)
     groups["mirror_n2"] = diode_for(devs, "mirror_n2", "nfet_01v8_lvt", sink_op["vgs"],
                                     groups["bias_cp"].current, sink_l)
+
+    # gain boosting: each booster holds its fold node at vref, the source of a replica follower
+    # whose gate vbn2 sits one replica V_GS above the V_DS wanted across the sinks
+    i_rep = devs.current(Group("replica_sink", "nfet_01v8_lvt", boost["replica_sink_l"], boost["replica_sink_w"],
+                               1, 0.0, 0.0), "tt", 27, sink_op["vgs"], stack)
+    groups["replica_sink"] = fingered("replica_sink", "nfet_01v8_lvt", boost["replica_sink_l"],
+                                      boost["replica_sink_w"], i_rep, 0.0)
+    groups["replica"] = fingered("replica", "nfet_01v8_lvt", boost["replica_l"], boost["replica_w"], i_rep, 0.0)
+    replica = devs.op(groups["replica"], "tt", 27, i_rep, 1.0, stack)
+    groups["bias_cn"] = narrow_diode(devs, "bias_cn", "nfet_01v8_lvt", replica["vgs"] + stack)
+    groups["mirror_p"] = diode_for(devs, "mirror_p", "pfet_01v8_lvt", load_op["vgs"], groups["bias_cn"].current,
+                                   load_l)
+    i_bt = branch * boost["tail_w"] / groups["load"].w
+    for name, device, w, l, current in (
+            ("boost_tail", "pfet_01v8_lvt", boost["tail_w"], load_l, i_bt),
+            ("boost_ref", "pfet_01v8_lvt", boost["input_w"], boost["input_l"], i_bt / 2),
+            ("boost_in", "pfet_01v8_lvt", boost["input_w"], boost["input_l"], i_bt / 2),
+            ("boost_diode_ref", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
+            ("boost_diode_in", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
+            ("boost_sink", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
+            ("boost_mirror", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
+            ("boost_load", "pfet_01v8_lvt", boost["mirror_p_w"], boost["mirror_p_l"], i_bt / 2),
+            ("boost_source", "pfet_01v8_lvt", boost["mirror_p_w"], boost["mirror_p_l"], i_bt / 2)):
+        groups[name] = fingered(name, device, l, w, current, 0.0)
     return groups
 
 
@@ -246,29 +268,47 @@ def evaluate(spec, devs, groups, corner, temp=None):
         i_bb2 = devs.current(g["mirror_n2"], process, temp, vbn, vdd - vbp2)
     i_sink = i_tail / 2 + i_load
 
-    # node voltages
+    # node voltages; the boosters hold the fold nodes at the replica's source, and the PMOS
+    # cascodes' sources follow their gate; body effect needs a few passes
     pair = devs.op(g["input"], process, temp, i_tail / 2, 0.4)
     v_tail = lv["vcmi"] + pair["vgs"]
-    # the cascodes' sources follow their gates; their body effect needs a few passes
+    i_rep = devs.current(g["replica_sink"], process, temp, vbn, 0.2)
     v_fold, v_top = 0.2, 0.2
     for _ in range(4):
-        casc_n0 = devs.op(g["cascode_n"], process, temp, i_load, lv["vcmo"] - v_fold, v_fold)
-        v_fold = min(max(vbn2 - casc_n0["vgs"], 0.05), 0.8)
+        i_rep = devs.current(g["replica_sink"], process, temp, vbn, max(v_fold, 0.05))
+        replica = devs.op(g["replica"], process, temp, i_rep, max(vdd - v_fold, 0.05), v_fold)
+        v_fold = min(max(vbn2 - replica["vgs"], 0.05), 0.8)
         casc_p0 = devs.op(g["cascode_p"], process, temp, i_load, max(vdd - v_top - lv["vcmo"], 0.05), v_top)
         v_top = min(max(vbp2 - casc_p0["vgs"], 0.05), 0.8)
     v_pa = vdd - v_top
 
+    # boosters: a pfet pair on the fold node and vref, nfet mirrors, a pfet mirror to the output
+    boost_in = devs.op(g["boost_in"], process, temp, 1e-9, 0.2, 0.0)
+    v_bt = v_fold + boost_in["vgs"]
+    i_bt = devs.current(g["boost_tail"], process, temp, vbp, max(vdd - v_bt, 0.05))
+    for _ in range(3):
+        diode_b = devs.op(g["boost_diode_in"], process, temp, i_bt / 2, 0.3)
+        boost_in = devs.op(g["boost_in"], process, temp, i_bt / 2, max(v_bt - diode_b["vgs"], 0.05))
+        v_bt = v_fold + boost_in["vgs"]
+        i_bt = devs.current(g["boost_tail"], process, temp, vbp, max(vdd - v_bt, 0.05))
+    casc_gate = v_fold + devs.op(g["cascode_n"], process, temp, i_load, lv["vcmo"] - v_fold, v_fold)["vgs"]
+    b_sink = devs.op(g["boost_sink"], process, temp, i_bt / 2, casc_gate)
+    b_source = devs.op(g["boost_source"], process, temp, i_bt / 2, max(vdd - casc_gate, 0.05))
+    a_boost = boost_in["gm"] / (b_sink["gds"] + b_source["gds"])
+
     ops = {"tail": devs.op(g["tail"], process, temp, i_tail, max(vdd - v_tail, 0.05)),
            "input": devs.op(g["input"], process, temp, i_tail / 2, max(v_tail - v_fold, 0.05)),
            "sink": devs.op(g["sink"], process, temp, i_sink, v_fold),
-           "load": devs.op(g["load"], process, temp, i_load, vdd - v_pa)}
+           "load": devs.op(g["load"], process, temp, i_load, vdd - v_pa),
+           "boost_in": boost_in}
     gm_in = ops["input"]["gm"]
 
     # output resistance and A_0 at the swing ends and the centre
     def r_out(v_out):
         cn = devs.op(g["cascode_n"], process, temp, i_load, max(v_out - v_fold, 0.05), min(v_fold, 0.8))
         cp = devs.op(g["cascode_p"], process, temp, i_load, max(v_pa - v_out, 0.05), min(vdd - v_pa, 0.8))
-        rn = (cn["gm"] + cn["gmb"]) / cn["gds"] / (ops["sink"]["gds"] + ops["input"]["gds"]) + 1 / cn["gds"]
+        rn = ((1 + a_boost) * cn["gm"] + cn["gmb"]) / cn["gds"] / (ops["sink"]["gds"] + ops["input"]["gds"]) \
+            + 1 / cn["gds"]
         rp = (cp["gm"] + cp["gmb"]) / cp["gds"] / ops["load"]["gds"] + 1 / cp["gds"]
         return rn * rp / (rn + rp), cn, cp
 
@@ -299,7 +339,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
     f_u = beta * gm_in / (2 * math.pi * c_leff)
     casc_n = devs.op(g["cascode_n"], process, temp, i_load, lv["vcmo"] - v_fold, min(v_fold, 0.8))
     c_fold = (ops["input"]["cdd"] + ops["input"]["cjd"] + ops["sink"]["cdd"] + ops["sink"]["cjd"]
-              + casc_n["cgs"] + casc_n["cjd"])
+              + casc_n["cgs"] + casc_n["cjd"] + boost_in["cgg"])
     f_p2 = (casc_n["gm"] + casc_n["gmb"]) / (2 * math.pi * c_fold)
     pm = 90 - math.degrees(math.atan(f_u / f_p2))
 
@@ -307,7 +347,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
     t_int, period = spec["timing"]["t_int"], spec["timing"]["period"]
     c_l = spec["load"]["c_l"]
     lag = (c_l + cf0) * (c_in + c_p + cf0) / (gm_in * cf0)
-    raw = {name: (op["gm"], op["sth"], op["sfl"]) for name, op in ops.items()}
+    raw = {name: (op["gm"], op["sth"], op["sfl"]) for name, op in ops.items() if name != "boost_in"}
     parts, _ = noise.refer(raw)
     white = sum(p[0] for p in parts.values())
     flicker = sum(p[1] for p in parts.values())
@@ -316,10 +356,12 @@ def evaluate(spec, devs, groups, corner, temp=None):
             "f_u": f_u, "f_p2": f_p2, "phase_margin": pm, "lag": lag, "white": white, "flicker": flicker,
             "parts": parts, "sat_margin": min(margins.values()), "margins": margins, "gains": gains,
             "currents": {"tail": i_tail, "load": i_load, "sink": i_sink, "ibias": cur["ibias"],
-                         "bias_p": i_p, "bias_cn": i_bb, "bias_cp": i_bb2},
-            "idd": i_tail + 2 * i_load + i_p + i_bb + i_bb2 + cur["ibias"],
+                         "bias_p": i_p, "bias_cn": i_bb, "bias_cp": i_bb2, "boost_tail": i_bt, "replica": i_rep},
+            # each booster: its tail, and half of it again in each of the two mirror branches
+            "idd": i_tail + 2 * i_load + i_p + i_bb + i_bb2 + cur["ibias"] + 2 * 2 * i_bt + i_rep,
+            "a_boost_db": 20 * math.log10(a_boost),
             "nodes": {"vbn": vbn, "vbp": vbp, "vbn2": vbn2, "vbp2": vbp2, "tail": v_tail, "fold": v_fold,
-                      "pa": v_pa}}
+                      "pa": v_pa, "boost_tail": v_bt, "cascode_n_gate": casc_gate}}
 
 
 # measured load of the drawn C_F bank on each input node, code 31 (sign-off run of 2026-12-24)
@@ -496,10 +538,7 @@ def run(spec_path, out_path, where=None):
                       f"(0.1 % of full scale is {1e-3 * full_scale * 1e12:.1f} pA)")
     if sat < 0:
         misses.append(f"saturation: least margin {sat * 1e3:.0f} mV over the swing and corners")
-    short = -min(margins["loop_gain"].values())
-    boosting = {"used": False,
-                "why": (f"loop gain short by {short:.1f} dB; gain boosting of the cascodes is not built yet"
-                        if short > 0 else "loop gain met without it")}
+    boosting = {"used": True, "cascodes": "nfet", "a_boost_db": {c: details[c]["a_boost_db"] for c in details}}
     design = {
         "generated": f"odelta size {spec_path}",
         "choice": dict(zip(("pair_l", "pair_gm_id", "sink_l", "sink_gm_id", "load_l", "load_gm_id"), choice)),
@@ -507,7 +546,8 @@ def run(spec_path, out_path, where=None):
         "groups": {name: asdict(g) for name, g in groups.items()},
         "capacitors": {"c_f_fixed_units": 4, "c_f_unit_side_um": cf_bank.CF_UNIT_SIDE,
                        "trim_sides_um": [cf_bank.trim_side(b) for b in range(cf_bank.TRIM_BITS)],
-                       "c_s": spec["cmfb"]["c_s"], "c_c": spec["cmfb"]["c_c"], "c_l": spec["load"]["c_l"]},
+                       "c_s": spec["cmfb"]["c_s"], "c_c": spec["cmfb"]["c_c"], "c_l": spec["load"]["c_l"],
+                       "c_comp": spec["boost"]["c_comp"]},
         "levels": spec["levels"],
         "currents_tt": details["tt"]["currents"],
         "trim_codes": codes,

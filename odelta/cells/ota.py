@@ -1,7 +1,9 @@
 import json
 from pathlib import Path
 
-from . import Cell, Device, NFET_LVT, PFET_LVT
+import math
+
+from . import Cell, Device, MIM, MIM_CA, MIM_DW, NFET_LVT, PFET_LVT
 
 DESIGN = Path("build/tia/design.json")
 MODELS = {"nfet_01v8_lvt": NFET_LVT, "pfet_01v8_lvt": PFET_LVT}
@@ -12,7 +14,7 @@ CONNECTIONS = {
     "tail": [("tail", "vbp", "vdd", "vdd")],
     "input": [("fa", "inp", "tail", "tail"), ("fb", "inn", "tail", "tail")],
     "sink": [("fa", "cmfb", "vss", "vss"), ("fb", "cmfb", "vss", "vss")],
-    "cascode_n": [("outn", "vbn2", "fa", "vss"), ("outp", "vbn2", "fb", "vss")],
+    "cascode_n": [("outn", "ga", "fa", "vss"), ("outp", "gb", "fb", "vss")],
     "cascode_p": [("outn", "vbp2", "pa", "vdd"), ("outp", "vbp2", "pb", "vdd")],
     "load": [("pa", "vbp", "vdd", "vdd"), ("pb", "vbp", "vdd", "vdd")],
     "bias_n": [("ibias", "ibias", "vss", "vss")],
@@ -22,6 +24,18 @@ CONNECTIONS = {
     "bias_cn": [("vbn2", "vbn2", "vss", "vss")],
     "mirror_n2": [("vbp2", "ibias", "vss", "vss")],
     "bias_cp": [("vbp2", "vbp2", "vdd", "vdd")],
+    # gain boosting of the NMOS cascodes: vref is the replica's source, ga and gb the cascode gates
+    "replica": [("vdd", "vbn2", "vref", "vss")],
+    "replica_sink": [("vref", "ibias", "vss", "vss")],
+    "boost_tail": [("bta", "vbp", "vdd", "vdd"), ("btb", "vbp", "vdd", "vdd")],
+    "boost_ref": [("dra", "vref", "bta", "bta"), ("drb", "vref", "btb", "btb")],
+    "boost_in": [("dia", "fa", "bta", "bta"), ("dib", "fb", "btb", "btb")],
+    "boost_diode_ref": [("dra", "dra", "vss", "vss"), ("drb", "drb", "vss", "vss")],
+    "boost_diode_in": [("dia", "dia", "vss", "vss"), ("dib", "dib", "vss", "vss")],
+    "boost_sink": [("ga", "dra", "vss", "vss"), ("gb", "drb", "vss", "vss")],
+    "boost_mirror": [("ma", "dia", "vss", "vss"), ("mb", "dib", "vss", "vss")],
+    "boost_load": [("ma", "ma", "vdd", "vdd"), ("mb", "mb", "vdd", "vdd")],
+    "boost_source": [("ga", "ma", "vdd", "vdd"), ("gb", "mb", "vdd", "vdd")],
 }
 
 
@@ -51,4 +65,8 @@ def describe(design=None):
         spec = design["groups"][group]
         for index, nets in enumerate(devices):
             cell.devices += fingers(f"M{group}{'ab'[index] if len(devices) > 1 else ''}", spec, nets)
+    # boosters' compensation
+    side = round(math.sqrt(design["capacitors"]["c_comp"] / MIM_CA) - MIM_DW, 2)
+    for gate in ("ga", "gb"):
+        cell.devices.append(Device(f"Ccomp{gate[1]}", MIM, (gate, "vss"), {"w": side, "l": side}))
     return cell

@@ -1,0 +1,332 @@
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+GAIN_DECK = ROOT / "benches" / "gain.sp"
+PLATEAU_HZ = (1.0, 1e4)  # band searched for the top of the plateau
+ANCHOR_HZ = 100.0        # the phase lies in (-180, 180] here
+OP_LIMIT_MV = 10.0
+DC_INDUCTOR = 1e15       # H, across each C_F: resonance near 7 mHz
+SERVO_INDUCTOR = 1e18    # H, into the control node: resonance near 0.2 mHz
+SERVO_GAIN = 10.0
+STATE = ("outp", "outn", "inp", "inn", "xdut.cmfb")
+
+
+class LoopError(Exception):
+    pass
+
+
+# NETLIST
+def subckt(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise LoopError(f"the netlist has no subcircuit {name}")
+    return match.group(1).split(), match.group(2)
+
+
+def probed(text, pins=("outp", "outn"), names=("lp_ap", "lp_an")):
+    """The netlist with two pins of the amplifier inside tia moved to new nets, the name of that
+    instance, and the amplifier's transistors as (instance, model)."""
+    ports, body = subckt(text, "ota")
+    _, tia = subckt(text, "tia")
+    if not all(pin in ports for pin in pins):
+        raise LoopError(f"ota has no pins {pins}")
+    out_p, out_n = ports.index(pins[0]), ports.index(pins[1])
+    lines = [line for line in tia.splitlines() if line.split() and line.split()[-1].lower() == "ota"]
+    if len(lines) != 1:
+        raise LoopError(f"tia holds {len(lines)} instances of ota, not one")
+    words = lines[0].split()
+    nodes = words[1:-1]
+    if len(nodes) != len(ports):
+        raise LoopError(f"the ota instance {words[0]} has {len(nodes)} nodes for {len(ports)} ports")
+    nodes[out_p], nodes[out_n] = names
+    edited = text.replace(lines[0], " ".join([words[0], *nodes, words[-1]]), 1)
+    devices = []
+    for line in body.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if "fet" in model.lower():
+                devices.append((words[0].lower(), model.lower()))
+    if not devices:
+        raise LoopError("the ota subcircuit holds no devices")
+    return edited, lines[0].split()[0].lower(), devices
+
+
+# DECKS
+def gain_parts():
+    text = GAIN_DECK.read_text()
+    title, rest = text.split("\n", 1)
+    netlist, control = rest.split(".control\n", 1)
+    search = control[:control.index("* MEASURE AT THE CORNER'S TEMPERATURE")]
+    measure = control[control.index("* MEASURE AT THE CORNER'S TEMPERATURE"):control.index("alter vkm dc = 1")]
+    levels = {name: float(re.search(rf"^{name} {name} 0 dc (\S+)$", netlist, re.M).group(1))
+              for name in ("vcmi", "vcmo")}
+    return netlist, search, measure, levels
+
+
+def state_deck(header, cells):
+    netlist, search, measure, _ = gain_parts()
+    reads = "".join(f"meas tran st{k} find v({node}) at = $&ts2\n" for k, node in enumerate(STATE))
+    return (f"* loop: trim code and the state at the end of an integration with no input\n"
+            f".include {header}\n.include {cells}\n{netlist}.control\n{search}{measure}"
+            f"tran $&step $&tend2\n{reads}let trim_code = code\n"
+            f"print trim_code {' '.join(f'st{k}' for k in range(len(STATE)))}\n.endc\n.end\n")
+
+
+def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.lp_ap", "xdut.lp_an", "outp", "outn")):
+    """The integration phase with DC-only paths, an operating point, and the probe's four runs. The
+    probe runs from the driving side a to the driven side b of each half of the loop."""
+    a_p, a_n, b_p, b_n = probe
+    bits = "".join(f"vt{b} t{b} 0 dc {1.8 * (code >> b & 1):g}\n" for b in range(5))
+    out_cm = (state["outp"] + state["outn"]) / 2
+    sat = "".join(f"print @m.xdut.{instance}.{name}.m{model}[vds] @m.xdut.{instance}.{name}.m{model}[vdsat]\n"
+                  for name, model in devices)
+    runs = ""
+    for mode, phase in (("dm", 180), ("cm", 0)):
+        runs += (f"alter @vlpp[acmag] = 1\nalter @vlpn[acmag] = 1\nalter @vlpn[acphase] = {phase}\n"
+                 f"alter @ilpp[acmag] = 0\nalter @ilpn[acmag] = 0\nac dec 20 0.1 100meg\n"
+                 f"wrdata {mode}_v v({a_p}) v({a_n}) v({b_p}) v({b_n}) i(vlpp) i(vlpn)\ndestroy\n"
+                 f"alter @vlpp[acmag] = 0\nalter @vlpn[acmag] = 0\n"
+                 f"alter @ilpp[acmag] = 1\nalter @ilpn[acmag] = 1\nalter @ilpn[acphase] = {phase}\n"
+                 f"ac dec 20 0.1 100meg\n"
+                 f"wrdata {mode}_i v({a_p}) v({a_n}) v({b_p}) v({b_n}) i(vlpp) i(vlpn)\ndestroy\n")
+    return f"""* loop: probe at the amplifier outputs in the integration phase
+.include {header}
+.include {cells}
+
+* DUT IN THE INTEGRATION PHASE
+xdut vdd 0 inp inn outp outn vcmi vcmo ibias rst rst_b phi1 phi2 t4 t3 t2 t1 t0 tia
+vdd vdd 0 {{vdd}}
+vcmi vcmi 0 dc {levels['vcmi']}
+vcmo vcmo 0 dc {levels['vcmo']}
+ib 0 ibias dc 80n
+cloadp outp 0 1p
+cloadn outn 0 1p
+vrst rst 0 dc 0
+vrstb rst_b 0 dc 1.8
+vphi1 phi1 0 dc 0
+vphi2 phi2 0 dc 1.8
+{bits}
+* PROBE: series source from the driving side a to the driven side b, current into a
+vlpp {b_p} {a_p} dc 0 ac 0
+vlpn {b_n} {a_n} dc 0 ac 0
+ilpp 0 {a_p} dc 0 ac 0
+ilpn 0 {a_n} dc 0 ac 0
+
+* DC-ONLY PATHS
+* Inductors, not resistors: the open switches leak about 1 Gohm at 125 C, which a resistor with its
+* pole below 0.01 Hz could not outweigh.
+vdfa outn dfa dc {levels['vcmo'] - levels['vcmi']:g}
+ldfa dfa inp {DC_INDUCTOR:g}
+vdfb outp dfb dc {levels['vcmo'] - levels['vcmi']:g}
+ldfb dfb inn {DC_INDUCTOR:g}
+bsv sv 0 v = {state['xdut.cmfb']:.6f} + {SERVO_GAIN:g} * ((v(outp) + v(outn)) / 2 - {out_cm:.6f})
+lsv sv xdut.cmfb {SERVO_INDUCTOR:g}
+.nodeset {' '.join(f'v({node})={state[node]:.6f}' for node in STATE)}
+
+.control
+set num_threads=1
+op
+print v(outp) v(outn) v(inp) v(inn) v(xdut.cmfb)
+{sat}{runs}.endc
+.end
+"""
+
+
+# READING
+def printed(text, name):
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not match:
+        raise LoopError(f"ngspice printed no value for {name}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise LoopError(f"ngspice printed {match.group(1)!r} for {name}") from None
+    if not math.isfinite(value):
+        raise LoopError(f"ngspice printed {match.group(1)!r} for {name}")
+    return value
+
+
+def read_ac(path, count=6):
+    """wrdata of count complex vectors: rows of (frequency, [values])."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no ac output {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            words = [float(word) for word in line.split()]
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a row of numbers") from None
+        if len(words) != 3 * count:
+            raise LoopError(f"{path}:{number}: {len(words)} columns, not {3 * count}")
+        frequency = words[0]
+        if any(words[3 * k] != frequency for k in range(count)) or frequency <= 0:
+            raise LoopError(f"{path}:{number}: the frequency columns disagree")
+        rows.append((frequency, [complex(words[3 * k + 1], words[3 * k + 2]) for k in range(count)]))
+    if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise LoopError(f"{path}: no rising frequency sweep")
+    return rows
+
+
+def loop_gain(voltage_run, current_run, mode):
+    """Middlebrook's combination of the probe's two runs: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv from
+    the voltage injection and Ti from the current injection, on differential or common quantities."""
+    sign = -1 if mode == "dm" else 1
+    injected = 2                 # +1 and -1 as a difference, or +1 and +1 as a sum
+    points = []
+    for (f, v), (g, i) in zip(voltage_run, current_run):
+        if f != g:
+            raise LoopError("the two runs have different frequencies")
+        a = v[0] + sign * v[1]
+        b = v[2] + sign * v[3]
+        # current from a through the probe into the load side
+        into_load = -(i[4] + sign * i[5])
+        from_driver = into_load - injected
+        if a == 0 or b == 0 or into_load == 0:
+            raise LoopError(f"a probe quantity is zero at {f:g} Hz")
+        tv = -a / b
+        ti = -from_driver / into_load
+        points.append((f, (tv * ti - 1) / (tv + ti + 2)))
+    return points
+
+
+def unwrapped(points, anchor_hz=ANCHOR_HZ):
+    """Phases in degrees, continuous over frequency, on the branch that lies in (-180, 180] at anchor_hz."""
+    phases, last = [], None
+    for _, t in points:
+        phase = math.degrees(cmath.phase(t))
+        if last is not None:
+            phase += 360 * round((last - phase) / 360)
+        phases.append(phase)
+        last = phase
+    near = min(range(len(points)), key=lambda k: abs(math.log(points[k][0] / anchor_hz)))
+    shift = 360 * math.floor((180 - phases[near]) / 360)
+    return [phase + shift for phase in phases]
+
+
+def crossing(points, anchor_hz=ANCHOR_HZ):
+    """The unity crossing, falling with frequency, whose phase margin is least: (frequency, margin)."""
+    phases = unwrapped(points, anchor_hz)
+    found = []
+    for k in range(len(points) - 1):
+        (f0, t0), (f1, t1) = points[k], points[k + 1]
+        m0, m1 = abs(t0), abs(t1)
+        if m0 >= 1 > m1:
+            x = math.log(m0) / (math.log(m0) - math.log(m1))
+            frequency = math.exp(math.log(f0) + x * (math.log(f1) - math.log(f0)))
+            found.append((frequency, 180 + phases[k] + x * (phases[k + 1] - phases[k])))
+    if not found:
+        raise LoopError("the loop gain never falls through unity in the sweep")
+    return min(found, key=lambda item: item[1])
+
+
+def plateau(points, band=PLATEAU_HZ):
+    """The greatest |T| in dB inside band, and its frequency. The open switches' leakage lifts the
+    response from below and the dominant pole bends it down from above; where the two lie close,
+    this reads the top of the plateau, a little below the plateau that either alone would leave."""
+    inside = [(abs(t), f) for f, t in points if band[0] <= f <= band[1]]
+    if not inside:
+        raise LoopError(f"the sweep holds no point from {band[0]:g} to {band[1]:g} Hz")
+    top, frequency = max(inside)
+    return 20 * math.log10(top), frequency
+
+
+def magnitude_db(points, frequency):
+    """|T| in dB at frequency, interpolated in log-log."""
+    for (f0, t0), (f1, t1) in zip(points, points[1:]):
+        if f0 <= frequency <= f1:
+            x = math.log(frequency / f0) / math.log(f1 / f0)
+            return 20 * ((1 - x) * math.log10(abs(t0)) + x * math.log10(abs(t1)))
+    raise LoopError(f"{frequency:g} Hz lies outside the sweep")
+
+
+# RUN
+def ngspice(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "failed!" in line or "interrupted" in line]
+    if done.returncode != 0 or errors:
+        raise LoopError(f"ngspice failed on {path}: {errors[:2] or done.returncode}")
+    return log
+
+
+def main():
+    try:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"loop: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        text = netlist.read_text()
+        edited, instance, devices = probed(text)
+        cells = folder / "cells_probed.spice"
+        cells.write_text(edited)
+        _, _, _, levels = gain_parts()
+
+        log = ngspice(state_deck(header, netlist), folder, "state")
+        code = round(printed(log, "trim_code"))
+        state = {node: printed(log, f"st{k}") for k, node in enumerate(STATE)}
+
+        log = ngspice(ac_deck(header, cells, code, state, levels, instance, devices), folder, "ac")
+        op = {node: printed(log, f"v({node})") for node in STATE}
+        margins = []
+        for name, model in devices:
+            key = f"@m.xdut.{instance}.{name}.m{model}"
+            vds, vdsat = printed(log, f"{key}[vds]"), printed(log, f"{key}[vdsat]")
+            margins.append((abs(vds) - abs(vdsat), name))
+        least, weakest = min(margins)
+
+        dm = loop_gain(read_ac(folder / "dm_v"), read_ac(folder / "dm_i"), "dm")
+        cm = loop_gain(read_ac(folder / "cm_v"), read_ac(folder / "cm_i"), "cm")
+        f_unity, margin = crossing(dm)
+        top_db, top_hz = plateau(dm)
+    except (LoopError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    error_mv = max(abs(op[node] - state[node]) for node in STATE[:4]) * 1e3
+    print(f"trim_code = {code}")
+    print(f"dc_db = {top_db:.4f}")
+    print(f"dc_hz = {top_hz:.4g}")
+    print(f"pm_deg = {margin:.3f}")
+    print(f"ugf_hz = {f_unity:.5g}")
+    try:
+        cm_unity, cm_margin = crossing(cm)
+        print(f"cm_pm_deg = {cm_margin:.3f}")
+        print(f"cm_ugf_hz = {cm_unity:.5g}")
+    except LoopError as error:
+        print(f"loop: common mode: {error}; its largest gain is "
+              f"{20 * math.log10(max(abs(t) for _, t in cm)):.2f} dB", file=sys.stderr)
+        print(f"cm_peak_db = {20 * math.log10(max(abs(t) for _, t in cm)):.4f}")
+    for node in STATE:
+        label = node.replace("xdut.", "")
+        print(f"op_{label}_v = {op[node]:.5f}")
+        print(f"tran_{label}_v = {state[node]:.5f}")
+    print(f"op_error_mv = {error_mv:.3f}")
+    print(f"sat_margin_mv = {least * 1e3:.2f}")
+    failed = []
+    if error_mv > OP_LIMIT_MV:
+        failed.append(f"the operating point lies {error_mv:.1f} mV from the transient state (limit {OP_LIMIT_MV:g} mV)")
+    if least < 0:
+        failed.append(f"{weakest} is out of saturation by {-least * 1e3:.1f} mV")
+    for reason in failed:
+        print(f"loop: {reason}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # ODELTA
 
-ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables, sizes the TIA and writes its netlists, its tiler draws the C_F bank and the input pair, and sign-off runs the gain, nonlinearity, current and reset benches on the TIA's schematic; everything else of the plan stands in `signoff/pending`.
+ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables, sizes the TIA and writes its netlists, its tiler draws the C_F bank and the input pair, and sign-off runs the gain, nonlinearity, current, reset and loop-probe benches on the TIA's schematic; everything else of the plan stands in `signoff/pending`.
 
 ## Use
 
@@ -42,5 +42,5 @@ Every package named in the plan so far is served under its own name; none was re
 |---|---|---|---|
 | `cf_bank` | both sides' C_F: four fixed `cap_mim_m3_1` units each in one common-centroid array (ABBA over BAAB), five binary trim capacitors per side hung from the output and switched to the input node or to `vcmi` by `nfet_01v8_lvt` pairs, a ring of dummy units and a p+ guard ring (notes in `doc/cf_bank.md`) | `cells/cf_bank.spice` | `build/gds/cf_bank.gds` |
 | `input_pair` | two `pfet_01v8_lvt` of W = 20 um, L = 1 um in two-finger units on ABBA over BAAB, shared source, dummy ring, n+ guard ring in the n-well | `cells/input_pair.spice` | `build/gds/input_pair.gds` |
-| `ota` | folded cascode with its bias network, sized by `odelta size` | `cells/ota.spice` | not drawn yet |
+| `ota` | folded cascode with gain-boosted NMOS cascodes and its bias network, sized by `odelta size` | `cells/ota.spice` | not drawn yet |
 | `tia` | `ota`, `cf_bank`, reset switches with dummies, SC-CMFB and trim inverters | `cells/tia.spice` | not drawn yet |
