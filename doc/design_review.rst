@@ -25,15 +25,15 @@ First review
    * - 3
      - Reset noise is kT (C_F + C_IN + C_P), not kT C_F.
      - Transient of the reset sources alone at C_IN + C_P = 0 and 0.3 pF; reset source size against integrated ``.noise``; noise bench at ff_hot and ss_hot.
-     - Not built.
+     - Partly built. ``benches/noise.py`` takes kT times the input node's whole capacitance, measured by admittance in the reset phase (477 fF to 490 fF), and reads 40.8 and 40.6 fA/rtHz of reset charge at ff_hot and ss_hot (2026-12-25). Against the integrated ``.noise`` of the reset-phase network the size misses by 27 % in power (a listed miss, see the noise note). The reset-only transient is not built.
    * - 4
      - The loop and noise benches have no valid operating point in the integration phase.
      - Loop and noise benches print their operating point at every corner and fail beyond 10 mV from the transient state or with a device out of saturation.
-     - Partly built. ``benches/loop.py`` adds DC-only paths (inductors in place of the plan's resistors, which the switches' leakage would outweigh) and prints its operating point at every corner: at most 0.74 mV from the transient state, least saturation margin 15.3 mV at fs_hot (sign-off run of 2026-12-25). The noise bench is not built.
+     - Partly built. ``benches/loop.py`` adds DC-only paths (inductors in place of the plan's resistors, which the switches' leakage would outweigh) and prints its operating point at every corner: at most 0.74 mV from the transient state, least saturation margin 15.3 mV at fs_hot (sign-off run of 2026-12-25). ``benches/noise.py`` uses the same paths and fails the same way beyond 10 mV; it read at most 0.77 mV.
    * - 5
      - A half-width input pair may move the noise too little to fail the noise row.
      - Noise bench at tt and the hot corners, clean and with the fault.
-     - Not built.
+     - Not built. The noise bench exists, but the row fails on the clean design at every corner (52.2 to 131.0 fA/rtHz), so the fault cannot be judged yet.
    * - 6
      - A sizer that stops on an unmet row leaves nothing to draw or sign off.
      - Unreachable limit still writes a design; missing table exits non-zero naming the file; a point with no solution counts as a miss.

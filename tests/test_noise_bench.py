@@ -1,0 +1,172 @@
+import contextlib
+import importlib.util
+import io
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from odelta import cells, netlist, noise as equations, spice
+
+ROOT = Path(__file__).parents[1]
+DESIGN = ROOT / "build" / "tia" / "design.json"
+sys.path.insert(0, str(ROOT / "benches"))
+_spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+K_B = 1.380649e-23
+T_INT, PERIOD = 1.99e-6, 2e-6
+
+
+# FOLDING AND REFERRAL
+def test_white_floor_folds_as_the_hand_calculation():
+    # 1 MHz of single-pole bandwidth sampled at 500 kHz: x = 4 pi, so the fold is pi f_cl T_s
+    hand = math.pi * 1e6 * PERIOD
+    assert bench.aliasing(1e6, PERIOD, 1e4) == pytest.approx(hand, rel=0.02, abs=0)
+    # 100 nV/rtHz white, node 0.5 pF on C_F 0.45 pF, gain 2T/C_F with no lag, flicker 0
+    c_f, node = 0.45e-12, 0.5e-12
+    gain = 2 * T_INT / c_f
+    amplifier, _ = bench.referred(1e-14, 0.0, 1e6, node, gain, c_f, 27, T_INT, PERIOD)
+    sinc = math.sin(math.pi * 1e4 * T_INT) / (math.pi * 1e4 * T_INT)
+    by_hand = 1e-14 * hand * (node / c_f) ** 2 / (gain * sinc) ** 2
+    assert amplifier == pytest.approx(by_hand, rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("temp, fa", [(27, 32.37), (125, 37.28)])
+def test_reset_charge_as_the_hand_calculation(temp, fa):
+    # node 0.5 pF, C_F 0.5 pF, no lag: i^2 = kT node T_s / T^2 over sinc^2, so a lost kT or a
+    # factor 2 shows
+    c_f = node = 0.5e-12
+    _, reset = bench.referred(0.0, 0.0, 1e6, node, 2 * T_INT / c_f, c_f, temp, T_INT, PERIOD)
+    assert math.sqrt(reset) * 1e15 == pytest.approx(fa, rel=0.02, abs=0)
+
+
+@pytest.mark.parametrize("temp", [27, 125])
+def test_referral_against_the_noise_equations(temp):
+    c_f, c_in, c_p, lag = 0.46e-12, 14e-15, 12e-15, 0.18e-6
+    gain = 2 * (T_INT - lag) / c_f
+    amplifier, reset = bench.referred(1.5e-14, 5e-11, 1.2e6, c_f + c_in + c_p, gain, c_f, temp, T_INT, PERIOD)
+    terms = equations.capacitive(c_f, c_in, c_p, T_INT, PERIOD, temp, 1.5e-14, 5e-11 / 1e4, 1.2e6, 1e4, lag)
+    assert amplifier == pytest.approx(terms["amplifier"] + terms["aliasing"], rel=1e-9, abs=0)
+    assert reset == pytest.approx(terms["reset"], rel=1e-9, abs=0)
+
+
+# FIT AND BANDWIDTH
+FREQS = [10 ** (k / 20) for k in range(20, 161)]
+
+
+def test_fit_recovers_white_and_flicker():
+    points = [(f, 1e-14 + 5e-11 / f) for f in FREQS]
+    white, flicker = bench.fit(points)
+    assert white == pytest.approx(1e-14, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(5e-11, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("points, reason", [
+    ([(f, 1e-14) for f in (200, 300)], "fewer than three"),
+    ([(f, 0.0) for f in (200, 300, 400)], "zero or less"),
+    ([(f, 1e-14 * f / 1e3) for f in (200, 300, 400, 1e4)], "negative"),
+])
+def test_fit_refuses_bad_spectra(points, reason):
+    with pytest.raises(bench.NoiseError, match=reason):
+        bench.fit(points)
+
+
+def test_bandwidth_of_a_single_pole():
+    points = [(f, 2.0 / math.hypot(1, f / 1.2e6)) for f in FREQS]
+    assert bench.bandwidth(points) == pytest.approx(1.2e6, rel=0.01, abs=0)
+    with pytest.raises(bench.NoiseError, match="never falls"):
+        bench.bandwidth([(f, 2.0) for f in FREQS])
+
+
+def test_missing_or_garbled_output_fails(tmp_path):
+    with pytest.raises(bench.NoiseError, match="no output"):
+        bench.read_columns(tmp_path / "absent", 2)
+    for name, text in {"word": "1e3 2e-7\n2e3 x\n", "short": "1e3 2e-7\n2e3\n", "nan": "1e3 2e-7\n2e3 nan\n",
+                       "unsorted": "2e3 2e-7\n1e3 2e-7\n", "empty": ""}.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(bench.NoiseError):
+            bench.read_columns(tmp_path / name, 2)
+
+
+def test_script_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() != 0
+
+
+def test_reset_switches_are_found_or_refused():
+    text = (".subckt tia inp inn vcmi rst vss\nXMRinp_f0 inp rst vcmi vss nfet w=2 l=0.25\n"
+            "XMRinn_f0 inn rst vcmi vss nfet w=2 l=0.25\n.ends tia\n")
+    edited = bench.reset_probed(text)
+    assert "XMRinp_f0 inp rst rsp vss" in edited and "XMRinn_f0 inn rst rsn vss" in edited
+    with pytest.raises(bench.NoiseError, match="no reset switch"):
+        bench.reset_probed(text.replace("XMRinn_f0 inn rst vcmi", "XMRinn_f0 inn rst vcmo"))
+
+
+# THE SIZED SCHEMATIC AT TT
+@pytest.fixture(scope="module")
+def at_tt(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise_tt")
+    cell = cells.registry(DESIGN)["tia"]()
+    (folder / "cells.spice").write_text("".join(netlist.subcircuit(c) for c in cell.children) + netlist.subcircuit(cell))
+    (folder / "header.spice").write_text(f"* tt\n.lib \"{spice.kit_library()}\" tt\n.temp 27\n.param vdd=1.8\n")
+    (folder / ".spiceinit").write_text("\n".join(spice.KIT_INIT) + "\n")
+    env = {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
+           "SIGNOFF_DIR": folder, "SPICE_USERINIT_DIR": folder, "SIGNOFF_TEMP": 27}
+    saved = {name: os.environ.get(name) for name in env}
+    os.environ.update({name: str(value) for name, value in env.items()})
+    out = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(out):
+            code = bench.main()
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+    assert code == 0
+    return folder, out.getvalue()
+
+
+def figure(text, name):
+    return float(re.search(rf"^{name} = (\S+)$", text, re.M).group(1))
+
+
+def test_parts_add_up_and_the_operating_point_holds(at_tt):
+    _, out = at_tt
+    parts = math.hypot(figure(out, "amplifier_fa"), figure(out, "reset_fa"))
+    assert figure(out, "in_10k_fa") == pytest.approx(parts, rel=1e-3, abs=0)
+    assert figure(out, "op_error_mv") < 10
+    assert figure(out, "node_ff") > figure(out, "c_f_ff")
+
+
+def test_node_against_the_sizer(at_tt):
+    # the sizer's C_F at the same code and its C_IN + C_P, within 10 %
+    _, out = at_tt
+    design = json.loads(DESIGN.read_text())
+    from odelta import sizing
+    amp = design["amplifier"]["tt"]
+    c_f = sizing.c_f(round(figure(out, "trim_code")), "nom")
+    assert figure(out, "c_f_ff") * 1e-15 == pytest.approx(c_f, rel=0.05, abs=0)
+    assert figure(out, "node_ff") * 1e-15 == pytest.approx(c_f + amp["c_in"] + amp["c_p"], rel=0.10, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="odelta:miss:reset_noise_against_kt_over_c: the kit's on switch "
+                                       "gives 27 % more integrated noise than kT/C")
+def test_reset_source_against_integrated_noise_of_the_reset_phase(at_tt):
+    # the differential noise of the two input nodes, integrated over the reset-phase network, is 2kT/C
+    folder, out = at_tt
+    deck = (folder / "node.sp").read_text()
+    deck = deck[:deck.index("ac lin 1")] + ("noise v(inp, inn) vrsp dec 20 1k 100g\nsetplot noise2\n"
+                                            "print onoise_total\n.endc\n.end\n")
+    log = spice.run(deck, folder / "reset_noise", init=spice.KIT_INIT)
+    sigma = spice.printed(log, "onoise_total")
+    node = 2 * K_B * 300.15 / sigma ** 2
+    assert node == pytest.approx(figure(out, "node_ff") * 1e-15, rel=0.05, abs=0)

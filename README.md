@@ -1,6 +1,6 @@
 # ODELTA
 
-ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables, sizes the TIA and writes its netlists, its tiler draws the C_F bank and the input pair, and sign-off runs the gain, nonlinearity, current, reset and loop-probe benches on the TIA's schematic; everything else of the plan stands in `signoff/pending`.
+ODELTA sizes a sensor front end on SKY130 and proves it. It characterises the kit's transistors into gm/ID tables with ngspice, sizes a fully differential capacitive-feedback TIA (folded cascode, `pfet_01v8_lvt` input pair, SC-CMFB, reset switches) from the noise equations of three TIA styles, writes its netlists, tiles its layout with its own klayout.db tiler and common-centroid arrays, and hands netlists and layouts to `signoff` for DRC, LVS, extraction and simulation over corners and mismatch. Today it builds the gm/ID tables, sizes the TIA and writes its netlists, its tiler draws the C_F bank and the input pair, and sign-off runs the gain, nonlinearity, current, reset, loop-probe and noise benches on the TIA's schematic; everything else of the plan stands in `signoff/pending`.
 
 ## Use
 

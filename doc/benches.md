@@ -1,6 +1,6 @@
 # Transient benches of the TIA
 
-Four ngspice decks and one script under `benches/` hold the whole `tia` to the gain, nonlinearity, current, loop-gain and phase-margin rows of the specification and to the reset goal. Each instantiates `tia` as `xdut`, feeds it from `{vdd}`, loads each output with 1 pF and drives each input from an ideal current source. Sign-off supplies the models, the corner's temperature and the mismatch seed, and runs the same benches on the schematic now and on the extracted TIA once it is laid out.
+Four ngspice decks and two scripts under `benches/` hold the whole `tia` to the gain, nonlinearity, current, loop-gain, phase-margin and noise rows of the specification and to the reset goal. Each instantiates `tia` as `xdut`, feeds it from `{vdd}`, loads each output with 1 pF and drives each input from an ideal current source. Sign-off supplies the models, the corner's temperature and the mismatch seed, and runs the same benches on the schematic now and on the extracted TIA once it is laid out.
 
 | Deck | Prints | Row or goal |
 |---|---|---|
@@ -9,6 +9,7 @@ Four ngspice decks and one script under `benches/` hold the whole `tia` to the g
 | `current.sp` | `idd_ua`, and the supply part alone | current |
 | `reset.sp` | `residue_pct`, its output and input parts, the swing before the reset | goal on `reset_residue` |
 | `loop.py` | `dc_db`, `pm_deg`, the unity-gain frequency, the common-mode loop's margin, the operating point | loop_gain, phase_margin |
+| `noise.py` | `in_10k_fa`, its amplifier and reset parts, the fitted input noise, C_F and the input node (notes in the noise note) | noise, noise_stretch |
 
 Every deck also prints the control node's steady state (`cmfb_mv`), how fast it settles (`cmfb_rho`) and, in the gain deck, how far it moved in the measured periods (`cmfb_drift_mv`).
 

@@ -82,3 +82,45 @@ Second simulations in ngspice at tt, 27 C and 10 kHz, each TIA built from kit de
 The resistive case is drawn with gm R_F near 170, because Eq. 4 assumes an ideal amplifier. An earlier draft of this test (2026-12-24), with gm R_F of 0.47, read 11 % above `.noise`. There the stage refers a drain noise current i_d to the input as i_d/|1 - gm R_F|, while Eq. 4 takes i_d/(gm R_F), 13 % more on the amplifier term.
 
 ngspice gives the body of `res_xhigh_po` no thermal noise. Its value depends on its own voltage, so ngspice builds it as a behavioural element, and only the two head resistors are noisy: a 1 x 50 um resistor of 106 kohm reads 15.4 fA/rtHz against 395 fA/rtHz from 4kT/R. A test keeps that on record. The two TIAs above add the body's noise back with a resistor of the same value in parallel with a noiseless negative conductance, so that DC and AC are untouched. Every bench that relies on the noise of `res_xhigh_po`, such as the crossover stretch row's, must do the same.
+
+## The noise bench
+
+`benches/noise.py` gives the noise row's figure from four ngspice runs at each corner, with no random draw:
+
+| Run | What it reads |
+|---|---|
+| the gain deck whole | the trim code of the 27 C search, the measured gain, and the node voltages at the end of a period with no input |
+| `cf_bank` alone at that code | C_F of both sides, by AC current at 1 MHz |
+| the TIA in the reset phase, each input switch fed through its own source | the input node's whole capacitance C_F + C_IN + C_P, by AC current at 1 MHz in antiphase |
+| the TIA in the integration phase, with the loop probe's DC-only paths | `.noise` referred to a source in series with one amplifier input, the amplifier's differential input noise, and the closed loop's -3 dB frequency |
+
+The input noise is fitted as white + 1/f between 100 Hz and 100 kHz, on the relative error. The bench then refers both parts to the input at 10 kHz in the same way as the capacitive form of the noise equations. The gain is the one measured, so the lag is counted without a model of it. The white part is folded over the aliases of the 500 kHz sampling with the measured bandwidth. The reset charge kT (C_F + C_IN + C_P) of each side is taken as white in the sampled output. The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, C_F, the node and the trim code. It fails beyond 10 mV between its operating point and the transient state. A test holds its referral equal to `odelta.noise.capacitive` to 1e-9.
+
+Results on the schematic (sign-off run of 2026-12-25 with `signoff sim ... noise --schematic`, the boosted design). The unboosted design was run the same day through the same script, on its netlist of 2026-12-25 before boosting:
+
+| Corner | Total (fA/rtHz) | Amplifier | Reset | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Unboosted total | Sizer, boosters left out |
+|---|---|---|---|---|---|---|---|
+| tt | 59.6 | 48.4 | 34.8 | 126.6 | 76.5 | 55.2 | 56.41 |
+| tt_low | 61.4 | 50.5 | 34.8 | 137.0 | 77.0 | 55.1 | 56.35 |
+| ss_cold | 52.9 | 42.9 | 30.9 | 110.6 | 75.2 | 48.6 | 49.93 |
+| ff_hot | 85.6 | 75.3 | 40.8 | 212.4 | 79.5 | 66.1 | 66.81 |
+| ss_hot | 72.8 | 60.4 | 40.6 | 166.6 | 80.8 | 66.7 | 66.26 |
+| ff_cold | 52.2 | 42.2 | 30.7 | 105.0 | 70.9 | 48.3 | 50.00 |
+| sf_cold | 54.8 | 45.2 | 30.9 | 116.4 | 76.2 | 48.5 | 49.84 |
+| fs_hot | 131.0 | 124.4 | 40.9 | 375.2 | 87.8 | 66.9 | 66.81 |
+
+The row misses at every corner. The unboosted design agrees with the sizer within 4 %, but the boosters add most of the noise at the hot corners. At fs_hot the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, same run) is:
+- 69 % of the amplifier's noise power from the boosters, most of it from their wide nfet mirrors in weak inversion;
+- 14 % from the sinks;
+- 10 % from the input pair.
+
+The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. The sizer does not model the boosters' noise; that is on the sizing row of `signoff/pending`.
+
+The input node reads 477 fF to 490 fF against C_F of 454 fF to 470 fF, so C_IN + C_P is 20 fF to 26 fF. The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 at 27 C and 40.6 to 40.9 at 125 C, close to the floor of the plan's noise budget.
+
+Not built yet:
+- the 256-period transient cross-check with trnoise and trrandom sources;
+- the static resistive case;
+- the half-width pair fault, which cannot be judged while the row fails on the clean design.
+
+A test compares the reset source's size with the integrated `.noise` of the reset-phase network at tt. There the two input nodes' differential noise reads 2kT over 377 fF, against the 481 fF measured by admittance. The kit's on switch gives 27 % more noise power than its conductance would. The case stays as a listed miss (`odelta:miss:reset_noise_against_kt_over_c`), and the bench keeps kT over the measured capacitance.
