@@ -11,6 +11,11 @@ K_B = 1.380649e-23
 FREQ = 1e4               # the row's frequency
 FIT_HZ = (100.0, 1e5)    # band of the white + 1/f fit, inside the closed loop's bandwidth
 C_PROBE_HZ = 1e6         # reading of the input node's capacitance, far below the switch's RC corner
+SETTLE, RECORD = 4, 256  # periods of the transient cross-check
+NOISE_STEP = 47e-9       # noise step, off the clocks' grid: a common breakpoint stops the run
+SECTIONS = [10 ** (k / 2) for k in range(3, 14)]   # Hz, RC corners whose sum is 1/f within 3 % from 1 to 250 kHz
+SEEDS = {"tt": 11, "tt_low": 12, "ss_cold": 13, "ff_hot": 14, "ss_hot": 15, "ff_cold": 16, "sf_cold": 17,
+         "fs_hot": 18}
 
 
 class NoiseError(Exception):
@@ -135,9 +140,68 @@ wrdata closed_loop h
 """
 
 
+def noisy(amplitude):
+    # Gaussian steps held for NOISE_STEP: the same low-frequency density 2 sigma^2 NOISE_STEP as
+    # trnoise, but repeatable, since ngspice-45 draws trnoise afresh on every run whatever the seed;
+    # a source of nothing only adds breakpoints
+    return f" trrandom(2 {NOISE_STEP:g} 0 {amplitude:.6g} 0)" if amplitude > 0 else ""
+
+
+def amplifier_sources(side, pin, white, flicker, node=None):
+    """Noise of half the differential density white + flicker/f in series with one amplifier
+    input: a white source and 1/f built from white sources through RC sections, summed by a chain
+    of VCVS; node is the amplifier's side of the chain, xdut.nz_ip or xdut.nz_in by default."""
+    weight = flicker / 2 / (FREQ * sum(1 / (f * (1 + (FREQ / f) ** 2)) for f in SECTIONS))
+    lines = [f"vw{side} w{side} 0 dc 0" + noisy(math.sqrt(white / 2 / (2 * NOISE_STEP))),
+             f"es{side}0 s{side}0 0 w{side} 0 1"]
+    for k, corner in enumerate(SECTIONS, 1):
+        amplitude = math.sqrt(weight / corner / (2 * NOISE_STEP))
+        lines += [f"vf{side}{k} f{side}{k} 0 dc 0" + noisy(amplitude),
+                  f"rf{side}{k} f{side}{k} g{side}{k} 1k",
+                  f"cf{side}{k} g{side}{k} 0 {1 / (2 * math.pi * corner * 1e3):.6g}",
+                  f"es{side}{k} s{side}{k} s{side}{k - 1} g{side}{k} 0 1"]
+    lines.append(f"enz{side} {node or 'xdut.nz_i' + side} {pin} s{side}{len(SECTIONS)} 0 1")
+    return lines
+
+
+def tran_deck(header, cells, code, cmfb, white, flicker, node, temp, seed):
+    """The gain deck's circuit with no input current, noise at each amplifier input and a trrandom
+    step of sigma^2 = kT/node on each input switch's source, changed in mid-integration and sampled
+    by the next reset. white (V^2/Hz) and flicker (V^2) are differential; each side takes half."""
+    netlist, _, _, _ = loop.gain_parts()
+    sources = []
+    sigma = math.sqrt(K_B * (temp + 273.15) / node)
+    for side, pin, switch in (("p", "inp", "rsp"), ("n", "inn", "rsn")):
+        sources += amplifier_sources(side, pin, white, flicker)
+        # the step falls at each multiple of the period, in mid-integration; a delay in trrandom
+        # stops the run at its third step
+        sources += [f"vr{side} r{side} 0 dc 0 trrandom(2 {{per}} 0 {sigma:.6g} 0)",
+                    f"rr{side} r{side} q{side} 500", f"cr{side} q{side} 0 1p",
+                    f"er{side} xdut.{switch} vcmi q{side} 0 1"]
+    trims = "".join(f"alter vt{b} dc = {1.8 * (code >> b & 1):g}\n" for b in range(5))
+    return f"""* noise: transient of {RECORD} periods with the amplifier's noise and the reset charge as sources
+.include {header}
+.include {cells}
+{netlist}
+* NOISE SOURCES
+{chr(10).join(sources)}
+.control
+set num_threads=1
+setseed {seed}
+{trims}alter vcms dc = {cmfb:.6f}
+let tstop = tpre + {SETTLE + RECORD} * per + 20n
+tran 10n $&tstop
+let d = v(outp) - v(outn)
+wrdata record d
+.endc
+.end
+"""
+
+
 # READING
-def read_columns(path, count):
-    """wrdata of count vectors: rows of (frequency, [values]); complex columns come as pairs."""
+def read_columns(path, count, first=0.0):
+    """wrdata of count columns in rows that rise in their first column, which starts above first
+    (a frequency) or at it (a time, first = None)."""
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"no output {path}")
@@ -151,11 +215,12 @@ def read_columns(path, count):
             raise NoiseError(f"{path}:{number}: not a row of numbers") from None
         if len(words) != count:
             raise NoiseError(f"{path}:{number}: {len(words)} columns, not {count}")
-        if not all(math.isfinite(word) for word in words) or words[0] <= 0:
+        if not all(math.isfinite(word) for word in words) or (first is not None and words[0] <= first):
             raise NoiseError(f"{path}:{number}: not a finite row at a positive frequency")
         rows.append(words)
-    if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
-        raise NoiseError(f"{path}: no rising frequency sweep")
+    # a transient may repeat a time at a breakpoint
+    if len(rows) < 2 or any(b[0] < a[0] or (first is not None and b[0] == a[0]) for a, b in zip(rows, rows[1:])):
+        raise NoiseError(f"{path}: its first column does not rise")
     return rows
 
 
@@ -199,6 +264,69 @@ def bandwidth(points, reference_hz=FREQ):
     raise NoiseError("the closed loop never falls 3 dB in the sweep")
 
 
+def samples(rows, tpre, period):
+    """The output at the end of each recorded period, interpolated from (time, value) rows."""
+    times = [tpre + (SETTLE + k + 1) * period for k in range(RECORD)]
+    out, j = [], 0
+    for t in times:
+        while j + 1 < len(rows) and rows[j + 1][0] < t:
+            j += 1
+        if j + 1 >= len(rows):
+            raise NoiseError(f"the record ends before {t:g} s")
+        (t0, y0), (t1, y1) = rows[j][:2], rows[j + 1][:2]
+        out.append(y0 + (y1 - y0) * (t - t0) / (t1 - t0))
+    return out
+
+
+def periodogram(values, period):
+    """One-sided periodogram (V^2/Hz) of a record, without its DC and Nyquist bins."""
+    n = len(values)
+    if n != RECORD:
+        raise NoiseError(f"a record of {n} samples, not {RECORD}")
+    mean = sum(values) / n
+    centred = [v - mean for v in values]
+    points = []
+    for j in range(1, n // 2):
+        acc = sum(v * complex(math.cos(2 * math.pi * j * k / n), -math.sin(2 * math.pi * j * k / n))
+                  for k, v in enumerate(centred))
+        points.append((j / (n * period), 2 * abs(acc) ** 2 * period / n))
+    return points
+
+
+def whittle(points, freq=FREQ):
+    """White + 1/f fit of a periodogram by its likelihood (iteratively reweighted by 1/S^2), the
+    density at freq, and its standard error from the Fisher information."""
+    a = sum(p for _, p in points) / len(points)
+    b = 0.0
+    for _ in range(60):
+        weights = [1 / max(a + b / f, 1e-6 * a) ** 2 for f, _ in points]
+        saa = sum(w for w in weights)
+        sab = sum(w / f for w, (f, _) in zip(weights, points))
+        sbb = sum(w / f ** 2 for w, (f, _) in zip(weights, points))
+        ra = sum(w * p for w, (_, p) in zip(weights, points))
+        rb = sum(w * p / f for w, (f, p) in zip(weights, points))
+        det = saa * sbb - sab ** 2
+        if det <= 0:
+            raise NoiseError("the periodogram does not separate white from 1/f noise")
+        a, b = (ra * sbb - rb * sab) / det, (saa * rb - sab * ra) / det
+        # neither part can be negative: on the edge, fit the other alone
+        if b < 0:
+            a, b = sum(p for _, p in points) / len(points), 0.0
+        elif a < 0:
+            a, b = 0.0, sum(p * f for f, p in points) / len(points)
+    density = a + b / freq
+    if density <= 0:
+        raise NoiseError(f"the periodogram fit gives {density:.3g} V^2/Hz at {freq:g} Hz")
+    # Fisher information of (a, b) with exponential periodogram ordinates
+    weights = [1 / (a + b / f) ** 2 for f, _ in points]
+    faa = sum(weights)
+    fab = sum(w / f for w, (f, _) in zip(weights, points))
+    fbb = sum(w / f ** 2 for w, (f, _) in zip(weights, points))
+    det = faa * fbb - fab ** 2
+    variance = (fbb - 2 * fab / freq + faa / freq ** 2) / det
+    return density, math.sqrt(variance)
+
+
 # REFERRAL
 def aliasing(f_cl, period, freq):
     """Power gain with which sampling once a period folds a single-pole spectrum onto freq."""
@@ -225,7 +353,7 @@ def referred(white, flicker, f_cl, node, gain, c_f, temp, t_int, period, freq=FR
 def measure(header, netlist, folder, temp):
     text = netlist.read_text()
     _, _, _, levels = loop.gain_parts()
-    log = loop.ngspice(state_deck(header, netlist), folder, "state")
+    log = log_state = loop.ngspice(state_deck(header, netlist), folder, "state")
     code = round(loop.printed(log, "trim_code"))
     gain = 10 ** (loop.printed(log, "gain_db") / 20)
     state = {node: loop.printed(log, f"st{k}") for k, node in enumerate(loop.STATE)}
@@ -250,19 +378,38 @@ def measure(header, netlist, folder, temp):
     period = float(timing.group(1).rstrip("u")) * 1e-6
     t_int = period - float(timing.group(2).rstrip("n")) * 1e-9
     amplifier, reset = referred(white, flicker, f_cl, node, gain, c_f, temp, t_int, period)
-    return {"code": code, "gain": gain, "c_f": c_f, "node": node, "white": white, "flicker": flicker,
-            "f_cl": f_cl, "amplifier": amplifier, "reset": reset, "op": op, "state": state}
+    result = {"code": code, "gain": gain, "c_f": c_f, "node": node, "white": white, "flicker": flicker,
+              "f_cl": f_cl, "amplifier": amplifier, "reset": reset, "op": op, "state": state,
+              "t_int": t_int, "period": period, "cmfb": loop.printed(log_state, "cmfb_mv") / 1e3}
+    return result
+
+
+def cross_check(header, netlist, folder, temp, seed, m):
+    """The transient's density at 10 kHz, referred like the .noise figure, and its standard error."""
+    cells = folder / "cells_tran.spice"
+    cells.write_text(reset_probed(loop.probed(netlist.read_text(), pins=("inp", "inn"),
+                                              names=("nz_ip", "nz_in"))[0]))
+    loop.ngspice(tran_deck(header, cells, m["code"], m["cmfb"], m["white"], m["flicker"], m["node"], temp, seed),
+                 folder, "tran")
+    rows = [(r[0], r[1]) for r in read_columns(folder / "record", 2, first=None)]
+    tpre = float(re.search(r"tpre=(\S+?)n\b", loop.GAIN_DECK.read_text()).group(1)) * 1e-9
+    density, error = whittle(periodogram(samples(rows, tpre, m["period"]), m["period"]))
+    arg = math.pi * FREQ * m["t_int"]
+    gain = m["gain"] * math.sin(arg) / arg
+    return math.sqrt(density) / gain, error / (2 * math.sqrt(density)) / gain
 
 
 def main():
     try:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         folder, temp = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"])
+        seed = SEEDS[os.environ["SIGNOFF_CORNER"]]
     except (KeyError, ValueError) as missing:
-        print(f"noise: {missing} is not set or not a number", file=sys.stderr)
+        print(f"noise: {missing} is not set, not a number or not a corner with a seed", file=sys.stderr)
         return 2
     try:
         m = measure(header, netlist, folder, temp)
+        tran, tran_error = cross_check(header, netlist, folder, temp, seed, m)
     except (NoiseError, loop.LoopError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -277,12 +424,21 @@ def main():
     print(f"c_f_ff = {m['c_f'] * 1e15:.2f}")
     print(f"node_ff = {m['node'] * 1e15:.2f}")
     print(f"gain_db = {20 * math.log10(m['gain']):.4f}")
+    total = math.sqrt(m["amplifier"] + m["reset"])
+    print(f"in_10k_tran_fa = {tran * fa:.4f}")
+    print(f"in_10k_tran_se_fa = {tran_error * fa:.4f}")
+    print(f"seed = {seed}")
     error_mv = max(abs(m["op"][n] - m["state"][n]) for n in loop.STATE[:4]) * 1e3
     print(f"op_error_mv = {error_mv:.3f}")
+    failed = []
     if error_mv > loop.OP_LIMIT_MV:
-        print(f"noise: the operating point lies {error_mv:.1f} mV from the transient state", file=sys.stderr)
-        return 1
-    return 0
+        failed.append(f"the operating point lies {error_mv:.1f} mV from the transient state")
+    if abs(tran - total) > 3 * tran_error:
+        failed.append(f"the transient reads {tran * fa:.1f} fA/rtHz, {abs(tran - total) / tran_error:.1f} standard "
+                      f"errors from {total * fa:.1f}")
+    for reason in failed:
+        print(f"noise: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ First review
    * - 3
      - Reset noise is kT (C_F + C_IN + C_P), not kT C_F.
      - Transient of the reset sources alone at C_IN + C_P = 0 and 0.3 pF; reset source size against integrated ``.noise``; noise bench at ff_hot and ss_hot.
-     - Partly built. ``benches/noise.py`` takes kT times the input node's whole capacitance, measured by admittance in the reset phase (477 fF to 490 fF), and reads 40.8 and 40.6 fA/rtHz of reset charge at ff_hot and ss_hot (2026-12-25). Against the integrated ``.noise`` of the reset-phase network the size misses by 27 % in power (a listed miss, see the noise note). The reset-only transient is not built.
+     - Partly built. ``benches/noise.py`` takes kT times the input node's whole capacitance, measured by admittance in the reset phase (477 fF to 490 fF), and reads 40.8 and 40.6 fA/rtHz of reset charge at ff_hot and ss_hot (2026-12-25). Against the integrated ``.noise`` of the reset-phase network the size misses by 27 % in power (a listed miss, see the noise note). ``tests/test_noise_bench.py`` runs the reset sources alone on an ideal integrator at C_IN + C_P = 0 and 0.3 pF and reads kT (C_F + C_IN + C_P)/C_F^2 within the scatter of 256 samples.
    * - 4
      - The loop and noise benches have no valid operating point in the integration phase.
      - Loop and noise benches print their operating point at every corner and fail beyond 10 mV from the transient state or with a device out of saturation.
@@ -33,7 +33,7 @@ First review
    * - 5
      - A half-width input pair may move the noise too little to fail the noise row.
      - Noise bench at tt and the hot corners, clean and with the fault.
-     - Not built. The noise bench exists, but the row fails on the clean design at every corner (52.2 to 131.0 fA/rtHz), so the fault cannot be judged yet.
+     - Partly built. ``tests/faults/half_width_pair.patch`` exists and, run by hand, moves the noise by 3 to 4 fA/rtHz at most corners (2026-12-25). The row fails on the clean design at every corner (52.2 to 131.0 fA/rtHz), so sign-off reports that the fault can catch nothing; it is listed in ``signoff/pending``.
    * - 6
      - A sizer that stops on an unmet row leaves nothing to draw or sign off.
      - Unreachable limit still writes a design; missing table exits non-zero naming the file; a point with no solution counts as a miss.

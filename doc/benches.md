@@ -88,9 +88,12 @@ From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted desi
 | operating point error (mV) | at most 10 | 0.45 | 0.45 | 0.32 | 0.54 | 0.74 | 0.44 | 0.46 | 0.62 |
 | least saturation margin (mV) | above 0 | 75.2 | 66.7 | 71.8 | 62.4 | 80.9 | 65.2 | 55.6 | 15.3 |
 | reset residue (%) | at most 0.1 | 0.023 | 0.024 | 0.019 | 0.030 | 0.040 | 0.016 | 0.017 | 0.033 |
+| noise (fA/rtHz) | at most 50 | 59.6 | 61.4 | 52.9 | 85.6 | 72.8 | 52.2 | 54.8 | 131.0 |
+| sizer, boosters left out | | 56.41 | 56.35 | 49.93 | 66.81 | 66.26 | 50.00 | 49.84 | 66.81 |
+| noise, 256-period transient | | 61.0 | 55.2 | 49.0 | 76.4 | 68.3 | 50.3 | 50.9 | 114.2 |
 | repeat (uV) | | 1 | -3 | 93 | -78 | -2 | -6 | -14 | 86 |
 
-Under mismatch at tt, the 20 samples of the gain read 137.98 dB to 138.05 dB, with codes 11 and 12, and the 10 samples of the nonlinearity read 0.043 % to 0.072 %. Every row that these benches measure holds on the schematic at every corner.
+Under mismatch at tt, the 20 samples of the gain read 137.98 dB to 138.05 dB, with codes 11 and 12, and the 10 samples of the nonlinearity read 0.043 % to 0.072 %. Every row that these benches measure holds on the schematic at every corner except noise, which misses at all eight (see the noise note).
 
 Notes on these figures:
 
@@ -105,7 +108,7 @@ Before gain boosting, the same run read 137.70 dB to 138.02 dB of gain, 0.066 % 
 
 ## Run time
 
-A whole `signoff run signoff/tia.toml` took 67 s on the eight cores of this machine with the loop probe. Before the probe was added it took 48 s on eight cores and 181 s on two (`taskset -c 0,1`), 180 s of it in the spec check, which runs the four decks at eight corners and 30 mismatch samples besides the C_F bank's bench (runs of 2026-12-25).
+A whole `signoff run signoff/tia.toml` took 5 min 4 s on the eight cores of this machine with the noise bench and its fault (183 s in the spec check, 121 s in the faults check; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
 
 ## Tests
 

@@ -94,7 +94,7 @@ ngspice gives the body of `res_xhigh_po` no thermal noise. Its value depends on 
 | the TIA in the reset phase, each input switch fed through its own source | the input node's whole capacitance C_F + C_IN + C_P, by AC current at 1 MHz in antiphase |
 | the TIA in the integration phase, with the loop probe's DC-only paths | `.noise` referred to a source in series with one amplifier input, the amplifier's differential input noise, and the closed loop's -3 dB frequency |
 
-The input noise is fitted as white + 1/f between 100 Hz and 100 kHz, on the relative error. The bench then refers both parts to the input at 10 kHz in the same way as the capacitive form of the noise equations. The gain is the one measured, so the lag is counted without a model of it. The white part is folded over the aliases of the 500 kHz sampling with the measured bandwidth. The reset charge kT (C_F + C_IN + C_P) of each side is taken as white in the sampled output. The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, C_F, the node and the trim code. It fails beyond 10 mV between its operating point and the transient state. A test holds its referral equal to `odelta.noise.capacitive` to 1e-9.
+The input noise is fitted as white + 1/f between 100 Hz and 100 kHz, on the relative error. The bench then refers both parts to the input at 10 kHz in the same way as the capacitive form of the noise equations. The gain is the one measured, so the lag is counted without a model of it. The white part is folded over the aliases of the 500 kHz sampling with the measured bandwidth. The reset charge kT (C_F + C_IN + C_P) of each side is taken as white in the sampled output. The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, C_F, the node and the trim code, and then runs the transient cross-check below. It fails beyond 10 mV between its operating point and the transient state. A test holds its referral equal to `odelta.noise.capacitive` to 1e-9.
 
 Results on the schematic (sign-off run of 2026-12-25 with `signoff sim ... noise --schematic`, the boosted design). The unboosted design was run the same day through the same script, on its netlist of 2026-12-25 before boosting:
 
@@ -118,9 +118,63 @@ The boosters' noise reaches the output through the folding node's conductance, w
 
 The input node reads 477 fF to 490 fF against C_F of 454 fF to 470 fF, so C_IN + C_P is 20 fF to 26 fF. The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 at 27 C and 40.6 to 40.9 at 125 C, close to the floor of the plan's noise budget.
 
-Not built yet:
-- the 256-period transient cross-check with trnoise and trrandom sources;
-- the static resistive case;
-- the half-width pair fault, which cannot be judged while the row fails on the clean design.
+## Transient cross-check
+
+After the figure, the bench runs the gain deck's circuit for 4 + 256 periods with no input current. The amplifier's noise and the reset charge are added as sources. ngspice has no device noise in a transient, so the devices' own noise is absent from this run.
+
+| Source | Where | Size |
+|---|---|---|
+| Gaussian steps held for 47 ns (`trrandom`) | in series with each amplifier input | half the fitted white density |
+| eleven such sources through RC sections at half-decade corners from 32 Hz to 3.2 MHz, summed by a chain of VCVS | the same | half the fitted 1/f part, exact at 10 kHz and within 3 % from 1 kHz to 250 kHz |
+| `trrandom`, Gaussian, new each period, through 0.5 ns of RC | in series with each input reset switch's `vcmi` | sigma^2 = kT/(C_F + C_IN + C_P), the measured node |
+
+The 256 period outputs form a periodogram without its DC and Nyquist bins. A white + 1/f fit by Whittle's likelihood gives the density at 10 kHz. Neither part may be negative, so a fit that would need one is refitted with the other alone. The standard error comes from the Fisher information. The density is divided by the measured gain with the integration's sinc. The run fails when the transient and the `.noise` figure differ by more than three standard errors. Each corner has a fixed seed (11 to 18), which the bench prints.
+
+Three details of ngspice-45 shaped the sources:
+- `trnoise` draws a new sequence on every run whatever `setseed` or the `seed` option say; two runs at tt read 52.9 and 53.5 fA/rtHz. The bench therefore builds the amplifier's noise from `trrandom` steps held for 47 ns, whose low-frequency density 2 sigma^2 T is that of `trnoise` with the same step, and which repeat under a fixed seed.
+- A `trrandom` with a delay stopped the run with "timestep too small" at its third step. The reset steps therefore fall at multiples of the period, in mid-integration, and the next reset samples them.
+- A noise step on the clocks' 2 us grid stopped the run at a clock edge, hence 47 ns.
+
+| Corner | `.noise` figure (fA/rtHz) | Transient (fA/rtHz) | Standard error | Difference in errors |
+|---|---|---|---|---|
+| tt | 59.6 | 61.0 | 7.2 | 0.2 |
+| tt_low | 61.4 | 55.2 | 4.3 | 1.4 |
+| ss_cold | 52.9 | 49.0 | 3.8 | 1.0 |
+| ff_hot | 85.6 | 76.4 | 6.0 | 1.5 |
+| ss_hot | 72.8 | 68.3 | 5.3 | 0.8 |
+| ff_cold | 52.2 | 50.3 | 3.9 | 0.5 |
+| sf_cold | 54.8 | 50.9 | 4.0 | 1.0 |
+| fs_hot | 131.0 | 114.2 | 8.9 | 1.9 |
+
+These are from `signoff sim signoff/tia.toml noise --schematic` of 2026-12-25; two runs at tt gave the same figures to the last digit. Every corner agrees within three errors. The transient reads lower at seven corners of eight, by 8 % on average, so a bias of that size in the folding or the sources is not ruled out. A transient of 520 us took about 90 s on one core.
+
+## Checks of the bench
+
+`tests/test_noise_bench.py`:
+
+| Case | Expected | Read |
+|---|---|---|
+| a white floor through 1 MHz sampled at 500 kHz | pi f_cl T_s, within 2 % | within 2 % |
+| reset charge, C_F = node = 0.5 pF, 27 C and 125 C | 32.37 and 37.28 fA/rtHz within 2 % | within 2 % |
+| the referral against `odelta.noise.capacitive` at 27 C and 125 C | equal to 1e-9 | equal |
+| synthetic records, three seeds each of white, white + 1/f and mostly 1/f | the 10 kHz density within three standard errors | all nine |
+| transient with the reset sources alone, on an ideal integrator of C_F = 0.5 pF with C_IN + C_P = 0 and 0.3 pF | per-side variance kT (C_F + C_IN + C_P)/C_F^2 within three times the scatter of 256 samples | both |
+| static case: the sized amplifier at tt with 10 Mohm (noiseless) in the DC path across each C_F and no clock, the bench's noise sources at its inputs for 1 ms, input-referred through the `.ac` transfer | the `.noise` density at 10 kHz within 15 % | 138.6 nV/rtHz (standard error 11.6) against 145.4 |
+| missing, garbled, short or unsorted outputs, a record of the wrong length or ending early, no environment | the script fails | fails |
+
+The ideal integrator of the reset case has no gain while its reset switches conduct. With gain during the falling edge of `rst`, the stand-in moved charge across the switches as they opened and read four times the variance.
+
+The periodogram fit's standard error is taken from the Fisher information at the fitted model. Over 200 synthetic records it is too small when 1/f noise is present: the error of the density scatters 1.2 times its stated size, and 1.5 % to 3.5 % of records fall beyond three errors. Two of the nine written cases (seed 1, both with 1/f) are such records and stay as listed misses. The bench's gate between `.noise` and the transient is therefore stricter than three true errors: it can fail by chance more often than it should, never less.
+
+## Half-width pair
+
+`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run by hand on a copy with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25):
+
+| Corner | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|
+| clean (fA/rtHz) | 59.6 | 61.4 | 52.9 | 85.6 | 72.8 | 52.2 | 54.8 | 131.0 |
+| half-width pair | 63.0 | 64.8 | 56.2 | 84.9 | 76.9 | 55.7 | 57.6 | 131.5 |
+
+The noise moves by 3 to 4 fA/rtHz, and at ff_hot down by 0.7. The fault is an entry of `signoff/tia.toml` (its build rewrites `cells/` from the patched description). Sign-off reports that the noise row fails without the fault too, so it can catch nothing; the entry stays listed in `signoff/pending` until the clean design meets the row.
 
 A test compares the reset source's size with the integrated `.noise` of the reset-phase network at tt. There the two input nodes' differential noise reads 2kT over 377 fF, against the 481 fF measured by admittance. The kit's on switch gives 27 % more noise power than its conductance would. The case stays as a listed miss (`odelta:miss:reset_noise_against_kt_over_c`), and the bench keeps kT over the measured capacitance.
