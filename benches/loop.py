@@ -153,11 +153,12 @@ def printed(text, name):
     return value
 
 
-def read_ac(path, count=6):
-    """wrdata of count complex vectors: rows of (frequency, [values])."""
+def read_columns(path, count, first=0.0):
+    """wrdata of count columns in rows that rise in their first column, which starts above first
+    (a frequency) or at it (a time, first = None)."""
     path = Path(path)
     if not path.is_file():
-        raise LoopError(f"no ac output {path}")
+        raise LoopError(f"no output {path}")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
@@ -166,14 +167,24 @@ def read_ac(path, count=6):
             words = [float(word) for word in line.split()]
         except ValueError:
             raise LoopError(f"{path}:{number}: not a row of numbers") from None
-        if len(words) != 3 * count:
-            raise LoopError(f"{path}:{number}: {len(words)} columns, not {3 * count}")
-        frequency = words[0]
-        if any(words[3 * k] != frequency for k in range(count)) or frequency <= 0:
-            raise LoopError(f"{path}:{number}: the frequency columns disagree")
-        rows.append((frequency, [complex(words[3 * k + 1], words[3 * k + 2]) for k in range(count)]))
-    if len(rows) < 2 or any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
-        raise LoopError(f"{path}: no rising frequency sweep")
+        if len(words) != count:
+            raise LoopError(f"{path}:{number}: {len(words)} columns, not {count}")
+        if not all(math.isfinite(word) for word in words) or (first is not None and words[0] <= first):
+            raise LoopError(f"{path}:{number}: not a finite row at a positive frequency")
+        rows.append(words)
+    # a transient may repeat a time at a breakpoint
+    if len(rows) < 2 or any(b[0] < a[0] or (first is not None and b[0] == a[0]) for a, b in zip(rows, rows[1:])):
+        raise LoopError(f"{path}: its first column does not rise")
+    return rows
+
+
+def read_ac(path, count=6):
+    """wrdata of count complex vectors: rows of (frequency, [values])."""
+    rows = []
+    for words in read_columns(path, 3 * count):
+        if any(words[3 * k] != words[0] for k in range(count)):
+            raise LoopError(f"{path}: the frequency columns disagree at {words[0]:g} Hz")
+        rows.append((words[0], [complex(words[3 * k + 1], words[3 * k + 2]) for k in range(count)]))
     return rows
 
 

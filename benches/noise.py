@@ -200,28 +200,10 @@ wrdata record d
 
 # READING
 def read_columns(path, count, first=0.0):
-    """wrdata of count columns in rows that rise in their first column, which starts above first
-    (a frequency) or at it (a time, first = None)."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"no output {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            words = [float(word) for word in line.split()]
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a row of numbers") from None
-        if len(words) != count:
-            raise NoiseError(f"{path}:{number}: {len(words)} columns, not {count}")
-        if not all(math.isfinite(word) for word in words) or (first is not None and words[0] <= first):
-            raise NoiseError(f"{path}:{number}: not a finite row at a positive frequency")
-        rows.append(words)
-    # a transient may repeat a time at a breakpoint
-    if len(rows) < 2 or any(b[0] < a[0] or (first is not None and b[0] == a[0]) for a, b in zip(rows, rows[1:])):
-        raise NoiseError(f"{path}: its first column does not rise")
-    return rows
+    try:
+        return loop.read_columns(path, count, first)
+    except loop.LoopError as error:
+        raise NoiseError(str(error)) from None
 
 
 def fit(points, band=FIT_HZ):

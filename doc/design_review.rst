@@ -33,7 +33,7 @@ First review
    * - 5
      - A half-width input pair may move the noise too little to fail the noise row.
      - Noise bench at tt and the hot corners, clean and with the fault.
-     - Partly built. ``tests/faults/half_width_pair.patch`` exists and, run by hand, moves the noise by 3 to 4 fA/rtHz at most corners (2026-12-25). The row fails on the clean design at every corner (52.2 to 131.0 fA/rtHz), so sign-off reports that the fault can catch nothing; it is listed in ``signoff/pending``.
+     - Partly built. ``tests/faults/half_width_pair.patch`` exists and, run on a copy outside sign-off, moves the noise by 3 to 4 fA/rtHz at most corners (2026-12-25). The row fails on the clean design at every corner (52.2 to 131.0 fA/rtHz), so sign-off reports that the fault can catch nothing; it is listed in ``signoff/pending``.
    * - 6
      - A sizer that stops on an unmet row leaves nothing to draw or sign off.
      - Unreachable limit still writes a design; missing table exits non-zero naming the file; a point with no solution counts as a miss.

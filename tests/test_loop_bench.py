@@ -8,8 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from odelta import cells, netlist, sizing, spice
+from odelta import netlist, sizing, spice
 from odelta.cells import ota
+
+from kit import run_bench_script
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "build" / "tia" / "design.json"
@@ -119,7 +121,7 @@ def test_reading_outside_the_sweep_fails():
 
 # BAD OUTPUT
 def test_missing_or_garbled_ac_output_fails(tmp_path):
-    with pytest.raises(loop.LoopError, match="no ac output"):
+    with pytest.raises(loop.LoopError, match="no output"):
         loop.read_ac(tmp_path / "absent")
     write_run(tmp_path / "good", "dm", "v")
     lines = (tmp_path / "good").read_text().splitlines()
@@ -166,28 +168,9 @@ def design():
 @pytest.fixture(scope="module")
 def at_tt(tmp_path_factory, design):
     folder = tmp_path_factory.mktemp("loop_tt")
-    cell = cells.registry(DESIGN)["tia"]()
-    (folder / "cells.spice").write_text("".join(netlist.subcircuit(c) for c in cell.children) + netlist.subcircuit(cell))
-    (folder / "header.spice").write_text(f"* tt\n.lib \"{spice.kit_library()}\" tt\n.temp 27\n.param vdd=1.8\n")
-    (folder / ".spiceinit").write_text("\n".join(spice.KIT_INIT) + "\n")
-    env = {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
-           "SIGNOFF_DIR": folder, "SPICE_USERINIT_DIR": folder}
-    saved = {name: os.environ.get(name) for name in env}
-    os.environ.update({name: str(value) for name, value in env.items()})
-    try:
-        import contextlib
-        import io
-        out = io.StringIO()
-        with contextlib.redirect_stdout(out):
-            code = loop.main()
-    finally:
-        for name, value in saved.items():
-            if value is None:
-                os.environ.pop(name, None)
-            else:
-                os.environ[name] = value
-    assert code == 0, (folder / "ac.log")
-    return folder, out.getvalue()
+    code, out = run_bench_script(loop.main, folder, DESIGN)
+    assert code == 0, folder
+    return folder, out
 
 
 def figure(text, name):

@@ -1,16 +1,15 @@
-import contextlib
 import importlib.util
-import io
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import pytest
 
-from odelta import cells, netlist, noise as equations, spice
+from odelta import noise as equations, spice
+
+from kit import run_bench_script
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "build" / "tia" / "design.json"
@@ -197,26 +196,9 @@ def test_reset_switches_are_found_or_refused():
 @pytest.fixture(scope="module")
 def at_tt(tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise_tt")
-    cell = cells.registry(DESIGN)["tia"]()
-    (folder / "cells.spice").write_text("".join(netlist.subcircuit(c) for c in cell.children) + netlist.subcircuit(cell))
-    (folder / "header.spice").write_text(f"* tt\n.lib \"{spice.kit_library()}\" tt\n.temp 27\n.param vdd=1.8\n")
-    (folder / ".spiceinit").write_text("\n".join(spice.KIT_INIT) + "\n")
-    env = {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
-           "SIGNOFF_DIR": folder, "SPICE_USERINIT_DIR": folder, "SIGNOFF_TEMP": 27, "SIGNOFF_CORNER": "tt"}
-    saved = {name: os.environ.get(name) for name in env}
-    os.environ.update({name: str(value) for name, value in env.items()})
-    out = io.StringIO()
-    try:
-        with contextlib.redirect_stdout(out):
-            code = bench.main()
-    finally:
-        for name, value in saved.items():
-            if value is None:
-                os.environ.pop(name, None)
-            else:
-                os.environ[name] = value
-    assert code == 0
-    return folder, out.getvalue()
+    code, out = run_bench_script(bench.main, folder, DESIGN)
+    assert code == 0, folder
+    return folder, out
 
 
 def figure(text, name):

@@ -116,7 +116,7 @@ A whole `signoff run signoff/tia.toml` took 5 min 4 s on the eight cores of this
 
 | Case | Expected |
 |---|---|
-| gain on C_0 = 400 fF | the nearest code by hand, and 2T/C_F within 0.05 dB |
+| gain on C_0 = 400 fF | the nearest code as the test computes it, and 2T/C_F within 0.05 dB |
 | target 0.3 and 0.7 of a step past code 20 | codes 20 and 21 |
 | target beyond either end of the range | codes 31 and 0 |
 | input sense swapped, a run too short for its measures, a stand-in with the wrong ports | the run fails |

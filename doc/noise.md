@@ -168,7 +168,7 @@ The periodogram fit's standard error is taken from the Fisher information at the
 
 ## Half-width pair
 
-`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run by hand on a copy with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25):
+`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run on a copy, outside sign-off, with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25):
 
 | Corner | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|

@@ -98,7 +98,7 @@ Misses: noise at five corners (worst 66.81 fA/rtHz at fs_hot), the loop gain at 
 
 ## Loop gain: what was tried
 
-The loop probe (`benches/loop.py`) on the unboosted design read 59.9 dB (fs_hot) to 69.0 dB (tt), short at every corner. Each try below was run with the probe at all eight corners on 2026-12-25, on netlists written by the sizer or edited by hand for the try; none of those netlists is kept.
+The loop probe (`benches/loop.py`) on the unboosted design read 59.9 dB (fs_hot) to 69.0 dB (tt), short at every corner. Each try below was run with the probe at all eight corners on 2026-12-25, on netlists written by the sizer or edited by a script for the try; none of those netlists is kept.
 
 | Try | Loop gain (dB) | Phase margin (deg) | Kept |
 |---|---|---|---|
