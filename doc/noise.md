@@ -96,7 +96,7 @@ ngspice gives the body of `res_xhigh_po` no thermal noise. Its value depends on 
 
 The input noise is fitted as white + 1/f between 100 Hz and 100 kHz, on the relative error. The bench then refers both parts to the input at 10 kHz in the same way as the capacitive form of the noise equations. The gain is the one measured, so the lag is counted without a model of it. The white part is folded over the aliases of the 500 kHz sampling with the measured bandwidth. The reset charge kT (C_F + C_IN + C_P) of each side is taken as white in the sampled output. The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, C_F, the node and the trim code, and then runs the transient cross-check below. It fails beyond 10 mV between its operating point and the transient state. A test holds its referral equal to `odelta.noise.capacitive` to 1e-9.
 
-Results on the schematic (sign-off run of 2026-12-25 with `signoff sim ... noise --schematic`, the boosted design). The unboosted design was run the same day through the same script, on its netlist of 2026-12-25 before boosting:
+Results on the schematic (run of 2026-12-25 with `signoff sim signoff/tia.toml noise --schematic`, the boosted design). The unboosted design was run the same day through the same script, on its netlist of 2026-12-25 before boosting:
 
 | Corner | Total (fA/rtHz) | Amplifier | Reset | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Unboosted total | Sizer, boosters left out |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ Results on the schematic (sign-off run of 2026-12-25 with `signoff sim ... noise
 | sf_cold | 54.8 | 45.2 | 30.9 | 116.4 | 76.2 | 48.5 | 49.84 |
 | fs_hot | 131.0 | 124.4 | 40.9 | 375.2 | 87.8 | 66.9 | 66.81 |
 
-The row misses at every corner. The unboosted design agrees with the sizer within 4 %, but the boosters add most of the noise at the hot corners. At fs_hot the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, same run) is:
+The row misses at every corner. The unboosted design agrees with the sizer within 4 %, but the boosters add most of the noise at the hot corners. At fs_hot the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) is:
 - 69 % of the amplifier's noise power from the boosters, most of it from their wide nfet mirrors in weak inversion;
 - 14 % from the sinks;
 - 10 % from the input pair.
