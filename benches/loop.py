@@ -79,12 +79,42 @@ def state_deck(header, cells):
             f"print trim_code {' '.join(f'st{k}' for k in range(len(STATE)))}\n.endc\n.end\n")
 
 
+INTEGRATION = "vrst rst 0 dc 0\nvrstb rst_b 0 dc 1.8\nvphi1 phi1 0 dc 0\nvphi2 phi2 0 dc 1.8\n"
+RESET = "vrst rst 0 dc 1.8\nvrstb rst_b 0 dc 0\nvphi1 phi1 0 dc 1.8\nvphi2 phi2 0 dc 0\n"
+
+
+def dut(levels, clocks, bits):
+    """tia with the benches' references, bias, loads, static clocks and trim sources."""
+    return f"""xdut vdd 0 inp inn outp outn vcmi vcmo ibias rst rst_b phi1 phi2 t4 t3 t2 t1 t0 tia
+vdd vdd 0 {{vdd}}
+vcmi vcmi 0 dc {levels['vcmi']}
+vcmo vcmo 0 dc {levels['vcmo']}
+ib 0 ibias dc 80n
+cloadp outp 0 1p
+cloadn outn 0 1p
+{clocks}{bits}"""
+
+
+def feedback(levels):
+    """A DC-only path across each C_F that holds the output vcmo - vcmi above its input node."""
+    return (f"vdfa outn dfa dc {levels['vcmo'] - levels['vcmi']:g}\nldfa dfa inp {DC_INDUCTOR:g}\n"
+            f"vdfb outp dfb dc {levels['vcmo'] - levels['vcmi']:g}\nldfb dfb inn {DC_INDUCTOR:g}\n")
+
+
+def servo(state):
+    """A DC-only servo that holds the outputs' common mode at its transient value, and a nodeset
+    at the transient state."""
+    out_cm = (state["outp"] + state["outn"]) / 2
+    return (f"bsv sv 0 v = {state['xdut.cmfb']:.6f} + {SERVO_GAIN:g} * ((v(outp) + v(outn)) / 2 - {out_cm:.6f})\n"
+            f"lsv sv xdut.cmfb {SERVO_INDUCTOR:g}\n"
+            f".nodeset {' '.join(f'v({node})={state[node]:.6f}' for node in STATE)}\n")
+
+
 def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.lp_ap", "xdut.lp_an", "outp", "outn")):
     """The integration phase with DC-only paths, an operating point, and the probe's four runs. The
     probe runs from the driving side a to the driven side b of each half of the loop."""
     a_p, a_n, b_p, b_n = probe
     bits = "".join(f"vt{b} t{b} 0 dc {1.8 * (code >> b & 1):g}\n" for b in range(5))
-    out_cm = (state["outp"] + state["outn"]) / 2
     sat = "".join(f"print @m.xdut.{instance}.{name}.m{model}[vds] @m.xdut.{instance}.{name}.m{model}[vdsat]\n"
                   for name, model in devices)
     runs = ""
@@ -101,18 +131,7 @@ def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.
 .include {cells}
 
 * DUT IN THE INTEGRATION PHASE
-xdut vdd 0 inp inn outp outn vcmi vcmo ibias rst rst_b phi1 phi2 t4 t3 t2 t1 t0 tia
-vdd vdd 0 {{vdd}}
-vcmi vcmi 0 dc {levels['vcmi']}
-vcmo vcmo 0 dc {levels['vcmo']}
-ib 0 ibias dc 80n
-cloadp outp 0 1p
-cloadn outn 0 1p
-vrst rst 0 dc 0
-vrstb rst_b 0 dc 1.8
-vphi1 phi1 0 dc 0
-vphi2 phi2 0 dc 1.8
-{bits}
+{dut(levels, INTEGRATION, bits)}
 * PROBE: series source from the driving side a to the driven side b, current into a
 vlpp {b_p} {a_p} dc 0 ac 0
 vlpn {b_n} {a_n} dc 0 ac 0
@@ -122,14 +141,7 @@ ilpn 0 {a_n} dc 0 ac 0
 * DC-ONLY PATHS
 * Inductors, not resistors: the open switches leak about 1 Gohm at 125 C, which a resistor with its
 * pole below 0.01 Hz could not outweigh.
-vdfa outn dfa dc {levels['vcmo'] - levels['vcmi']:g}
-ldfa dfa inp {DC_INDUCTOR:g}
-vdfb outp dfb dc {levels['vcmo'] - levels['vcmi']:g}
-ldfb dfb inn {DC_INDUCTOR:g}
-bsv sv 0 v = {state['xdut.cmfb']:.6f} + {SERVO_GAIN:g} * ((v(outp) + v(outn)) / 2 - {out_cm:.6f})
-lsv sv xdut.cmfb {SERVO_INDUCTOR:g}
-.nodeset {' '.join(f'v({node})={state[node]:.6f}' for node in STATE)}
-
+{feedback(levels)}{servo(state)}
 .control
 set num_threads=1
 op

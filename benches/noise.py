@@ -79,23 +79,13 @@ print cfa cfb
 
 
 def common(code, state, levels, clocks):
-    return f"""xdut vdd 0 inp inn outp outn vcmi vcmo ibias rst rst_b phi1 phi2 t4 t3 t2 t1 t0 tia
-vdd vdd 0 {{vdd}}
-vcmi vcmi 0 dc {levels['vcmi']}
-vcmo vcmo 0 dc {levels['vcmo']}
-ib 0 ibias dc 80n
-cloadp outp 0 1p
-cloadn outn 0 1p
-{clocks}{bits(code)}
+    return f"""{loop.dut(levels, clocks, bits(code))}
 * DC-ONLY PATHS, as in the loop probe
-bsv sv 0 v = {state['xdut.cmfb']:.6f} + {loop.SERVO_GAIN:g} * ((v(outp) + v(outn)) / 2 - {(state['outp'] + state['outn']) / 2:.6f})
-lsv sv xdut.cmfb {loop.SERVO_INDUCTOR:g}
-.nodeset {' '.join(f'v({node})={state[node]:.6f}' for node in loop.STATE)}
-"""
+{loop.servo(state)}"""
 
 
 def node_deck(header, cells, code, state, levels):
-    clocks = "vrst rst 0 dc 1.8\nvrstb rst_b 0 dc 0\nvphi1 phi1 0 dc 1.8\nvphi2 phi2 0 dc 0\n"
+    clocks = loop.RESET
     return f"""* noise: each input node's capacitance in the reset phase, driven through its switch
 .include {header}
 .include {cells}
@@ -113,15 +103,11 @@ print cnp cnn
 
 
 def amp_deck(header, cells, code, state, levels):
-    clocks = "vrst rst 0 dc 0\nvrstb rst_b 0 dc 1.8\nvphi1 phi1 0 dc 0\nvphi2 phi2 0 dc 1.8\n"
+    clocks = loop.INTEGRATION
     return f"""* noise: the amplifier's input noise and the closed loop's bandwidth in the integration phase
 .include {header}
 .include {cells}
-{common(code, state, levels, clocks)}vdfa outn dfa dc {levels['vcmo'] - levels['vcmi']:g}
-ldfa dfa inp {loop.DC_INDUCTOR:g}
-vdfb outp dfb dc {levels['vcmo'] - levels['vcmi']:g}
-ldfb dfb inn {loop.DC_INDUCTOR:g}
-* a source in series with one amplifier input: the noise referred to it is the differential input noise
+{common(code, state, levels, clocks)}{loop.feedback(levels)}* a source in series with one amplifier input: the noise referred to it is the differential input noise
 vnz xdut.nz_ip inp dc 0 ac 1
 vnzn xdut.nz_in inn dc 0
 .control
