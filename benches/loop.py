@@ -83,6 +83,10 @@ INTEGRATION = "vrst rst 0 dc 0\nvrstb rst_b 0 dc 1.8\nvphi1 phi1 0 dc 0\nvphi2 p
 RESET = "vrst rst 0 dc 1.8\nvrstb rst_b 0 dc 0\nvphi1 phi1 0 dc 1.8\nvphi2 phi2 0 dc 0\n"
 
 
+def trim_sources(code):
+    return "".join(f"vt{b} t{b} 0 dc {1.8 * (code >> b & 1):g}\n" for b in range(5))
+
+
 def dut(levels, clocks, bits):
     """tia with the benches' references, bias, loads, static clocks and trim sources."""
     return f"""xdut vdd 0 inp inn outp outn vcmi vcmo ibias rst rst_b phi1 phi2 t4 t3 t2 t1 t0 tia
@@ -114,7 +118,7 @@ def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.
     """The integration phase with DC-only paths, an operating point, and the probe's four runs. The
     probe runs from the driving side a to the driven side b of each half of the loop."""
     a_p, a_n, b_p, b_n = probe
-    bits = "".join(f"vt{b} t{b} 0 dc {1.8 * (code >> b & 1):g}\n" for b in range(5))
+    bits = trim_sources(code)
     sat = "".join(f"print @m.xdut.{instance}.{name}.m{model}[vds] @m.xdut.{instance}.{name}.m{model}[vdsat]\n"
                   for name, model in devices)
     runs = ""

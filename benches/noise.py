@@ -51,10 +51,6 @@ def state_deck(header, cells):
     return f"* noise: trim code, gain and state\n.include {header}\n.include {cells}\n{rest}"
 
 
-def bits(code, prefix="t"):
-    return "".join(f"v{prefix}{b} {prefix}{b} 0 dc {1.8 * (code >> b & 1):g}\n" for b in range(5))
-
-
 def cf_deck(header, cells, code):
     complement = " ".join(f"tc{b}" for b in range(5))
     true = " ".join(f"t{b}" for b in range(5))
@@ -62,7 +58,7 @@ def cf_deck(header, cells, code):
 .include {header}
 .include {cells}
 xcf ia oa {true} {complement} ib ob {true} {complement} cm 0 cf_bank
-{bits(code)}{''.join(f"vtc{b} tc{b} 0 dc {1.8 * (1 - (code >> b & 1)):g}{chr(10)}" for b in range(5))}vcm cm 0 dc 0.35
+{loop.trim_sources(code)}{''.join(f"vtc{b} tc{b} 0 dc {1.8 * (1 - (code >> b & 1)):g}{chr(10)}" for b in range(5))}vcm cm 0 dc 0.35
 via ia 0 dc 0.35 ac 1
 vib ib 0 dc 0.35 ac 1
 voa oa 0 dc 0.6
@@ -79,7 +75,7 @@ print cfa cfb
 
 
 def common(code, state, levels, clocks):
-    return f"""{loop.dut(levels, clocks, bits(code))}
+    return f"""{loop.dut(levels, clocks, loop.trim_sources(code))}
 * DC-ONLY PATHS, as in the loop probe
 {loop.servo(state)}"""
 
