@@ -1,6 +1,6 @@
 import pytest
 
-from odelta.layout.arrays import PatternError, check_centroids, parse_pattern, slots_with_dummy_ring
+from odelta.layout.arrays import PatternError, centroids, check_centroids, parse_pattern, slots_with_dummy_ring
 
 MEMBERS = ["A", "B"]
 
@@ -25,10 +25,24 @@ def test_offset_of_one_row_is_refused():
         check_centroids(rows, pitch_x=9.0, pitch_y=9.0)
 
 
-def test_offset_below_grid_step_passes():
-    # unequal pitches move neither centroid
-    rows = parse_pattern("ABBA/BAAB", MEMBERS)
-    check_centroids(rows, pitch_x=9.17, pitch_y=3.33)
+# AB/AB/BA puts each member a sixth of the column pitch off the centre
+@pytest.mark.parametrize("offset_um", [0.0049, 0.0045])
+def test_offset_just_inside_grid_step_passes(offset_um):
+    rows = parse_pattern("AB/AB/BA", MEMBERS)
+    check_centroids(rows, pitch_x=6 * offset_um, pitch_y=9.0)
+
+
+@pytest.mark.parametrize("offset_um", [0.0051, 0.0060])
+def test_offset_just_past_grid_step_fails(offset_um):
+    rows = parse_pattern("AB/AB/BA", MEMBERS)
+    with pytest.raises(PatternError, match="member A"):
+        check_centroids(rows, pitch_x=6 * offset_um, pitch_y=9.0)
+
+
+def test_offset_is_a_sixth_of_the_pitch():
+    points = centroids(parse_pattern("AB/AB/BA", MEMBERS), pitch_x=9.0)
+    assert points["A"][0] == pytest.approx(0.5 * 9.0 - 9.0 / 6, abs=1e-12)
+    assert points["B"][0] == pytest.approx(0.5 * 9.0 + 9.0 / 6, abs=1e-12)
 
 
 @pytest.mark.parametrize("pattern, message", [
