@@ -18,8 +18,10 @@ def _selected(names, known):
 
 
 def run_netlist(args):
-    for name, describe in _selected(args.cell, cells.registry(args.design)):
-        path = netlist.write(describe(), args.out)
+    # every cell is described before the first file is written, so a missing or damaged design
+    # leaves the folder as it was
+    described = [(name, describe()) for name, describe in _selected(args.cell, cells.registry(args.design))]
+    for (name, _), path in zip(described, netlist.write([cell for _, cell in described], args.out)):
         print(f"netlist {name}: {path}")
 
 
@@ -46,16 +48,61 @@ def run_size(args):
     print(f"design: {args.out}")
 
 
+NOISE_OPTIONS = (  # flag, default, allowed range, help
+    ("--freq", 1e4, "positive", "frequency (Hz)"),
+    ("--temp", 27.0, "above 0 K", "temperature (C)"),
+    ("--rd", 3.98e6, "positive", "common gate: load resistor R_D (ohm)"),
+    ("--s-bias", 0.0, "not negative", "common gate: drain noise of one bias device (A/rtHz)"),
+    ("--rf", 3.98e6, "positive", "resistive: feedback resistor R_F (ohm)"),
+    ("--cf", 0.5e-12, "positive", "capacitive: feedback capacitor C_F (F)"),
+    ("--cin", 0.0, "not negative", "amplifier input capacitance per side (F)"),
+    ("--cp", 0.0, "not negative", "capacitive: wiring and switch capacitance on each input node (F)"),
+    ("--tint", 1.99e-6, "positive", "capacitive: integration time T (s)"),
+    ("--period", 2e-6, "positive", "capacitive: period (s)"),
+    ("--lag", 0.0, "not negative", "capacitive: lag tau of the output behind the ideal ramp (s)"),
+    ("--fcl", 1e6, "positive", "capacitive: closed-loop bandwidth (Hz)"),
+    ("--vn-white", 0.0, "not negative", "amplifier differential input noise, white part (V/rtHz)"),
+    ("--vn-flicker", 0.0, "not negative", "amplifier differential input noise, flicker part at 1 Hz (V/rtHz)"))
+
+
+def check_noise_options(args):
+    for flag, _, allowed, _ in NOISE_OPTIONS:
+        value = getattr(args, flag[2:].replace("-", "_"))
+        if not math.isfinite(value):
+            raise ValueError(f"{flag} must be a finite number, not {value:g}")
+        if allowed == "positive" and not value > 0:
+            raise ValueError(f"{flag} must be positive, not {value:g}")
+        if allowed == "not negative" and not value >= 0:
+            raise ValueError(f"{flag} must not be negative, not {value:g}")
+        if allowed == "above 0 K" and not value > -273.15:
+            raise ValueError(f"{flag} {value:g} C is not above absolute zero (-273.15 C)")
+    if args.tint > args.period:
+        raise ValueError(f"--tint {args.tint:g} s is longer than --period {args.period:g} s")
+    if args.lag >= args.tint:
+        raise ValueError(f"--lag {args.lag:g} s is not shorter than --tint {args.tint:g} s")
+
+
 def run_noise(args):
     from . import noise
-    styles = {
-        "common gate": noise.common_gate(args.rd, args.s_bias ** 2, args.temp),
-        "resistive": noise.resistive(args.rf, args.cin, args.vn_white ** 2 + args.vn_flicker ** 2 / args.freq,
-                                     args.freq, args.temp),
-        "capacitive": noise.capacitive(args.cf, args.cin, args.cp, args.tint, args.period, args.temp,
-                                       args.vn_white ** 2, args.vn_flicker ** 2 / args.freq, args.fcl,
-                                       args.freq, args.lag),
-    }
+    check_noise_options(args)
+
+    # every figure before the first line: a failure must print no partial table
+    try:
+        styles = {
+            "common gate": noise.common_gate(args.rd, args.s_bias ** 2, args.temp),
+            "resistive": noise.resistive(args.rf, args.cin, args.vn_white ** 2 + args.vn_flicker ** 2 / args.freq,
+                                         args.freq, args.temp),
+            "capacitive": noise.capacitive(args.cf, args.cin, args.cp, args.tint, args.period, args.temp,
+                                           args.vn_white ** 2, args.vn_flicker ** 2 / args.freq, args.fcl,
+                                           args.freq, args.lag),
+        }
+        gains = (2 * args.rd, 2 * args.rf, noise.integration_gain(args.cf, args.tint, args.lag, args.freq))
+    except OverflowError:
+        raise ValueError("the noise options give a figure beyond the floating-point range") from None
+    figures = [value for terms in styles.values() for value in terms.values()] + list(gains)
+    if not all(math.isfinite(value) for value in figures):
+        raise ValueError("the noise options give a figure beyond the floating-point range")
+
     print(f"input-referred noise in fA/rtHz at {args.freq:g} Hz and {args.temp:g} C")
     print(f"{'term':<20}" + "".join(f"{name:>14}" for name in styles))
     rows = list(dict.fromkeys(term for terms in styles.values() for term in terms))
@@ -65,8 +112,8 @@ def run_noise(args):
             value = noise.total(terms) if term == "total" else terms.get(term)
             cells.append(f"{value ** 0.5 * 1e15:14.2f}" if value is not None else f"{'':>14}")
         print(f"{term:<20}" + "".join(cells))
-    gains = (2 * args.rd, 2 * args.rf, noise.integration_gain(args.cf, args.tint, args.lag, args.freq))
-    print(f"{'gain (dB ohm)':<20}" + "".join(f"{20 * math.log10(g):14.2f}" for g in gains))
+    # magnitude, because the sinc turns negative above 1/T
+    print(f"{'gain (dB ohm)':<20}" + "".join(f"{20 * math.log10(abs(g)):14.2f}" for g in gains))
 
 
 def main(argv=None):
@@ -99,20 +146,7 @@ def main(argv=None):
     step.set_defaults(run=run_size)
 
     step = commands.add_parser("noise", help="input-referred noise of the three TIA styles")
-    for flag, default, text in (
-            ("--freq", 1e4, "frequency (Hz)"), ("--temp", 27.0, "temperature (C)"),
-            ("--rd", 3.98e6, "common gate: load resistor R_D (ohm)"),
-            ("--s-bias", 0.0, "common gate: drain noise of one bias device (A/rtHz)"),
-            ("--rf", 3.98e6, "resistive: feedback resistor R_F (ohm)"),
-            ("--cf", 0.5e-12, "capacitive: feedback capacitor C_F (F)"),
-            ("--cin", 0.0, "amplifier input capacitance per side (F)"),
-            ("--cp", 0.0, "capacitive: wiring and switch capacitance on each input node (F)"),
-            ("--tint", 1.99e-6, "capacitive: integration time T (s)"),
-            ("--period", 2e-6, "capacitive: period (s)"),
-            ("--lag", 0.0, "capacitive: lag tau of the output behind the ideal ramp (s)"),
-            ("--fcl", 1e6, "capacitive: closed-loop bandwidth (Hz)"),
-            ("--vn-white", 0.0, "amplifier differential input noise, white part (V/rtHz)"),
-            ("--vn-flicker", 0.0, "amplifier differential input noise, flicker part at 1 Hz (V/rtHz)")):
+    for flag, default, _, text in NOISE_OPTIONS:
         step.add_argument(flag, type=float, default=default, help=f"{text}; {default:g} by default")
     step.set_defaults(run=run_noise)
 

@@ -16,8 +16,13 @@ def subcircuit(cell, command="odelta netlist"):
     return "\n".join(lines) + "\n"
 
 
-def write(cell, folder):
-    path = Path(folder) / f"{cell.name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(subcircuit(child) for child in cell.children) + subcircuit(cell))
-    return path
+def text(cell):
+    return "".join(subcircuit(child) for child in cell.children) + subcircuit(cell)
+
+
+def write(cells, folder):
+    texts = [(Path(folder) / f"{cell.name}.spice", text(cell)) for cell in cells]
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for path, body in texts:
+        path.write_text(body)
+    return [path for path, _ in texts]

@@ -10,19 +10,28 @@ class NoiseError(ValueError):
 
 
 # INPUT LIMITS
+def finite(**values):
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise NoiseError(f"{name} must be a finite number, not {value:g}")
+
+
 def kelvin(temp):
+    finite(temp=temp)
     if not temp > -273.15:
         raise NoiseError(f"temperature {temp:g} C is below absolute zero")
     return temp + 273.15
 
 
 def positive(**values):
+    finite(**values)
     for name, value in values.items():
         if not value > 0:
             raise NoiseError(f"{name} must be positive, not {value:g}")
 
 
 def not_negative(**values):
+    finite(**values)
     for name, value in values.items():
         if not value >= 0:
             raise NoiseError(f"{name} must not be negative, not {value:g}")

@@ -31,23 +31,42 @@ def _toml(path, what):
         raise SizingError(f"no {what} {path}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path} is not a readable {what}: {error}") from None
+    except OSError as error:
+        raise SizingError(f"cannot read {what} {path}: {error.strerror}") from None
+
+
+SPEC_KEYS = {"timing": ("t_int", "period", "reset"), "load": ("c_l", "c_wiring"),
+             "levels": ("vcmi", "vcmo", "swing", "stack_vds"), "current": ("tail", "branch", "ibias"),
+             "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w"),
+             "boost": ("cascode_l", "tail_w", "input_w", "input_l", "mirror_n_w", "mirror_n_l", "mirror_p_w",
+                       "mirror_p_l", "c_comp", "replica_w", "replica_l", "replica_sink_w", "replica_sink_l"),
+             "margin": ROWS}
 
 
 def load_spec(path):
+    """The specification, with its limits path taken from the specification's own folder."""
     spec = _toml(path, "sizing specification")
-    need = {"timing": ("t_int", "period", "reset"), "load": ("c_l", "c_wiring"),
-            "levels": ("vcmi", "vcmo", "swing", "stack_vds"), "current": ("tail", "branch", "ibias"),
-            "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w"),
-            "boost": ("cascode_l", "tail_w", "input_w", "input_l", "mirror_n_w", "mirror_n_l", "mirror_p_w",
-                      "mirror_p_l", "c_comp", "replica_w", "replica_l", "replica_sink_w", "replica_sink_l"),
-            "margin": ROWS}
-    for section, keys in need.items():
+    for key, value in spec.items():
+        if key == "limits":
+            if not isinstance(value, str) or not value:
+                raise SizingError(f"{path}: 'limits' must name a file")
+        elif key not in SPEC_KEYS:
+            raise SizingError(f"{path}: unknown key '{key}' at the top level")
+        elif not isinstance(value, dict):
+            raise SizingError(f"{path}: '{key}' must be a table ([{key}])")
+        else:
+            for inner in value:
+                if inner not in SPEC_KEYS[key]:
+                    raise SizingError(f"{path}: unknown key '{inner}' in [{key}]")
+    for section, keys in SPEC_KEYS.items():
         for key in keys:
             value = spec.get(section, {}).get(key)
-            if not isinstance(value, (int, float)) or value < 0:
-                raise SizingError(f"{path}: [{section}] {key} is missing or not a number of 0 or more")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value < 0:
+                raise SizingError(f"{path}: [{section}] {key} is missing or not a finite number of 0 or more")
     if "limits" not in spec:
         raise SizingError(f"{path}: no 'limits' file named")
+    spec["limits"] = str(Path(path).parent / spec["limits"])
     return spec
 
 

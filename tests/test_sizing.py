@@ -36,7 +36,7 @@ def spec_with_limits(tmp_path, edit=None):
     if edit:
         limits = edit(limits)
     (tmp_path / "limits.toml").write_text(limits)
-    spec = SPEC.read_text().replace('limits = "signoff/tia.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
+    spec = SPEC.read_text().replace('limits = "../signoff/tia.limits.toml"', f'limits = "{tmp_path / "limits.toml"}"')
     (tmp_path / "tia.toml").write_text(spec)
     return tmp_path / "tia.toml"
 
@@ -89,7 +89,7 @@ def test_spec_without_a_value_fails(tmp_path):
 
 def test_missing_limits_file_fails(tmp_path, capsys):
     spec = tmp_path / "tia.toml"
-    spec.write_text(SPEC.read_text().replace("signoff/tia.limits.toml", str(tmp_path / "none.toml")))
+    spec.write_text(SPEC.read_text().replace("../signoff/tia.limits.toml", str(tmp_path / "none.toml")))
     assert main(["size", str(spec), "--out", str(tmp_path / "d.json")]) == 1
     assert f"no limits file {tmp_path / 'none.toml'}" in capsys.readouterr().err
 

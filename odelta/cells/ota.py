@@ -39,14 +39,47 @@ CONNECTIONS = {
 }
 
 
+# tia's own groups and capacitors, read from the same design
+SWITCH_GROUPS = ("reset_in", "reset_out", "cmfb")
+CAPACITOR_KEYS = ("c_comp", "c_s", "c_c")
+
+
 def load(path=DESIGN):
     path = Path(path)
     try:
-        return json.loads(path.read_text())
+        design = json.loads(path.read_text())
     except FileNotFoundError:
         raise ValueError(f"no design {path}; `odelta size specs/tia.toml` writes it") from None
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ValueError(f"{path} is not a readable design: {error}") from None
+    check(design, path)
+    return design
+
+
+def check(design, path):
+    def table(value, key):
+        if not isinstance(value, dict):
+            raise ValueError(f"{path}: {key} is missing or not an object")
+        return value
+
+    def number(value, key):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{path}: {key} is missing or not a positive number")
+
+    table(design, "the top level")
+    groups = table(design.get("groups"), "groups")
+    for name in (*CONNECTIONS, *SWITCH_GROUPS):
+        group = table(groups.get(name), f"groups.{name}")
+        if group.get("device") not in MODELS:
+            raise ValueError(f"{path}: groups.{name}.device is missing or not one of {', '.join(MODELS)}")
+        number(group.get("w"), f"groups.{name}.w")
+        number(group.get("l"), f"groups.{name}.l")
+        if isinstance(group.get("fingers"), bool) or not isinstance(group.get("fingers"), int) \
+                or group["fingers"] < 1:
+            raise ValueError(f"{path}: groups.{name}.fingers is missing or not a whole number of 1 or more")
+    capacitors = table(design.get("capacitors"), "capacitors")
+    for key in CAPACITOR_KEYS:
+        number(capacitors.get(key), f"capacitors.{key}")
 
 
 def fingers(name, group, nets):
