@@ -15,6 +15,9 @@ DC_INDUCTOR = 1e15       # H, across each C_F: resonance near 7 mHz
 SERVO_INDUCTOR = 1e18    # H, into the control node: resonance near 0.2 mHz
 SERVO_GAIN = 10.0
 STATE = ("outp", "outn", "inp", "inn", "xdut.cmfb")
+FULL_SCALE_V = 0.4       # differential period output at full scale
+SWING_LIMIT_MV = 4.0     # the nonlinearity row's 0.5 % of the 0.8 V span
+RUNS = {"zero": "zs", "pos": "ps", "neg": "ns"}  # end-of-period states and their names in the state deck
 
 
 class LoopError(Exception):
@@ -72,11 +75,53 @@ def gain_parts():
 
 def state_deck(header, cells):
     netlist, search, measure, _ = gain_parts()
-    reads = "".join(f"meas tran st{k} find v({node}) at = $&ts2\n" for k, node in enumerate(STATE))
-    return (f"* loop: trim code and the state at the end of an integration with no input\n"
-            f".include {header}\n.include {cells}\n{netlist}.control\n{search}{measure}"
-            f"tran $&step $&tend2\n{reads}let trim_code = code\n"
-            f"print trim_code {' '.join(f'st{k}' for k in range(len(STATE)))}\n.endc\n.end\n")
+    reads = [f"{name}{k}" for name in RUNS.values() for k in range(len(STATE))]
+    kept = ["gain_db", "fs_scale", *reads]
+    zero = "".join(f"meas tran m{k} find v({node}) at = $&ts2\nlet zs{k} = m{k}\n" for k, node in enumerate(STATE))
+    full = "".join(f"meas tran m{k} find v({node}) at = $&ts3\nlet ps{k} = m{k}\n"
+                   f"meas tran n{k} find v({node}) at = $&ts5\nlet ns{k} = n{k}\n" for k, node in enumerate(STATE))
+    return f"""* loop: trim code and the states at the end of a period with no input and at full scale
+.include {header}
+.include {cells}
+{netlist}.control
+{search}{measure}
+* Vectors that outlive a destroyed plot must be made before its run.
+{"".join(f"let {name} = 0{chr(10)}" for name in kept)}
+* NO INPUT
+tran $&step $&tend2
+{zero}destroy
+
+* GAIN AT THE CODE: periods at 0, +I, +I, -I, -I as in the gain deck
+alter vkm dc = 1
+tran $&step $&tend5
+meas tran gpp find v(outp) at = $&ts3
+meas tran gpn find v(outn) at = $&ts3
+meas tran gnp find v(outp) at = $&ts5
+meas tran gnn find v(outn) at = $&ts5
+let gain_db = 20 * log10(abs((gpp - gpn) - (gnp - gnn)) / (2 * iin))
+let fs_scale = {2 * FULL_SCALE_V:g} / ((gpp - gpn) - (gnp - gnn))
+destroy
+
+* FULL SCALE: the same periods with the current scaled to {FULL_SCALE_V:g} V of period output
+alter vkm dc = $&fs_scale
+tran $&step $&tend5
+{full}let trim_code = code
+let fs_na = 1e9 * fs_scale * iin
+let fs_pos_mv = 1e3 * (ps0 - ps1)
+let fs_neg_mv = 1e3 * (ns0 - ns1)
+print trim_code gain_db fs_na fs_pos_mv fs_neg_mv {" ".join(reads)}
+.endc
+.end
+"""
+
+
+def states(log):
+    """The trim code, the full-scale current and the three states from the state deck's log."""
+    current = printed(log, "fs_na")
+    if current <= 0:
+        raise LoopError(f"the full-scale current is {current:g} nA: the gain at the code is not positive")
+    found = {run: {node: printed(log, f"{name}{k}") for k, node in enumerate(STATE)} for run, name in RUNS.items()}
+    return round(printed(log, "trim_code")), current, found
 
 
 INTEGRATION = "vrst rst 0 dc 0\nvrstb rst_b 0 dc 1.8\nvphi1 phi1 0 dc 0\nvphi2 phi2 0 dc 1.8\n"
@@ -99,6 +144,17 @@ cloadn outn 0 1p
 {clocks}{bits}"""
 
 
+def held(state):
+    """A DC-only path across each C_F that holds its output at the transient state above the input
+    nodes' common mode."""
+    # At full scale the transient inputs stand apart by the ramp's dynamic error (about 37 mV at tt),
+    # which no operating point keeps; holding each C_F at its own voltage would push both outputs
+    # that much further out.
+    common = (state["inp"] + state["inn"]) / 2
+    return (f"vdfa outn dfa dc {state['outn'] - common:.6f}\nldfa dfa inp {DC_INDUCTOR:g}\n"
+            f"vdfb outp dfb dc {state['outp'] - common:.6f}\nldfb dfb inn {DC_INDUCTOR:g}\n")
+
+
 def feedback(levels):
     """A DC-only path across each C_F that holds the output vcmo - vcmi above its input node."""
     return (f"vdfa outn dfa dc {levels['vcmo'] - levels['vcmi']:g}\nldfa dfa inp {DC_INDUCTOR:g}\n"
@@ -114,22 +170,28 @@ def servo(state):
             f".nodeset {' '.join(f'v({node})={state[node]:.6f}' for node in STATE)}\n")
 
 
-def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.lp_ap", "xdut.lp_an", "outp", "outn")):
-    """The integration phase with DC-only paths, an operating point, and the probe's four runs. The
-    probe runs from the driving side a to the driven side b of each half of the loop."""
+def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.lp_ap", "xdut.lp_an", "outp", "outn"),
+            prefix=""):
+    """The integration phase with DC-only paths that hold state, an operating point, and the probe's
+    four runs, written to files that start with prefix. The probe runs from the driving side a to the
+    driven side b of each half of the loop."""
     a_p, a_n, b_p, b_n = probe
     bits = trim_sources(code)
+    # The nodeset puts both inputs at their common mode, where the operating point leaves them: at
+    # their full-scale transient values the operating point failed to converge at ss_cold.
+    common = (state["inp"] + state["inn"]) / 2
+    start = dict(state, inp=common, inn=common)
     sat = "".join(f"print @m.xdut.{instance}.{name}.m{model}[vds] @m.xdut.{instance}.{name}.m{model}[vdsat]\n"
                   for name, model in devices)
     runs = ""
     for mode, phase in (("dm", 180), ("cm", 0)):
         runs += (f"alter @vlpp[acmag] = 1\nalter @vlpn[acmag] = 1\nalter @vlpn[acphase] = {phase}\n"
                  f"alter @ilpp[acmag] = 0\nalter @ilpn[acmag] = 0\nac dec 20 0.1 100meg\n"
-                 f"wrdata {mode}_v v({a_p}) v({a_n}) v({b_p}) v({b_n}) i(vlpp) i(vlpn)\ndestroy\n"
+                 f"wrdata {prefix}{mode}_v v({a_p}) v({a_n}) v({b_p}) v({b_n}) i(vlpp) i(vlpn)\ndestroy\n"
                  f"alter @vlpp[acmag] = 0\nalter @vlpn[acmag] = 0\n"
                  f"alter @ilpp[acmag] = 1\nalter @ilpn[acmag] = 1\nalter @ilpn[acphase] = {phase}\n"
                  f"ac dec 20 0.1 100meg\n"
-                 f"wrdata {mode}_i v({a_p}) v({a_n}) v({b_p}) v({b_n}) i(vlpp) i(vlpn)\ndestroy\n")
+                 f"wrdata {prefix}{mode}_i v({a_p}) v({a_n}) v({b_p}) v({b_n}) i(vlpp) i(vlpn)\ndestroy\n")
     return f"""* loop: probe at the amplifier outputs in the integration phase
 .include {header}
 .include {cells}
@@ -145,7 +207,10 @@ ilpn 0 {a_n} dc 0 ac 0
 * DC-ONLY PATHS
 * Inductors, not resistors: the open switches leak about 1 Gohm at 125 C, which a resistor with its
 * pole below 0.01 Hz could not outweigh.
-{feedback(levels)}{servo(state)}
+{held(state)}{servo(start)}
+* The full-scale operating point at ss_cold needs more than the default 100 Newton iterations.
+.option itl1=1000
+
 .control
 set num_threads=1
 op
@@ -157,7 +222,8 @@ print v(outp) v(outn) v(inp) v(inn) v(xdut.cmfb)
 
 # READING
 def printed(text, name):
-    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    # print names each vector with its plot (const.gain_db) when they come from more than one
+    match = re.search(rf"^\s*(?:[a-z]\w*\.)?{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M | re.I)
     if not match:
         raise LoopError(f"ngspice printed no value for {name}")
     try:
@@ -276,6 +342,58 @@ def magnitude_db(points, frequency):
     raise LoopError(f"{frequency:g} Hz lies outside the sweep")
 
 
+# JUDGING
+def op_error_mv(op, state):
+    """How far the operating point lies from the transient state, on each output and on the inputs'
+    common mode."""
+    def common(values):
+        return (values["inp"] + values["inn"]) / 2
+    return 1e3 * max(abs(op["outp"] - state["outp"]), abs(op["outn"] - state["outn"]), abs(common(op) - common(state)))
+
+
+def failures(error_mv, margin_mv, device):
+    """Why a run's operating point does not stand for its transient state; empty when it does."""
+    reasons = []
+    if not error_mv <= OP_LIMIT_MV:
+        reasons.append(f"the operating point lies {error_mv:.1f} mV from the transient state (limit {OP_LIMIT_MV:g} mV)")
+    if not margin_mv >= 0:
+        reasons.append(f"{device} is out of saturation by {-margin_mv:.1f} mV")
+    return reasons
+
+
+def swing_failures(span):
+    """Why the full-scale periods do not end at full scale; empty when they do."""
+    reasons = []
+    for run, sign in (("pos", 1), ("neg", -1)):
+        target = sign * 1e3 * FULL_SCALE_V
+        if not abs(span[run] - target) <= SWING_LIMIT_MV:
+            reasons.append(f"the {run} full-scale period ends at {span[run]:.2f} mV, "
+                           f"more than {SWING_LIMIT_MV:g} mV from {target:g} mV")
+    return reasons
+
+
+def least(runs, key):
+    """The run whose figure key is least, and that figure."""
+    if not runs:
+        raise LoopError("no run to pick from")
+    for name, run in runs.items():
+        if key not in run:
+            raise LoopError(f"the {name} run has no {key}")
+        # a nan never compares less, so min() alone could pass it over
+        if not math.isfinite(run[key]):
+            raise LoopError(f"the {name} run's {key} is {run[key]}")
+    value, name = min((run[key], name) for name, run in runs.items())
+    return name, value
+
+
+def judged(runs, span):
+    """Every reason to fail the bench; empty when it passes."""
+    reasons = swing_failures(span)
+    for run, result in runs.items():
+        reasons += [f"{run}: {reason}" for reason in failures(result["op_error_mv"], result["sat_margin_mv"], result["device"])]
+    return reasons
+
+
 # RUN
 def ngspice(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
@@ -288,6 +406,50 @@ def ngspice(deck, folder, name):
     if done.returncode != 0 or errors:
         raise LoopError(f"ngspice failed on {path}: {errors[:2] or done.returncode}")
     return log
+
+
+def probe(header, cells, folder, code, state, levels, instance, devices, run):
+    """One probe from a transient state: its loop figures and its operating point."""
+    log = ngspice(ac_deck(header, cells, code, state, levels, instance, devices, prefix=f"{run}_"), folder, f"ac_{run}")
+    op = {node: printed(log, f"v({node})") for node in STATE}
+    margins = []
+    for name, model in devices:
+        key = f"@m.xdut.{instance}.{name}.m{model}"
+        vds, vdsat = printed(log, f"{key}[vds]"), printed(log, f"{key}[vdsat]")
+        margins.append(((abs(vds) - abs(vdsat)) * 1e3, name))
+    margin_mv, device = min(margins)
+
+    dm = loop_gain(read_ac(folder / f"{run}_dm_v"), read_ac(folder / f"{run}_dm_i"), "dm")
+    cm = loop_gain(read_ac(folder / f"{run}_cm_v"), read_ac(folder / f"{run}_cm_i"), "cm")
+    ugf_hz, pm_deg = crossing(dm)
+    dc_db, dc_hz = plateau(dm)
+    result = {"dc_db": dc_db, "dc_hz": dc_hz, "pm_deg": pm_deg, "ugf_hz": ugf_hz, "op": op, "state": state,
+              "op_error_mv": op_error_mv(op, state), "sat_margin_mv": margin_mv, "device": device,
+              "cm_peak_db": 20 * math.log10(max(abs(t) for _, t in cm))}
+    try:
+        result["cm_ugf_hz"], result["cm_pm_deg"] = crossing(cm)
+    except LoopError as error:
+        print(f"loop: {run}: common mode: {error}; its largest gain is {result['cm_peak_db']:.2f} dB", file=sys.stderr)
+    return result
+
+
+def report(run, result):
+    print(f"{run}_dc_db = {result['dc_db']:.4f}")
+    print(f"{run}_dc_hz = {result['dc_hz']:.4g}")
+    print(f"{run}_pm_deg = {result['pm_deg']:.3f}")
+    print(f"{run}_ugf_hz = {result['ugf_hz']:.5g}")
+    if "cm_pm_deg" in result:
+        print(f"{run}_cm_pm_deg = {result['cm_pm_deg']:.3f}")
+        print(f"{run}_cm_ugf_hz = {result['cm_ugf_hz']:.5g}")
+    else:
+        print(f"{run}_cm_peak_db = {result['cm_peak_db']:.4f}")
+    for node in STATE:
+        label = node.replace("xdut.", "")
+        print(f"{run}_op_{label}_v = {result['op'][node]:.5f}")
+        print(f"{run}_tran_{label}_v = {result['state'][node]:.5f}")
+    print(f"{run}_tran_in_diff_mv = {1e3 * (result['state']['inp'] - result['state']['inn']):.3f}")
+    print(f"{run}_op_error_mv = {result['op_error_mv']:.3f}")
+    print(f"{run}_sat_margin_mv = {result['sat_margin_mv']:.2f}")
 
 
 def main():
@@ -304,52 +466,41 @@ def main():
         cells.write_text(edited)
         _, _, _, levels = gain_parts()
 
+        # TRIM CODE AND STATES
         log = ngspice(state_deck(header, netlist), folder, "state")
-        code = round(printed(log, "trim_code"))
-        state = {node: printed(log, f"st{k}") for k, node in enumerate(STATE)}
+        code, current_na, found = states(log)
+        span = {"pos": printed(log, "fs_pos_mv"), "neg": printed(log, "fs_neg_mv")}
+        print(f"trim_code = {code}")
+        print(f"gain_db = {printed(log, 'gain_db'):.4f}")
+        print(f"fs_na = {current_na:.3f}")
+        print(f"fs_pos_mv = {span['pos']:.2f}")
+        print(f"fs_neg_mv = {span['neg']:.2f}")
 
-        log = ngspice(ac_deck(header, cells, code, state, levels, instance, devices), folder, "ac")
-        op = {node: printed(log, f"v({node})") for node in STATE}
-        margins = []
-        for name, model in devices:
-            key = f"@m.xdut.{instance}.{name}.m{model}"
-            vds, vdsat = printed(log, f"{key}[vds]"), printed(log, f"{key}[vdsat]")
-            margins.append((abs(vds) - abs(vdsat), name))
-        least, weakest = min(margins)
+        # ONE PROBE A STATE
+        runs = {}
+        for run in RUNS:
+            runs[run] = probe(header, cells, folder, code, found[run], levels, instance, devices, run)
+            report(run, runs[run])
 
-        dm = loop_gain(read_ac(folder / "dm_v"), read_ac(folder / "dm_i"), "dm")
-        cm = loop_gain(read_ac(folder / "cm_v"), read_ac(folder / "cm_i"), "cm")
-        f_unity, margin = crossing(dm)
-        top_db, top_hz = plateau(dm)
+        # THE LEAST OF THE THREE
+        dc_run, dc_db = least(runs, "dc_db")
+        pm_run, pm_deg = least(runs, "pm_deg")
+        sat_run, margin_mv = least(runs, "sat_margin_mv")
     except (LoopError, OSError, subprocess.TimeoutExpired) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    error_mv = max(abs(op[node] - state[node]) for node in STATE[:4]) * 1e3
-    print(f"trim_code = {code}")
-    print(f"dc_db = {top_db:.4f}")
-    print(f"dc_hz = {top_hz:.4g}")
-    print(f"pm_deg = {margin:.3f}")
-    print(f"ugf_hz = {f_unity:.5g}")
-    try:
-        cm_unity, cm_margin = crossing(cm)
-        print(f"cm_pm_deg = {cm_margin:.3f}")
-        print(f"cm_ugf_hz = {cm_unity:.5g}")
-    except LoopError as error:
-        print(f"loop: common mode: {error}; its largest gain is "
-              f"{20 * math.log10(max(abs(t) for _, t in cm)):.2f} dB", file=sys.stderr)
-        print(f"cm_peak_db = {20 * math.log10(max(abs(t) for _, t in cm)):.4f}")
-    for node in STATE:
-        label = node.replace("xdut.", "")
-        print(f"op_{label}_v = {op[node]:.5f}")
-        print(f"tran_{label}_v = {state[node]:.5f}")
-    print(f"op_error_mv = {error_mv:.3f}")
-    print(f"sat_margin_mv = {least * 1e3:.2f}")
-    failed = []
-    if error_mv > OP_LIMIT_MV:
-        failed.append(f"the operating point lies {error_mv:.1f} mV from the transient state (limit {OP_LIMIT_MV:g} mV)")
-    if least < 0:
-        failed.append(f"{weakest} is out of saturation by {-least * 1e3:.1f} mV")
+    print(f"dc_db = {dc_db:.4f}")
+    print(f"pm_deg = {pm_deg:.3f}")
+    print(f"ugf_hz = {runs[pm_run]['ugf_hz']:.5g}")
+    print(f"op_error_mv = {max(result['op_error_mv'] for result in runs.values()):.3f}")
+    print(f"sat_margin_mv = {margin_mv:.2f}")
+    print(f"least loop gain in the {dc_run} run, least phase margin in the {pm_run} run, "
+          f"least saturation margin in the {sat_run} run ({runs[sat_run]['device']})")
+
+    # A failed check exits non-zero after every figure is printed: sign-off then takes no value
+    # from the run, so no row can pass on it, and its pending row can still quote the figures.
+    failed = judged(runs, span)
     for reason in failed:
         print(f"loop: {reason}", file=sys.stderr)
     return 1 if failed else 0

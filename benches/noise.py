@@ -12,6 +12,7 @@ FREQ = 1e4               # the row's frequency
 FIT_HZ = (100.0, 1e5)    # band of the white + 1/f fit, inside the closed loop's bandwidth
 C_PROBE_HZ = 1e6         # reading of the input node's capacitance, far below the switch's RC corner
 SETTLE, RECORD = 4, 256  # periods of the transient cross-check
+TRAN_ERRORS = 3          # standard errors allowed between the transient and the .noise figure
 NOISE_STEP = 47e-9       # noise step, off the clocks' grid: a common breakpoint stops the run
 SECTIONS = [10 ** (k / 2) for k in range(3, 14)]   # Hz, RC corners whose sum is 1/f within 3 % from 1 to 250 kHz
 SEEDS = {"tt": 11, "tt_low": 12, "ss_cold": 13, "ff_hot": 14, "ss_hot": 15, "ff_cold": 16, "sf_cold": 17,
@@ -228,6 +229,19 @@ def bandwidth(points, reference_hz=FREQ):
     raise NoiseError("the closed loop never falls 3 dB in the sweep")
 
 
+def transfer(points, freq=FREQ):
+    """|H| at freq, interpolated on log scales between the two points around it."""
+    for (f0, h0), (f1, h1) in zip(points, points[1:]):
+        if f0 <= freq <= f1:
+            if min(h0, h1) <= 0:
+                raise NoiseError(f"a transfer of zero or less near {freq:g} Hz")
+            if f1 == f0:
+                return h0
+            x = math.log(freq / f0) / math.log(f1 / f0)
+            return math.exp(math.log(h0) + x * math.log(h1 / h0))
+    raise NoiseError(f"the response does not span {freq:g} Hz")
+
+
 def samples(rows, tpre, period):
     """The output at the end of each recorded period, interpolated from (time, value) rows."""
     times = [tpre + (SETTLE + k + 1) * period for k in range(RECORD)]
@@ -300,17 +314,40 @@ def aliasing(f_cl, period, freq):
     return math.pi * f_cl * period * math.sinh(x) / (math.cosh(x) - math.cos(2 * math.pi * freq * period))
 
 
-def referred(white, flicker, f_cl, node, gain, c_f, temp, t_int, period, freq=FREQ):
+def referred(white, flicker, f_cl, noise_gain, node, gain, c_f, temp, t_int, period, freq=FREQ):
     """Input-referred A^2/Hz at freq: the amplifier (with its white part folded over the aliases) and
-    the reset charge kT x node of each side, through the gain with the integration's sinc."""
-    if min(node, gain, c_f, t_int, period, f_cl) <= 0 or white < 0 or flicker < 0:
-        raise NoiseError("a capacitance, gain, time or bandwidth of zero or less")
+    the reset charge kT x node of each side, through the gain with the integration's sinc. white and
+    flicker are referred to the probe source, and noise_gain is that source's transfer to the output."""
+    if min(node, gain, c_f, t_int, period, f_cl, noise_gain) <= 0 or white < 0 or flicker < 0:
+        raise NoiseError("a capacitance, gain, noise gain, time or bandwidth of zero or less")
     arg = math.pi * freq * t_int
     gain2 = (gain * math.sin(arg) / arg) ** 2
-    noise_gain2 = (node / c_f) ** 2
-    amplifier = (white * aliasing(f_cl, period, freq) + flicker / freq) * noise_gain2 / gain2
+    amplifier = (white * aliasing(f_cl, period, freq) + flicker / freq) * noise_gain ** 2 / gain2
     reset = 2 * (2 * K_B * (temp + 273.15) * node / c_f ** 2) * period / gain2
     return amplifier, reset
+
+
+# JUDGING
+def op_error_mv(op, state):
+    """Largest distance (mV) of the outputs and input nodes at the operating point from the transient state."""
+    try:
+        return max(abs(op[node] - state[node]) for node in loop.STATE[:4]) * 1e3
+    except KeyError as missing:
+        raise NoiseError(f"no voltage of {missing} at the operating point or in the transient state") from None
+
+
+def failures(error_mv, tran, tran_error, total):
+    """Reasons for failing the run; a value that is not a finite number fails rather than passes."""
+    failed = []
+    if not error_mv <= loop.OP_LIMIT_MV:
+        failed.append(f"the operating point lies {error_mv:.1f} mV from the transient state")
+    if not (math.isfinite(tran) and math.isfinite(total) and tran_error > 0 and math.isfinite(tran_error)):
+        failed.append(f"the transient gives {tran:g} A/rtHz with a standard error of {tran_error:g}, "
+                      f"against {total:g}")
+    elif not abs(tran - total) <= TRAN_ERRORS * tran_error:
+        failed.append(f"the transient reads {tran * 1e15:.1f} fA/rtHz, {abs(tran - total) / tran_error:.1f} standard "
+                      f"errors from {total * 1e15:.1f}")
+    return failed
 
 
 # RUN
@@ -338,13 +375,16 @@ def measure(header, netlist, folder, temp):
     response = [(row[0], math.hypot(row[1], row[2])) for row in read_columns(folder / "closed_loop", 3)]
     white, flicker = fit([(f, s * s) for f, s in spectrum])
     f_cl = bandwidth(response)
+    # The probe source lies between the node and the pair's gates, so its transfer is (C_F + C_P)/C_F and
+    # not node/C_F: .noise has already counted the gates in the density referred to it.
+    noise_gain = transfer(response)
     timing = re.search(r"\.param per=(\S+) trst=(\S+)", loop.GAIN_DECK.read_text())
     period = float(timing.group(1).rstrip("u")) * 1e-6
     t_int = period - float(timing.group(2).rstrip("n")) * 1e-9
-    amplifier, reset = referred(white, flicker, f_cl, node, gain, c_f, temp, t_int, period)
+    amplifier, reset = referred(white, flicker, f_cl, noise_gain, node, gain, c_f, temp, t_int, period)
     result = {"code": code, "gain": gain, "c_f": c_f, "node": node, "white": white, "flicker": flicker,
-              "f_cl": f_cl, "amplifier": amplifier, "reset": reset, "op": op, "state": state,
-              "t_int": t_int, "period": period, "cmfb": loop.printed(log_state, "cmfb_mv") / 1e3}
+              "f_cl": f_cl, "noise_gain": noise_gain, "amplifier": amplifier, "reset": reset, "op": op,
+              "state": state, "t_int": t_int, "period": period, "cmfb": loop.printed(log_state, "cmfb_mv") / 1e3}
     return result
 
 
@@ -385,6 +425,7 @@ def main():
     print(f"white_nv = {math.sqrt(m['white']) * 1e9:.3f}")
     print(f"flicker_10k_nv = {math.sqrt(m['flicker'] / FREQ) * 1e9:.3f}")
     print(f"f_cl_hz = {m['f_cl']:.5g}")
+    print(f"noise_gain = {m['noise_gain']:.5f}")
     print(f"c_f_ff = {m['c_f'] * 1e15:.2f}")
     print(f"node_ff = {m['node'] * 1e15:.2f}")
     print(f"gain_db = {20 * math.log10(m['gain']):.4f}")
@@ -392,14 +433,9 @@ def main():
     print(f"in_10k_tran_fa = {tran * fa:.4f}")
     print(f"in_10k_tran_se_fa = {tran_error * fa:.4f}")
     print(f"seed = {seed}")
-    error_mv = max(abs(m["op"][n] - m["state"][n]) for n in loop.STATE[:4]) * 1e3
+    error_mv = op_error_mv(m["op"], m["state"])
     print(f"op_error_mv = {error_mv:.3f}")
-    failed = []
-    if error_mv > loop.OP_LIMIT_MV:
-        failed.append(f"the operating point lies {error_mv:.1f} mV from the transient state")
-    if abs(tran - total) > 3 * tran_error:
-        failed.append(f"the transient reads {tran * fa:.1f} fA/rtHz, {abs(tran - total) / tran_error:.1f} standard "
-                      f"errors from {total * fa:.1f}")
+    failed = failures(error_mv, tran, tran_error, total)
     for reason in failed:
         print(f"noise: {reason}", file=sys.stderr)
     return 1 if failed else 0

@@ -1,5 +1,6 @@
 import cmath
 import importlib.util
+import itertools
 import json
 import math
 import os
@@ -159,6 +160,134 @@ def test_probe_follows_the_port_order():
         loop.probed(text.replace("XB vdd on", "XC vdd on vss op ip in ib cm ota\nXB vdd on"))
 
 
+# JUDGING
+TOY = (".subckt ota vdd outn vss outp inp inn ibias cmfb\nXM1 outp inp vss vss nfet_test w=1 l=1\n.ends ota\n"
+       ".subckt tia vdd vss inp inn outp outn\nXB vdd outn vss outp inp inn ib cm ota\n.ends tia\n")
+TRANSIENT = {"zero": (0.563, 0.563, 0.3136, 0.3136), "pos": (0.764, 0.364, 0.3331, 0.2962),
+             "neg": (0.366, 0.766, 0.2980, 0.3350)}
+
+
+def state_log(pos_mv=399.6, neg_mv=-399.6):
+    lines = ["tran1.trim_code = 1.2e+01", "const.gain_db = 1.3799e+02", "tran1.fs_na = 5.04e+01",
+             f"tran1.fs_pos_mv = {pos_mv:e}", f"tran1.fs_neg_mv = {neg_mv:e}"]
+    for run, name in loop.RUNS.items():
+        lines += [f"const.{name}{k} = {value:e}" for k, value in enumerate(TRANSIENT[run] + (0.5414,))]
+    return "\n".join(lines) + "\n"
+
+
+def result(state, dc_db=80.0, pm_deg=80.0, error_mv=0.5, margin_mv=20.0):
+    op = dict(state, outp=state["outp"] + error_mv / 1e3)
+    return {"dc_db": dc_db, "dc_hz": 20.0, "pm_deg": pm_deg, "ugf_hz": 1e6, "cm_peak_db": 0.0, "cm_pm_deg": 80.0,
+            "cm_ugf_hz": 6e5, "op": op, "state": state, "op_error_mv": loop.op_error_mv(op, state),
+            "sat_margin_mv": margin_mv, "device": "xm1"}
+
+
+@pytest.fixture
+def faked(tmp_path, monkeypatch):
+    """main() on a toy netlist, with the state deck's log and each probe's figures given."""
+    (tmp_path / "cells.spice").write_text(TOY)
+    (tmp_path / "header.spice").write_text("* header\n")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", "")):
+        monkeypatch.setenv(name, str(tmp_path / value))
+
+    def run(figures, log=None):
+        monkeypatch.setattr(loop, "ngspice", lambda deck, folder, name: log or state_log())
+        monkeypatch.setattr(loop, "probe", lambda *args: result(args[4], **figures.get(args[-1], {})))
+        return loop.main()
+    return run
+
+
+@pytest.mark.parametrize("run", list(loop.RUNS))
+@pytest.mark.parametrize("figures, passes", [({"error_mv": 9.9}, True), ({"error_mv": 10.1}, False),
+                                             ({"error_mv": -10.1}, False), ({"margin_mv": 0.1}, True),
+                                             ({"margin_mv": -0.1}, False)])
+def test_each_run_is_judged_at_its_limits(faked, capsys, run, figures, passes):
+    assert (faked({run: figures}) == 0) == passes
+    out, err = capsys.readouterr()
+    # the figures are printed whether the run fails or not
+    assert re.search(r"^dc_db = 80\.0000$", out, re.M) and re.search(r"^pos_sat_margin_mv = ", out, re.M)
+    assert passes or f"loop: {run}: " in err
+
+
+def test_operating_point_error_reads_outputs_and_input_common_mode():
+    state = {"outp": 0.764, "outn": 0.364, "inp": 0.3331, "inn": 0.2962, "xdut.cmfb": 0.54}
+    # inputs together at their common mode, as an operating point leaves them, are no error
+    op = dict(state, inp=0.31465, inn=0.31465)
+    assert loop.op_error_mv(op, state) == pytest.approx(0, abs=1e-9)
+    assert loop.op_error_mv(dict(op, outn=0.3677), state) == pytest.approx(3.7)
+    assert loop.op_error_mv(dict(op, inp=0.33465, inn=0.33465), state) == pytest.approx(20)
+    assert loop.op_error_mv(dict(op, inp=0.33465), state) == pytest.approx(10)
+
+
+def test_saturation_is_judged_at_zero():
+    assert loop.failures(9.9, 0.1, "xm1") == []
+    assert loop.failures(10.1, 0.1, "xm1") == ["the operating point lies 10.1 mV from the transient state (limit 10 mV)"]
+    assert loop.failures(9.9, -0.1, "xm1") == ["xm1 is out of saturation by 0.1 mV"]
+    assert len(loop.failures(math.nan, math.nan, "xm1")) == 2
+
+
+@pytest.mark.parametrize("pos_mv, neg_mv, passes", [(396.1, -403.9, True), (395.9, -400, False), (404.1, -400, False),
+                                                    (400, -395.9, False), (400, -404.1, False), (math.nan, -400, False)])
+def test_full_scale_periods_must_end_at_full_scale(pos_mv, neg_mv, passes):
+    assert (loop.swing_failures({"pos": pos_mv, "neg": neg_mv}) == []) == passes
+
+
+def test_short_full_scale_fails_the_run(faked, capsys):
+    assert faked({}, state_log(pos_mv=395.9)) == 1
+    assert "pos full-scale period ends at 395.90 mV" in capsys.readouterr().err
+    assert faked({}, state_log(neg_mv=-404.1)) == 1
+
+
+def test_held_outputs_stand_above_the_input_common_mode():
+    state = {"outp": 0.764, "outn": 0.364, "inp": 0.3331, "inn": 0.2962, "xdut.cmfb": 0.54}
+    sources = dict(re.findall(r"^(vdf[ab]) \S+ \S+ dc (\S+)$", loop.held(state), re.M))
+    # vdfa sits between outn and the C_F node on inp, vdfb between outp and inn
+    assert float(sources["vdfa"]) == pytest.approx(0.364 - 0.31465, abs=1e-6)
+    assert float(sources["vdfb"]) == pytest.approx(0.764 - 0.31465, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([71.0, 75.5, 80.2])))
+def test_least_of_three_in_every_order(faked, capsys, order):
+    runs = dict(zip(loop.RUNS, order))
+    assert loop.least({run: {"dc_db": value} for run, value in runs.items()}, "dc_db") == (min(runs, key=runs.get), 71.0)
+    figures = {run: {"dc_db": value, "pm_deg": value - 10, "margin_mv": value - 70} for run, value in runs.items()}
+    assert faked(figures) == 0
+    out = capsys.readouterr().out
+    assert figure(out, "dc_db") == 71.0 and figure(out, "pm_deg") == 61.0 and figure(out, "sat_margin_mv") == 1.0
+    assert f"least loop gain in the {min(runs, key=runs.get)} run" in out
+
+
+@pytest.mark.parametrize("run", list(loop.RUNS))
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, -math.inf])
+def test_missing_or_non_finite_figure_fails(run, value):
+    runs = {name: {"dc_db": 80.0 + k} for k, name in enumerate(loop.RUNS)}
+    if value is None:
+        del runs[run]["dc_db"]
+    else:
+        runs[run]["dc_db"] = value
+    with pytest.raises(loop.LoopError, match=run):
+        loop.least(runs, "dc_db")
+    with pytest.raises(loop.LoopError):
+        loop.least({}, "dc_db")
+
+
+def test_missing_or_garbled_state_fails(faked, capsys):
+    for garbled in ("const.zs3 = nan", "const.zs3 = 3.1e-01x", ""):
+        log = re.sub(r"^const\.zs3 = .*$", garbled, state_log(), flags=re.M)
+        assert faked({}, log) == 1
+        assert "zs3" in capsys.readouterr().err
+    assert faked({"neg": {"pm_deg": math.nan}}) == 1
+    assert "neg run's pm_deg is nan" in capsys.readouterr().err
+
+
+def test_state_log_is_read_with_its_plot_names():
+    code, current, found = loop.states(state_log())
+    assert code == 12 and current == pytest.approx(50.4)
+    assert found["pos"]["outp"] == 0.764 and found["neg"]["inn"] == 0.335 and found["zero"]["xdut.cmfb"] == 0.5414
+    with pytest.raises(loop.LoopError, match="not positive"):
+        loop.states(state_log().replace("fs_na = 5.04e+01", "fs_na = -5.04e+01"))
+
+
 # THE SIZED SCHEMATIC AT TT
 @pytest.fixture(scope="module")
 def design():
@@ -177,10 +306,16 @@ def figure(text, name):
     return float(re.search(rf"^{name} = (\S+)$", text, re.M).group(1))
 
 
-def test_operating_point_matches_the_transient(at_tt):
+def test_three_runs_at_tt(at_tt):
     _, out = at_tt
-    assert figure(out, "op_error_mv") < 10
-    assert figure(out, "sat_margin_mv") > 0
+    for run in loop.RUNS:
+        assert figure(out, f"{run}_op_error_mv") < 10
+        assert figure(out, f"{run}_sat_margin_mv") > 0
+    assert figure(out, "fs_pos_mv") == pytest.approx(400, abs=4) and figure(out, "fs_neg_mv") == pytest.approx(-400, abs=4)
+    # 0.4 V over the gain at the code
+    assert figure(out, "fs_na") == pytest.approx(0.4e9 / 10 ** (figure(out, "gain_db") / 20), rel=1e-3)
+    for name in ("dc_db", "pm_deg", "sat_margin_mv"):
+        assert figure(out, name) == pytest.approx(min(figure(out, f"{run}_{name}") for run in loop.RUNS), abs=1e-3)
 
 
 def test_dc_loop_gain_against_open_loop_gain_times_feedback_factor(tmp_path, at_tt, design):
@@ -198,7 +333,7 @@ def test_dc_loop_gain_against_open_loop_gain_times_feedback_factor(tmp_path, at_
     amp = design["amplifier"]["tt"]
     c_f = sizing.c_f(round(figure(out, "trim_code")), "nom")
     beta_db = 20 * math.log10(c_f / (c_f + amp["c_in"] + amp["c_p"]))
-    assert figure(out, "dc_db") == pytest.approx(spice.printed(output, "a0") + beta_db, abs=2)
+    assert figure(out, "zero_dc_db") == pytest.approx(spice.printed(output, "a0") + beta_db, abs=0.8)
 
 
 def test_phase_margin_against_a_break_at_the_amplifier_inputs(at_tt, design):
@@ -209,7 +344,7 @@ def test_phase_margin_against_a_break_at_the_amplifier_inputs(at_tt, design):
     edited, instance, devices = loop.probed(text, pins=("inp", "inn"), names=("lp_ip", "lp_in"))
     cells_in = folder / "cells_inputs.spice"
     cells_in.write_text(edited)
-    state = {node: figure(out, f"tran_{node.replace('xdut.', '')}_v") for node in loop.STATE}
+    state = {node: figure(out, f"zero_tran_{node.replace('xdut.', '')}_v") for node in loop.STATE}
     _, _, _, levels = loop.gain_parts()
     deck = loop.ac_deck(folder / "header.spice", cells_in, round(figure(out, "trim_code")), state, levels,
                         instance, devices, probe=("inp", "inn", "xdut.lp_ip", "xdut.lp_in"))
@@ -221,6 +356,6 @@ def test_phase_margin_against_a_break_at_the_amplifier_inputs(at_tt, design):
         os.environ.pop("SPICE_USERINIT_DIR", None)
     points = loop.loop_gain(loop.read_ac(folder / "inputs" / "dm_v"), loop.read_ac(folder / "inputs" / "dm_i"), "dm")
     f_unity, margin = loop.crossing(points)
-    assert margin == pytest.approx(figure(out, "pm_deg"), abs=5)
-    assert f_unity == pytest.approx(figure(out, "ugf_hz"), rel=0.05)
-    assert loop.plateau(points)[0] == pytest.approx(figure(out, "dc_db"), abs=0.5)
+    assert margin == pytest.approx(figure(out, "zero_pm_deg"), abs=5)
+    assert f_unity == pytest.approx(figure(out, "zero_ugf_hz"), rel=0.05)
+    assert loop.plateau(points)[0] == pytest.approx(figure(out, "zero_dc_db"), abs=0.5)

@@ -27,12 +27,13 @@ def test_white_floor_folds_as_the_hand_calculation():
     # 1 MHz of single-pole bandwidth sampled at 500 kHz: x = 4 pi, so the fold is pi f_cl T_s
     hand = math.pi * 1e6 * PERIOD
     assert bench.aliasing(1e6, PERIOD, 1e4) == pytest.approx(hand, rel=0.02, abs=0)
-    # 100 nV/rtHz white, node 0.5 pF on C_F 0.45 pF, gain 2T/C_F with no lag, flicker 0
-    c_f, node = 0.45e-12, 0.5e-12
+    # 100 nV/rtHz white through a noise gain of 1.03, node 0.5 pF on C_F 0.45 pF, gain 2T/C_F with no
+    # lag, flicker 0; the node must not enter the amplifier's part
+    c_f, node, noise_gain = 0.45e-12, 0.5e-12, 1.03
     gain = 2 * T_INT / c_f
-    amplifier, _ = bench.referred(1e-14, 0.0, 1e6, node, gain, c_f, 27, T_INT, PERIOD)
+    amplifier, _ = bench.referred(1e-14, 0.0, 1e6, noise_gain, node, gain, c_f, 27, T_INT, PERIOD)
     sinc = math.sin(math.pi * 1e4 * T_INT) / (math.pi * 1e4 * T_INT)
-    by_hand = 1e-14 * hand * (node / c_f) ** 2 / (gain * sinc) ** 2
+    by_hand = 1e-14 * hand * noise_gain ** 2 / (gain * sinc) ** 2
     assert amplifier == pytest.approx(by_hand, rel=0.02, abs=0)
 
 
@@ -41,18 +42,64 @@ def test_reset_charge_as_the_hand_calculation(temp, fa):
     # node 0.5 pF, C_F 0.5 pF, no lag: i^2 = kT node T_s / T^2 over sinc^2, so a lost kT or a
     # factor 2 shows
     c_f = node = 0.5e-12
-    _, reset = bench.referred(0.0, 0.0, 1e6, node, 2 * T_INT / c_f, c_f, temp, T_INT, PERIOD)
+    _, reset = bench.referred(0.0, 0.0, 1e6, 1.0, node, 2 * T_INT / c_f, c_f, temp, T_INT, PERIOD)
     assert math.sqrt(reset) * 1e15 == pytest.approx(fa, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("temp", [27, 125])
 def test_referral_against_the_noise_equations(temp):
+    # the equations put the amplifier's noise in front of the whole node, so their noise gain is node/C_F
     c_f, c_in, c_p, lag = 0.46e-12, 14e-15, 12e-15, 0.18e-6
+    node = c_f + c_in + c_p
     gain = 2 * (T_INT - lag) / c_f
-    amplifier, reset = bench.referred(1.5e-14, 5e-11, 1.2e6, c_f + c_in + c_p, gain, c_f, temp, T_INT, PERIOD)
+    amplifier, reset = bench.referred(1.5e-14, 5e-11, 1.2e6, node / c_f, node, gain, c_f, temp, T_INT, PERIOD)
     terms = equations.capacitive(c_f, c_in, c_p, T_INT, PERIOD, temp, 1.5e-14, 5e-11 / 1e4, 1.2e6, 1e4, lag)
     assert amplifier == pytest.approx(terms["amplifier"] + terms["aliasing"], rel=1e-9, abs=0)
     assert reset == pytest.approx(terms["reset"], rel=1e-9, abs=0)
+
+
+def test_transfer_between_two_points():
+    # a slope of -1 on log scales: 2.0 at 8 kHz and 1.6 at 12.5 kHz give 1.6 x 1.25 = 2.0 x 0.8 at 10 kHz
+    points = [(8e3, 2.0), (12.5e3, 2.0 * 8e3 / 12.5e3)]
+    assert bench.transfer(points) == pytest.approx(1.6, rel=1e-9, abs=0)
+    with pytest.raises(bench.NoiseError, match="does not span"):
+        bench.transfer([(1e3, 1.0), (5e3, 1.0)])
+    with pytest.raises(bench.NoiseError, match="zero or less"):
+        bench.transfer([(5e3, 1.0), (2e4, 0.0)])
+
+
+# JUDGING
+STATE = {"outp": 0.6, "outn": 0.6, "inp": 0.35, "inn": 0.35, "xdut.cmfb": 0.5}
+
+
+@pytest.mark.parametrize("order", [("outp", "inn"), ("inn", "outp")])
+def test_operating_point_error_is_the_largest(order):
+    op = dict(STATE)
+    op[order[0]] += 4e-3
+    op[order[1]] -= 7e-3
+    # the CMFB node is not held, so 50 mV there moves nothing
+    op["xdut.cmfb"] += 0.05
+    assert bench.op_error_mv(op, STATE) == pytest.approx(7.0, rel=1e-9, abs=0)
+    with pytest.raises(bench.NoiseError, match="inn"):
+        bench.op_error_mv({k: v for k, v in op.items() if k != "inn"}, STATE)
+
+
+@pytest.mark.parametrize("error_mv, errors, fails", [
+    (9.9, 0.0, False), (10.1, 0.0, True),
+    (1.0, 2.9, False), (1.0, -2.9, False), (1.0, 3.1, True), (1.0, -3.1, True),
+])
+def test_judging_at_its_limits(error_mv, errors, fails):
+    total, tran_error = 58e-15, 7e-15
+    failed = bench.failures(error_mv, total + errors * tran_error, tran_error, total)
+    assert bool(failed) == fails, failed
+
+
+@pytest.mark.parametrize("error_mv, tran, tran_error", [
+    (math.nan, 58e-15, 7e-15), (1.0, math.nan, 7e-15), (1.0, 58e-15, 0.0), (1.0, 58e-15, math.nan),
+    (1.0, 58e-15, math.inf),
+])
+def test_judging_fails_on_a_missing_figure(error_mv, tran, tran_error):
+    assert bench.failures(error_mv, tran, tran_error, 58e-15)
 
 
 # FIT AND BANDWIDTH
@@ -205,23 +252,68 @@ def figure(text, name):
     return float(re.search(rf"^{name} = (\S+)$", text, re.M).group(1))
 
 
-def test_parts_add_up_and_the_operating_point_holds(at_tt):
+def sizer_at_tt(out):
+    from odelta import sizing
+    design = json.loads(DESIGN.read_text())
+    return sizing.c_f(round(figure(out, "trim_code")), "nom"), design["amplifier"]["tt"]
+
+
+def test_reset_part_against_the_noise_equations(at_tt):
+    # the sizer's C_F at the bench's code, its C_IN, C_P and lag; its node is 30 fF larger than the
+    # bench's (test below), which puts the equations 2 % high
     _, out = at_tt
+    c_f, amp = sizer_at_tt(out)
+    terms = equations.capacitive(c_f, amp["c_in"], amp["c_p"], T_INT, PERIOD, 27, 0.0, 0.0,
+                                 figure(out, "f_cl_hz"), 1e4, amp["lag"])
+    assert figure(out, "reset_fa") == pytest.approx(math.sqrt(terms["reset"]) * 1e15, rel=0.05, abs=0)
     parts = math.hypot(figure(out, "amplifier_fa"), figure(out, "reset_fa"))
     assert figure(out, "in_10k_fa") == pytest.approx(parts, rel=1e-3, abs=0)
-    assert figure(out, "op_error_mv") < 10
-    assert figure(out, "node_ff") > figure(out, "c_f_ff")
 
 
-def test_node_against_the_sizer(at_tt):
-    # the sizer's C_F at the same code and its C_IN + C_P, within 10 %
+def test_referral_against_the_static_integrator(at_tt):
+    # the bench's circuit held in the integration phase with no clock: its own .noise output spectrum,
+    # fitted and folded, against the density referred to the probe and multiplied by the probe's transfer
+    folder, out = at_tt
+    deck = (folder / "amp.sp").read_text()
+    deck = deck[:deck.index("\nop\n") + 1] + ("noise v(outp, outn) vnz dec 20 10 100meg\nsetplot noise1\n"
+                                        "wrdata output_noise onoise_spectrum\n.endc\n.end\n")
+    spice.run(deck, folder / "static_output", init=spice.KIT_INIT)
+    spectrum = bench.read_columns(folder / "static_output" / "output_noise", 2)
+    white, flicker = bench.fit([(f, s * s) for f, s, *_ in spectrum])
+    c_f, node = figure(out, "c_f_ff") * 1e-15, figure(out, "node_ff") * 1e-15
+    gain = 10 ** (figure(out, "gain_db") / 20)
+    amplifier, _ = bench.referred(white, flicker, figure(out, "f_cl_hz"), 1.0, node, gain, c_f, 27, T_INT, PERIOD)
+    assert figure(out, "amplifier_fa") == pytest.approx(math.sqrt(amplifier) * 1e15, rel=0.01, abs=0)
+
+
+def test_cf_against_the_sizer(at_tt):
     _, out = at_tt
-    design = json.loads(DESIGN.read_text())
-    from odelta import sizing
-    amp = design["amplifier"]["tt"]
-    c_f = sizing.c_f(round(figure(out, "trim_code")), "nom")
+    c_f, _ = sizer_at_tt(out)
     assert figure(out, "c_f_ff") * 1e-15 == pytest.approx(c_f, rel=0.05, abs=0)
-    assert figure(out, "node_ff") * 1e-15 == pytest.approx(c_f + amp["c_in"] + amp["c_p"], rel=0.10, abs=0)
+
+
+def test_pair_gates_against_the_sizer(at_tt):
+    # the node deck with a zero-volt source in front of each side's pair gates
+    folder, out = at_tt
+    _, amp = sizer_at_tt(out)
+    deck = (folder / "node.sp").read_text().replace("cells_reset.spice", "cells_tran.spice")
+    deck = deck.replace("vrsp xdut.rsp", "vgp xdut.nz_ip inp dc 0\nvgn xdut.nz_in inn dc 0\nvrsp xdut.rsp")
+    deck = deck.replace("print cnp cnn", f"let cg = abs(imag(i(vgp))) / (2 * pi * {bench.C_PROBE_HZ:g})\nprint cnp cg")
+    log = spice.run(deck, folder / "pair_gates", init=spice.KIT_INIT)
+    assert spice.printed(log, "cnp") * 1e15 == pytest.approx(figure(out, "node_ff"), rel=1e-3, abs=0)
+    assert spice.printed(log, "cg") == pytest.approx(amp["c_in"], rel=0.2, abs=0)
+
+
+NODE_MISS = ("odelta:miss:node_against_the_sizer: the sizer counts the extracted C_F bank's input load at code 31 "
+             "and 10 fF of wiring, which the schematic does not carry")
+
+
+@pytest.mark.xfail(strict=True, reason=NODE_MISS)
+def test_node_less_cf_against_the_sizer(at_tt):
+    _, out = at_tt
+    _, amp = sizer_at_tt(out)
+    rest = (figure(out, "node_ff") - figure(out, "c_f_ff")) * 1e-15
+    assert rest == pytest.approx(amp["c_in"] + amp["c_p"], rel=0.2, abs=0)
 
 
 @pytest.mark.xfail(strict=True, reason="odelta:miss:reset_noise_against_kt_over_c: the kit's on switch "

@@ -92,31 +92,49 @@ ngspice gives the body of `res_xhigh_po` no thermal noise. Its value depends on 
 | the gain deck whole | the trim code of the 27 C search, the measured gain, and the node voltages at the end of a period with no input |
 | `cf_bank` alone at that code | C_F of both sides, by AC current at 1 MHz |
 | the TIA in the reset phase, each input switch fed through its own source | the input node's whole capacitance C_F + C_IN + C_P, by AC current at 1 MHz in antiphase |
-| the TIA in the integration phase, with the loop probe's DC-only paths | `.noise` referred to a source in series with one amplifier input, the amplifier's differential input noise, and the closed loop's -3 dB frequency |
+| the TIA in the integration phase, with the loop probe's DC-only paths | `.noise` referred to a source in series with one amplifier input, the amplifier's differential input noise, and that source's transfer to the output, with the closed loop's -3 dB frequency |
 
-The input noise is fitted as white + 1/f between 100 Hz and 100 kHz, on the relative error. The bench then refers both parts to the input at 10 kHz in the same way as the capacitive form of the noise equations. The gain is the one measured, so the lag is counted without a model of it. The white part is folded over the aliases of the 500 kHz sampling with the measured bandwidth. The reset charge kT (C_F + C_IN + C_P) of each side is taken as white in the sampled output. The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, C_F, the node and the trim code, and then runs the transient cross-check below. It fails beyond 10 mV between its operating point and the transient state. A test holds its referral equal to `odelta.noise.capacitive` to 1e-9.
+The input noise is fitted as white + 1/f between 100 Hz and 100 kHz, on the relative error. The bench then refers both parts to the input at 10 kHz. The gain is the one measured, so the lag is counted without a model of it. The white part is folded over the aliases of the 500 kHz sampling with the measured bandwidth. The reset charge kT (C_F + C_IN + C_P) of each side is taken as white in the sampled output.
 
-Results on the schematic (run of 2026-12-25 with `signoff sim signoff/tia.toml noise --schematic`, the boosted design). The unboosted design was run the same day through the same script, on its netlist of 2026-12-25 before boosting:
+The amplifier's density is referred to the probe source, which sits between the input node and the pair's gates. Its noise gain is therefore that source's own transfer to the output at 10 kHz, read from the same integration-phase run. For an amplifier that holds its gates still, this transfer is (C_F + C_P)/C_F, because the gates' capacitance sees no signal. `.noise` has already counted C_IN in the density referred to the source. The noise equations instead put v_n in front of the whole node, with a noise gain of (C_F + C_IN + C_P)/C_F, and their v_n is lower by the ratio of the two. An earlier form of the bench took node/C_F as the noise gain, and so counted C_IN twice. The transfer reads 1.008 to 1.016 over the corners against 1.040 to 1.059 for node/C_F, so the old amplifier part read 3.1 % to 4.2 % high.
 
-| Corner | Total (fA/rtHz) | Amplifier | Reset | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Unboosted total | Sizer, boosters left out |
-|---|---|---|---|---|---|---|---|
-| tt | 59.6 | 48.4 | 34.8 | 126.6 | 76.5 | 55.2 | 56.41 |
-| tt_low | 61.4 | 50.5 | 34.8 | 137.0 | 77.0 | 55.1 | 56.35 |
-| ss_cold | 52.9 | 42.9 | 30.9 | 110.6 | 75.2 | 48.6 | 49.93 |
-| ff_hot | 85.6 | 75.3 | 40.8 | 212.4 | 79.5 | 66.1 | 66.81 |
-| ss_hot | 72.8 | 60.4 | 40.6 | 166.6 | 80.8 | 66.7 | 66.26 |
-| ff_cold | 52.2 | 42.2 | 30.7 | 105.0 | 70.9 | 48.3 | 50.00 |
-| sf_cold | 54.8 | 45.2 | 30.9 | 116.4 | 76.2 | 48.5 | 49.84 |
-| fs_hot | 131.0 | 124.4 | 40.9 | 375.2 | 87.8 | 66.9 | 66.81 |
+The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, the noise gain, C_F, the node and the trim code, and then runs the transient cross-check below. It fails beyond 10 mV between its operating point and the transient state, and beyond three standard errors between the transient and the `.noise` figure. A figure that is not a finite number fails both checks. A test holds the rest of its referral equal to `odelta.noise.capacitive` to 1e-9, given the equations' noise gain.
 
-The row misses at every corner. The unboosted design agrees with the sizer within 4 %, but the boosters add most of the noise at the hot corners. At fs_hot the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) is:
+Results on the schematic of the boosted design, from `signoff sim signoff/tia.toml noise --corner X --schematic` of 2026-12-25 at each corner. The columns for the node/C_F referral come from the earlier form of the script, run the same day at every corner; it was run again at tt and fs_hot on this tree and gave the same figures. The unboosted design was run the same day through that earlier form, on its netlist of 2026-12-25 before boosting, and was not run again:
+
+| Corner | Total (fA/rtHz) | Amplifier | Reset | Noise gain | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Total, node/C_F | Amplifier, node/C_F | Unboosted total, node/C_F | Sizer, boosters left out |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 58.2 | 46.7 | 34.8 | 1.0120 | 126.6 | 76.5 | 59.6 | 48.4 | 55.2 | 56.41 |
+| tt_low | 59.9 | 48.7 | 34.8 | 1.0136 | 137.0 | 77.0 | 61.4 | 50.5 | 55.1 | 56.35 |
+| ss_cold | 51.8 | 41.6 | 30.9 | 1.0089 | 110.6 | 75.2 | 52.9 | 42.9 | 48.6 | 49.93 |
+| ff_hot | 83.0 | 72.3 | 40.8 | 1.0149 | 212.4 | 79.5 | 85.6 | 75.3 | 66.1 | 66.81 |
+| ss_hot | 70.9 | 58.1 | 40.6 | 1.0155 | 166.6 | 80.8 | 72.8 | 60.4 | 66.7 | 66.26 |
+| ff_cold | 51.1 | 40.8 | 30.7 | 1.0086 | 105.0 | 70.9 | 52.2 | 42.2 | 48.3 | 50.00 |
+| sf_cold | 53.6 | 43.8 | 30.9 | 1.0084 | 116.4 | 76.2 | 54.8 | 45.2 | 48.5 | 49.84 |
+| fs_hot | 126.2 | 119.4 | 40.9 | 1.0157 | 375.2 | 87.8 | 131.0 | 124.4 | 66.9 | 66.81 |
+
+The row misses at every corner. The unboosted design agreed with the sizer within 4 % under the old referral, but the boosters add most of the noise at the hot corners. At fs_hot the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) is:
 - 69 % of the amplifier's noise power from the boosters, most of it from their wide nfet mirrors in weak inversion;
 - 14 % from the sinks;
 - 10 % from the input pair.
 
 The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. The sizer does not model the boosters' noise; that is on the sizing row of `signoff/pending`.
 
-The input node reads 477 fF to 490 fF against C_F of 454 fF to 470 fF, so C_IN + C_P is 20 fF to 26 fF. The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 at 27 C and 40.6 to 40.9 at 125 C, close to the floor of the plan's noise budget.
+The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 at 27 C and 40.6 to 40.9 at 125 C, close to the floor of the plan's noise budget.
+
+### Input node against the sizer
+
+The input node reads 477 fF to 490 fF against C_F of 454 fF to 470 fF, so C_IN + C_P is 20 fF to 27 fF on the schematic. The sizer counts 52.9 fF at tt. We split the bench's node with a zero-volt source in front of the pair's gates and another in front of the C_F bank, on the node run of the tt and fs_hot folders above:
+
+| Part (fF) | tt, code 12 | fs_hot, code 29 | Sizer at tt |
+|---|---|---|---|
+| pair's gates (C_IN) | 13.94 | 16.32 | 13.96 |
+| C_F bank besides C_F | 2.38 | 3.90 | 27.1 |
+| input reset switch and its dummy | 6.17 | 6.33 | 1.82 |
+| wiring | none | none | 10 |
+| node less C_F | 22.49 | 26.55 | 52.88 |
+
+C_IN agrees, and nothing is counted twice. The difference is the layout's capacitance. The sizer takes the extracted bank's input load at code 31 (27.1 fF, most of it the array's own wiring, see the note C_F bank, Figures) and 10 fF of wiring from `[load]` of the specification, and the schematic carries neither. The bench measures the reset switch in the reset phase, where its channel is on, and the sizer counts it off, as it is during integration. The sizer is kept as it is, because the extracted TIA will carry the bank's wiring. The comparison within 20 % stays as a listed miss (`odelta:miss:node_against_the_sizer`) until the noise bench runs on the extracted TIA. On the extracted bank at tt (`signoff sim signoff/tia.toml cf_trim --corner tt` of 2026-12-25, and a one-off deck in antiphase on the netlist it extracted), the input load besides C_F is 18.32, 22.01, 25.35 and 26.38 fF at codes 0, 12, 29 and 31. The sizer's code-31 figure therefore counts 4.4 fF too much at the code of tt and 8.1 fF at code 0, which the cold corners choose. With the bank's load at code 12 and 10 fF of wiring, the parts of the table add up to 52.1 fF at tt, against the sizer's 52.88.
 
 ## Transient cross-check
 
@@ -137,16 +155,16 @@ Three details of ngspice-45 shaped the sources:
 
 | Corner | `.noise` figure (fA/rtHz) | Transient (fA/rtHz) | Standard error | Difference in errors |
 |---|---|---|---|---|
-| tt | 59.6 | 61.0 | 7.2 | 0.2 |
-| tt_low | 61.4 | 55.2 | 4.3 | 1.4 |
-| ss_cold | 52.9 | 49.0 | 3.8 | 1.0 |
-| ff_hot | 85.6 | 76.4 | 6.0 | 1.5 |
-| ss_hot | 72.8 | 68.3 | 5.3 | 0.8 |
-| ff_cold | 52.2 | 50.3 | 3.9 | 0.5 |
-| sf_cold | 54.8 | 50.9 | 4.0 | 1.0 |
-| fs_hot | 131.0 | 114.2 | 8.9 | 1.9 |
+| tt | 58.2 | 61.0 | 7.2 | +0.4 |
+| tt_low | 59.9 | 55.2 | 4.3 | -1.1 |
+| ss_cold | 51.8 | 49.0 | 3.8 | -0.7 |
+| ff_hot | 83.0 | 76.4 | 6.0 | -1.1 |
+| ss_hot | 70.9 | 68.3 | 5.3 | -0.5 |
+| ff_cold | 51.1 | 50.3 | 3.9 | -0.2 |
+| sf_cold | 53.6 | 50.9 | 4.0 | -0.7 |
+| fs_hot | 126.2 | 114.2 | 8.9 | -1.3 |
 
-These are from `signoff sim signoff/tia.toml noise --schematic` of 2026-12-25; two runs at tt gave the same figures to the last digit. Every corner agrees within three errors. The transient reads lower at seven corners of eight, by 8 % on average, so a bias of that size in the folding or the sources is not ruled out. A transient of 520 us took about 90 s on one core.
+These are from the runs of the results table above (`signoff sim signoff/tia.toml noise --corner X --schematic`, 2026-12-25). The transient does not depend on the referral, and two runs at tt gave the same figures to the last digit. Every corner agrees within three errors. The transient reads lower at seven corners of eight, by 4.5 % on average (8 % under the node/C_F referral), so a bias of that size in the folding or the sources is not ruled out. A transient of 520 us took about 90 s on one core.
 
 ## Checks of the bench
 
@@ -156,7 +174,16 @@ These are from `signoff sim signoff/tia.toml noise --schematic` of 2026-12-25; t
 |---|---|---|
 | a white floor through 1 MHz sampled at 500 kHz | pi f_cl T_s, within 2 % | within 2 % |
 | reset charge, C_F = node = 0.5 pF, 27 C and 125 C | 32.37 and 37.28 fA/rtHz within 2 % | within 2 % |
-| the referral against `odelta.noise.capacitive` at 27 C and 125 C | equal to 1e-9 | equal |
+| the referral, given the equations' noise gain node/C_F, against `odelta.noise.capacitive` at 27 C and 125 C | equal to 1e-9 | equal |
+| the referral against the static integrator at tt: the bench's integration-phase circuit with no clock, its `.noise` output spectrum fitted and folded without the probe's transfer | the amplifier part within 1 % | 46.657 against 46.625 fA/rtHz (node/C_F gives 3.7 % high) |
+| the reset part against `odelta.noise.capacitive` fed the sizer's C_F at the bench's code, C_IN, C_P and lag, at tt | within 5 % | 34.76 against 35.49 fA/rtHz |
+| C_F at the bench's code against the sizer, at tt | within 5 % | 458.14 fF against 458.14 |
+| the pair's gates in the node run against the sizer's C_IN, at tt | within 20 % | 13.94 against 13.96 fF |
+| the node less C_F against the sizer's C_IN + C_P, at tt | within 20 % | 22.49 against 52.88 fF, listed miss |
+| the transfer of the probe between two points of the response, a frequency outside it, a zero | log interpolation exact, the others fail | as expected |
+| the operating-point error, unequal node errors in both orders | the larger | the larger |
+| the judging at 9.9 and 10.1 mV, and at 2.9 and 3.1 standard errors either side | passes, fails | as expected |
+| the judging with a figure that is not a finite number, or a standard error of zero | fails | fails |
 | synthetic records, three seeds each of white, white + 1/f and mostly 1/f | the 10 kHz density within three standard errors | all nine |
 | transient with the reset sources alone, on an ideal integrator of C_F = 0.5 pF with C_IN + C_P = 0 and 0.3 pF | per-side variance kT (C_F + C_IN + C_P)/C_F^2 within three times the scatter of 256 samples | both |
 | static case: the sized amplifier at tt with 10 Mohm (noiseless) in the DC path across each C_F and no clock, the bench's noise sources at its inputs for 1 ms, input-referred through the `.ac` transfer | the `.noise` density at 10 kHz within 15 % | 138.6 nV/rtHz (standard error 11.6) against 145.4 |
@@ -168,7 +195,7 @@ The periodogram fit's standard error is taken from the Fisher information at the
 
 ## Half-width pair
 
-`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run on a copy, outside sign-off, with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25):
+`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run on a copy, outside sign-off, with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25), under the node/C_F referral, and was not run again since:
 
 | Corner | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
