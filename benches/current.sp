@@ -1,4 +1,4 @@
-* current: average current from vdd over a whole period at +I, plus the current fed into ibias
+* current: average current from vdd over a whole period at +I, plus the current fed into ibias and the average currents of vcmo and vcmi
 
 * TIMING
 * power-up for tpre: rst high, and the CMFB control node held by a bench switch that opens 20 ns
@@ -50,18 +50,22 @@ biinn inn 0 i = {iin} * v(sm) * v(km)
 .control
 set num_threads=1
 let step = 10n
-* period starts, read after phi1 and before phi2, while the control node is alone
-let tx0 = tpre + 11n
-let tx1 = tpre + per + 11n
-let tx2 = tpre + 2 * per + 11n
+* starts of periods 2, 5 and 8, read after phi1 and before phi2, while the control node is alone
+let tx0 = tpre + 2 * per + 11n
+let tx1 = tpre + 5 * per + 11n
+let tx2 = tpre + 8 * per + 11n
 let tcm = tx2 + 1n
 let xs = 0
 let rho = 0
 let vb = 0
+let cube = 0
+let cmfb_step_uv = 0
 
 * CMFB STEADY STATE
-* The control node settles over several periods. From the bias reference, three period starts with
-* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+* The control node settles by about 0.86 a period, but the first period after its release from the
+* bias reference moves it by another amount. Eight periods with no input give its value at the starts
+* of periods 2, 5 and 8, Aitken's extrapolation of the three gives the steady state, and each later
+* run starts there. rho is the ratio of one period, the cube root of the ratio of the two steps.
 op
 let vb = v(ibias)
 alter vcms dc = $&vb
@@ -71,25 +75,73 @@ meas tran x0 find v(xdut.cmfb) at = $&tx0
 meas tran x1 find v(xdut.cmfb) at = $&tx1
 meas tran x2 find v(xdut.cmfb) at = $&tx2
 let dd = x2 - 2 * x1 + x0
+let cmfb_step_uv = 1e6 * (x1 - x0)
 let xs = x2
 let rho = 0
-if abs(x1 - x0) > 1e-7
-  let rho = (x2 - x1) / (x1 - x0)
+if abs(x1 - x0) > 1e-9
+  let cube = (x2 - x1) / (x1 - x0)
+  if abs(cube) > 1e-9
+    let rho = exp(ln(abs(cube)) / 3)
+  end
+  if cube < 0
+    let rho = -rho
+  end
 end
-if abs(dd) > 1e-7
+if abs(dd) > 1e-9
   let xs = x0 - (x1 - x0) * (x1 - x0) / dd
 end
 destroy
+* RATIO CHECK
+* ngspice has no assert, so a failed check reads a vector that does not exist, and sign-off voids a
+* run on any ngspice error. Each check reads its inputs first, because an if on a missing vector is
+* skipped. Below 10 uV over three periods, twice the scatter of one reading, the ratio is undecided.
+let judged = rho + cmfb_step_uv
+if not (abs(cmfb_step_uv) >= 10)
+  echo cmfb: the start moved less than 10 uV from period 2 to 5, so its ratio is undecided
+  let void = cmfb_ratio_undecided
+end
+if not (abs(rho) <= 0.95)
+  echo cmfb: the ratio of one period lies outside -0.95 to 0.95
+  let void = cmfb_ratio_outside_limit
+end
+* END RATIO CHECK
 alter vcms dc = $&xs
 alter vkm dc = 1
 * period 1, from the rise of its reset to the rise of the next
 let ta = tpre + per
 let tb = tpre + 2 * per
+let tx = tb + 11n
 let tend = tb + 20n
 tran $&step $&tend
 meas tran ivdd avg i(vdd) from = $&ta to = $&tb
-let idd_ua = 1e6 * (iref - ivdd)
+meas tran ivcmo avg i(vcmo) from = $&ta to = $&tb
+meas tran ivcmi avg i(vcmi) from = $&ta to = $&tb
+meas tran ocp find v(outp) at = $&ta
+meas tran ocn find v(outn) at = $&ta
+meas tran ocr find v(vcmo) at = $&ta
+meas tran xe find v(xdut.cmfb) at = $&tx
+* Each reference is counted by the size of its average current. One that sinks current on average
+* needs a buffer that sinks as much, which costs the supply the same.
 let ivdd_ua = -1e6 * ivdd
-print idd_ua ivdd_ua
+let ivcmo_ua = -1e6 * ivcmo
+let ivcmi_ua = -1e6 * ivcmi
+let idd_ua = 1e6 * iref + ivdd_ua + abs(ivcmo_ua) + abs(ivcmi_ua)
+* output common mode against vcmo as the averaged period's reset begins
+let vcm_end_mv = 1e3 * ((ocp + ocn) / 2 - ocr)
+let cmfb_mv = 1e3 * xs
+let cmfb_drift_mv = 1e3 * (xe - xs)
+let cmfb_rho = rho
+print idd_ua ivdd_ua ivcmo_ua ivcmi_ua vcm_end_mv cmfb_mv cmfb_drift_mv cmfb_rho
+print cmfb_step_uv
+* DRIFT CHECK
+* Released 15 mV above its steady state at tt, the control node moved 6.0 mV in these periods, and the
+* current rose by 58 nA, most of it in what vcmo delivers (ngspice runs of this deck of 2026-12-25).
+* The limit keeps that error below 50 nA, a fiftieth of the row.
+let judged = cmfb_drift_mv
+if not (abs(cmfb_drift_mv) <= 5)
+  echo cmfb: the control node moved more than 5 mV in the measured periods
+  let void = cmfb_drift_over_limit
+end
+* END DRIFT CHECK
 .endc
 .end

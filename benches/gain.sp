@@ -59,19 +59,21 @@ let ts2 = tpre + 2 * per
 let ts3 = tpre + 3 * per
 let ts4 = tpre + 4 * per
 let ts5 = tpre + 5 * per
-let tx4 = tpre + 4 * per + 11n
+let tx5 = tpre + 5 * per + 11n
 * each run goes on 20 ns into the next reset, past its last reading
 let tend2 = ts2 + 20n
 let tend5 = ts5 + 20n
 
-* period starts, read after phi1 and before phi2, while the control node is alone
-let tx0 = tpre + 11n
-let tx1 = tpre + per + 11n
-let tx2 = tpre + 2 * per + 11n
+* starts of periods 2, 5 and 8, read after phi1 and before phi2, while the control node is alone
+let tx0 = tpre + 2 * per + 11n
+let tx1 = tpre + 5 * per + 11n
+let tx2 = tpre + 8 * per + 11n
 let tcm = tx2 + 1n
 let xs = 0
 let rho = 0
 let vb = 0
+let cube = 0
+let cmfb_step_uv = 0
 
 * the corner's temperature, before the search moves it
 op
@@ -83,8 +85,10 @@ option temp=27
 alter vks dc = 0
 alter vkm dc = 0
 * CMFB STEADY STATE
-* The control node settles over several periods. From the bias reference, three period starts with
-* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+* The control node settles by about 0.86 a period, but the first period after its release from the
+* bias reference moves it by another amount. Eight periods with no input give its value at the starts
+* of periods 2, 5 and 8, Aitken's extrapolation of the three gives the steady state, and each later
+* run starts there. rho is the ratio of one period, the cube root of the ratio of the two steps.
 op
 let vb = v(ibias)
 alter vcms dc = $&vb
@@ -94,15 +98,36 @@ meas tran x0 find v(xdut.cmfb) at = $&tx0
 meas tran x1 find v(xdut.cmfb) at = $&tx1
 meas tran x2 find v(xdut.cmfb) at = $&tx2
 let dd = x2 - 2 * x1 + x0
+let cmfb_step_uv = 1e6 * (x1 - x0)
 let xs = x2
 let rho = 0
-if abs(x1 - x0) > 1e-7
-  let rho = (x2 - x1) / (x1 - x0)
+if abs(x1 - x0) > 1e-9
+  let cube = (x2 - x1) / (x1 - x0)
+  if abs(cube) > 1e-9
+    let rho = exp(ln(abs(cube)) / 3)
+  end
+  if cube < 0
+    let rho = -rho
+  end
 end
-if abs(dd) > 1e-7
+if abs(dd) > 1e-9
   let xs = x0 - (x1 - x0) * (x1 - x0) / dd
 end
 destroy
+* RATIO CHECK
+* ngspice has no assert, so a failed check reads a vector that does not exist, and sign-off voids a
+* run on any ngspice error. Each check reads its inputs first, because an if on a missing vector is
+* skipped. Below 10 uV over three periods, twice the scatter of one reading, the ratio is undecided.
+let judged = rho + cmfb_step_uv
+if not (abs(cmfb_step_uv) >= 10)
+  echo cmfb: the start moved less than 10 uV from period 2 to 5, so its ratio is undecided
+  let void = cmfb_ratio_undecided
+end
+if not (abs(rho) <= 0.95)
+  echo cmfb: the ratio of one period lies outside -0.95 to 0.95
+  let void = cmfb_ratio_outside_limit
+end
+* END RATIO CHECK
 alter vcms dc = $&xs
 
 * TRIM SEARCH AT 27 C
@@ -205,8 +230,10 @@ alter vt0 dc = $&v0
 alter vks dc = 0
 alter vkm dc = 0
 * CMFB STEADY STATE
-* The control node settles over several periods. From the bias reference, three period starts with
-* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+* The control node settles by about 0.86 a period, but the first period after its release from the
+* bias reference moves it by another amount. Eight periods with no input give its value at the starts
+* of periods 2, 5 and 8, Aitken's extrapolation of the three gives the steady state, and each later
+* run starts there. rho is the ratio of one period, the cube root of the ratio of the two steps.
 op
 let vb = v(ibias)
 alter vcms dc = $&vb
@@ -216,20 +243,41 @@ meas tran x0 find v(xdut.cmfb) at = $&tx0
 meas tran x1 find v(xdut.cmfb) at = $&tx1
 meas tran x2 find v(xdut.cmfb) at = $&tx2
 let dd = x2 - 2 * x1 + x0
+let cmfb_step_uv = 1e6 * (x1 - x0)
 let xs = x2
 let rho = 0
-if abs(x1 - x0) > 1e-7
-  let rho = (x2 - x1) / (x1 - x0)
+if abs(x1 - x0) > 1e-9
+  let cube = (x2 - x1) / (x1 - x0)
+  if abs(cube) > 1e-9
+    let rho = exp(ln(abs(cube)) / 3)
+  end
+  if cube < 0
+    let rho = -rho
+  end
 end
-if abs(dd) > 1e-7
+if abs(dd) > 1e-9
   let xs = x0 - (x1 - x0) * (x1 - x0) / dd
 end
 destroy
+* RATIO CHECK
+* ngspice has no assert, so a failed check reads a vector that does not exist, and sign-off voids a
+* run on any ngspice error. Each check reads its inputs first, because an if on a missing vector is
+* skipped. Below 10 uV over three periods, twice the scatter of one reading, the ratio is undecided.
+let judged = rho + cmfb_step_uv
+if not (abs(cmfb_step_uv) >= 10)
+  echo cmfb: the start moved less than 10 uV from period 2 to 5, so its ratio is undecided
+  let void = cmfb_ratio_undecided
+end
+if not (abs(rho) <= 0.95)
+  echo cmfb: the ratio of one period lies outside -0.95 to 0.95
+  let void = cmfb_ratio_outside_limit
+end
+* END RATIO CHECK
 alter vcms dc = $&xs
 alter vks dc = 0
 alter vkm dc = 1
 tran $&step $&tend5
-meas tran xe find v(xdut.cmfb) at = $&tx4
+meas tran xe find v(xdut.cmfb) at = $&tx5
 let cmfb_mv = 1e3 * xs
 let cmfb_drift_mv = 1e3 * (xe - xs)
 let cmfb_rho = rho
@@ -249,5 +297,16 @@ let repeat_uv = 1e6 * (out2 - out1)
 let out_pos_mv = 1e3 * out2
 let out_neg_mv = 1e3 * out4
 print trim_code gain_db repeat_uv out_pos_mv out_neg_mv t_meas cmfb_mv cmfb_drift_mv cmfb_rho
+print cmfb_step_uv
+* DRIFT CHECK
+* Released 15 mV off its steady state at fs_hot, the control node moved 9 mV in these periods, and
+* the gain moved by 0.021 dB (ngspice runs of this deck of 2026-12-25). The limit keeps that error below
+* a fiftieth of the row's 2 dB window, and stays inside the range of drift that those runs covered.
+let judged = cmfb_drift_mv
+if not (abs(cmfb_drift_mv) <= 10)
+  echo cmfb: the control node moved more than 10 mV in the measured periods
+  let void = cmfb_drift_over_limit
+end
+* END DRIFT CHECK
 .endc
 .end

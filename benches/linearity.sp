@@ -67,14 +67,16 @@ let ts2 = tpre + 2 * per
 let tend2 = ts2 + 20n
 let tend10 = tpre + 10 * per + 20n
 
-* period starts, read after phi1 and before phi2, while the control node is alone
-let tx0 = tpre + 11n
-let tx1 = tpre + per + 11n
-let tx2 = tpre + 2 * per + 11n
+* starts of periods 2, 5 and 8, read after phi1 and before phi2, while the control node is alone
+let tx0 = tpre + 2 * per + 11n
+let tx1 = tpre + 5 * per + 11n
+let tx2 = tpre + 8 * per + 11n
 let tcm = tx2 + 1n
 let xs = 0
 let rho = 0
 let vb = 0
+let cube = 0
+let cmfb_step_uv = 0
 
 * the corner's temperature, before the search moves it
 op
@@ -86,8 +88,10 @@ option temp=27
 alter vks dc = 0
 alter vkm dc = 0
 * CMFB STEADY STATE
-* The control node settles over several periods. From the bias reference, three period starts with
-* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+* The control node settles by about 0.86 a period, but the first period after its release from the
+* bias reference moves it by another amount. Eight periods with no input give its value at the starts
+* of periods 2, 5 and 8, Aitken's extrapolation of the three gives the steady state, and each later
+* run starts there. rho is the ratio of one period, the cube root of the ratio of the two steps.
 op
 let vb = v(ibias)
 alter vcms dc = $&vb
@@ -97,15 +101,36 @@ meas tran x0 find v(xdut.cmfb) at = $&tx0
 meas tran x1 find v(xdut.cmfb) at = $&tx1
 meas tran x2 find v(xdut.cmfb) at = $&tx2
 let dd = x2 - 2 * x1 + x0
+let cmfb_step_uv = 1e6 * (x1 - x0)
 let xs = x2
 let rho = 0
-if abs(x1 - x0) > 1e-7
-  let rho = (x2 - x1) / (x1 - x0)
+if abs(x1 - x0) > 1e-9
+  let cube = (x2 - x1) / (x1 - x0)
+  if abs(cube) > 1e-9
+    let rho = exp(ln(abs(cube)) / 3)
+  end
+  if cube < 0
+    let rho = -rho
+  end
 end
-if abs(dd) > 1e-7
+if abs(dd) > 1e-9
   let xs = x0 - (x1 - x0) * (x1 - x0) / dd
 end
 destroy
+* RATIO CHECK
+* ngspice has no assert, so a failed check reads a vector that does not exist, and sign-off voids a
+* run on any ngspice error. Each check reads its inputs first, because an if on a missing vector is
+* skipped. Below 10 uV over three periods, twice the scatter of one reading, the ratio is undecided.
+let judged = rho + cmfb_step_uv
+if not (abs(cmfb_step_uv) >= 10)
+  echo cmfb: the start moved less than 10 uV from period 2 to 5, so its ratio is undecided
+  let void = cmfb_ratio_undecided
+end
+if not (abs(rho) <= 0.95)
+  echo cmfb: the ratio of one period lies outside -0.95 to 0.95
+  let void = cmfb_ratio_outside_limit
+end
+* END RATIO CHECK
 alter vcms dc = $&xs
 
 * TRIM SEARCH AT 27 C
@@ -208,8 +233,10 @@ alter vt0 dc = $&v0
 alter vks dc = 0
 alter vkm dc = 0
 * CMFB STEADY STATE
-* The control node settles over several periods. From the bias reference, three period starts with
-* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+* The control node settles by about 0.86 a period, but the first period after its release from the
+* bias reference moves it by another amount. Eight periods with no input give its value at the starts
+* of periods 2, 5 and 8, Aitken's extrapolation of the three gives the steady state, and each later
+* run starts there. rho is the ratio of one period, the cube root of the ratio of the two steps.
 op
 let vb = v(ibias)
 alter vcms dc = $&vb
@@ -219,17 +246,59 @@ meas tran x0 find v(xdut.cmfb) at = $&tx0
 meas tran x1 find v(xdut.cmfb) at = $&tx1
 meas tran x2 find v(xdut.cmfb) at = $&tx2
 let dd = x2 - 2 * x1 + x0
+let cmfb_step_uv = 1e6 * (x1 - x0)
 let xs = x2
 let rho = 0
-if abs(x1 - x0) > 1e-7
-  let rho = (x2 - x1) / (x1 - x0)
+if abs(x1 - x0) > 1e-9
+  let cube = (x2 - x1) / (x1 - x0)
+  if abs(cube) > 1e-9
+    let rho = exp(ln(abs(cube)) / 3)
+  end
+  if cube < 0
+    let rho = -rho
+  end
 end
-if abs(dd) > 1e-7
+if abs(dd) > 1e-9
   let xs = x0 - (x1 - x0) * (x1 - x0) / dd
 end
 destroy
+* RATIO CHECK
+* ngspice has no assert, so a failed check reads a vector that does not exist, and sign-off voids a
+* run on any ngspice error. Each check reads its inputs first, because an if on a missing vector is
+* skipped. Below 10 uV over three periods, twice the scatter of one reading, the ratio is undecided.
+let judged = rho + cmfb_step_uv
+if not (abs(cmfb_step_uv) >= 10)
+  echo cmfb: the start moved less than 10 uV from period 2 to 5, so its ratio is undecided
+  let void = cmfb_ratio_undecided
+end
+if not (abs(rho) <= 0.95)
+  echo cmfb: the ratio of one period lies outside -0.95 to 0.95
+  let void = cmfb_ratio_outside_limit
+end
+* END RATIO CHECK
 alter vcms dc = $&xs
-alter vkm dc = 1
+
+* FULL SCALE AT THE CODE
+* +4 and -4 quarters of full scale for one period each, and every current is then scaled from their
+* span. The second such run starts from the scale of the first, because a curved transfer leaves one
+* linear step short. The nine periods read their end points up to 0.03 % closer together than these
+* short runs (ff_hot), so they aim at 802 mV to keep the span above the 800 mV that the check holds.
+let fs_scale = 1
+let fs_run = 0
+while fs_run < 2
+  let ks_fs = 4 * iq * fs_scale / iin
+  alter vks dc = $&ks_fs
+  tran $&step $&tend2
+  meas tran fp_p find v(outp) at = $&ts1
+  meas tran fp_n find v(outn) at = $&ts1
+  meas tran fn_p find v(outp) at = $&ts2
+  meas tran fn_n find v(outn) at = $&ts2
+  let fs_scale = fs_scale * 0.802 / ((fp_p - fp_n) - (fn_p - fn_n))
+  destroy
+  let fs_run = fs_run + 1
+end
+alter vks dc = 0
+alter vkm dc = $&fs_scale
 tran $&step $&tend10
 let tk = tpre + 2 * per
 meas tran y1p find v(outp) at = $&tk
@@ -267,6 +336,9 @@ let tk = tpre + 10 * per
 meas tran y9p find v(outp) at = $&tk
 meas tran y9n find v(outn) at = $&tk
 let d9 = y9p - y9n
+let tk = tpre + 10 * per + 11n
+meas tran xe find v(xdut.cmfb) at = $&tk
+let cmfb_drift_mv = 1e3 * (xe - xs)
 
 * the line through the two ends of the scale, and the largest deviation from it
 let y = vector(9)
@@ -293,10 +365,29 @@ let slope = (d1 - d9) / 8
 let dev = abs(y - (d9 + slope * (q + 4)))
 let trim_code = code
 let inl_pct = 100 * vecmax(dev) / 0.8
-let gain_db = 20 * log10(slope / iq)
-let full_mv = 1e3 * (d1 - d9)
+let gain_db = 20 * log10(slope / (iq * fs_scale))
+let span_mv = 1e3 * (d1 - d9)
+let fs_na = 4e9 * iq * fs_scale
 let cmfb_mv = 1e3 * xs
 let cmfb_rho = rho
-print trim_code inl_pct gain_db full_mv cmfb_mv cmfb_rho
+print trim_code inl_pct gain_db span_mv fs_na cmfb_mv cmfb_drift_mv cmfb_rho
+print cmfb_step_uv
+* SPAN CHECK
+let judged = span_mv
+if not (span_mv >= 800)
+  echo linearity: the end points span less than 800 mV
+  let void = span_under_800_mv
+end
+* END SPAN CHECK
+* DRIFT CHECK
+* Released 5 mV above its steady state at fs_hot, the control node moved 4.3 mV in these periods, and
+* the nonlinearity rose by 0.031 %, more than for a start below (ngspice runs of this deck of
+* 2026-12-25). The limit keeps that error at 0.01 %, a fiftieth of the row.
+let judged = cmfb_drift_mv
+if not (abs(cmfb_drift_mv) <= 1.4)
+  echo cmfb: the control node moved more than 1.4 mV in the measured periods
+  let void = cmfb_drift_over_limit
+end
+* END DRIFT CHECK
 .endc
 .end

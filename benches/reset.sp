@@ -52,18 +52,22 @@ biinn inn 0 i = {iin} * v(sm) * v(km)
 .control
 set num_threads=1
 let step = 10n
-* period starts, read after phi1 and before phi2, while the control node is alone
-let tx0 = tpre + 11n
-let tx1 = tpre + per + 11n
-let tx2 = tpre + 2 * per + 11n
+* starts of periods 2, 5 and 8, read after phi1 and before phi2, while the control node is alone
+let tx0 = tpre + 2 * per + 11n
+let tx1 = tpre + 5 * per + 11n
+let tx2 = tpre + 8 * per + 11n
 let tcm = tx2 + 1n
 let xs = 0
 let rho = 0
 let vb = 0
+let cube = 0
+let cmfb_step_uv = 0
 
 * CMFB STEADY STATE
-* The control node settles over several periods. From the bias reference, three period starts with
-* no input give its steady state by Aitken's extrapolation, and each later run starts there.
+* The control node settles by about 0.86 a period, but the first period after its release from the
+* bias reference moves it by another amount. Eight periods with no input give its value at the starts
+* of periods 2, 5 and 8, Aitken's extrapolation of the three gives the steady state, and each later
+* run starts there. rho is the ratio of one period, the cube root of the ratio of the two steps.
 op
 let vb = v(ibias)
 alter vcms dc = $&vb
@@ -73,15 +77,36 @@ meas tran x0 find v(xdut.cmfb) at = $&tx0
 meas tran x1 find v(xdut.cmfb) at = $&tx1
 meas tran x2 find v(xdut.cmfb) at = $&tx2
 let dd = x2 - 2 * x1 + x0
+let cmfb_step_uv = 1e6 * (x1 - x0)
 let xs = x2
 let rho = 0
-if abs(x1 - x0) > 1e-7
-  let rho = (x2 - x1) / (x1 - x0)
+if abs(x1 - x0) > 1e-9
+  let cube = (x2 - x1) / (x1 - x0)
+  if abs(cube) > 1e-9
+    let rho = exp(ln(abs(cube)) / 3)
+  end
+  if cube < 0
+    let rho = -rho
+  end
 end
-if abs(dd) > 1e-7
+if abs(dd) > 1e-9
   let xs = x0 - (x1 - x0) * (x1 - x0) / dd
 end
 destroy
+* RATIO CHECK
+* ngspice has no assert, so a failed check reads a vector that does not exist, and sign-off voids a
+* run on any ngspice error. Each check reads its inputs first, because an if on a missing vector is
+* skipped. Below 10 uV over three periods, twice the scatter of one reading, the ratio is undecided.
+let judged = rho + cmfb_step_uv
+if not (abs(cmfb_step_uv) >= 10)
+  echo cmfb: the start moved less than 10 uV from period 2 to 5, so its ratio is undecided
+  let void = cmfb_ratio_undecided
+end
+if not (abs(rho) <= 0.95)
+  echo cmfb: the ratio of one period lies outside -0.95 to 0.95
+  let void = cmfb_ratio_outside_limit
+end
+* END RATIO CHECK
 alter vcms dc = $&xs
 alter vkm dc = 1
 * resets at the starts of periods 2 and 3, read just before and as rst begins to fall
@@ -89,8 +114,10 @@ let ta = tpre + 2 * per
 let tb = tpre + 3 * per
 let ra = ta + 10n - 0.1n
 let rb = tb + 10n - 0.1n
+let tx = tb + 11n
 let tend = rb + 20n
 tran $&step $&tend
+meas tran xe find v(xdut.cmfb) at = $&tx
 meas tran sa_op find v(outp) at = $&ta
 meas tran sa_on find v(outn) at = $&ta
 meas tran sb_op find v(outp) at = $&tb
@@ -129,6 +156,20 @@ let in_pct = max(in_a, in_b)
 let residue_pct = max(out_pct, in_pct)
 * half the differential output before each reset, the smaller of the two
 let swing_mv = 1e3 * min(abs(sa_op - sa_on), abs(sb_op - sb_on)) / 2
-print residue_pct out_pct in_pct swing_mv
+let cmfb_mv = 1e3 * xs
+let cmfb_drift_mv = 1e3 * (xe - xs)
+let cmfb_rho = rho
+print residue_pct out_pct in_pct swing_mv cmfb_mv cmfb_drift_mv cmfb_rho
+print cmfb_step_uv
+* DRIFT CHECK
+* Released 15 mV above its steady state at ss_cold, the control node moved 9.8 mV in these periods,
+* and the residue rose by 0.0058 % (ngspice runs of this deck of 2026-12-25). The limit keeps that
+* error below 0.002 %, a fiftieth of the goal.
+let judged = cmfb_drift_mv
+if not (abs(cmfb_drift_mv) <= 3)
+  echo cmfb: the control node moved more than 3 mV in the measured periods
+  let void = cmfb_drift_over_limit
+end
+* END DRIFT CHECK
 .endc
 .end

@@ -13,16 +13,17 @@ BENCHES = ROOT / "benches"
 DESIGN = ROOT / "build" / "tia" / "design.json"
 SPEC = ROOT / "specs" / "tia.toml"
 T = 1.99e-6
+PERIOD = 2e-6
 TARGET_DB = 138.02
 IQ = 0.1 / 7.962e6
 LEVELS = [4, -3, 2, -1, 0, 1, -2, 3, -4]
 
 
 # STAND-IN
-def stand_in(c0, step=4e-15, sense=1, quad=0.0, cubic=0.0, idd=0.0, r_outp=0.0, r_outn=0.0, tau_cm=0.0):
+def stand_in(c0, step=4e-15, sense=1, quad=0.0, cubic=0.0, idd=0.0, r_outp=0.0, r_outn=0.0, tau_cm=2e-6):
     """The tia's ports around an ideal integrator: C_F = c0 + code * step on each side, an output
     stage y = d + quad d^2 + cubic d^3 of the integrated difference d, a known supply current, and a
-    control node cmfb that relaxes to 0.5 V with the time constant tau_cm."""
+    control node cmfb that relaxes to 0.5 V with the time constant tau_cm (floating if it is 0)."""
     lines = [".subckt tia vdd vss inp inn outp outn vcmi vcmo ibias rst rst_b phi1 phi2 "
              "trim[4] trim[3] trim[2] trim[1] trim[0]",
              "* test stand-in with ideal elements; never a signed-off block",
@@ -129,11 +130,88 @@ def test_cmfb_block_is_the_same_in_every_deck():
     assert all(block(text) == block(texts[0]) for text in texts)
 
 
+# CHECKS OF THE DECKS, lifted out and run on given values
+DECKS = ("gain", "linearity", "current", "reset")
+NAN = "ln(0) - ln(0)"
+
+
+def check_lines(name, check):
+    text = deck_text(name)
+    return text[text.index(f"* {check} CHECK\n"):text.index(f"* END {check} CHECK\n")]
+
+
+def check_passes(folder, lines, values):
+    sets = "".join(f"let {name} = {value}\n" for name, value in values.items())
+    deck = f"* check\nv1 a 0 1\nr1 a 0 1k\n.control\nset num_threads=1\nop\n{sets}{lines}.endc\n.end\n"
+    try:
+        spice.run(deck, folder, "check")
+    except SpiceError:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("rho, step, passes", [
+    (0.949, 100, True), (-0.949, 100, True), (0.951, 100, False), (-0.951, 100, False),
+    (0.5, 10.1, True), (0.5, -10.1, True), (0.5, 9.9, False), (0.5, -9.9, False),
+    (NAN, 100, False), (0.5, NAN, False)])
+def test_ratio_check(tmp_path, rho, step, passes):
+    lines = check_lines("gain", "RATIO")
+    assert check_passes(tmp_path, lines, {"rho": rho, "cmfb_step_uv": step}) is passes
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_ratio_check_fails_without_its_inputs(tmp_path, name):
+    lines = check_lines(name, "RATIO")
+    assert not check_passes(tmp_path / "rho", lines, {"cmfb_step_uv": 100})
+    assert not check_passes(tmp_path / "step", lines, {"rho": 0.5})
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_drift_check_at_its_limit(tmp_path, name):
+    lines = check_lines(name, "DRIFT")
+    limit = float(re.search(r"abs\(cmfb_drift_mv\) <= (\S+)\)", lines).group(1))
+    for k, (drift, passes) in enumerate([(limit - 0.01, True), (0.01 - limit, True), (limit + 0.01, False),
+                                         (-limit - 0.01, False), (NAN, False)]):
+        assert check_passes(tmp_path / str(k), lines, {"cmfb_drift_mv": drift}) is passes, drift
+    assert not check_passes(tmp_path / "missing", lines, {})
+
+
+@pytest.mark.parametrize("span, passes", [(800.1, True), (799.9, False), (-800.1, False), (NAN, False)])
+def test_span_check(tmp_path, span, passes):
+    assert check_passes(tmp_path, check_lines("linearity", "SPAN"), {"span_mv": span}) is passes
+
+
+def test_span_check_fails_without_its_input(tmp_path):
+    assert not check_passes(tmp_path, check_lines("linearity", "SPAN"), {})
+
+
+def test_checks_follow_the_print_of_their_figures():
+    # a voided run still prints what it measured
+    for name in DECKS:
+        text = deck_text(name)
+        assert text.rindex("\nprint ") < text.index("* DRIFT CHECK")
+    text = deck_text("linearity")
+    assert text.rindex("\nprint ") < text.index("* SPAN CHECK")
+
+
+@pytest.mark.parametrize("tau_cm, passes", [(2e-6 / 0.0619, True), (2e-6 / 0.0408, False)])
+def test_a_slow_control_node_fails_the_deck(tmp_path, tau_cm, passes):
+    # exp(-2 us / tau) a period: 0.94 passes, 0.96 fails
+    cell = stand_in(450e-15, tau_cm=tau_cm)
+    if passes:
+        out = run_deck(tmp_path, "current", cell)
+        assert spice.printed(out, "cmfb_rho") == pytest.approx(math.exp(-0.0619), abs=0.002)
+    else:
+        with pytest.raises(SpiceError):
+            run_deck(tmp_path, "current", cell)
+        assert "cmfb_ratio_outside_limit" in (tmp_path / "current.log").read_text()
+
+
 # LINEARITY
-def inl_by_hand(z, quad, cubic):
+def inl_by_hand(z, quad, cubic, quarter=IQ):
     ys = []
     for level in LEVELS:
-        d = z * level * IQ
+        d = z * level * quarter
         ys.append(d + quad * d * d + cubic * d ** 3)
     top, bottom = ys[LEVELS.index(4)], ys[LEVELS.index(-4)]
     slope = (top - bottom) / 8
@@ -146,14 +224,21 @@ def test_linearity_reads_a_known_curve_in_both_orders(tmp_path, cubic):
     c0, quad = 420e-15, 0.05
     out = run_deck(tmp_path, "linearity", stand_in(c0, quad=quad, cubic=cubic))
     code = round(spice.printed(out, "trim_code"))
-    hand = inl_by_hand(2 * T / (c0 + code * 4e-15), quad, cubic)
+    quarter = spice.printed(out, "fs_na") * 1e-9 / 4
+    hand = inl_by_hand(2 * T / (c0 + code * 4e-15), quad, cubic, quarter)
     assert hand > 1.0
     assert spice.printed(out, "inl_pct") == pytest.approx(hand, rel=0.05, abs=0)
 
 
 def test_linearity_of_a_linear_stand_in_is_nil(tmp_path):
-    out = run_deck(tmp_path, "linearity", stand_in(450e-15))
+    c0 = 450e-15
+    out = run_deck(tmp_path, "linearity", stand_in(c0))
     assert spice.printed(out, "inl_pct") < 0.001
+    # the currents are scaled from the short run at the code, which aims at 802 mV
+    assert spice.printed(out, "span_mv") == pytest.approx(802, abs=0.2)
+    code = round(spice.printed(out, "trim_code"))
+    ideal = 2 * T / (c0 + code * 4e-15)
+    assert spice.printed(out, "fs_na") * 1e-9 == pytest.approx(0.401 / ideal, rel=2e-3, abs=0)
 
 
 def test_trim_search_is_the_same_in_both_decks():
@@ -215,16 +300,56 @@ def kit_header():
     return f".lib \"{spice.kit_library()}\" tt\n.param vdd=1.8\n.temp 27\n"
 
 
+def implied_lag(gain_db, code):
+    return T - 10 ** (gain_db / 20) * sizing.c_f(code, "nom") / 2
+
+
+def lag_agrees(gain_db, code, lag):
+    return abs(implied_lag(gain_db, code) - lag) <= 0.25 * lag
+
+
 def test_gain_at_tt_against_the_sizer(tmp_path, design):
+    # the lag behind the ideal ramp is 8 % of T, so the gain alone would hold too little
     out = run_deck(tmp_path, "gain", tia_netlist(), header=kit_header())
     code = round(spice.printed(out, "trim_code"))
+    gain = spice.printed(out, "gain_db")
     lag = design["amplifier"]["tt"]["lag"]
-    predicted = 2 * (T - lag) / sizing.c_f(code, "nom")
-    measured = 10 ** (spice.printed(out, "gain_db") / 20)
-    assert measured == pytest.approx(predicted, rel=0.10, abs=0)
+    assert lag_agrees(gain, code, lag)
+
+    # no lag, twice the lag on either side, and a code ten steps off must each fail the comparison
+    doubled = 20 * math.log10(2 * (T - 2 * implied_lag(gain, code)) / sizing.c_f(code, "nom"))
+    assert not lag_agrees(gain, code, 0.0)
+    assert not lag_agrees(gain, code, 2 * lag)
+    assert not lag_agrees(doubled, code, lag)
+    assert not lag_agrees(gain, code + 10, lag)
+    assert not lag_agrees(gain, code - 10, lag)
 
 
-def test_current_at_tt_against_the_sizer(tmp_path, design):
-    out = run_deck(tmp_path, "current", tia_netlist(), header=kit_header())
+@pytest.fixture(scope="module")
+def current_at_tt(tmp_path_factory):
+    return run_deck(tmp_path_factory.mktemp("current"), "current", tia_netlist(), header=kit_header())
+
+
+def test_current_at_tt_against_the_sizer(current_at_tt, design):
     predicted = design["rows"]["current"]["tt"]["value"]
-    assert spice.printed(out, "idd_ua") == pytest.approx(predicted, rel=0.10, abs=0)
+    assert spice.printed(current_at_tt, "idd_ua") == pytest.approx(predicted, rel=0.10, abs=0)
+
+
+def test_current_counts_its_parts(current_at_tt):
+    parts = [spice.printed(current_at_tt, name) for name in ("ivdd_ua", "ivcmo_ua", "ivcmi_ua")]
+    assert spice.printed(current_at_tt, "idd_ua") == pytest.approx(
+        parts[0] + 0.08 + abs(parts[1]) + abs(parts[2]), rel=1e-6, abs=0)
+
+
+def test_vcmo_current_against_the_charge_of_each_reset(current_at_tt, design):
+    # Each reset returns both outputs from their common mode to vcmo. Per side that charges C_L, C_F in
+    # series with the input node's C_IN + C_P, which follows the output in common mode, and C_C, counted
+    # whole although the control node follows it by a part. C_S takes no net charge in the steady state.
+    c_f = sizing.c_f(16, "nom")
+    amplifier = design["amplifier"]["tt"]
+    c_node = amplifier["c_in"] + amplifier["c_p"]
+    c_side = design["capacitors"]["c_l"] + c_f * c_node / (c_f + c_node) + design["capacitors"]["c_c"]
+    step = -spice.printed(current_at_tt, "vcm_end_mv") * 1e-3
+    hand = 2 * c_side * step / PERIOD
+    assert step > 0.005
+    assert spice.printed(current_at_tt, "ivcmo_ua") * 1e-6 == pytest.approx(hand, rel=0.10, abs=0)

@@ -5,13 +5,13 @@ Four ngspice decks and two scripts under `benches/` hold the whole `tia` to the 
 | Deck | Prints | Row or goal |
 |---|---|---|
 | `gain.sp` | `gain_db`, `trim_code`, `repeat_uv`, the two period outputs | gain, gain_mismatch |
-| `linearity.sp` | `inl_pct`, `trim_code`, the end-point gain and full scale | nonlinearity, nonlinearity_mismatch |
-| `current.sp` | `idd_ua`, and the supply part alone | current |
+| `linearity.sp` | `inl_pct`, `trim_code`, the end-point gain, the span of the end points (`span_mv`) and the full-scale current (`fs_na`) | nonlinearity, nonlinearity_mismatch |
+| `current.sp` | `idd_ua`, and its parts from the supply (`ivdd_ua`), `vcmo` (`ivcmo_ua`) and `vcmi` (`ivcmi_ua`) | current |
 | `reset.sp` | `residue_pct`, its output and input parts, the swing before the reset | goal on `reset_residue` |
-| `loop.py` | `dc_db`, `pm_deg`, the unity-gain frequency, the common-mode loop's margin, the operating point | loop_gain, phase_margin |
+| `loop.py` | `dc_db`, `pm_deg` and the least saturation margin, each the least of the runs from the zero and the two full-scale states; each run's loop gain, margins, unity-gain frequency, common-mode margin and operating point | loop_gain, phase_margin |
 | `noise.py` | `in_10k_fa`, its amplifier and reset parts, the fitted input noise, C_F and the input node (notes in the noise note) | noise, noise_stretch |
 
-Every deck also prints the control node's steady state (`cmfb_mv`), how fast it settles (`cmfb_rho`) and, in the gain deck, how far it moved in the measured periods (`cmfb_drift_mv`).
+Every deck also prints the control node's steady state (`cmfb_mv`), how fast it settles (`cmfb_rho`), the step from which that was read (`cmfb_step_uv`) and how far the node moved in the measured periods (`cmfb_drift_mv`).
 
 ## Stimulus
 
@@ -32,7 +32,30 @@ The output of a period is `v(outp) - v(outn)` as `rst` begins to rise at its end
 
 The SC-CMFB has no DC path, so a transient starts with `cmfb` wherever it is put, and it then takes several periods to settle. An earlier version of the decks released it at the bias reference `v(ibias)`. The output common mode then crept up over the nine periods of the linearity deck, by 11 mV at tt and 32 mV at ss_hot, and the nonlinearity at fs_hot read 0.49 %, most of it from that drift (sign-off run of 2026-12-25, before the change).
 
-Every deck now estimates the steady state first. From `v(ibias)`, it runs two periods with no input and reads `cmfb` at three period starts (11 ns into each period, after `phi1` and before `phi2`). Aitken's extrapolation of the three values gives the fixed point, and each later run is released there. The settling ratio per period (`cmfb_rho`) lies between -0.89 and 0.73 over the corners. In the measured periods of the gain deck `cmfb` still moves by 0.3 mV to 4.6 mV, because the step depends on the signal. The estimate is redone at 27 C for the trim search and at the corner's temperature before the measurement.
+Every deck therefore estimates the steady state first and releases each later run there. From `v(ibias)` it runs eight periods with no input and reads `cmfb` at the starts of periods 2, 5 and 8 (11 ns into each, after `phi1` and before `phi2`). Aitken's extrapolation of the three values gives the steady state, and `cmfb_rho`, the ratio of one period, is the cube root of the ratio of the two steps. The estimate is redone at 27 C for the trim search and at the corner's temperature before the measurement.
+
+The first period after the release moves the node by a different amount from the rest, so it is left out. The previous estimate read the starts of periods 0, 1 and 2. It gave 1.60 at ff_cold, and -2.17 to 1.94 over 20 mismatch samples there (signoff sim of 2026-12-25 on the previous decks), and at tt it released the node 4.4 mV from its steady state. Runs of 30 and 40 periods from `v(ibias)` show why (ngspice runs of the gain deck's netlist at the chosen codes, 2026-12-25). At tt the first two steps were -2.09 mV and -0.80 mV, and from period 2 on each step was 0.84 to 0.88 of the one before, until the steps fell below 20 uV. At ff_cold the first two steps were -0.09 mV and -0.14 mV, which gave the ratio of 1.60, and from period 2 on the ratio was again 0.77 to 0.88, so the node settled 1.0 mV below its start. ff_hot and fs_hot behave in the same way. The loop settles by about 0.86 a period at every corner, not between -0.89 and 0.73 as this note read before.
+
+With the present estimate, `cmfb_rho` reads 0.850 to 0.885 in the four decks at the eight corners (signoff sim of 2026-12-25), and 0.856 to 0.861 over the 20 gain samples at tt (ngspice runs of sign-off's tt deck with mismatch on, seeds 1 to 20, 2026-12-25).
+
+Each deck checks the start after every estimate and the node after the measurement. A failed check reads a vector that does not exist, which is an ngspice error, so sign-off voids the run. Each check reads its inputs first, because ngspice skips an `if` on a missing vector without an error.
+
+| Check | The run fails when |
+|---|---|
+| ratio | `cmfb_rho` lies outside -0.95 to 0.95 |
+| step | `cmfb_step_uv`, the move from period 2 to period 5, is below 10 uV, twice the scatter of one reading, so the ratio is undecided |
+| drift | `cmfb_drift_mv`, the move from the release to the start of the period after the last measured one, exceeds the deck's limit |
+
+Each drift limit holds the error that the drift causes in the deck's own figure to a fiftieth of its row or goal. The errors were measured by releasing the node 5 mV and 15 mV above and below its steady state (ngspice runs of the decks of 2026-12-25). The nonlinearity suffers more from a start above the steady state than from one below.
+
+| Deck | Error measured | Limit | Drift over the eight corners |
+|---|---|---|---|
+| gain | 0.021 dB for 9.0 mV at fs_hot | 10 mV, the largest drift that the runs covered | -1.02 mV to -0.08 mV |
+| linearity | 0.031 % for 4.3 mV at fs_hot | 1.4 mV | -1.01 mV to -0.25 mV |
+| current | 58 nA for 6.0 mV at tt | 5 mV | -1.34 mV to 0.43 mV |
+| reset | 0.0058 % for 9.8 mV at ss_cold | 3 mV | -2.27 mV to -0.51 mV |
+
+The drift is largest at ss_cold in every deck. Before this estimate the gain deck's node moved by 0.3 mV to 4.6 mV in the measured periods, which this note put down to the signal. Most of it was the start.
 
 ## Trim search
 
@@ -41,78 +64,146 @@ The gain and linearity decks choose the trim code as a die would be trimmed: at 
 ## Measurements
 
 - Gain: periods at 0, +I, +I, -I, -I with I = 40 nA (about 0.32 V of differential output). `gain_db` is the slope between the second +I and the second -I outputs. `repeat_uv` is the second +I output less the first.
-- Nonlinearity: nine periods at 4, -3, 2, -1, 0, 1, -2, 3 and -4 quarters of 50.2 nA, the current whose ideal output at 138.02 dB is 0.4 V. `inl_pct` is the largest deviation from the line through the outputs at +4 and -4 quarters, in percent of 0.8 V.
-- Current: trim code 16, a period at +40 nA after a period at zero, averaged from the rise of its reset to the rise of the next. `idd_ua` is that supply current plus the 80 nA into `ibias`.
+- Nonlinearity: nine periods at 4, -3, 2, -1, 0, 1, -2, 3 and -4 quarters of the full-scale current. The full scale is set at the chosen code and the corner's temperature by two short runs of a period at +4 quarters and one at -4 quarters. The first runs at 50.2 nA, the current whose ideal output at 138.02 dB is 0.4 V, and the second at the current that the first gives, because one linear step falls short on a curved transfer. Both aim at 802 mV between the end points, since the nine periods read them up to 0.03 % closer together (ff_hot). `span_mv` is the span that the nine periods give, and a run whose span is below 800 mV fails. `inl_pct` is the largest deviation from the line through the outputs at +4 and -4 quarters, in percent of 0.8 V.
+- Current: trim code 16, a period at +40 nA after a period at zero, averaged from the rise of its reset to the rise of the next. `idd_ua` is that supply current plus the 80 nA into `ibias` plus the average currents that `vcmo` and `vcmi` deliver, each counted by its size. A reference that sinks current on average needs a buffer that sinks as much, so its current costs the supply too. `vcm_end_mv` is the outputs' common mode against `vcmo` as the averaged period's reset begins.
 - Reset: trim code 31, the largest C_F, with the current that swings each output by 0.2 V on its nominal 624 fF. The residue of `outp`, `outn` (against `vcmo`) and `inp`, `inn` (against `vcmi`) is read 9.9 ns after each reset begins, as `rst` starts to fall, after a period at +I and after one at -I. `residue_pct` is the largest of the eight, in percent of 0.2 V.
+
+## Reference currents
+
+At each reset `vcmo` returns both outputs from their common mode at the end of integration to its own level. The outputs end below `vcmo` at every corner, so `vcmo` sources current. Per side the reset charges the load C_L, C_F in series with the input node's C_IN + C_P (which follows the output in common mode through C_F), and C_C. The control node follows each output through C_C by a part, so counting C_C whole reads a little high. C_S takes no net charge in the steady state, because it leaves `phi1` at `vcmo - v(ibias)` and, with `cmfb` settled, comes back from `phi2` with the same voltage. At tt, code 16 (bench figures from signoff sim of 2026-12-25):
+
+| Quantity | Value |
+|---|---|
+| C_L | 1 pF |
+| C_F, nominal | 474.2 fF |
+| C_IN + C_P, the sizer's | 52.9 fF |
+| C_F in series with C_IN + C_P | 47.6 fF |
+| C_C | 100 fF |
+| each side | 1.148 pF |
+| common mode before the reset (`vcm_end_mv`) | -27.68 mV |
+| charge a reset, both sides | 63.5 fC |
+| average over the 2 us period | 31.8 nA |
+| `ivcmo_ua` | 30.9 nA |
+
+The bench reads 2.8 % below the hand figure. `vcmi` sinks 0.22 nA. A test runs the current deck at tt and holds `ivcmo_ua` within 10 % of the same calculation.
+
+Over the eight corners `vcmo` delivers 21.6 nA (ff_cold) to 47.0 nA (ss_hot), and 30.9 nA at tt (signoff sim of 2026-12-25). With the previous start, which released the control node 4.4 mV above its steady state at tt, the review of the sized TIA read 43.6 nA there (design review, finding 19). Released 5 mV above, the present deck reads 45.3 nA (ngspice run of 2026-12-25), so the difference is the start. The current row at tt reads 2.472 uA, 28 nA under the limit, and at ff_cold 2.478 uA, 22 nA under it.
 
 ## Loop probe
 
-`loop.py` is run by sign-off once per corner with the corner's header and netlist. It first runs the gain deck's control section up to its measurement (the 27 C trim search, then the CMFB steady state at the corner's temperature) and two periods with no input, and reads `outp`, `outn`, `inp`, `inn` and `cmfb` at the end of the second integration. It then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and runs a second deck in the integration phase (`rst` low, `phi2` high) at the same code.
+`loop.py` is run by sign-off once per corner with the corner's header and netlist. Its first deck runs the gain deck's control section up to its measurement (the 27 C trim search, then the CMFB steady state at the corner's temperature) and then three transients at the chosen code:
+
+- two periods with no input, read at the end of the second;
+- the gain deck's periods at 0, +I, +I, -I and -I with I = 40 nA, which give the gain at the code;
+- the same periods with the current scaled from that gain, so that a full-scale period ends at 0.4 V of differential output (each output 0.2 V from the common mode), read at the end of the second +I and of the second -I period.
+
+Each reading takes `outp`, `outn`, `inp`, `inn` and `cmfb`, and the three readings are the probe's states `zero`, `pos` and `neg`. The script then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and from each state it runs a deck in the integration phase (`rst` low, `phi2` high) at the same code.
 
 | Element | Where | Purpose |
 |---|---|---|
 | series source, AC 1 in the voltage runs | from each amplifier output to its load side | Tian probe, voltage injection |
 | current source, AC 1 in the current runs | into each amplifier output | Tian probe, current injection |
-| 0.25 V source and 1e15 H in series | across each C_F | DC-only path: the output sits `vcmo - vcmi` above the input node |
-| B-source and 1e18 H | into `cmfb` | DC-only servo: the output common mode goes to its value at the end of integration |
-| `.nodeset` | the five nodes above | at their transient values |
+| source and 1e15 H in series | across each C_F | DC-only path: the output sits at its transient value above the inputs' common mode |
+| B-source and 1e18 H | into `cmfb` | DC-only servo: the output common mode goes to its transient value |
+| `.nodeset` | the five nodes above | outputs and `cmfb` at their transient values, both inputs at their common mode |
 
 The DC-only paths are inductors, not the very large resistors of the plan. The open switches on the input and control nodes have an off resistance near 1 Gohm at ff_hot (the sizer's 26 pA of leakage over U_T), and a resistor that outweighed them would put its pole at hundreds of hertz with the nodes' capacitance. An inductor is a short at DC and resonates with C_F near 7 mHz and with the control node near 0.2 mHz, below the sweep's 0.1 Hz. Without the `.nodeset`, ss_cold and sf_cold settled at an operating point with the control node at -0.83 V (probe of 2026-12-25).
 
-The differential runs inject in antiphase and the common-mode runs in phase. From each pair of runs the script forms T_v = -v_a/v_b and T_i = -i_driver/i_load on difference or sum quantities and combines them as Middlebrook's double injection, T = (T_v T_i - 1)/(T_v + T_i + 2), which is exact for one injection point. The phase margin is taken at every downward unity crossing and the least is kept; a response that never falls through unity fails the run.
+At full scale the transient inputs stand apart by the ramp's dynamic error, the differential input that the amplifier needs to move its outputs at I/C_F. It is 37 mV at tt and 47 mV at fs_hot. No operating point keeps it, because the DC loop pulls the inputs together, so each C_F path is set to put its output at the transient value above the inputs' common mode. Holding each C_F at its transient voltage instead pushes both outputs further out than the transient state (19 mV at tt, 24 mV at fs_hot), and at fs_hot the probe then reads 54.2 dB with a cascode 37.6 mV out of saturation (probe of 2026-12-25, not kept). At ss_cold the full-scale operating points did not converge with the inputs nodeset at their transient values, nor with ngspice's default of 100 DC iterations, so the deck sets `itl1=1000`.
 
-The loop gain's low-frequency value is read as the top of the plateau between 1 Hz and 10 kHz (`dc_db`, at `dc_hz`). Below it the open switches' leakage lets the feedback fall away, and with boosting the amplifier's dominant pole, the unity-gain frequency over the plateau, lies near 60 Hz at tt and 140 Hz at fs_hot, so the two corners overlap and no single frequency lies on a flat plateau. The top reads the plateau low, never high: at tt it is 86.0 dB, where the voltage-injection ratio, which leaves out the load capacitance, reads 87.0 dB. On the unboosted design the plateau was flat from 30 Hz to 100 Hz and the figure was read at 100 Hz.
+The differential runs inject in antiphase and the common-mode runs in phase. From each pair of runs the script forms T_v = -v_a/v_b and T_i = -i_driver/i_load on difference or sum quantities and combines them as Middlebrook's double injection, T = (T_v T_i - 1)/(T_v + T_i + 2), which is exact for one injection point. The phase margin is taken at every downward unity crossing and the least is kept. A response that never falls through unity fails the run.
 
-The run fails when any output or input node of the operating point lies more than 10 mV from the transient state, or when any amplifier transistor has |V_DS| below its |V_DSAT| as ngspice reports it. Both are printed at every corner.
+The loop gain's low-frequency value is read as the top of the plateau between 1 Hz and 10 kHz (`dc_db`, at `dc_hz`). Below it the open switches' leakage lets the feedback fall away, and with boosting the amplifier's dominant pole, the unity-gain frequency over the plateau, lies near 60 Hz at tt and 140 Hz at fs_hot, so the two corners overlap and no single frequency lies on a flat plateau. The top reads the plateau low, never high. At tt it is 86.0 dB in the `zero` run, where the voltage-injection ratio, which leaves out the load capacitance, reads 87.0 dB. On the unboosted design the plateau was flat from 30 Hz to 100 Hz and the figure was read at 100 Hz.
+
+### Figures and judging
+
+| Figure | Meaning |
+|---|---|
+| `trim_code`, `gain_db` | code of the 27 C search, and the gain there at the corner's temperature |
+| `fs_na`, `fs_pos_mv`, `fs_neg_mv` | full-scale current and the outputs of the two full-scale periods |
+| `RUN_dc_db`, `RUN_dc_hz` | top of the plateau and its frequency, for RUN = `zero`, `pos`, `neg` |
+| `RUN_pm_deg`, `RUN_ugf_hz` | least phase margin and its unity crossing |
+| `RUN_cm_pm_deg`, `RUN_cm_ugf_hz` | the same for the common-mode loop, or `RUN_cm_peak_db` when it never crosses unity |
+| `RUN_op_NODE_v`, `RUN_tran_NODE_v` | operating point and transient state of each of the five nodes |
+| `RUN_tran_in_diff_mv` | `inp` less `inn` in the transient state |
+| `RUN_op_error_mv`, `RUN_sat_margin_mv` | operating-point error and least saturation margin |
+| `dc_db`, `pm_deg`, `sat_margin_mv` | least of the three runs, read by the loop_gain and phase_margin rows |
+| `ugf_hz`, `op_error_mv` | unity crossing of the run with the least phase margin, and the greatest error |
+
+A last line names the run that gives each least figure and the device with the least saturation margin.
+
+A run's operating-point error is the largest distance of `outp`, `outn` and the inputs' common mode from its transient state. The bench fails when the error of any run exceeds 10 mV, when any amplifier transistor in any run has |V_DS| below its |V_DSAT| as ngspice reports it, or when a full-scale period ends more than 4 mV from 400 mV (the nonlinearity row's 0.5 % of the 0.8 V span). A failed check does not hide the figures. The script prints every figure first and then exits non-zero, so sign-off takes no value from the run and the two rows read "not measured" at that corner, while the command's log keeps the figures for the pending rows. A device out of saturation at full scale is a fault of the design, and the loop gain of that state is the figure that its pending row must quote.
+
+From `signoff run signoff/tia.toml` of 2026-12-25 on this tree, each corner's command log:
+
+| Corner | code | zero (dB) | pos (dB) | neg (dB) | pm_deg | sat_margin_mv | op_error_mv | exit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 86.04 | 84.76 | 84.76 | 84.46 | 75.21 (neg, `xmreplica_sink_f0`) | 0.47 | 0 |
+| tt_low | 11 | 83.11 | 78.65 | 78.67 | 83.71 | 66.70 (neg, `xmreplica_sink_f0`) | 0.48 | 0 |
+| ss_cold | 0 | 83.61 | 81.24 | 81.26 | 84.37 | 71.61 (neg, `xmsinkb_f0`) | 0.36 | 0 |
+| ff_hot | 30 | 79.45 | 70.67 | 70.61 | 80.52 | 18.59 (neg, `xmcascode_nb_f0`) | 0.57 | 0 |
+| ss_hot | 30 | 83.27 | 72.78 | 72.75 | 83.64 | 8.89 (neg, `xmcascode_nb_f0`) | 0.51 | 0 |
+| ff_cold | 0 | 85.36 | 85.00 | 85.00 | 84.28 | 65.16 (neg, `xmreplica_sink_f0`) | 0.46 | 0 |
+| sf_cold | 0 | 83.03 | 80.90 | 80.91 | 82.96 | 55.60 (neg, `xmreplica_sink_f0`) | 0.48 | 0 |
+| fs_hot | 29 | 76.59 | 63.94 | 63.89 | 78.43 | 6.10 (neg, `xmcascode_nb_f0`) | 0.53 | 0 |
+
+The least phase margin lies in the `zero` run at every corner. Where the three runs tie on the saturation margin, the script names the last. At the hot corners the full-scale runs lose 8.8 dB to 12.7 dB against the `zero` run, and the NMOS cascodes come within 6 mV to 19 mV of leaving saturation. The row misses at fs_hot only.
+
+With the gain deck's previous CMFB start, from which this bench takes its states, the output common mode at the end of a period sat 18 mV lower at fs_hot (0.546 V against 0.564 V). From those states the bench read 60.35 dB at fs_hot and 69.99 dB at ss_hot, with `xmcascode_na_f0` 9.97 mV and 14.71 mV out of saturation, and exited 1 at both (signoff sim of 2026-12-25). The previous gain deck run on this tree's netlists gives the same at fs_hot, 60.36 dB with 9.92 mV out of saturation, and this tree's gain deck on the previous netlists gives this tree's 63.89 dB (signoff sim of each at fs_hot, 2026-12-25), so the change is the start's and not the netlists'. A device out of saturation at full scale is the fault that finding 15 of the design review describes, and the bench fails on it.
 
 ## Results on the schematic
 
-From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted design). The sizer's predictions are from `odelta size specs/tia.toml` of the same day.
+From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted design): the rows from its table, the rest from each bench's command log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` of the same day, on the same tables.
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 137 to 139 | 137.99 | 138.01 | 137.77 | 137.87 | 137.89 | 137.83 | 137.76 | 137.87 |
+| gain (dB) | 137 to 139 | 137.99 | 138.01 | 137.77 | 137.87 | 137.89 | 137.83 | 137.76 | 137.88 |
 | sizer | | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
 | trim code | | 12 | 11 | 0 | 30 | 30 | 0 | 0 | 29 |
 | sizer | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
-| nonlinearity (%) | at most 0.5 | 0.050 | 0.062 | 0.067 | 0.070 | 0.067 | 0.049 | 0.072 | 0.136 |
+| nonlinearity (%) | at most 0.5 | 0.050 | 0.061 | 0.069 | 0.064 | 0.065 | 0.052 | 0.075 | 0.082 |
 | sizer | | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| current (uA) | at most 2.5 | 2.444 | 2.295 | 2.196 | 2.382 | 2.324 | 2.457 | 2.185 | 2.421 |
+| span of the end points (mV) | at least 800 | 801.9 | 801.9 | 802.2 | 801.8 | 801.9 | 801.9 | 801.9 | 801.9 |
+| current (uA) | at most 2.5 | 2.472 | 2.325 | 2.220 | 2.428 | 2.362 | 2.478 | 2.209 | 2.455 |
+| of which `vcmo` (nA) | | 30.9 | 34.6 | 33.6 | 35.6 | 47.0 | 21.6 | 31.3 | 39.2 |
 | sizer | | 2.44 | 2.31 | 2.24 | 2.37 | 2.32 | 2.47 | 2.23 | 2.41 |
-| loop gain (dB) | at least 70 | 86.02 | 83.22 | 83.70 | 79.34 | 83.33 | 85.36 | 83.08 | 75.46 |
-| sizer, at the swing ends | | 85.32 | 72.13 | 76.71 | 62.74 | 66.04 | 85.13 | 76.92 | 60.33 |
-| phase margin (deg) | at least 60 | 84.5 | 83.7 | 84.3 | 80.4 | 83.5 | 84.3 | 83.0 | 76.5 |
+| loop gain, least of three runs (dB) | at least 70 | 84.76 | 78.65 | 81.24 | 70.61 | 72.75 | 85.00 | 80.90 | 63.89 |
+| loop gain, `zero` run (dB) | | 86.04 | 83.11 | 83.61 | 79.45 | 83.27 | 85.36 | 83.03 | 76.59 |
+| sizer, at the swing ends | | 85.32 | 72.13 | 76.71 | 62.75 | 66.03 | 85.13 | 76.92 | 60.33 |
+| phase margin (deg) | at least 60 | 84.5 | 83.7 | 84.4 | 80.5 | 83.6 | 84.3 | 83.0 | 78.4 |
 | sizer | | 86.8 | 86.7 | 86.4 | 86.9 | 86.7 | 86.7 | 86.5 | 86.9 |
-| unity gain (MHz) | | 1.17 | 1.09 | 1.15 | 0.96 | 1.02 | 1.25 | 1.13 | 0.83 |
-| common-mode margin (deg) | | 80.7 | 78.1 | 77.6 | 78.5 | 80.4 | 78.7 | 75.3 | 81.0 |
-| operating point error (mV) | at most 10 | 0.45 | 0.45 | 0.32 | 0.54 | 0.74 | 0.44 | 0.46 | 0.62 |
-| least saturation margin (mV) | above 0 | 75.2 | 66.7 | 71.8 | 62.4 | 80.9 | 65.2 | 55.6 | 15.3 |
-| reset residue (%) | at most 0.1 | 0.023 | 0.024 | 0.019 | 0.030 | 0.040 | 0.016 | 0.017 | 0.033 |
-| noise (fA/rtHz) | at most 50 | 59.6 | 61.4 | 52.9 | 85.6 | 72.8 | 52.2 | 54.8 | 131.0 |
-| sizer, boosters left out | | 56.41 | 56.35 | 49.93 | 66.81 | 66.26 | 50.00 | 49.84 | 66.81 |
-| noise, 256-period transient | | 61.0 | 55.2 | 49.0 | 76.4 | 68.3 | 50.3 | 50.9 | 114.2 |
-| repeat (uV) | | 1 | -3 | 93 | -78 | -2 | -6 | -14 | 86 |
+| unity gain (MHz) | | 1.17 | 1.09 | 1.14 | 0.96 | 1.03 | 1.25 | 1.13 | 0.86 |
+| common-mode margin, least of three (deg) | | 80.7 | 78.1 | 77.7 | 78.5 | 80.4 | 78.7 | 75.3 | 81.1 |
+| operating point error, greatest of three (mV) | at most 10 | 0.47 | 0.48 | 0.36 | 0.57 | 0.51 | 0.46 | 0.48 | 0.53 |
+| least saturation margin of three (mV) | above 0 | 75.2 | 66.7 | 71.6 | 18.6 | 8.9 | 65.2 | 55.6 | 6.1 |
+| reset residue (%) | at most 0.1 | 0.023 | 0.024 | 0.019 | 0.030 | 0.037 | 0.016 | 0.017 | 0.033 |
+| noise (fA/rtHz) | at most 50 | 58.2 | 59.9 | 51.9 | 82.5 | 70.6 | 51.1 | 53.7 | 108.4 |
+| sizer, boosters left out | | 56.41 | 56.35 | 49.92 | 66.78 | 66.27 | 49.99 | 49.84 | 66.81 |
+| noise, 256-period transient | | 61.0 | 55.2 | 49.0 | 75.9 | 67.9 | 50.3 | 51.0 | 96.7 |
+| repeat (uV) | | -4 | -11 | 85 | -84 | -35 | -7 | -7 | -47 |
+| CMFB ratio, gain deck | -0.95 to 0.95 | 0.859 | 0.861 | 0.876 | 0.876 | 0.870 | 0.856 | 0.862 | 0.865 |
+| CMFB drift, gain deck (mV) | at most 10 | -0.20 | -0.31 | -1.02 | -0.32 | -0.20 | -0.11 | -0.42 | -0.08 |
 
-Under mismatch at tt, the 20 samples of the gain read 137.98 dB to 138.05 dB, with codes 11 and 12, and the 10 samples of the nonlinearity read 0.043 % to 0.072 %. Every row that these benches measure holds on the schematic at every corner except noise, which misses at all eight (see the noise note).
+Under mismatch at tt, the sign-off run's 20 samples of the gain read 137.98 dB to 138.05 dB, and its 10 samples of the nonlinearity 0.042 % to 0.074 %. Ngspice runs of sign-off's tt decks with mismatch on (seeds 1 to 20 and 1 to 10, 2026-12-25) chose codes 10 to 12, gave spans of 801.9 mV to 802.0 mV, and passed the CMFB checks with drifts of -0.98 mV to 0.36 mV. Every row that these benches measure holds on the schematic at every corner except noise, which misses at all eight (see the noise note), and loop gain, which misses at fs_hot.
 
 Notes on these figures:
 
 - The cap-high corners (ss_cold, ff_cold, sf_cold) stop at code 0 and read 137.76 dB to 137.83 dB. Code 0 is already more C_F than they need at 27 C, so they cannot reach 138.02 dB. The row still holds with 0.76 dB to spare, inside the 138 +/- 0.7 dB that needs no re-centring of the bank.
 - The lag behind the ideal ramp, from the gain and the sizer's C_F at the chosen code, is 161 ns to 213 ns (8 % to 11 % of T). The sizer's formula gives 141 ns to 186 ns, so its codes run one step high. Its gain agrees within 0.12 dB at every corner.
-- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.049 % to 0.136 %, worst at fs_hot.
-- The sizer holds the loop gain at the ends of the swing, where the sinks and the PMOS cascodes leave saturation at 125 C, so it reads 60 dB to 66 dB at the hot corners. The probe measures at the operating point with no input.
-- The least saturation margin of the probe's operating point, 15.3 mV at fs_hot, belongs to the boosters' reference-side pfet.
-- The reset leaves at most 0.040 % (ss_hot). What differs between two +I periods (`repeat_uv`) is at most 93 uV (ss_cold, 0.03 % of the output).
+- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.050 % to 0.082 %, worst at fs_hot. With the previous start they read up to 0.136 %, because the control node drifted in the measured periods.
+- The sizer holds the loop gain at the ends of the swing, where the sinks and the PMOS cascodes leave saturation at 125 C, so it reads 60 dB to 66 dB at the hot corners. The probe, now also run from both full-scale states, reads 63.9 dB to 72.8 dB there, and misses at fs_hot.
+- The least saturation margin of the probe's three operating points, 6.1 mV at fs_hot, belongs to `xmcascode_nb_f0` at negative full scale. In the `zero` run it is 15.3 mV, in the boosters' reference-side pfet.
+- The reset leaves at most 0.037 % (ss_hot). What differs between two +I periods (`repeat_uv`) is at most 85 uV (ss_cold, 0.03 % of the output).
 
 Before gain boosting, the same run read 137.70 dB to 138.02 dB of gain, 0.066 % to 0.287 % of nonlinearity, 2.114 uA to 2.358 uA, 59.9 dB to 69.0 dB of loop gain and 85.7 to 86.7 degrees of phase margin.
 
 ## Run time
 
-A whole `signoff run signoff/tia.toml` took 5 min 4 s on the eight cores of this machine with the noise bench and its fault (183 s in the spec check, 121 s in the faults check; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
+A whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of this machine, with the loop bench's three runs (215 s in the spec check, 139 s in the faults check; the run of the results above). Before those, with the noise bench and its fault, it took 5 min 4 s (183 s and 121 s; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
 
 ## Tests
 
-`tests/test_benches.py` runs each deck on a stand-in `tia` made of ideal elements: an integrator with a switched C_F = C_0 + code x 4 fF, an output stage with chosen square and cube terms, and an optional supply current, output resistance or relaxing control node. It also runs the gain and current decks on the sized schematic at tt against the sizer.
+`tests/test_benches.py` runs each deck on a stand-in `tia` made of ideal elements: an integrator with a switched C_F = C_0 + code x 4 fF, an output stage with chosen square and cube terms, a control node that relaxes to 0.5 V (by exp(-1) a period unless the test sets another rate), and an optional supply current or output resistance. It also runs the gain and current decks on the sized schematic at tt against the sizer. The checks of the decks are lifted out from between their marker comments and run in a small ngspice deck on given values.
 
 | Case | Expected |
 |---|---|
@@ -121,10 +212,16 @@ A whole `signoff run signoff/tia.toml` took 5 min 4 s on the eight cores of this
 | target beyond either end of the range | codes 31 and 0 |
 | input sense swapped, a run too short for its measures, a stand-in with the wrong ports | the run fails |
 | control node relaxing to 0.5 V by exp(-1) a period | `cmfb_mv` 500 mV within 1 mV |
-| square 0.05, cube +0.5 and -0.5 (V^-1, V^-2) | the hand-calculated deviation within 5 %, with its largest point on either side of zero |
+| control node relaxing by 0.94 and by 0.96 a period, current deck | the first passes with `cmfb_rho` 0.94, the second fails |
+| ratio check on given values | -0.949 and 0.949 pass, -0.951 and 0.951 fail; a step of 10.1 uV either way passes, 9.9 uV fails; a missing or NaN input fails |
+| drift check of each deck on given values | 0.01 mV inside its limit either way passes, 0.01 mV past it fails; a missing or NaN input fails |
+| span check on given values | 800.1 mV passes, 799.9 mV and -800.1 mV fail; a missing or NaN input fails |
+| square 0.05, cube +0.5 and -0.5 (V^-1, V^-2) | the hand-calculated deviation at the printed full scale within 5 %, with its largest point on either side of zero |
+| linear stand-in | `inl_pct` below 0.001 %, `span_mv` 802 mV within 0.2 mV, full scale 0.401 V over 2T/C_F within 0.2 % |
 | 1.5 uA drawn from `vdd` | 1.58 uA within 1 % |
 | 2.5 kohm in series with `outp`, then with `outn` | the exp(-9.85 ns / 2.5 ns) residue within 2 % |
-| sized schematic at tt | gain within 10 % of 2(T - tau)/C_F at the same code, current within 10 % of the sizer's |
+| sized schematic at tt, gain deck | the lag that the gain implies, T - gain x C_F/2, within 25 % of the sizer's; no lag, twice the lag on either side and a code ten steps off each fail the comparison |
+| sized schematic at tt, current deck | within 10 % of the sizer's, the sum of its parts, and `ivcmo_ua` within 10 % of the charge of each reset (Reference currents) |
 
 `tests/test_loop_bench.py` checks the probe's script.
 
@@ -135,6 +232,12 @@ A whole `signoff run signoff/tia.toml` took 5 min 4 s on the eight cores of this
 | two humps of unequal height, in both orders | the higher |
 | a response that never falls through unity, above or below it | the script fails, naming why |
 | a missing, garbled, short or unsorted `.ac` output; no environment; a netlist without `ota` | the script fails |
-| sized schematic at tt, operating point | within 10 mV of the transient, every transistor saturated |
-| sized schematic at tt, `dc_db` | within 2 dB of an open-loop `.ac` of `ota` times C_F/(C_F + C_IN + C_P) |
+| each of the three runs given an operating-point error of 9.9, 10.1 and -10.1 mV, and a saturation margin of 0.1 and -0.1 mV | 9.9 mV and 0.1 mV pass, the others fail and name the run; the figures are printed either way |
+| the operating-point error with the inputs at their common mode, one output moved, both inputs moved, one input moved | 0, 3.7, 20 and 10 mV |
+| full-scale periods ending at 396.1 and -403.9 mV, and one end at 395.9, 404.1, -395.9, -404.1 mV or NaN | the first passes, the others fail, also through the script |
+| the held C_F sources for a full-scale state | each output's transient value less the inputs' common mode |
+| loop gains of 71.0, 75.5 and 80.2 dB in all six orders over the runs | 71.0 dB, with its phase margin and saturation margin, and the run named |
+| a figure missing, NaN or infinite in any run; a state log with a value missing or garbled; a negative full-scale current | the script fails, naming the run or value |
+| sized schematic at tt, three runs | each within 10 mV of its transient and saturated; full scale at 400 mV within 4 mV; the current 0.4 V over the measured gain within 0.1 %; the figures the least of the three |
+| sized schematic at tt, `zero_dc_db` | within 0.8 dB of an open-loop `.ac` of `ota` times C_F/(C_F + C_IN + C_P), whose feedback factor is 0.95 dB |
 | sized schematic at tt, a second break at the amplifier's inputs | phase margin within 5 degrees, unity gain within 5 %, plateau within 0.5 dB |
