@@ -8,7 +8,7 @@ from odelta import devices, tables
 
 PLOT = Path(__file__).with_name("gm_id.svg")
 LENGTHS = {"nfet_01v8_lvt": (0.15, 0.5, 1.0, 4.0), "pfet_01v8_lvt": (0.35, 1.0, 4.0),
-           "nfet_03v3_nvt": (0.5, 0.908)}
+           "nfet_03v3_nvt": (0.5, 0.9)}
 
 
 # GM/GDS TABLE

@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
 import threading
 import time
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices
+from . import devices, spice
 
 # AXES (magnitudes; a pfet's terminals sit at minus these)
 VGS = tuple(round(0.025 * i, 3) for i in range(73))
@@ -25,6 +26,11 @@ OP = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "capbd", "cgso", "c
 DC = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjd", "vth", "vdsat")
 NOISE = ("sth", "sfl")
 
+# sign-off's mode; ngspice prints the note when it reads the setting
+MODE = "ngbehavior=hsa"
+INIT = spice.KIT_INIT + ("set ng_nomodcheck", "set num_threads=1")
+MODE_NOTE = re.compile(r"Compatibility modes selected: hs a\b")
+
 
 def stored(op):
     """Table quantities from BSIM4's operating point. Its cgg, cgs, cgd and cdd leave out the overlap
@@ -39,6 +45,49 @@ def stored(op):
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+class Stopped(CharacteriseError):
+    pass
+
+
+class Interrupted(CharacteriseError):
+    pass
+
+
+class Runs:
+    """The ngspice processes of one characterisation, so that a failure or an interrupt can end them all."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.live = set()
+        self.stopped = False
+        self.failure = None
+
+    def start(self, *args, **options):
+        with self.lock:
+            if self.stopped:
+                raise Stopped("characterise was stopped")
+            proc = subprocess.Popen(*args, **options)
+            self.live.add(proc)
+            return proc
+
+    def finish(self, proc):
+        with self.lock:
+            self.live.discard(proc)
+
+    def stop(self, failure=None):
+        with self.lock:
+            if failure is not None and self.failure is None:
+                self.failure = failure
+            self.stopped = True
+            for proc in self.live:
+                proc.kill()
+
+    def settle(self, future):
+        error = future.exception()
+        if error is not None and not isinstance(error, Stopped):
+            self.stop(error)
 
 
 # DECK
@@ -188,37 +237,67 @@ class Progress:
             print(f"[{self.done} of {self.total}] {text}", flush=True)
 
 
-def run_one(dev, corner, lengths, temps, folder, progress):
+def run_one(dev, corner, lengths, temps, folder, progress, runs=None):
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
+    runs = runs or Runs()
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    try:
+        return _run(dev, corner, lengths, temps, folder, progress, runs)
+    except Stopped:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+
+
+def _run(dev, corner, lengths, temps, folder, progress, runs):
     (folder / "run.sp").write_text(deck(dev, corner, lengths, temps, devices.library()))
+    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
     log = folder / "run.log"
     done, lines = [], []
+    # ngspice reads the .spiceinit of SPICE_USERINIT_DIR before the one of its working folder
+    env = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
     # warnings go to stderr, kept apart so that they cannot split a marker line
     with open(folder / "run.err", "w") as errors, \
-            subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                             stderr=errors, text=True) as proc:
-        for line in proc.stdout:
-            lines.append(line)
-            match = re.match(r"odelta-done (-?\d+)", line)
-            if match:
-                done.append(int(match.group(1)))
-                progress.tick(f"{dev.name} {corner} {match.group(1)} C")
+            runs.start(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                       stderr=errors, text=True, env=env) as proc:
+        try:
+            for line in proc.stdout:
+                lines.append(line)
+                match = re.match(r"odelta-done (-?\d+)", line)
+                if match:
+                    done.append(int(match.group(1)))
+                    progress.tick(f"{dev.name} {corner} {match.group(1)} C")
+        finally:
+            proc.wait()
+            runs.finish(proc)
+    if runs.stopped:
+        raise Stopped(f"characterise stopped {dev.name} at corner {corner}")
     output = "".join(lines) + (folder / "run.err").read_text()
     log.write_text(output)
     failed = re.search(r"^\s*(Error|ERROR)\b|fatal", output, re.M)
     if proc.returncode != 0 or failed or done != list(temps):
         at = next((t for t in temps if t not in done), temps[-1])
         raise CharacteriseError(f"ngspice failed on {dev.name} at corner {corner}, {at} C; log in {log}")
+    if not MODE_NOTE.search(output):
+        raise CharacteriseError(f"ngspice ran {dev.name} at corner {corner} without {MODE}, the mode of "
+                                f"sign-off; log in {log}")
     n = len(lengths)
     models = _models(output, n)
     results = {t: (_dc(folder / f"dc_{t}", dev, n), _noise(folder / f"noise_{t}", dev, n)) for t in temps}
     shutil.rmtree(folder)
     return results, models
+
+
+def check_bins(dev, lengths, bins, models):
+    """ngspice's bin at each length must be the one that the HSPICE rule gives."""
+    for length, model in zip(lengths, models):
+        want = devices.bin_at(bins, length)
+        if want is None or model != want.name:
+            raise CharacteriseError(f"ngspice chose {model} for {dev.name} at L = {length:g} um, where {MODE} "
+                                    f"takes {want.name if want else 'no bin'}")
 
 
 def _bin(bins, name):
@@ -230,7 +309,8 @@ def _bin(bins, name):
 
 def write_table(path, dev, lengths, corners, temps, bins, models, results):
     arrays = {
-        "device": np.array(dev.name), "kit": np.array(devices.KIT), "w": np.array(devices.W_REF),
+        "device": np.array(dev.name), "kit": np.array(devices.KIT), "mode": np.array(MODE),
+        "w": np.array(devices.W_REF),
         "corners": np.array(corners), "temps": np.array(temps, dtype=float),
         "l": np.array(lengths), "vsb": np.array(VSB), "vds": np.array(VDS),
         "vds_noise": np.array(VDS_NOISE), "vgs": np.array(VGS), "models": np.array(models),
@@ -246,9 +326,13 @@ def write_table(path, dev, lengths, corners, temps, bins, models, results):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     part = path.with_name(path.name + ".part")
-    with open(part, "wb") as handle:
-        np.savez(handle, **arrays)
-    os.replace(part, path)
+    try:
+        with open(part, "wb") as handle:
+            np.savez(handle, **arrays)
+        os.replace(part, path)
+    except BaseException:
+        part.unlink(missing_ok=True)
+        raise
     return path
 
 
@@ -272,21 +356,80 @@ def characterise(out="build/tables", names=None, corners=None, temps=None, jobs=
     jobs = jobs or len(os.sched_getaffinity(0))
     progress = Progress(len(chosen) * len(corners) * len(temps))
     out = Path(out)
+    fresh = not out.exists()
+    scratch = out / "runs"
+    folders = {(dev.name, corner): scratch / f"{dev.name}_{corner}" for dev in chosen for corner in corners}
     started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {(dev.name, corner): pool.submit(run_one, dev, corner, plans[dev.name][1], tuple(temps),
-                                                   out / "runs" / f"{dev.name}_{corner}", progress)
-                   for dev in chosen for corner in corners}
+    runs = Runs()
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    handlers = _catch_sigterm()
+    try:
+        futures = {}
+        for dev in chosen:
+            for corner in corners:
+                future = pool.submit(run_one, dev, corner, plans[dev.name][1], tuple(temps),
+                                     folders[(dev.name, corner)], progress, runs)
+                future.add_done_callback(runs.settle)
+                futures[(dev.name, corner)] = future
         written = []
         for dev in chosen:
             bins, lengths = plans[dev.name]
             results, models = {}, None
             for corner in corners:
-                results[corner], models = futures[(dev.name, corner)].result()
+                try:
+                    results[corner], models = futures[(dev.name, corner)].result()
+                except Stopped:
+                    raise runs.failure or CharacteriseError("characterise was stopped") from None
+                check_bins(dev, lengths, bins, models)
             written.append(write_table(out / f"{dev.name}.npz", dev, lengths, corners, temps,
                                        bins, models, results))
-    if (out / "runs").is_dir() and not any((out / "runs").iterdir()):
-        (out / "runs").rmdir()
+    except BaseException as error:
+        # one more signal must not cut the clean-up short
+        _ignore_signals()
+        runs.stop()
+        pool.shutdown(wait=True, cancel_futures=True)
+        if not isinstance(error, CharacteriseError) or isinstance(error, Interrupted):
+            for folder in folders.values():
+                shutil.rmtree(folder, ignore_errors=True)
+        _remove_if_empty(scratch)
+        if fresh:
+            _remove_if_empty(out)
+        raise
+    finally:
+        pool.shutdown(wait=True)
+        _restore(handlers)
+    _remove_if_empty(scratch)
     print(f"tables: {len(written)} files, {progress.done} of {progress.total} corner and temperature "
           f"sets, {time.monotonic() - started:.0f} s on {jobs} workers", flush=True)
     return written
+
+
+# INTERRUPTS
+def _sigterm(signum, frame):
+    raise Interrupted(f"characterise stopped by {signal.Signals(signum).name}")
+
+
+def _catch_sigterm():
+    """Turn SIGTERM into Interrupted; returns the handlers to restore. Handlers can be set only from the
+    main thread, so elsewhere nothing changes."""
+    if threading.current_thread() is not threading.main_thread():
+        return {}
+    saved = {sig: signal.getsignal(sig) for sig in (signal.SIGTERM, signal.SIGINT)}
+    signal.signal(signal.SIGTERM, _sigterm)
+    return saved
+
+
+def _ignore_signals():
+    if threading.current_thread() is threading.main_thread():
+        for sig in (signal.SIGTERM, signal.SIGINT):
+            signal.signal(sig, signal.SIG_IGN)
+
+
+def _restore(handlers):
+    for sig, handler in handlers.items():
+        signal.signal(sig, handler)
+
+
+def _remove_if_empty(folder):
+    if folder.is_dir() and not any(folder.iterdir()):
+        folder.rmdir()

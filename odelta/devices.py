@@ -6,6 +6,7 @@ from pathlib import Path
 
 KIT = "sky130A"
 W_REF = 2.0
+GRID = 0.005  # um, the kit's manufacturing grid
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
 
@@ -97,8 +98,18 @@ def model_bins(dev, path=None):
     return bins
 
 
+def bin_at(bins, l, w=W_REF):
+    """The bin that ngspice picks in HSPICE mode (ngbehavior=hsa): lmin <= L < lmax, and the same for W."""
+    for b in bins:
+        if b.lmin <= l < b.lmax and b.wmin <= w < b.wmax:
+            return b
+    return None
+
+
 def lengths(dev, bins, w=W_REF):
-    spans = sorted({(b.lmin, b.lmax) for b in bins if b.wmin <= w <= b.wmax and b.lmin >= dev.l_min})
+    """Each bin's lower edge, geometric middle and one grid step below its upper edge. The models may step
+    at an edge, so both sides are sampled; the upper edge of the last bin has no bin in HSPICE mode."""
+    spans = sorted({(b.lmin, b.lmax) for b in bins if b.wmin <= w < b.wmax and b.lmin >= dev.l_min})
     if not spans:
         raise KitError(f"no model bin of {dev.name} holds W = {w} um and L >= {dev.l_min} um")
     for (_, high), (low, _) in zip(spans, spans[1:]):
@@ -106,6 +117,8 @@ def lengths(dev, bins, w=W_REF):
             raise KitError(f"the bins of {dev.name} leave a gap between L = {high} and {low} um")
     points = []
     for low, high in spans:
-        points += [low, round(math.sqrt(low * high), 2)]
-    points.append(spans[-1][1])
-    return sorted(set(points))
+        middle, below = round(math.sqrt(low * high), 2), round(high - GRID, 3)
+        if not low < middle < below:
+            raise KitError(f"the bin of {dev.name} from L = {low} to {high} um is too short to sample")
+        points += [low, middle, below]
+    return points

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import DC, NOISE
+from .characterise import DC, MODE, NOISE
 
 K_B = 1.380649e-23  # J/K
 META = ("device", "kit", "w", "corners", "temps", "l", "vsb", "vds", "vds_noise", "vgs", "models", "ef")
@@ -80,14 +80,16 @@ class DeviceTable:
                 if not Path(source).is_file():
                     raise TableError(f"no table {source}; `make tables` writes it")
                 source = np.load(source, allow_pickle=False)
-            meta = {k: source[k] for k in META}
             files = set(source.keys())
         except TableError:
             raise
         except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{self.name} is not a readable table: {error}") from None
         self._source = source
-        self._cache = {}
+        if "mode" not in files or str(self._entry("mode")) != MODE:
+            raise TableError(f"{self.name} was not built with {MODE}, the mode of sign-off; `make tables` "
+                             f"rebuilds it")
+        meta = {k: self._entry(k) for k in META}
         self.device = str(meta["device"])
         self.kit = str(meta["kit"])
         self.w = float(meta["w"])
@@ -104,24 +106,55 @@ class DeviceTable:
         missing = [f"{c}/{t:g}/{q}" for c in self.corners for t in self.temps for q in DC + NOISE
                    if f"{c}/{t:g}/{q}" not in files]
         if missing:
-            raise TableError(f"{self.name}: no data {missing[0]} (and {len(missing) - 1} more)")
+            raise TableError(f"{self.name}: no entry {missing[0]} (and {len(missing) - 1} more)")
+
+        # every entry is read and checked here, so that a damaged one fails the load with its name
+        # rather than a lookup deep inside a search
+        self._cache = {}
+        for c in self.corners:
+            for t in self.temps:
+                for q in DC + NOISE:
+                    self._cache[f"{c}/{t:g}/{q}"] = self._checked(f"{c}/{t:g}/{q}", q)
 
     # DATA
+    def _entry(self, key):
+        try:
+            return self._source[key]
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{self.name}: entry {key} is not readable: {error}") from None
+
+    def _checked(self, key, q):
+        names = ("l", "vsb", "vds_noise" if q in NOISE else "vds", "vgs")
+        shape = tuple(len(self.axes[a]) for a in names)
+        data = np.asarray(self._entry(key))
+        if data.dtype.kind != "f":
+            raise TableError(f"{self.name}: entry {key} holds {data.dtype} values, not numbers")
+        if data.shape != shape:
+            raise TableError(f"{self.name}: entry {key} has shape {data.shape}, expected {shape}")
+        # the kit's nfet_03v3_nvt gives NaN thermal noise in triode; lookups there fail
+        bad = np.isinf(data) | (np.isnan(data) if q != "sth" else False)
+        if q in NOISE:
+            bad |= data < 0
+        if np.any(bad):
+            index = tuple(int(i[0]) for i in np.nonzero(bad))
+            where = ", ".join(f"{AXIS_NAMES[a].split(' (')[0]} = {self.axes[a][i]:g}" for a, i in zip(names, index))
+            raise TableError(f"{self.name}: entry {key} holds {float(data[index]):g} at {where}")
+        return data
+
     def _data(self, corner, temp, q):
-        key = f"{corner}/{temp:g}/{q}"
-        if key not in self._cache:
-            shape = tuple(len(self.axes[a]) for a in ("l", "vsb", "vds_noise" if q in NOISE else "vds", "vgs"))
-            try:
-                data = np.asarray(self._source[key], dtype=float)
-            except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
-                raise TableError(f"{self.name}: {key} is not readable: {error}") from None
-            if data.shape != shape:
-                raise TableError(f"{self.name}: {key} has shape {data.shape}, expected {shape}")
-            # the kit's nfet_03v3_nvt gives NaN thermal noise in triode; lookups there fail
-            if q != "sth" and not np.all(np.isfinite(data)):
-                raise TableError(f"{self.name}: {key} holds a value that is not finite")
-            self._cache[key] = data
-        return self._cache[key]
+        return self._cache[f"{corner}/{temp:g}/{q}"]
+
+    def _length(self, l):
+        """Bracket on the L axis that never spans two model bins: the kit's models may step at an edge."""
+        terms = _bracket(self.axes["l"], l, "l")
+        if len(terms) == 2:
+            (low, _), (high, _) = terms
+            if self.models[low] != self.models[high]:
+                raise TableError(
+                    f"L = {l:g} um of {self.device} lies between two model bins, {self.models[low]} up to "
+                    f"{self.axes['l'][low]:g} um and {self.models[high]} from {self.axes['l'][high]:g} um; "
+                    f"the table does not blend across the edge")
+        return terms
 
     def _where(self, corner, temp):
         if corner not in self.corners:
@@ -132,18 +165,18 @@ class DeviceTable:
         raise TableError(f"temperature {temp:g} C is not in the table; it holds {self.temps}")
 
     def curve(self, q, corner, temp, l, vds, vsb):
-        """q against the V_GS axis at one L, V_DS and V_SB, interpolated linearly between grid points."""
+        """q against the V_GS axis at one L, V_DS and V_SB, blended between grid points."""
         corner, temp = self._where(corner, temp)
         data = self._data(corner, temp, q)
         vname = "vds_noise" if q in NOISE else "vds"
         terms = [(wi * wk * wj, data[i, k, j])
-                 for i, wi in _bracket(self.axes["l"], l, "l")
+                 for i, wi in self._length(l)
                  for k, wk in _bracket(self.axes["vsb"], vsb, "vsb")
                  for j, wj in _bracket(self.axes[vname], vds, vname)]
         return _blend(terms)
 
     def _ef(self, l):
-        return sum(w * self.ef[i] for i, w in _bracket(self.axes["l"], l, "l"))
+        return sum(w * self.ef[i] for i, w in self._length(l))
 
     def output_curve(self, out, corner, temp, l, vds, vsb, freq=1.0):
         """out on the V_GS grid: ratios are taken point by point before any V_GS interpolation."""

@@ -1,5 +1,9 @@
 import os
 import shutil
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -9,6 +13,15 @@ from odelta.characterise import CharacteriseError
 from odelta.cli import main
 
 NVT = ["characterise", "--device", "nfet_03v3_nvt", "--corner", "tt", "--temp", "27"]
+
+
+def fake_ngspice(tmp_path, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
 
 
 def fake_kit(tmp_path, models=True):
@@ -65,6 +78,105 @@ def test_failed_ngspice_run_names_device_corner_temperature_and_log(tmp_path, mo
     assert f"ngspice failed on nfet_03v3_nvt at corner sf, 27 C; log in {log}" in err
     assert "singular matrix" in log.read_text()
     assert not (out / "nfet_03v3_nvt.npz").exists()
+
+
+def test_run_outside_hspice_mode_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo 'odelta-done 27'\n"))
+    out = tmp_path / "tables"
+    assert main(NVT + ["--out", str(out)]) == 1
+    log = out / "runs" / "nfet_03v3_nvt_tt" / "run.log"
+    assert (f"ngspice ran nfet_03v3_nvt at corner tt without ngbehavior=hsa, the mode of sign-off; log in {log}"
+            in capsys.readouterr().err)
+    assert not (out / "nfet_03v3_nvt.npz").exists()
+
+
+@pytest.mark.parametrize("flip", [2, 3])
+def test_bin_other_than_the_hspice_rule_fails(flip):
+    dev = devices.device("nfet_03v3_nvt")
+    bins = devices.model_bins(dev)
+    lengths = devices.lengths(dev, bins)
+    models = [devices.bin_at(bins, l).name for l in lengths]
+    characterise.check_bins(dev, lengths, bins, models)
+    models[flip] = models[5 - flip]
+    with pytest.raises(CharacteriseError, match=f"ngspice chose {models[flip]} for nfet_03v3_nvt at "
+                                                f"L = {lengths[flip]:g} um, where ngbehavior=hsa takes"):
+        characterise.check_bins(dev, lengths, bins, models)
+
+
+# INTERRUPTS
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return Path(f"/proc/{pid}/stat").read_text().split()[2] != "Z"
+
+
+@pytest.mark.parametrize("sig", [signal.SIGTERM, signal.SIGINT])
+def test_interrupt_leaves_no_scratch_folder_and_no_table(tmp_path, sig):
+    path = fake_ngspice(tmp_path, "echo $$ > pid\nexec sleep 120\n")
+    out = tmp_path / "tables"
+    argv = NVT + ["--corner", "ss", "--corner", "ff", "--jobs", "2", "--out", str(out)]
+    # SIGINT is restored to KeyboardInterrupt, which a shell may have turned off for background jobs
+    code = ("import signal, sys; signal.signal(signal.SIGINT, signal.default_int_handler); "
+            f"from odelta.cli import main; sys.exit(main({argv!r}))")
+    proc = subprocess.Popen([sys.executable, "-c", code], env={**os.environ, "PATH": path},
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    pids = []
+    try:
+        for _ in range(400):
+            found = sorted(out.glob("runs/*/pid"))
+            if len(found) == 2 and all(p.read_text().strip() for p in found):
+                pids = [int(p.read_text()) for p in found]
+                break
+            time.sleep(0.05)
+        assert len(pids) == 2, "the two runs did not start"
+        proc.send_signal(sig)
+        _, err = proc.communicate(timeout=60)
+        for _ in range(100):
+            if not any(alive(pid) for pid in pids):
+                break
+            time.sleep(0.05)
+        assert proc.returncode != 0
+        if sig == signal.SIGTERM:
+            assert "odelta: characterise stopped by SIGTERM" in err
+        assert not out.exists(), sorted(str(p) for p in out.rglob("*"))
+        assert not any(alive(pid) for pid in pids)
+    finally:
+        proc.kill()
+        proc.communicate()
+        for pid in pids:
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+def test_interrupt_keeps_the_tables_that_were_there(tmp_path):
+    out = tmp_path / "tables"
+    out.mkdir()
+    (out / "nfet_03v3_nvt.npz").write_bytes(b"earlier table")
+    path = fake_ngspice(tmp_path, "echo $$ > pid\nexec sleep 120\n")
+    argv = NVT + ["--out", str(out)]
+    proc = subprocess.Popen([sys.executable, "-c", f"import sys; from odelta.cli import main; sys.exit(main({argv!r}))"],
+                            env={**os.environ, "PATH": path}, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    pid = None
+    try:
+        for _ in range(400):
+            marker = out / "runs" / "nfet_03v3_nvt_tt" / "pid"
+            if marker.is_file() and marker.read_text().strip():
+                pid = int(marker.read_text())
+                break
+            time.sleep(0.05)
+        assert pid, "the run did not start"
+        proc.send_signal(signal.SIGTERM)
+        proc.communicate(timeout=60)
+        assert proc.returncode == 1
+        assert sorted(p.name for p in out.iterdir()) == ["nfet_03v3_nvt.npz"]
+        assert (out / "nfet_03v3_nvt.npz").read_bytes() == b"earlier table"
+    finally:
+        proc.kill()
+        proc.communicate()
+        if pid and alive(pid):
+            os.kill(pid, signal.SIGKILL)
 
 
 # GARBLED RUN OUTPUT

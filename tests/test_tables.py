@@ -1,13 +1,26 @@
 import math
+import re
+import zipfile
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from odelta import characterise, devices, spice, tables
+from odelta.cli import main
 from odelta.tables import DeviceTable, TableError
 
 from kit import kit_deck, tables_folder
 
+# sign-off's .spiceinit holds the same mode
+SIGNOFF_INIT = spice.KIT_INIT + ("set ng_nomodcheck",)
+SPEC = Path(__file__).parents[1] / "specs" / "tia.toml"
+
+
+def run_in_signoff_mode(title, body, folder, corner="tt"):
+    output = spice.run(kit_deck(title, body, corner), folder, init=SIGNOFF_INIT)
+    assert characterise.MODE_NOTE.search(output), "ngspice did not run in HSPICE mode"
+    return output
 
 
 @pytest.fixture(scope="module")
@@ -30,19 +43,29 @@ def test_all_45_tables_are_built():
         assert table.temps == [float(t) for t in devices.TEMPS]
         bins = devices.model_bins(dev)
         assert list(table.axes["l"]) == devices.lengths(dev, bins)
-        assert all(m in {b.name for b in bins} for m in table.models)
+        assert table.models == [devices.bin_at(bins, l).name for l in table.axes["l"]]
         assert table.w == devices.W_REF
         count += len(table.corners) * len(table.temps)
     assert count == 45
 
 
-def test_lengths_stay_inside_the_bins():
+def test_lengths_stay_inside_the_bins_and_sample_both_sides_of_each_edge():
     dev = devices.device("nfet_03v3_nvt")
-    lengths = devices.lengths(dev, devices.model_bins(dev))
-    assert lengths[0] == 0.5 and lengths[-1] == pytest.approx(0.908, rel=1e-9, abs=0)
-    pfet_lengths = devices.lengths(devices.device("pfet_01v8_lvt"),
-                                   devices.model_bins(devices.device("pfet_01v8_lvt")))
-    assert min(pfet_lengths) == 0.35
+    assert devices.lengths(dev, devices.model_bins(dev)) == [0.5, 0.55, 0.595, 0.6, 0.74, 0.903]
+    for name in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+        dev = devices.device(name)
+        bins = [b for b in devices.model_bins(dev) if b.wmin <= devices.W_REF < b.wmax and b.lmin >= dev.l_min]
+        lengths = devices.lengths(dev, bins)
+        assert lengths[0] == dev.l_min and lengths[-1] == round(max(b.lmax for b in bins) - devices.GRID, 3)
+        for edge in sorted(b.lmin for b in bins)[1:]:
+            assert edge in lengths and round(edge - devices.GRID, 3) in lengths
+
+
+def test_bin_on_an_edge_is_the_upper_one():
+    bins = devices.model_bins(devices.device("nfet_03v3_nvt"))
+    assert devices.bin_at(bins, 0.6).name == "ntvnative_model.3"
+    assert devices.bin_at(bins, 0.595).name == "ntvnative_model.4"
+    assert devices.bin_at(bins, 0.908) is None
 
 
 # GRID POINTS AND BETWEEN
@@ -59,21 +82,34 @@ def test_value_at_a_grid_point_is_the_stored_one(nfet):
 
 
 @pytest.mark.parametrize("axis", ["l", "vsb", "vds", "vgs"])
-def test_value_between_grid_points_lies_between_its_neighbours(nfet, axis):
+def test_value_a_quarter_step_past_a_grid_point_is_the_geometric_blend(nfet, axis):
     point = {"l": 1.0, "vsb": 0.2, "vds": 0.3, "vgs": 0.6}
     values = nfet.axes[axis]
     index = int(np.searchsorted(values, point[axis]))
-    ends = []
-    for x in (values[index], values[index + 1]):
-        ends.append(nfet.lookup("gm", corner="tt", temp=27, **{**point, axis: x}))
-    middle = nfet.lookup("gm", corner="tt", temp=27, **{**point, axis: (values[index] + values[index + 1]) / 2})
-    assert min(ends) < middle < max(ends)
+    low, high = values[index], values[index + 1]
+    ends = [nfet.lookup("gm", corner="tt", temp=27, **{**point, axis: x}) for x in (low, high)]
+    # the neighbours differ by far more than the tolerance, so swapped weights would show
+    assert abs(ends[0] / ends[1] - 1) > 1e-3
+    quarter = nfet.lookup("gm", corner="tt", temp=27, **{**point, axis: low + 0.25 * (high - low)})
+    assert quarter == pytest.approx(ends[0] ** 0.75 * ends[1] ** 0.25, rel=1e-6, abs=0)
+
+
+def test_length_between_two_model_bins_fails():
+    table = tables.load("nfet_03v3_nvt", tables_folder())
+    point = {"corner": "sf", "temp": 27, "vds": 0.5, "vgs": 0.2}
+    with pytest.raises(TableError, match=r"L = 0.598 um of nfet_03v3_nvt lies between two model bins, "
+                                         r"ntvnative_model.4 up to 0.595 um and ntvnative_model.3 from 0.6 um"):
+        table.lookup("id", l=0.598, **point)
+    raw = table._data("sf", 27, "id")
+    for i in (2, 3):
+        assert table.lookup("id", l=table.axes["l"][i], **point) == raw[i, 0, table.axes["vds"].tolist().index(0.5),
+                                                                         table.axes["vgs"].tolist().index(0.2)]
 
 
 # LIMITS OF THE AXES
 def test_length_just_past_the_last_bin_fails(nfet):
     last = nfet.axes["l"][-1]
-    with pytest.raises(TableError, match=r"L \(um\) = 20.21 is outside the table's range 0.15 to 20.2"):
+    with pytest.raises(TableError, match=r"L \(um\) = 20.205 is outside the table's range 0.15 to 20.195"):
         nfet.lookup("gm_gds", corner="tt", temp=27, l=last + 0.01, vds=0.3, gm_id=15)
     assert nfet.lookup("gm_gds", corner="tt", temp=27, l=last - 0.01, vds=0.3, gm_id=15) > 0
 
@@ -120,8 +156,8 @@ def test_unknown_corner_temperature_and_quantity_fail(nfet):
 def synthetic(corners, values):
     axes = {"l": [1.0, 2.0], "vsb": [0.0, 0.2], "vds": [0.1, 0.2], "vds_noise": [0.1, 0.2],
             "vgs": [0.0, 0.5, 1.0]}
-    arrays = {"device": np.array("nfet_01v8_lvt"), "kit": np.array("sky130A"), "w": np.array(2.0),
-              "corners": np.array(corners), "temps": np.array([27.0]), "models": np.array(["a", "b"]),
+    arrays = {"device": np.array("nfet_01v8_lvt"), "kit": np.array("sky130A"), "mode": np.array(characterise.MODE),
+              "w": np.array(2.0), "corners": np.array(corners), "temps": np.array([27.0]), "models": np.array(["a", "a"]),
               "ef": np.array([1.0, 1.0]), **{k: np.array(v) for k, v in axes.items()}}
     for corner in corners:
         for q in tables.DC + tables.NOISE:
@@ -156,8 +192,69 @@ def test_table_without_a_corner_fails(tmp_path):
     arrays = {k: table._source[k] for k in table._source if k != "tt/27/gds"}
     with open(tmp_path / "nfet_01v8_lvt.npz", "wb") as handle:
         np.savez(handle, **arrays)
-    with pytest.raises(TableError, match="no data tt/27/gds"):
+    with pytest.raises(TableError, match="no entry tt/27/gds"):
         tables.load("nfet_01v8_lvt", tmp_path)
+
+
+def test_table_of_another_mode_fails(tmp_path):
+    table = synthetic(["tt"], {"tt": 1.0})
+    arrays = {k: table._source[k] for k in table._source if k != "mode"}
+    with open(tmp_path / "nfet_01v8_lvt.npz", "wb") as handle:
+        np.savez(handle, **arrays)
+    with pytest.raises(TableError, match=f"{tmp_path}/nfet_01v8_lvt.npz was not built with ngbehavior=hsa"):
+        tables.load("nfet_01v8_lvt", tmp_path)
+
+
+# DAMAGED COPIES OF A BUILT TABLE
+def nan_in_gm(arrays, path):
+    arrays["tt/27/gm"][1, 2, 3, 4] = np.nan
+    np.savez(path, **arrays)
+    return r"entry tt/27/gm holds nan at L = 0.55, V_SB = 0.4, V_DS = 0.125, V_GS = 0.1"
+
+
+def flipped_bytes(arrays, path):
+    np.savez(path, **arrays)
+    with zipfile.ZipFile(path) as archive:
+        member = archive.getinfo("ss/125/cgd.npy")
+    with open(path, "r+b") as handle:
+        handle.seek(member.header_offset + 26)
+        skip = int.from_bytes(handle.read(2), "little") + int.from_bytes(handle.read(2), "little")
+        handle.seek(member.header_offset + 30 + skip + 1000)
+        handle.write(b"\x5a\xa5\x5a\xa5")
+    return r"entry ss/125/cgd is not readable: Bad CRC-32"
+
+
+def missing_entry(arrays, path):
+    del arrays["ff/-40/sth"]
+    np.savez(path, **arrays)
+    return r"no entry ff/-40/sth"
+
+
+def truncated(arrays, path):
+    np.savez(path, **arrays)
+    with open(path, "r+b") as handle:
+        handle.truncate(path.stat().st_size // 2)
+    return r"is not a readable table"
+
+
+@pytest.mark.parametrize("damage", [nan_in_gm, flipped_bytes, missing_entry, truncated])
+def test_damaged_table_stops_the_sizer_with_its_file_and_entry(tmp_path, monkeypatch, capsys, damage):
+    built = tables_folder()
+    folder = tmp_path / "tables"
+    folder.mkdir()
+    for name in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+        (folder / f"{name}.npz").symlink_to(built / f"{name}.npz")
+    with np.load(built / "nfet_03v3_nvt.npz") as source:
+        arrays = {k: source[k] for k in source.keys()}
+    path = folder / "nfet_03v3_nvt.npz"
+    message = damage(arrays, path)
+    monkeypatch.setenv("ODELTA_TABLES", str(folder))
+    design = tmp_path / "design.json"
+    assert main(["size", str(SPEC), "--out", str(design)]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1
+    assert err.startswith(f"odelta: {path}") and re.search(message, err), err
+    assert not design.exists()
 
 
 def test_interrupted_write_leaves_no_table(tmp_path, monkeypatch):
@@ -171,7 +268,7 @@ def test_interrupted_write_leaves_no_table(tmp_path, monkeypatch):
     with pytest.raises(KeyboardInterrupt):
         characterise.write_table(tmp_path / "nfet_03v3_nvt.npz", dev, [0.5, 0.6], ["tt"], [27], bins,
                                  [bins[0].name] * 2, {"tt": {27: ({}, {})}})
-    assert not (tmp_path / "nfet_03v3_nvt.npz").exists()
+    assert list(tmp_path.iterdir()) == []
 
 
 # SECOND SIMULATIONS
@@ -194,7 +291,7 @@ def test_conductances_match_finite_differences_of_the_drain_current(tmp_path, na
     lines += ["let idmid = abs(i[1])", "print idmid", "op",
               f"let vthop = @m.x1.{dev.inner}[vth]", f"let vdsatop = @m.x1.{dev.inner}[vdsat]",
               "print vthop vdsatop", ".endc"]
-    output = spice.run(kit_deck("conductances against finite differences", "\n".join(lines)), tmp_path)
+    output = run_in_signoff_mode("conductances against finite differences", "\n".join(lines), tmp_path)
     point = {"corner": "tt", "temp": 27, "l": 1, "vds": vds, "vsb": vsb, "vgs": vgs}
     assert table.lookup("id", **point) == pytest.approx(spice.printed(output, "idmid"), rel=0.005, abs=0)
     assert table.lookup("gm", **point) == pytest.approx(spice.printed(output, "gmfd"), rel=0.01, abs=0)
@@ -220,12 +317,53 @@ def test_thermal_noise_matches_a_common_source_stage(tmp_path, name, load):
         ".control", "set num_threads=1", "op", f"let vds = {pol} * v(d)", "print vds",
         f"noise v(d) vg lin 1 {freq} {freq}", "setplot noise1", "let out = onoise_spectrum",
         "print out", ".endc"])
-    output = spice.run(kit_deck("common-source stage into a noiseless load", body), tmp_path)
+    output = run_in_signoff_mode("common-source stage into a noiseless load", body, tmp_path)
     assert spice.printed(output, "vds") == pytest.approx(vds, abs=5e-3)
     gds = table.lookup("gds", **point)
     impedance = load / (1 + load * gds)
     density = table.lookup("sth", **point) + table.lookup("sfl", freq=freq, **point)
     assert math.sqrt(density) * impedance == pytest.approx(spice.printed(output, "out"), rel=0.02, abs=0)
+
+
+def test_both_sides_of_the_nvt_bin_edge_match_ngspice(tmp_path):
+    table = tables.load("nfet_03v3_nvt", tables_folder())
+    dev = devices.device("nfet_03v3_nvt")
+    lengths = (0.595, 0.6, 0.61)
+    lines = ["vg g 0 0.2", "vd d 0 0.5", ".control", "set num_threads=1", "op"]
+    lines[2:2] = [f"x{i} d g 0 0 {dev.subckt} w={devices.W_REF} l={l}" for i, l in enumerate(lengths)]
+    for i in range(len(lengths)):
+        lines += [f"let id{i} = @m.x{i}.{dev.inner}[id]", f"let gm{i} = @m.x{i}.{dev.inner}[gm]", f"print id{i} gm{i}"]
+    output = run_in_signoff_mode("nfet_03v3_nvt on both sides of L = 0.6 um", "\n".join(lines + [".endc"]), tmp_path,
+                                 corner="sf")
+    for i, l in enumerate(lengths):
+        point = {"corner": "sf", "temp": 27, "l": l, "vds": 0.5, "vgs": 0.2}
+        current = spice.printed(output, f"id{i}")
+        assert table.lookup("id_w", **point) == pytest.approx(current / devices.W_REF, rel=0.03, abs=0), l
+        assert table.lookup("gm_id", **point) == pytest.approx(spice.printed(output, f"gm{i}") / current,
+                                                               rel=0.03, abs=0), l
+
+
+# a point between grid points on every axis
+OFF_GRID = {"nfet_01v8_lvt": {"l": 1.2, "vgs": 0.61, "vds": 0.33, "vsb": 0.1},
+            "pfet_01v8_lvt": {"l": 1.1, "vgs": 0.66, "vds": 0.37, "vsb": 0.1},
+            "nfet_03v3_nvt": {"l": 0.65, "vgs": 0.31, "vds": 0.45, "vsb": 0.1}}
+
+
+@pytest.mark.parametrize("name", sorted(OFF_GRID))
+def test_a_point_between_grid_points_matches_ngspice(tmp_path, name):
+    table = tables.load(name, tables_folder())
+    dev = devices.device(name)
+    point = OFF_GRID[name]
+    pol, inner = dev.polarity, f"@m.x1.{dev.inner}"
+    body = "\n".join([
+        f"vg g 0 {pol * point['vgs']}", f"vd d 0 {pol * point['vds']}", f"vb b 0 {-pol * point['vsb']}",
+        f"x1 d g 0 b {dev.subckt} w={devices.W_REF} l={point['l']}", ".control", "set num_threads=1", "op",
+        f"let idop = abs({inner}[id])", f"let gmop = {inner}[gm]", f"let gdsop = {inner}[gds]",
+        "print idop gmop gdsop", ".endc"])
+    output = run_in_signoff_mode(f"{name} between grid points", body, tmp_path)
+    for q in ("id", "gm", "gds"):
+        assert table.lookup(q, corner="tt", temp=27, **point) == pytest.approx(
+            spice.printed(output, f"{q}op"), rel=0.03, abs=0), q
 
 
 # a listed miss: BSIM4 reports only the constant part of the overlap capacitance, and the
@@ -249,7 +387,7 @@ def test_gate_capacitances_match_an_ac_run(tmp_path, name, vgs):
         f"ac lin 1 {freq} {freq}", f"let cgdac = imag(vg#branch) / {omega}",
         f"let cddac = -imag(vd#branch) / {omega}", "print cgdac cddac", "alter vd ac = 0", "alter vs ac = 1",
         f"ac lin 1 {freq} {freq}", f"let cgsac = imag(vg#branch) / {omega}", "print cgsac", ".endc"])
-    output = spice.run(kit_deck("gate capacitances by ac", body), tmp_path)
+    output = run_in_signoff_mode("gate capacitances by ac", body, tmp_path)
     point = {"corner": "tt", "temp": 27, "l": 1, "vds": vds, "vsb": vsb, "vgs": vgs}
     assert table.lookup("cgg", **point) == pytest.approx(spice.printed(output, "cggac"), rel=0.02, abs=0)
     assert table.lookup("cgs", **point) == pytest.approx(spice.printed(output, "cgsac"), rel=0.02, abs=0)

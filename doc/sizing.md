@@ -45,7 +45,7 @@ The sizer prints the boosters' gain (30.5 dB to 31.8 dB over the corners in the 
 
 ## The sized design
 
-From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the characterisation run of 2026-12-24):
+From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the characterisation run of 2026-12-25, in sign-off's mode):
 
 | Group | Device | W (um) | L (um) | Fingers | I_D (uA) | gm/ID at tt, 27 C |
 |---|---|---|---|---|---|---|
@@ -57,10 +57,10 @@ From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the
 | load | `pfet_01v8_lvt` | 14.14 | 8 | 7 | 0.3 | 14 |
 | bias_n, mirror_n | `nfet_01v8_lvt` | 0.57 | 12.71 | 1 | 0.08 | 13.9 |
 | bias_p | `pfet_01v8_lvt` | 3.6 | 8 | 2 | 0.08 | 14.2 |
-| bias_cn | `nfet_01v8_lvt` | 0.42 | 20 | 1 | 0.061 | 11.7 |
+| bias_cn | `nfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.061 | 11.7 |
 | mirror_p | `pfet_01v8_lvt` | 2.74 | 8 | 2 | 0.061 | 14.2 |
-| bias_cp | `pfet_01v8_lvt` | 0.42 | 20 | 1 | 0.024 | 8.1 |
-| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 20 | 1 | 0.024 | 13.8 |
+| bias_cp | `pfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.024 | 8.1 |
+| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.024 | 13.8 |
 | replica | `nfet_01v8_lvt` | 2 | 4 | 1 | 0.036 | |
 | replica_sink | `nfet_01v8_lvt` | 0.42 | 20 | 1 | 0.036 | |
 | boost_tail, each booster | `pfet_01v8_lvt` | 1.26 | 8 | 1 | 0.027 | |
@@ -79,22 +79,22 @@ Predicted rows:
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
-| noise (fA/rtHz) | at most 50 | 56.41 | 56.35 | 49.93 | 66.81 | 66.26 | 50.00 | 49.84 | 66.81 |
+| noise (fA/rtHz) | at most 50 | 56.41 | 56.35 | 49.92 | 66.78 | 66.27 | 49.99 | 49.84 | 66.81 |
 | current (uA) | at most 2.5 | 2.44 | 2.31 | 2.24 | 2.37 | 2.32 | 2.47 | 2.23 | 2.41 |
-| loop gain (dB) | at least 70 | 85.32 | 72.13 | 76.71 | 62.74 | 66.04 | 85.13 | 76.92 | 60.33 |
-| phase margin (deg) | at least 60 | 86.84 | 86.72 | 86.39 | 86.85 | 86.69 | 86.67 | 86.47 | 86.85 |
+| loop gain (dB) | at least 70 | 85.32 | 72.13 | 76.71 | 62.75 | 66.03 | 85.13 | 76.92 | 60.33 |
+| phase margin (deg) | at least 60 | 86.84 | 86.72 | 86.39 | 86.84 | 86.69 | 86.67 | 86.47 | 86.84 |
 | nonlinearity (%) | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | trim code | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
 
 The current at tt, 1.8 V and 125 C is 2.45 uA.
 
-The longest diodes are 20 um, not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer now keeps every L 1 % inside the top edge, and `tests/test_netlist.py` checks it. The change moved the rows by 0.01 at most. The least saturation margin is -113 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 88 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
+The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -113 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 88 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
 
-Misses: noise at five corners (worst 66.81 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it at the operating point at the end of an integration with no input and reads 75.5 dB to 86.0 dB (see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 66.81 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.9 dB (fs_hot) to 85.0 dB as the least of the three (see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
 - The `nfet_01v8_lvt` sinks carry most of the noise. Their gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set it.
 - 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
-- The current has 43 nA left at ff_cold on the schematic (2.457 uA by the current bench), so a larger pair for noise needs current taken elsewhere.
+- The current has 22 nA left at ff_cold on the schematic (2.478 uA by the current bench, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
 
 ## Loop gain: what was tried
 
