@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Three reviews are on record. The first read the plan against the specification and gave eight findings, the second gave four cases, and the third read the landed tiler core and gave four more, numbered 9 to 12 as in that review. A fourth table holds what we found while drawing the blocks. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
+Four reviews are on record. The first read the plan against the specification and gave eight findings, the second gave four cases, the third read the landed tiler core and gave four more, numbered 9 to 12 as in that review, and the fourth read the sized TIA and its benches (findings 13 to 29, of which the repairs are tabled here). A further table holds what we found while drawing the blocks. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
 
 First review
 ------------
@@ -103,6 +103,56 @@ Third review
      - The pending list that CI prints.
      - Fixed. The row is removed. A real miss will get a row of its own with its figure.
 
+Review of the sized TIA and its benches
+---------------------------------------
+
+The review ran a clean clone of 37ba98c and read the benches against the plan, ran them at chosen states, checked three device points against ngspice, tried the command line with bad inputs and read every test file. Findings 13, 14, 21 and 23 to 27 change the plan and are on ``signoff/pending`` for the issues that follow; the rows below are the repairs made in this tree. Figures are from ``signoff run signoff/tia.toml`` of 2026-12-25 on this tree, on the schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Case
+     - Test or run that shows it
+     - State
+   * - 15
+     - The loop probe read only the state of a period with no input. From the end of a full-scale period the same probe read 59.3 dB at fs_hot and 69.2 dB at ss_hot, with an NMOS cascode out of saturation, against 75.5 and 83.3 dB reported.
+     - ``benches/loop.py`` at all eight corners, printing the ``zero``, ``pos`` and ``neg`` runs, each with its operating-point check against its own transient state. ``tests/test_loop_bench.py``: each run judged at 10 mV and at zero saturation margin, a full-scale period that ends short of 400 mV, and the least of three in every order.
+     - Fixed in the bench; the row misses at fs_hot. In the sign-off run of 2026-12-25 on this tree the least of three runs is 63.89 dB at fs_hot (``neg``; 76.59 dB at zero input), with ``xmcascode_nb_f0`` 6.1 mV inside saturation, and 72.75 dB at ss_hot; the other corners meet it, worst 70.61 dB at ff_hot. With the gain deck's previous CMFB start (finding 18), which left the output common mode 18 mV low at fs_hot, the same bench read 60.35 dB at fs_hot and 69.99 dB at ss_hot with ``xmcascode_na_f0`` 9.97 mV and 14.71 mV out of saturation, and exited 1 at both (signoff sim of 2026-12-25); the previous deck on this tree's netlists reads the same at fs_hot. Phase margin is least in the ``zero`` run at every corner, worst 78.4 degrees at fs_hot. The row stands on ``signoff/pending`` with these figures.
+   * - 16
+     - The noise bench scaled the amplifier's density by the whole input node over C_F (1.049 at tt), while its source sits between the node and the pair's gates, so the transfer is (C_F + C_P)/C_F (1.012). The amplifier term read 3.7 % to 6.8 % high.
+     - ``tests/test_noise_bench.py``: the static integrator's own ``.noise`` output spectrum, fitted and folded, against the bench's referral at tt, within 1 %.
+     - Fixed. ``benches/noise.py`` measures the probe source's transfer to the output and refers through it. The static case agrees within 0.07 % at tt. In the sign-off run of 2026-12-25 the row reads 51.1 fA/rtHz at ff_cold to 108.4 at fs_hot (tt 58.2) and still misses at every corner. The fs_hot static case was not run.
+   * - 17
+     - The linearity deck set its input currents from 138.02 dB, so its end points spanned 775.6 mV at sf_cold and would span 711 mV on a 137 dB die.
+     - ``benches/linearity.sp`` scales the currents from the gain it measures at the chosen code and prints ``span_mv``. ``tests/test_benches.py``: 800.1 mV passes, 799.9 mV fails, a missing input fails.
+     - Fixed. The span reads 801.8 mV to 802.2 mV at the eight corners, and the nonlinearity 0.050 % to 0.082 % (worst fs_hot).
+   * - 18
+     - The CMFB start was accepted without a check; at ff_cold its three samples gave a ratio of 1.60, and a 60-period run settled 1.1 mV away on the other side.
+     - Each of the gain, linearity, current and reset decks prints ``cmfb_rho``, ``cmfb_step_uv`` and ``cmfb_drift_mv`` and fails outside its limits (``doc/benches.md``, Common-mode feedback state). ``tests/test_benches.py``: each limit with a case just inside and just past it, and a stand-in whose control node relaxes by 0.94 and 0.96 a period.
+     - Fixed. The ratio of 1.60 came from the first period after the start; the estimate now uses periods 2, 5 and 8, and reads 0.850 to 0.885. The drift limits are 10 mV (gain), 1.4 mV (linearity), 5 mV (current) and 3 mV (reset), each with its reason in the benches note.
+   * - 19
+     - The current row left out ``vcmo`` and ``vcmi``; ``vcmo`` delivers tens of nA at each reset.
+     - ``benches/current.sp`` prints ``ivcmo_ua`` and ``ivcmi_ua`` and adds both to ``idd_ua``. ``tests/test_benches.py``: the sum of the parts, and ``ivcmo_ua`` at tt against a hand calculation of the charge that C_L, C_F in series with the input node, and C_C take at each reset, within 10 %.
+     - Fixed. ``vcmo`` reads 21.6 nA to 47.0 nA (30.9 nA at tt against 31.8 nA from a hand calculation). The row reads 2.209 uA to 2.478 uA and holds at every corner, with 22 nA to spare at ff_cold and 28 nA at tt. The review's 12 nA at tt came from the old start, which inflated ``vcmo``.
+   * - 20
+     - The tables were built without ``ngbehavior=hsa``, which sign-off uses; at L = 0.6 um ``nfet_03v3_nvt`` held the other bin, and between 0.6 and 0.74 um the tables blended across a 90 mV threshold step.
+     - ``tests/test_tables.py``: both sides of the ``nfet_03v3_nvt`` bin edge at 0.6 um and 0.61 um against ngspice in sign-off's mode within 3 %; a point between grid points of each device against ngspice; a length between two model bins refused. ``tests/test_characterise.py``: a run outside that mode, or a bin other than the mode's rule, fails.
+     - Fixed. The sweeps run in sign-off's mode, both sides of every bin edge are sampled, and a lookup never blends across an edge. The lookup reads 33.13 against 33.04 uA from ngspice at 0.61 um. The sizer picks the same design; three bias lengths move from 20 um to 19.99 um.
+   * - 22
+     - Unknown specification keys were accepted; a damaged table, ``--freq 0``, ``--cin inf`` and a missing design ended in a traceback, nan or half a result; the limits path was read from the working folder.
+     - ``tests/test_cli.py``, ``tests/test_sizing.py``, ``tests/test_tables.py`` and ``tests/test_characterise.py``: a case of each, which must fail with its message and leave nothing written, and an interrupted ``odelta characterise`` that must leave no scratch folder.
+     - Fixed. The limits path is now resolved from the specification's folder.
+   * - 28
+     - A random draw of eight faults (seed 20261225) into the committed netlists failed no row at tt or fs_hot. Four were in ``cells/ota.spice``, which no bench reads.
+     - The pending list that CI prints.
+     - Listed. Each survivor has its own ``odelta:miss:draw_*`` row with its figure. The netlists were not changed for this finding; the next draw plants into the cell descriptions.
+   * - 29
+     - Seven tests could not fail or held too little: two checked only what their fixture required, one held the node to 10 %, one the gain to 10 % against a 7.8 % lag, one the loop gain to 2 dB against a 0.95 dB feedback factor, the interpolation test read only at midpoints, and the centroid test used a pattern with no offset.
+     - The tests themselves: the noise parts against the noise equations and the judging at 10.1 mV and 3.1 errors; the loop runs judged at 10.1 mV and -0.1 mV of margin; the node less C_F against the sizer's C_IN + C_P within 20 %; the lag that the gain implies within 25 % of the sizer's; the loop gain within 0.8 dB; a quarter-step read against the geometric blend; an AB/AB/BA pattern just inside and just past the grid step.
+     - Fixed, with one miss. The node less C_F reads 22.49 fF at tt against the sizer's 52.88 fF, so the test stands as an expected failure and ``odelta:miss:node_against_the_sizer`` lists it. The pair's gates agree (13.94 against 13.96 fF); the rest is the extracted bank's input load and wiring that the sizer counts and the schematic does not carry. The review's mutations, applied to a copy of this tree (2026-12-25): the weights swapped in ``_bracket`` fail seven table tests, the quarter-step test among them; a centroid tolerance of 0.9 um fails both cases just past the grid step; C_IN dropped from the capacitive noise equation fails five noise-equation tests.
+
 Found while drawing
 -------------------
 
@@ -122,4 +172,3 @@ Found while drawing
      - The return switches of the two sides sit on opposite sides of the array, and both outputs leave across a dummy row in met2, so no met1 or met2 path inside the guard ring joins the two ``vcmi`` pieces. Two pieces of one port fail lvs as an open port.
      - Sign-off's lvs item on ``cf_bank``.
      - Fixed. A met5 wire over the bottom dummy row joins both ``vcmi`` buses and carries the port's label.
-

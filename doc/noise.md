@@ -100,31 +100,31 @@ The amplifier's density is referred to the probe source, which sits between the 
 
 The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, the noise gain, C_F, the node and the trim code, and then runs the transient cross-check below. It fails beyond 10 mV between its operating point and the transient state, and beyond three standard errors between the transient and the `.noise` figure. A figure that is not a finite number fails both checks. A test holds the rest of its referral equal to `odelta.noise.capacitive` to 1e-9, given the equations' noise gain.
 
-Results on the schematic of the boosted design, from `signoff sim signoff/tia.toml noise --corner X --schematic` of 2026-12-25 at each corner. The columns for the node/C_F referral come from the earlier form of the script, run the same day at every corner; it was run again at tt and fs_hot on this tree and gave the same figures. The unboosted design was run the same day through that earlier form, on its netlist of 2026-12-25 before boosting, and was not run again:
+Results on the schematic of the boosted design. The first seven columns are from `signoff run signoff/tia.toml` of 2026-12-25 on this tree. The gain deck's CMFB start changed before this run, and the noise bench takes its state from that deck. At fs_hot the output common mode now sits 18 mV higher at the end of a period, and the hot corners moved with it (fs_hot from 126.2 fA/rtHz with the previous start to 108.4), the cold corners and tt by at most 0.5 %. The previous gain deck run on this tree's netlists reads 126.17 fA/rtHz at fs_hot (signoff sim of 2026-12-25), so the move is the start's and not the netlists'. The columns for the node/C_F referral come from the earlier form of the script, run the same day at every corner with the previous start, so their hot corners belong to the previous state. The unboosted design was run the same day through that earlier form, on its netlist of 2026-12-25 before boosting, and was not run again:
 
 | Corner | Total (fA/rtHz) | Amplifier | Reset | Noise gain | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Total, node/C_F | Amplifier, node/C_F | Unboosted total, node/C_F | Sizer, boosters left out |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 58.2 | 46.7 | 34.8 | 1.0120 | 126.6 | 76.5 | 59.6 | 48.4 | 55.2 | 56.41 |
-| tt_low | 59.9 | 48.7 | 34.8 | 1.0136 | 137.0 | 77.0 | 61.4 | 50.5 | 55.1 | 56.35 |
-| ss_cold | 51.8 | 41.6 | 30.9 | 1.0089 | 110.6 | 75.2 | 52.9 | 42.9 | 48.6 | 49.93 |
-| ff_hot | 83.0 | 72.3 | 40.8 | 1.0149 | 212.4 | 79.5 | 85.6 | 75.3 | 66.1 | 66.81 |
-| ss_hot | 70.9 | 58.1 | 40.6 | 1.0155 | 166.6 | 80.8 | 72.8 | 60.4 | 66.7 | 66.26 |
-| ff_cold | 51.1 | 40.8 | 30.7 | 1.0086 | 105.0 | 70.9 | 52.2 | 42.2 | 48.3 | 50.00 |
-| sf_cold | 53.6 | 43.8 | 30.9 | 1.0084 | 116.4 | 76.2 | 54.8 | 45.2 | 48.5 | 49.84 |
-| fs_hot | 126.2 | 119.4 | 40.9 | 1.0157 | 375.2 | 87.8 | 131.0 | 124.4 | 66.9 | 66.81 |
+| tt | 58.2 | 46.6 | 34.8 | 1.0120 | 126.6 | 76.6 | 59.6 | 48.4 | 55.2 | 56.41 |
+| tt_low | 59.9 | 48.7 | 34.9 | 1.0136 | 136.9 | 77.1 | 61.4 | 50.5 | 55.1 | 56.35 |
+| ss_cold | 51.9 | 41.6 | 30.9 | 1.0089 | 110.7 | 75.3 | 52.9 | 42.9 | 48.6 | 49.92 |
+| ff_hot | 82.5 | 71.8 | 40.7 | 1.0149 | 210.6 | 79.3 | 85.6 | 75.3 | 66.1 | 66.78 |
+| ss_hot | 70.6 | 57.7 | 40.7 | 1.0153 | 165.1 | 81.1 | 72.8 | 60.4 | 66.7 | 66.27 |
+| ff_cold | 51.1 | 40.8 | 30.7 | 1.0086 | 105.0 | 70.9 | 52.2 | 42.2 | 48.3 | 49.99 |
+| sf_cold | 53.7 | 43.8 | 30.9 | 1.0083 | 116.6 | 76.3 | 54.8 | 45.2 | 48.5 | 49.84 |
+| fs_hot | 108.4 | 100.4 | 40.9 | 1.0156 | 310.9 | 83.5 | 131.0 | 124.4 | 66.9 | 66.81 |
 
-The row misses at every corner. The unboosted design agreed with the sizer within 4 % under the old referral, but the boosters add most of the noise at the hot corners. At fs_hot the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) is:
+The row misses at every corner. The unboosted design agreed with the sizer within 4 % under the old referral, but the boosters add most of the noise at the hot corners. At fs_hot, with the previous start, the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) was:
 - 69 % of the amplifier's noise power from the boosters, most of it from their wide nfet mirrors in weak inversion;
 - 14 % from the sinks;
 - 10 % from the input pair.
 
 The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. The sizer does not model the boosters' noise; that is on the sizing row of `signoff/pending`.
 
-The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 at 27 C and 40.6 to 40.9 at 125 C, close to the floor of the plan's noise budget.
+The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 to 34.9 at 27 C and 40.7 to 40.9 at 125 C, close to the floor of the plan's noise budget.
 
 ### Input node against the sizer
 
-The input node reads 477 fF to 490 fF against C_F of 454 fF to 470 fF, so C_IN + C_P is 20 fF to 27 fF on the schematic. The sizer counts 52.9 fF at tt. We split the bench's node with a zero-volt source in front of the pair's gates and another in front of the C_F bank, on the node run of the tt and fs_hot folders above:
+The input node reads 477 fF to 490 fF against C_F of 454 fF to 470 fF, so C_IN + C_P is 20 fF to 27 fF on the schematic. The sizer counts 52.9 fF at tt. We split the bench's node with a zero-volt source in front of the pair's gates and another in front of the C_F bank, on the node runs of the noise bench at tt and fs_hot with the previous CMFB start (2026-12-25; the node less C_F at tt reads 22.57 fF in this tree's sign-off run against 22.49 fF there):
 
 | Part (fF) | tt, code 12 | fs_hot, code 29 | Sizer at tt |
 |---|---|---|---|
@@ -157,14 +157,14 @@ Three details of ngspice-45 shaped the sources:
 |---|---|---|---|---|
 | tt | 58.2 | 61.0 | 7.2 | +0.4 |
 | tt_low | 59.9 | 55.2 | 4.3 | -1.1 |
-| ss_cold | 51.8 | 49.0 | 3.8 | -0.7 |
-| ff_hot | 83.0 | 76.4 | 6.0 | -1.1 |
-| ss_hot | 70.9 | 68.3 | 5.3 | -0.5 |
+| ss_cold | 51.9 | 49.0 | 3.8 | -0.7 |
+| ff_hot | 82.5 | 75.9 | 5.9 | -1.1 |
+| ss_hot | 70.6 | 67.9 | 5.3 | -0.5 |
 | ff_cold | 51.1 | 50.3 | 3.9 | -0.2 |
-| sf_cold | 53.6 | 50.9 | 4.0 | -0.7 |
-| fs_hot | 126.2 | 114.2 | 8.9 | -1.3 |
+| sf_cold | 53.7 | 51.0 | 4.0 | -0.7 |
+| fs_hot | 108.4 | 96.7 | 7.6 | -1.6 |
 
-These are from the runs of the results table above (`signoff sim signoff/tia.toml noise --corner X --schematic`, 2026-12-25). The transient does not depend on the referral, and two runs at tt gave the same figures to the last digit. Every corner agrees within three errors. The transient reads lower at seven corners of eight, by 4.5 % on average (8 % under the node/C_F referral), so a bias of that size in the folding or the sources is not ruled out. A transient of 520 us took about 90 s on one core.
+These are from the run of the results table above (`signoff run signoff/tia.toml`, 2026-12-25). The transient does not depend on the referral, and two runs at tt gave the same figures to the last digit. Every corner agrees within three errors. The transient reads lower at seven corners of eight, by 4.7 % on average over the eight, so a bias of that size in the folding or the sources is not ruled out. A transient of 520 us took about 90 s on one core.
 
 ## Checks of the bench
 
@@ -195,7 +195,7 @@ The periodogram fit's standard error is taken from the Fisher information at the
 
 ## Half-width pair
 
-`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run on a copy, outside sign-off, with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25), under the node/C_F referral, and was not run again since:
+`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run on a copy, outside sign-off, with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25), under the node/C_F referral and with the previous CMFB start, and was not run again since:
 
 | Corner | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
