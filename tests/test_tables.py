@@ -187,20 +187,21 @@ def test_garbled_table_fails(tmp_path):
         tables.load("nfet_01v8_lvt", tmp_path)
 
 
-def test_table_without_a_corner_fails(tmp_path):
+def write_without(folder, key):
+    """A synthetic table written without one of its entries."""
     table = synthetic(["tt"], {"tt": 1.0})
-    arrays = {k: table._source[k] for k in table._source if k != "tt/27/gds"}
-    with open(tmp_path / "nfet_01v8_lvt.npz", "wb") as handle:
-        np.savez(handle, **arrays)
+    with open(folder / "nfet_01v8_lvt.npz", "wb") as handle:
+        np.savez(handle, **{k: table._source[k] for k in table._source if k != key})
+
+
+def test_table_without_a_corner_fails(tmp_path):
+    write_without(tmp_path, "tt/27/gds")
     with pytest.raises(TableError, match="no entry tt/27/gds"):
         tables.load("nfet_01v8_lvt", tmp_path)
 
 
 def test_table_of_another_mode_fails(tmp_path):
-    table = synthetic(["tt"], {"tt": 1.0})
-    arrays = {k: table._source[k] for k in table._source if k != "mode"}
-    with open(tmp_path / "nfet_01v8_lvt.npz", "wb") as handle:
-        np.savez(handle, **arrays)
+    write_without(tmp_path, "mode")
     with pytest.raises(TableError, match=f"{tmp_path}/nfet_01v8_lvt.npz was not built with ngbehavior=hsa"):
         tables.load("nfet_01v8_lvt", tmp_path)
 

@@ -36,7 +36,7 @@ Every deck therefore estimates the steady state first and releases each later ru
 
 The first period after the release moves the node by a different amount from the rest, so it is left out. The previous estimate read the starts of periods 0, 1 and 2. It gave 1.60 at ff_cold, and -2.17 to 1.94 over 20 mismatch samples there (signoff sim of 2026-12-25 on the previous decks), and at tt it released the node 4.4 mV from its steady state. Runs of 30 and 40 periods from `v(ibias)` show why (ngspice runs of the gain deck's netlist at the chosen codes, 2026-12-25). At tt the first two steps were -2.09 mV and -0.80 mV, and from period 2 on each step was 0.84 to 0.88 of the one before, until the steps fell below 20 uV. At ff_cold the first two steps were -0.09 mV and -0.14 mV, which gave the ratio of 1.60, and from period 2 on the ratio was again 0.77 to 0.88, so the node settled 1.0 mV below its start. ff_hot and fs_hot behave in the same way. The loop settles by about 0.86 a period at every corner, not between -0.89 and 0.73 as this note read before.
 
-With the present estimate, `cmfb_rho` reads 0.850 to 0.885 in the four decks at the eight corners (signoff sim of 2026-12-25), and 0.856 to 0.861 over the 20 gain samples at tt (ngspice runs of sign-off's tt deck with mismatch on, seeds 1 to 20, 2026-12-25).
+With the present estimate, `cmfb_rho` reads 0.850 to 0.885 in the four decks at the eight corners (sign-off run of the results below), and 0.856 to 0.861 over the 20 gain samples at tt (ngspice runs of sign-off's tt deck with mismatch on, seeds 1 to 20, 2026-12-25).
 
 Each deck checks the start after every estimate and the node after the measurement. A failed check reads a vector that does not exist, which is an ngspice error, so sign-off voids the run. Each check reads its inputs first, because ngspice skips an `if` on a missing vector without an error.
 
@@ -46,13 +46,13 @@ Each deck checks the start after every estimate and the node after the measureme
 | step | `cmfb_step_uv`, the move from period 2 to period 5, is below 10 uV, twice the scatter of one reading, so the ratio is undecided |
 | drift | `cmfb_drift_mv`, the move from the release to the start of the period after the last measured one, exceeds the deck's limit |
 
-Each drift limit holds the error that the drift causes in the deck's own figure to a fiftieth of its row or goal. The errors were measured by releasing the node 5 mV and 15 mV above and below its steady state (ngspice runs of the decks of 2026-12-25). The nonlinearity suffers more from a start above the steady state than from one below.
+Each drift limit holds the error that the drift causes in the deck's own figure to a fiftieth of its row or goal. The errors were measured by releasing the node 5 mV and 15 mV above and below its steady state (ngspice runs of the decks of 2026-12-25). The nonlinearity suffers more from a start above the steady state than from one below. The drifts in the last column are from the sign-off run of the results below.
 
 | Deck | Error measured | Limit | Drift over the eight corners |
 |---|---|---|---|
 | gain | 0.021 dB for 9.0 mV at fs_hot | 10 mV, the largest drift that the runs covered | -1.02 mV to -0.08 mV |
 | linearity | 0.031 % for 4.3 mV at fs_hot | 1.4 mV | -1.01 mV to -0.25 mV |
-| current | 58 nA for 6.0 mV at tt | 5 mV | -1.34 mV to 0.43 mV |
+| current | 58 nA for 6.0 mV at tt | 5 mV | -1.36 mV to 0.43 mV |
 | reset | 0.0058 % for 9.8 mV at ss_cold | 3 mV | -2.27 mV to -0.51 mV |
 
 The drift is largest at ss_cold in every deck. Before this estimate the gain deck's node moved by 0.3 mV to 4.6 mV in the measured periods, which this note put down to the signal. Most of it was the start.

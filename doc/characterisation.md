@@ -27,7 +27,7 @@ Both sides of every edge are sampled because the models may step there. The `nfe
 | gm/ID (1/V), table | 4.17 | 5.67 |
 | vth (V), table | -0.123 | -0.028 |
 
-The figures are from the characterisation run of 2026-12-25 (`odelta characterise --jobs 3`). Tables built without this mode held the lower bin at L = 0.6 um (26.36 uA/um and 4.25 1/V there), and at L = 0.61 um they read 50.1 uA against 33.0 uA from ngspice, because the lookup blended across the step (Design review of the first plan, finding 20).
+The figures are from the characterisation run of 2026-12-25 (`odelta characterise --jobs 3`). Tables built without this mode held the lower bin at L = 0.6 um (26.36 uA/um and 4.25 1/V there), and at L = 0.61 um they read 50.1 uA against 33.0 uA from ngspice, because the lookup blended across the step (design review table, review of the sized TIA, finding 20).
 
 | Axis | Points |
 |---|---|

@@ -90,11 +90,11 @@ The current at tt, 1.8 V and 125 C is 2.45 uA.
 
 The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -113 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 88 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
 
-Misses: noise at five corners (worst 66.81 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.9 dB (fs_hot) to 85.0 dB as the least of the three (see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 66.81 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.9 dB (fs_hot) to 85.0 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
 - The `nfet_01v8_lvt` sinks carry most of the noise. Their gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set it.
 - 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
-- The current has 22 nA left at ff_cold on the schematic (2.478 uA by the current bench, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
+- The current has 22 nA left at ff_cold on the schematic (2.478 uA by the current bench in the sign-off run of 2026-12-25, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
 
 ## Loop gain: what was tried
 
