@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Four reviews are on record. The first read the plan against the specification and gave eight findings, the second gave four cases, the third read the landed tiler core and gave four more, numbered 9 to 12 as in that review, and the fourth read the sized TIA and its benches (findings 13 to 29, of which the repairs are tabled here). A further table holds what we found while drawing the blocks. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
+Four reviews are on record. The first read the plan against the specification and gave eight findings, the second gave four cases, the third read the landed tiler core and gave four more, numbered 9 to 12 as in that review, and the fourth read the sized TIA and its benches (findings 13 to 29, of which the repairs and the findings of the amplifier study are tabled here). A further table holds what we found while drawing the blocks. Each row below names the test or run that shows the case and where it stands in this tree. "Not built" means the part or bench that would show it does not exist yet; such rows are also on ``signoff/pending``.
 
 First review
 ------------
@@ -152,6 +152,48 @@ The review ran a clean clone of 37ba98c and read the benches against the plan, r
      - Seven tests could not fail or held too little: two checked only what their fixture required, one held the node to 10 %, one the gain to 10 % against a 7.8 % lag, one the loop gain to 2 dB against a 0.95 dB feedback factor, the interpolation test read only at midpoints, and the centroid test used a pattern with no offset.
      - The tests themselves: the noise parts against the noise equations and the judging at 10.1 mV and 3.1 errors; the loop runs judged at 10.1 mV and -0.1 mV of margin; the node less C_F against the sizer's C_IN + C_P within 20 %; the lag that the gain implies within 25 % of the sizer's; the loop gain within 0.8 dB; a quarter-step read against the geometric blend; an AB/AB/BA pattern just inside and just past the grid step.
      - Fixed, with one miss. The node less C_F reads 22.49 fF at tt against the sizer's 52.88 fF, so the test stands as an expected failure and ``odelta:miss:node_against_the_sizer`` lists it. The pair's gates agree (13.94 against 13.96 fF); the rest is the extracted bank's input load and wiring that the sizer counts and the schematic does not carry. The review's mutations, applied to a copy of this tree (2026-12-25): the weights swapped in ``_bracket`` fail seven table tests, the quarter-step test among them; a centroid tolerance of 0.9 um fails both cases just past the grid step; C_IN dropped from the capacitive noise equation fails five noise-equation tests.
+
+Review of the changed plan and the amplifier study
+--------------------------------------------------
+
+Findings 13 and 14 came from the review's lever study, and 23 to 27 from a reading of the plan as changed for them. Each is shown by the amplifier study (``doc/sizing.md``, Amplifier study): three amplifiers through the gain, linearity, current, loop and noise benches at all eight corners, each also with 1 pF more per output (``signoff sim`` runs of 2026-12-25 on the benches of 39aa97d). No candidate meets the noise row and the loop-gain row together, so none is adopted and every row below is open on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 34 40
+
+   * - No.
+     - Case
+     - Test or run that shows it
+     - State
+   * - 13
+     - The gain boosters set a noise floor above the row.
+     - The study's runs of the landed, boosted design, and the per-device ``.noise`` at 10 kHz of the noise bench's integration-phase deck at fs_hot.
+     - Shown, open. The boosters carry 72 % of the output noise power at 10 kHz at fs_hot and 79 % at 300 kHz, and the row reads 108.4 fA/rtHz there. Without them it reads 65.2 (plain) and 63.2 (quiet), still above the row, with the loop gain at fs_hot down to 50.5 and 34.4 dB. The per-device split of an adopted design is not run, since none is adopted.
+   * - 14
+     - Output load trades noise for lag, and the trim runs out at the cap-high cold corners.
+     - Each candidate again with 1 pF of ``cap_mim_m3_1`` more per output; the gain bench at ss_cold, ff_cold and sf_cold prints the code.
+     - Shown, open. 1 pF more takes the plain design from 65.2 to 58.8 fA/rtHz at fs_hot and its gain at code 0 from 137.70 to 137.00 dB at sf_cold (137.04 at ss_cold, 137.15 at ff_cold); the boosted design falls to 137.14 dB at ss_cold and sf_cold. The linearity deck's span falls below 800 mV at the cold corners with the extra load in every candidate.
+   * - 23
+     - The gain budget gave a bank that cannot reach the row at the cap-high cold corners.
+     - The gain bench at ss_cold, ff_cold and sf_cold, code and gain printed, for each candidate; on the adopted amplifier with its lag, not run.
+     - Open. At code 0 the candidates read 137.70 dB to 137.83 dB at the cap-high cold corners with the bench's 1 pF, and 137.00 dB to 137.28 dB with 1 pF more. The bank is unchanged, and its fixed part is not chosen again until an amplifier is adopted.
+   * - 24
+     - A second stage carries the last period across the reset through its Miller capacitor.
+     - The outputs 100 ns after the reset's release after a period at each full scale; not run.
+     - Open. The two-stage candidate is not built; ``doc/sizing.md`` gives its levels and current by hand.
+   * - 25
+     - A second stage's first-stage common mode is free.
+     - The common-mode loop's probe and the operating point under mismatch; not run.
+     - Open. The loop and noise benches' DC paths hold only the output common mode, so a first-stage loop needs its own path in them first.
+   * - 26
+     - A second stage misses phase margin or current.
+     - The study's row for that candidate; not run.
+     - Open. By hand from the tables at 125 C the current fits (2.35 uA with 2 x 0.4 uA in the second stage), but the first-stage output must sit at the nfet stage's gate, 0.345 V at ff_hot, which leaves the folded first stage's sinks near weak inversion and noisy.
+   * - 27
+     - Part of the noise does not fall with bandwidth.
+     - Each candidate at two loads; the amplifier's noise power fitted as a + b f_cl through them at the worst corner. The sizer's three parts against the bench at tt: not built.
+     - Shown, open. At fs_hot the fixed part is 18.7 (boosted), 17.2 (plain) and 13.6 (quiet) fA/rtHz and the aliased part 98.7, 47.3 and 40.1, beside a reset part of 40.9 to 46.9.
 
 Found while drawing
 -------------------

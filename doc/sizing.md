@@ -116,6 +116,39 @@ The loop probe (`benches/loop.py`) on the unboosted design read 59.9 dB (fs_hot)
 
 The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA of tail and as much again in its mirrors on each side, and the replica 36 nA. To pay for it, the `vbn2` diode now carries 61 nA instead of 143 nA, since it only drives the replica's gate.
 
+## Amplifier study
+
+The plan asks for the amplifier to be chosen by a measured study at all eight corners. Three amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice`, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d.
+
+| Candidate | What it is |
+|---|---|
+| boosted | the landed design, from `odelta size` |
+| plain | the unboosted folded cascode that the sizer drew before the boosters (6fe96fb), its bias diodes at 19.99 um |
+| quiet | plain resized for noise by hand: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
+
+Worst corner of each row; a star marks a figure from a run that failed a check of its bench, and the noise parts are at the noise's worst corner. The fixed and aliased parts come from a fit of the amplifier's noise power, a + b f_cl, through the two loads at that corner.
+
+| Candidate | Noise (fA/rtHz) | Reset, fixed, aliased | Loop gain, least of three states (dB) | Phase margin (deg) | Gain (dB) | Nonlinearity (%) | Current with references (uA) | Saturation margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| boosted | 108.4 (fs_hot) | 40.9, 18.7, 98.7 | 63.9 (fs_hot) | 78.4 (fs_hot) | 137.76 (sf_cold) to 138.01 (tt_low) | 0.082 (fs_hot) | 2.478 (ff_cold) | 6.1 (fs_hot) |
+| boosted, 1 pF more | 93.1 (fs_hot) | 42.7 | 64.3 (fs_hot) | 80.8 (fs_hot) | 137.14 (sf_cold) to 138.04 (tt) | 42.6* (ss_cold) | 2.497 (tt) | 8.8 (fs_hot) |
+| plain | 65.2 (fs_hot) | 41.4, 17.2, 47.3 | 50.5 (fs_hot) | 85.7 (ff_cold) | 137.70 (sf_cold) to 138.02 (tt_low) | 0.185 (fs_hot) | 2.387 (ff_cold) | 15.6 (ss_hot) |
+| plain, 1 pF more | 58.8 (fs_hot) | 44.2 | 51.6* (fs_hot) | 87.7* (ff_hot) | 137.00 (sf_cold) to 138.06 (tt_low) | 5.77* (ss_cold) | 2.417 (tt) | 19.5* (ss_hot) |
+| quiet | 63.2 (fs_hot) | 46.9, 13.6, 40.1 | 34.4* (fs_hot) | 83.3* (ff_cold) | 136.78 (fs_hot) to 138.02 (tt_low) | 11.9* (ss_cold) | 2.432 (fs_hot) | -56.4* (ss_hot) |
+| quiet, 1 pF more | 63.6 (fs_hot) | 54.6 | 42.9* (fs_hot) | 86.4* (ff_cold) | 135.75 (sf_cold) to 137.83 (ss_hot) | 23.3* (ff_cold) | 2.497 (fs_hot) | -6.4* (ss_hot) |
+
+No candidate meets the noise row at fs_hot or the loop-gain row over the swing, so none is adopted yet, and `cells/` still holds the boosted design. What the runs show:
+
+- The boosted amplifier's noise is mostly aliased (98.7 of 108.4 fA/rtHz at fs_hot). Per device, the `.noise` of the noise bench's integration-phase deck at fs_hot, with a summary per device, puts 72 % of the output noise power at 10 kHz in the boosters, 54 % in their four nfet diode and mirror groups alone, then 17 % in the sinks, 9 % in the pair and 2 % in the loads. At 300 kHz the boosters' share is 79 %, so their noise is white and aliases in full. We read it as reaching the output through the folding node's conductance, which the booster's input noise drives; this was not checked by a separate run.
+- Without boosters the aliased part halves (47.3 fA/rtHz) and the sinks carry 59 % of the noise power at fs_hot, the pair 32 % and the loads 9 %. The loop gain at fs_hot falls to 61.4 dB at zero input and 50.5 dB at the end of a full-scale period.
+- Giving the sinks a lower gm/ID takes the NMOS side's headroom. In the quiet candidate the outputs no longer reach full scale (the loop bench's negative full-scale period ends at -349 mV at fs_hot), a cascode leaves saturation by 56 mV at ss_hot, and the loop gain at the swing end falls to 34.4 dB. Its noise gains little (63.2 fA/rtHz) because the gain at fs_hot falls to 136.78 dB, which raises the referred reset part to 46.9 fA/rtHz.
+- 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there.
+- The kit's `nfet_01v8_lvt` is the noisy device: at fs and 125 C the tables give its drain noise as gamma = S_id/(4kT g_m) of 1.4 to 2.8 for gm/ID of 5 to 18, against 0.7 to 1.5 for `pfet_01v8_lvt` at gm/ID of 5 to 12 (L of 1 to 8 um, V_DS of 0.15 and 0.25 V). Any nfet that carries the pair's current therefore adds more noise than the pair unless its gm is well below the pair's, which at 1.2 V the swing does not leave room for.
+
+### Second stage, by hand
+
+The two-stage candidate (a folded cascode, a class-A stage per side and Miller compensation) is not run. Its first-stage output must sit at the second stage's gate level. From the tables, with 0.4 uA in a 4/1 um device, an nfet stage needs its gate at 0.345 V (ff_hot) to 0.520 V (ss_cold), and a pfet stage at 0.484 V (sf_cold) to 1.090 V (fs_hot) at 1.2 V, so only the nfet stage fits one design. Under 0.345 V at ff_hot, a sink of 0.65 uA in 2/8 um has 0.18 V of overdrive, and with 4 U_T it alone needs 0.32 V, so the first stage's sinks and NMOS cascodes would run near weak inversion (gm/ID 10 to 14), where they are noisier than the pair. A first stage without the fold (the pair into nfet loads) has the headroom, but about 25 dB of gain, and with about 30 dB from the second stage the loop gain is near 55 dB. The current fits: 1.1 uA of tail, 2 x 0.1 uA of branches, 2 x 0.4 uA of second stage (g_m2 of at least 8 uS for 60 degrees into 1.2 pF with a 2 pF compensation capacitor at fs_hot), 0.2 uA of bias and about 0.05 uA of references, 2.35 uA in all. Running it needs a first-stage common-mode loop (finding 25) that the loop and noise benches' DC paths can hold, and the reset of the first-stage outputs (finding 24); neither is built, so the candidate stands on `signoff/pending`.
+
 ## Check against ngspice
 
 `tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. On the boosted design it reads 87.5 dB of A_0 against the sizer's 87.3 dB at the centre of the swing (run of 2026-12-25); the unboosted design read 70.0 dB against 68.5 dB. It reads 1.48 MHz of unity-gain frequency against 1.63 MHz and 13.9 fF of input capacitance against 14.0 fF. The tail, load and sink currents agree within 3 % (tolerances 20 % and 10 %; runs of 2026-12-24 and 2026-12-25).
