@@ -156,7 +156,7 @@ The review ran a clean clone of 37ba98c and read the benches against the plan, r
 Review of the changed plan and the amplifier study
 --------------------------------------------------
 
-Findings 13 and 14 came from the review's lever study, and 23 to 27 from a reading of the plan as changed for them. Each is shown by the amplifier study (``doc/sizing.md``, Amplifier study): three amplifiers through the gain, linearity, current, loop and noise benches at all eight corners, each also with 1 pF more per output (``signoff sim`` runs of 2026-12-25 on the benches of 39aa97d). No candidate meets the noise row and the loop-gain row together, so none is adopted and every row below is open on ``signoff/pending``.
+Findings 13 and 14 came from the review's lever study, and 23 to 27 from a reading of the plan as changed for them. Each is shown by the amplifier study (``doc/sizing.md``, Amplifier study): four amplifiers through the gain, linearity, current, loop and noise benches at all eight corners, each also with 1 pF more per output (``signoff sim`` runs of 2026-12-25 on the benches of 39aa97d). No candidate meets the noise row and the loop-gain row together. The boosted design has the least worst-corner miss and stays adopted, and by hand no folded cascode with this pair and ``vcmi`` reaches the noise row at fs_hot (``doc/sizing.md``, Why the noise row is out of reach at fs_hot). Every row below is open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -168,16 +168,16 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from a readi
      - State
    * - 13
      - The gain boosters set a noise floor above the row.
-     - The study's runs of the landed, boosted design, and the per-device ``.noise`` at 10 kHz of the noise bench's integration-phase deck at fs_hot.
-     - Shown, open. The boosters carry 72 % of the output noise power at 10 kHz at fs_hot and 79 % at 300 kHz, and the row reads 108.4 fA/rtHz there. Without them it reads 65.2 (plain) and 63.2 (quiet), still above the row, with the loop gain at fs_hot down to 50.5 and 34.4 dB. The per-device split of an adopted design is not run, since none is adopted.
+     - The study's runs of the landed, boosted design. ``tests/test_noise_bench.py``: the per-device ``.noise`` at 10 kHz of the noise bench's integration-phase deck at fs_hot, its five largest groups against the sizer's split within 30 %.
+     - Shown, open. The boosters carry 72 % of the output noise power at 10 kHz at fs_hot and 79 % at 300 kHz, and the row reads 108.4 fA/rtHz there. Without them it reads 65.2 (plain) and 63.2 (quiet), still above the row, with the loop gain at fs_hot down to 50.5 and 34.4 dB. The sizer now counts the boosters' noise; at fs_hot it gives the sinks 21.9 % against the bench's 17.1 % and the four largest booster groups 11.4 % to 11.9 % against 12.7 % to 14.0 %.
    * - 14
      - Output load trades noise for lag, and the trim runs out at the cap-high cold corners.
      - Each candidate again with 1 pF of ``cap_mim_m3_1`` more per output; the gain bench at ss_cold, ff_cold and sf_cold prints the code.
      - Shown, open. 1 pF more takes the plain design from 65.2 to 58.8 fA/rtHz at fs_hot and its gain at code 0 from 137.70 to 137.00 dB at sf_cold (137.04 at ss_cold, 137.15 at ff_cold); the boosted design falls to 137.14 dB at ss_cold and sf_cold. The linearity deck's span falls below 800 mV at the cold corners with the extra load in every candidate.
    * - 23
      - The gain budget gave a bank that cannot reach the row at the cap-high cold corners.
-     - The gain bench at ss_cold, ff_cold and sf_cold, code and gain printed, for each candidate; on the adopted amplifier with its lag, not run.
-     - Open. At code 0 the candidates read 137.70 dB to 137.83 dB at the cap-high cold corners with the bench's 1 pF, and 137.00 dB to 137.28 dB with 1 pF more. The bank is unchanged, and its fixed part is not chosen again until an amplifier is adopted.
+     - The gain bench at ss_cold, ff_cold and sf_cold, code and gain printed, for each candidate. The gain bench prints no lag; the noise bench's closed-loop bandwidth stands in for it.
+     - Open. The adopted, boosted design reads 137.77, 137.83 and 137.76 dB at code 0 at ss_cold, ff_cold and sf_cold, with a lag of 128, 117 and 127 ns (1/(2 pi f_cl), 5.9 % to 6.4 % of T). The other candidates read 137.60 dB to 137.89 dB there with the bench's 1 pF, and 135.75 dB (quiet at sf_cold) to 137.28 dB with 1 pF more. The amplifier and its lag are unchanged, so the bank's fixed part and range stay.
    * - 24
      - A second stage carries the last period across the reset through its Miller capacitor.
      - The outputs 100 ns after the reset's release after a period at each full scale; not run.
@@ -192,8 +192,8 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from a readi
      - Open. By hand from the tables at 125 C the current fits (2.35 uA with 2 x 0.4 uA in the second stage), but the first-stage output must sit at the nfet stage's gate, 0.345 V at ff_hot, which leaves the folded first stage's sinks near weak inversion and noisy.
    * - 27
      - Part of the noise does not fall with bandwidth.
-     - Each candidate at two loads; the amplifier's noise power fitted as a + b f_cl through them at the worst corner. The sizer's three parts against the bench at tt: not built.
-     - Shown, open. At fs_hot the fixed part is 18.7 (boosted), 17.2 (plain) and 13.6 (quiet) fA/rtHz and the aliased part 98.7, 47.3 and 40.1, beside a reset part of 40.9 to 46.9.
+     - Each candidate at two loads; the amplifier's noise power fitted as a + b f_cl through them at the worst corner. ``tests/test_noise_bench.py``: the sizer's three parts against the bench at tt within 20 %.
+     - Shown, open. At fs_hot the fixed part is 18.7 (boosted), 17.2 (plain), 13.6 (quiet) and 21.0 (resized) fA/rtHz and the aliased part 98.7, 47.3, 40.1 and 70.7, beside a reset part of 40.9 to 46.9. At tt the sizer's reset part lies 2.5 % above the bench's, and its fixed and aliased parts 20.06 % and 20.003 % above, just past the limit (``odelta:miss:sizer_noise_fixed_tt``, ``odelta:miss:sizer_noise_aliased_tt``).
 
 Found while drawing
 -------------------

@@ -40,7 +40,7 @@ SPEC_KEYS = {"timing": ("t_int", "period", "reset"), "load": ("c_l", "c_wiring")
              "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w"),
              "boost": ("cascode_l", "tail_w", "input_w", "input_l", "mirror_n_w", "mirror_n_l", "mirror_p_w",
                        "mirror_p_l", "c_comp", "replica_w", "replica_l", "replica_sink_w", "replica_sink_l"),
-             "margin": ROWS}
+             "margin": ROWS, "search": ("pair", "sink", "load")}
 
 
 def load_spec(path):
@@ -58,11 +58,20 @@ def load_spec(path):
             for inner in value:
                 if inner not in SPEC_KEYS[key]:
                     raise SizingError(f"{path}: unknown key '{inner}' in [{key}]")
+
+    def number(value):
+        return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
     for section, keys in SPEC_KEYS.items():
         for key in keys:
             value = spec.get(section, {}).get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value < 0:
+            if section == "search":
+                if not isinstance(value, list) or not value or not all(
+                        isinstance(point, list) and len(point) == 2 and all(number(x) and x > 0 for x in point)
+                        for point in value):
+                    raise SizingError(f"{path}: [search] {key} is missing or not a list of [L, gm/ID] pairs "
+                                      f"of positive numbers")
+            elif not number(value) or value < 0:
                 raise SizingError(f"{path}: [{section}] {key} is missing or not a finite number of 0 or more")
     if "limits" not in spec:
         raise SizingError(f"{path}: no 'limits' file named")
@@ -314,6 +323,13 @@ def evaluate(spec, devs, groups, corner, temp=None):
     b_sink = devs.op(g["boost_sink"], process, temp, i_bt / 2, casc_gate)
     b_source = devs.op(g["boost_source"], process, temp, i_bt / 2, max(vdd - casc_gate, 0.05))
     a_boost = boost_in["gm"] / (b_sink["gds"] + b_source["gds"])
+    b_diode = devs.op(g["boost_diode_in"], process, temp, i_bt / 2, diode_b["vgs"])
+    b_load = devs.op(g["boost_load"], process, temp, i_bt / 2, 0.4)
+    b_load = devs.op(g["boost_load"], process, temp, i_bt / 2, b_load["vgs"])
+    booster_ops = {"boost_in": boost_in, "boost_ref": boost_in, "boost_diode_in": b_diode,
+                   "boost_diode_ref": b_diode, "boost_sink": b_sink, "boost_source": b_source, "boost_load": b_load,
+                   "boost_mirror": devs.op(g["boost_mirror"], process, temp, i_bt / 2,
+                                           max(vdd - b_load["vgs"], 0.05))}
 
     ops = {"tail": devs.op(g["tail"], process, temp, i_tail, max(vdd - v_tail, 0.05)),
            "input": devs.op(g["input"], process, temp, i_tail / 2, max(v_tail - v_fold, 0.05)),
@@ -342,6 +358,10 @@ def evaluate(spec, devs, groups, corner, temp=None):
         gains[v_out] = gm_in * r
         margins["cascode_n"] = min(margins.get("cascode_n", math.inf), saturation(cn))
         margins["cascode_p"] = min(margins.get("cascode_p", math.inf), saturation(cp))
+    # The least of the three points, although at full scale one output sits at each end and the
+    # differential gain is the mean of the two halves'. The mean reads 5 to 11 dB above the loop bench at
+    # the hot corners, where the bench finds a cascode at the edge of saturation, and hides the miss at
+    # fs_hot; the least reads 0.6 dB above to 7.9 dB below it (doc/sizing.md, The sizer against the benches).
     a_0 = min(gains.values())
     _, cn, cp = r_out(lv["vcmo"])
 
@@ -367,13 +387,22 @@ def evaluate(spec, devs, groups, corner, temp=None):
     c_l = spec["load"]["c_l"]
     lag = (c_l + cf0) * (c_in + c_p + cf0) / (gm_in * cf0)
     raw = {name: (op["gm"], op["sth"], op["sfl"]) for name, op in ops.items() if name != "boost_in"}
+    # Each booster device but the tail reaches the booster's output one to one, so it adds its drain
+    # noise over the booster pair's gm to the booster's input. The folding node follows that input,
+    # and the node's own conductance turns it into signal current.
+    g_fold = ops["sink"]["gds"] + ops["input"]["gds"]
+    to_signal = (g_fold / boost_in["gm"]) ** 2
+    for name, op in booster_ops.items():
+        raw[name] = (op["gm"], op["sth"] * to_signal, op["sfl"] * to_signal)
     parts, _ = noise.refer(raw)
     white = sum(p[0] for p in parts.values())
     flicker = sum(p[1] for p in parts.values())
+    split = {name: (w + f) / (white + flicker) for name, (w, f) in parts.items()}
     return {"gm_in": gm_in, "a_0_db": 20 * math.log10(a_0), "a_0_mid_db": 20 * math.log10(gains[lv["vcmo"]]),
             "c_out_ota": c_out_ota, "beta": beta, "c_in": c_in, "c_p": c_p,
             "f_u": f_u, "f_p2": f_p2, "phase_margin": pm, "lag": lag, "white": white, "flicker": flicker,
-            "parts": parts, "sat_margin": min(margins.values()), "margins": margins, "gains": gains,
+            "parts": parts, "noise_split": split, "sat_margin": min(margins.values()), "margins": margins,
+            "gains": gains,
             "currents": {"tail": i_tail, "load": i_load, "sink": i_sink, "ibias": cur["ibias"],
                          "bias_p": i_p, "bias_cn": i_bb, "bias_cp": i_bb2, "boost_tail": i_bt, "replica": i_rep},
             # each booster: its tail, and half of it again in each of the two mirror branches
@@ -429,10 +458,17 @@ def rows_of(spec, devs, groups, corner):
     cf = c_f(code, cap)
     gain_db = 20 * math.log10(2 * (t_int - here["lag"]) / cf)
     node = cf + here["c_in"] + here["c_p"]
-    f_cl = here["beta"] * here["gm_in"] / (2 * math.pi * (spec["load"]["c_l"] + cf * (1 - here["beta"])))
+    # closed-loop bandwidth at the code, into the load, the amplifier's outputs and the CMFB capacitors
+    beta = cf / node
+    c_out = here["c_out_ota"] + spec["cmfb"]["c_c"] + spec["cmfb"]["c_s"]
+    f_cl = beta * here["gm_in"] / (2 * math.pi * (spec["load"]["c_l"] + c_out + cf * (1 - beta)))
     terms = noise.capacitive(cf, here["c_in"], here["c_p"], t_int, period, corner["temp"], here["white"],
                              here["flicker"], f_cl, 1e4, here["lag"])
     noise_fa = math.sqrt(noise.total(terms)) * 1e15
+    here["f_cl"] = f_cl
+    # reset charge, the amplifier's density at 10 kHz (fixed), and its aliased white part, fA/rtHz
+    here["noise_parts"] = {"reset": math.sqrt(terms["reset"]) * 1e15, "fixed": math.sqrt(terms["amplifier"]) * 1e15,
+                           "aliased": math.sqrt(terms["aliasing"]) * 1e15}
     loop_db = here["a_0_db"] + 20 * math.log10(cf / node)
     inl = nonlinearity(here["gains"], cf / node, spec["levels"])
     return code, {"gain": gain_db, "noise": noise_fa, "current": here["idd"] * 1e6, "loop_gain": loop_db,
@@ -469,9 +505,6 @@ def worst(values, limit):
 
 
 # SEARCH
-PAIR = [(1.0, 15), (1.0, 20), (2.0, 15), (2.0, 20)]
-SINK = [(4.0, 10), (4.0, 14), (8.0, 10), (8.0, 14)]
-LOAD = [(4.0, 10), (4.0, 14), (8.0, 10), (8.0, 14)]
 SEARCH_CORNERS = ("tt_low", "ss_cold", "ff_hot", "fs_hot")
 
 
@@ -506,7 +539,8 @@ def predict(spec, rows, corners, devs, groups, search=False):
 
 def size(spec, corners, rows, devs):
     best = None
-    for pair, sink, load in itertools.product(PAIR, SINK, LOAD):
+    grids = [[tuple(point) for point in spec["search"][key]] for key in ("pair", "sink", "load")]
+    for pair, sink, load in itertools.product(*grids):
         choice = (*pair, *sink, *load)
         try:
             groups = choose(spec, devs, choice)
@@ -575,8 +609,9 @@ def run(spec_path, out_path, where=None):
         "worst": {row: dict(zip(("corner", "margin"), worst(figures[row], rows[row]))) for row in ROWS},
         "current_tt_1v8_125c_ua": current_hot,
         "amplifier": {c: {k: details[c][k] for k in ("gm_in", "a_0_db", "a_0_mid_db", "beta", "c_in", "c_p",
-                                                      "c_out_ota", "f_u", "f_p2", "lag", "sat_margin", "margins",
-                                                      "nodes")} for c in details},
+                                                      "c_out_ota", "f_u", "f_p2", "f_cl", "lag", "sat_margin",
+                                                      "margins", "nodes", "noise_parts", "noise_split")}
+                      for c in details},
         "switches": switch,
         "gain_boosting": boosting,
         "misses": misses,

@@ -14,16 +14,30 @@ def kit_deck(title, body, corner="tt", temp=27):
     return f"* {title}\n.lib \"{devices.library()}\" {corner}\n.temp {temp}\n{body}\n.end\n"
 
 
-def run_bench_script(main, folder, design, corner="tt", temp=27):
+def corner_header(process, temp, vdd, rescap):
+    """A header with the kit's combined models at a process and res/cap setting, as sign-off writes one."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    params = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+                                                           ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    res, cap = rescap
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
+    return "\n".join(params + [f".include {root / name}" for name in files] + [f".temp {temp}", f".param vdd={vdd}"]) + "\n"
+
+
+def run_bench_script(main, folder, design, corner="tt", temp=27, name=None, header=None):
     """Run a command bench's main() as sign-off would at a kit corner, on the sized tia; returns its
     exit code and what it printed."""
     from odelta import cells, netlist, spice
     cell = cells.registry(design)["tia"]()
     (folder / "cells.spice").write_text("".join(netlist.subcircuit(c) for c in cell.children) + netlist.subcircuit(cell))
-    (folder / "header.spice").write_text(f"* {corner}\n.lib \"{spice.kit_library()}\" {corner}\n.temp {temp}\n.param vdd=1.8\n")
+    (folder / "header.spice").write_text(header or f"* {corner}\n.lib \"{spice.kit_library()}\" {corner}\n.temp {temp}\n.param vdd=1.8\n")
     (folder / ".spiceinit").write_text("\n".join(spice.KIT_INIT) + "\n")
     env = {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
-           "SIGNOFF_DIR": folder, "SPICE_USERINIT_DIR": folder, "SIGNOFF_TEMP": temp, "SIGNOFF_CORNER": corner}
+           "SIGNOFF_DIR": folder, "SPICE_USERINIT_DIR": folder, "SIGNOFF_TEMP": temp, "SIGNOFF_CORNER": name or corner}
     saved = {name: os.environ.get(name) for name in env}
     os.environ.update({name: str(value) for name, value in env.items()})
     out = io.StringIO()

@@ -48,6 +48,11 @@ def spec_copy(folder, edit=lambda text: text, limits="limits.toml"):
     (lambda t: t.replace("c_l = 1.0e-12", "c_l = nan"), "[load] c_l is missing or not a finite number"),
     (lambda t: t.replace("c_l = 1.0e-12", "c_l = -1.0e-18"), "[load] c_l is missing or not a finite number"),
     (lambda t: t.replace('limits = "limits.toml"', "limits = 3"), "'limits' must name a file"),
+    (lambda t: t.replace("pair = [[1.0, 15]]", "pair = [[1.0, 15, 2]]"), "[search] pair is missing or not a list"),
+    (lambda t: t.replace("pair = [[1.0, 15]]", "pair = []"), "[search] pair is missing or not a list"),
+    (lambda t: t.replace("sink = [[8.0, 14]]", "sink = [[8.0, -14]]"), "[search] sink is missing or not a list"),
+    (lambda t: t.replace("load = [[8.0, 14]]", "load = 8.0"), "[search] load is missing or not a list"),
+    (lambda t: t.replace("load = [[8.0, 14]]", ""), "[search] load is missing or not a list"),
 ])
 def test_bad_specification_fails_before_sizing(tmp_path, capsys, edit, message):
     spec = spec_copy(tmp_path / "spec", edit)
@@ -95,11 +100,6 @@ def test_limits_path_is_not_taken_from_the_working_folder(tmp_path, capsys, monk
 
 
 def test_limits_path_is_taken_from_the_specification_folder(tmp_path, capsys, monkeypatch):
-    # one candidate, the sized design's own, keeps the run short
-    choice = json.loads(DESIGN.read_text())["choice"]
-    monkeypatch.setattr(sizing, "PAIR", [(choice["pair_l"], choice["pair_gm_id"])])
-    monkeypatch.setattr(sizing, "SINK", [(choice["sink_l"], choice["sink_gm_id"])])
-    monkeypatch.setattr(sizing, "LOAD", [(choice["load_l"], choice["load_gm_id"])])
     monkeypatch.setenv("ODELTA_TABLES", str(tables_folder().resolve()))
     spec = spec_copy(tmp_path / "spec")
     (tmp_path / "spec" / "limits.toml").write_text(LIMITS.read_text())
@@ -108,7 +108,7 @@ def test_limits_path_is_taken_from_the_specification_folder(tmp_path, capsys, mo
     monkeypatch.chdir(work)
     out = tmp_path / "out" / "design.json"
     assert main(["size", str(spec), "--out", str(out)]) == 0, capsys.readouterr().err
-    assert json.loads(out.read_text())["choice"] == choice
+    assert json.loads(out.read_text())["choice"] == json.loads(DESIGN.read_text())["choice"]
 
 
 def test_missing_limits_file_fails(tmp_path, capsys):

@@ -12,7 +12,7 @@ import pytest
 from odelta import netlist, sizing, spice
 from odelta.cells import ota
 
-from kit import run_bench_script
+from kit import corner_header, run_bench_script
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "build" / "tia" / "design.json"
@@ -359,3 +359,33 @@ def test_phase_margin_against_a_break_at_the_amplifier_inputs(at_tt, design):
     assert margin == pytest.approx(figure(out, "zero_pm_deg"), abs=5)
     assert f_unity == pytest.approx(figure(out, "zero_ugf_hz"), rel=0.05)
     assert loop.plateau(points)[0] == pytest.approx(figure(out, "zero_dc_db"), abs=0.5)
+
+
+# THE SIZED SCHEMATIC AT FS_HOT
+@pytest.fixture(scope="module")
+def at_fs_hot(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop_fs_hot")
+    code, out = run_bench_script(loop.main, folder, DESIGN, name="fs_hot",
+                                 header=corner_header("fs", 125, 1.2, ("low", "low")))
+    assert code == 0, folder
+    return folder, out
+
+
+@pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_loop_gain_fs_hot: the sizer reads the gain at the "
+                                       "swing's ends 3.6 dB under the probe")
+def test_loop_gain_at_fs_hot_against_the_sizer(at_fs_hot, design):
+    _, out = at_fs_hot
+    assert figure(out, "dc_db") == pytest.approx(design["rows"]["loop_gain"]["fs_hot"]["value"], abs=3.0)
+
+
+def test_unity_gain_frequency_at_fs_hot_against_a_hand_calculation(at_fs_hot, design):
+    # beta g_m / (2 pi C_Leff): the pair's g_m from the tables at its current, and the load, the amplifier's
+    # own output, the CMFB capacitors and C_F in series with the rest of the input node
+    _, out = at_fs_hot
+    amp, caps = design["amplifier"]["fs_hot"], design["capacitors"]
+    c_f = sizing.c_f(round(figure(out, "trim_code")), "low")
+    beta = c_f / (c_f + amp["c_in"] + amp["c_p"])
+    c_leff = caps["c_l"] + amp["c_out_ota"] + caps["c_c"] + caps["c_s"] + c_f * (1 - beta)
+    hand = beta * amp["gm_in"] / (2 * math.pi * c_leff)
+    assert figure(out, "zero_ugf_hz") == pytest.approx(hand, rel=0.2, abs=0)
+

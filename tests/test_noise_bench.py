@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 
 from odelta import noise as equations, spice
 
-from kit import run_bench_script
+from kit import corner_header, run_bench_script
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "build" / "tia" / "design.json"
@@ -379,3 +380,102 @@ wrdata static_record d
     points = list(zip(f[band], power[band] / np.exp(gain2[band])))
     density, error = bench.whittle(points)
     assert math.sqrt(density) == pytest.approx(reference, rel=0.15, abs=0)
+
+
+# THE SIZER AGAINST THE BENCH AT TT
+def bench_parts(out):
+    """The bench's reset part and the fixed and aliased parts of its amplifier term, fA/rtHz."""
+    arg = math.pi * 1e4 * T_INT
+    gain = 10 ** (figure(out, "gain_db") / 20) * math.sin(arg) / arg
+    scale = figure(out, "noise_gain") / gain * 1e15
+    white, flicker = (figure(out, "white_nv") * 1e-9) ** 2, (figure(out, "flicker_10k_nv") * 1e-9) ** 2
+    return {"reset": figure(out, "reset_fa"), "fixed": math.sqrt(white + flicker) * scale,
+            "aliased": math.sqrt(white * (bench.aliasing(figure(out, "f_cl_hz"), PERIOD, 1e4) - 1)) * scale}
+
+
+def test_bench_parts_add_up_to_its_amplifier_term(at_tt):
+    _, out = at_tt
+    parts = bench_parts(out)
+    assert math.hypot(parts["fixed"], parts["aliased"]) == pytest.approx(figure(out, "amplifier_fa"), rel=2e-3)
+
+
+@pytest.mark.parametrize("part", [
+    "reset",
+    pytest.param("fixed", marks=pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_noise_fixed_tt")),
+    pytest.param("aliased", marks=pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_noise_aliased_tt")),
+])
+def test_noise_parts_at_tt_against_the_sizer(at_tt, part):
+    _, out = at_tt
+    sizer = json.loads(DESIGN.read_text())["amplifier"]["tt"]["noise_parts"][part]
+    assert sizer == pytest.approx(bench_parts(out)[part], rel=0.2, abs=0)
+
+
+# PER-DEVICE SPLIT AT FS_HOT
+def split_main():
+    """The noise bench's trim search and integration-phase deck, with ngspice's summary per device at
+    10 kHz in place of the sweep; prints the summary."""
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    folder, loop = Path(os.environ["SIGNOFF_DIR"]), bench.loop
+    log = loop.ngspice(bench.state_deck(header, netlist), folder, "state")
+    code = round(loop.printed(log, "trim_code"))
+    state = {node: loop.printed(log, f"st{k}") for k, node in enumerate(loop.STATE)}
+    cells = folder / "cells_amp.spice"
+    cells.write_text(loop.probed(netlist.read_text(), pins=("inp", "inn"), names=("nz_ip", "nz_in"))[0])
+    deck = bench.amp_deck(header, cells, code, state, loop.gain_parts()[3])
+    deck = deck[:deck.index("noise v(outp, outn)")] + ("noise v(outp, outn) vnz lin 1 10k 10k 1\nsetplot noise1\n"
+                                                       "print all\n.endc\n.end\n")
+    print(loop.ngspice(deck, folder, "split"))
+    return 0
+
+
+def device_split(log, groups):
+    """Share of the output noise power of each amplifier group; the rest of the TIA is 'tia'."""
+    power = {}
+    for name, value in re.findall(r"^onoise\.m\.xdut\.(\S+?)\.msky130_fd_pr__\w+ = (\S+)$", log, re.M):
+        device = re.sub(r"_f\d+$", "", name)
+        group = "tia"
+        if device.startswith("xa.xm"):
+            device = device[len("xa.xm"):]
+            group = device if device in groups else device[:-1] if device[:-1] in groups else None
+            if not group:
+                raise ValueError(f"no group for {name}")
+        power[group] = power.get(group, 0.0) + float(value) ** 2
+    total = sum(power.values())
+    if not total > 0:
+        raise ValueError("no device noise in the summary")
+    return {group: value / total for group, value in power.items()}
+
+
+@pytest.fixture(scope="module")
+def split_at_fs_hot(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("split_fs_hot")
+    code, out = run_bench_script(split_main, folder, DESIGN, name="fs_hot",
+                                 header=corner_header("fs", 125, 1.2, ("low", "low")))
+    assert code == 0, folder
+    return device_split(out, json.loads(DESIGN.read_text())["groups"])
+
+
+def test_device_split_at_fs_hot_against_the_sizer(split_at_fs_hot):
+    sizer = json.loads(DESIGN.read_text())["amplifier"]["fs_hot"]["noise_split"]
+    largest = sorted(split_at_fs_hot, key=split_at_fs_hot.get, reverse=True)[:5]
+    shown = ", ".join(f"{g} {100 * split_at_fs_hot[g]:.1f} % (sizer {100 * sizer.get(g, 0):.1f} %)" for g in largest)
+    for group in largest:
+        assert sizer.get(group, 0.0) == pytest.approx(split_at_fs_hot[group], rel=0.3), shown
+
+
+def test_device_split_reads_groups_and_sides():
+    log = ("onoise.m.xdut.xa.xmsinka_f0.msky130_fd_pr__nfet_01v8_lvt = 3e-08\n"
+           "onoise.m.xdut.xa.xmsinkb_f1.msky130_fd_pr__nfet_01v8_lvt = 4e-08\n"
+           "onoise.m.xdut.xa.xmtail_f3.msky130_fd_pr__pfet_01v8_lvt = 0.0\n"
+           "onoise.m.xdut.xmrinp_f0.msky130_fd_pr__nfet_01v8_lvt = 5e-08\n"
+           "onoise.m.xdut.xa.xmsinka_f0.msky130_fd_pr__nfet_01v8_lvt.id = 9e-08\n")
+    assert device_split(log, {"sink": {}, "tail": {}}) == pytest.approx({"sink": 0.5, "tail": 0.0, "tia": 0.5})
+
+
+@pytest.mark.parametrize("log, message", [
+    ("onoise.m.xdut.xa.xmboostx_f0.msky130_fd_pr__nfet_01v8_lvt = 1e-08\n", "no group"),
+    ("", "no device noise"),
+])
+def test_device_split_refuses_an_unknown_device_or_an_empty_summary(log, message):
+    with pytest.raises(ValueError, match=message):
+        device_split(log, {"sink": {}})

@@ -24,13 +24,6 @@ def sized(tmp_path_factory):
     return design
 
 
-def one_candidate(monkeypatch, design):
-    choice = design["choice"]
-    monkeypatch.setattr(sizing, "PAIR", [(choice["pair_l"], choice["pair_gm_id"])])
-    monkeypatch.setattr(sizing, "SINK", [(choice["sink_l"], choice["sink_gm_id"])])
-    monkeypatch.setattr(sizing, "LOAD", [(choice["load_l"], choice["load_gm_id"])])
-
-
 def spec_with_limits(tmp_path, edit=None):
     limits = LIMITS.read_text()
     if edit:
@@ -45,7 +38,6 @@ def spec_with_limits(tmp_path, edit=None):
 @pytest.mark.parametrize("offset, missed", [(0.01, True), (-0.01, False)])
 def test_limit_just_past_the_design_is_a_miss_and_the_design_is_written(tmp_path, monkeypatch, sized, offset,
                                                                          missed):
-    one_candidate(monkeypatch, sized)
     reached = min(v["value"] for v in sized["rows"]["phase_margin"].values())
     limit = reached + offset
 

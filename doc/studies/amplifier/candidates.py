@@ -77,26 +77,30 @@ QUIET = resized(PLAIN, {
 })
 
 
-def candidates(cells):
-    landed = cells
-    plain = with_ota(cells, ota(PLAIN))
-    quiet = with_ota(cells, ota(QUIET))
+def candidates(cells, resized=None):
+    """Each candidate as it stands and with the extra load; resized is the TIA that the sizer draws over
+    the full search grid (full_grid.toml)."""
+    named = [("boosted", cells), ("plain", with_ota(cells, ota(PLAIN))), ("quiet", with_ota(cells, ota(QUIET)))]
+    if resized is not None:
+        named.append(("resized", resized))
     out = {}
-    for name, text in (("boosted", landed), ("plain", plain), ("quiet", quiet)):
+    for name, text in named:
         out[name] = text
         out[f"{name}_1p"] = with_extra_load(text)
     return out
 
 
-def main(folder):
+def main(folder, resized=None):
     cells = (ROOT / "cells" / "tia.spice").read_text()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, text in candidates(cells).items():
-        header = f"* written by doc/studies/amplifier/candidates.py from cells/tia.spice; candidate {name}\n"
+    source = {"resized": str(resized)}
+    for name, text in candidates(cells, Path(resized).read_text() if resized else None).items():
+        header = (f"* written by doc/studies/amplifier/candidates.py from "
+                  f"{source.get(name.removesuffix('_1p'), 'cells/tia.spice')}; candidate {name}\n")
         (folder / f"{name}.spice").write_text(header + text)
         print(folder / f"{name}.spice")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else HERE / "netlists")
+    main(sys.argv[1] if len(sys.argv) > 1 else HERE / "netlists", sys.argv[2] if len(sys.argv) > 2 else None)

@@ -153,7 +153,7 @@ With the gain deck's previous CMFB start, from which this bench takes its states
 
 ## Results on the schematic
 
-From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted design): the rows from its table, the rest from each bench's command log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` of the same day, on the same tables.
+From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted design): the rows from its table, the rest from each bench's command log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` of the same day, on the same tables; its noise line is from the run after it began to count the boosters' noise (before, it read 49.84 to 66.81 fA/rtHz).
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -178,7 +178,7 @@ From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted desi
 | least saturation margin of three (mV) | above 0 | 75.2 | 66.7 | 71.6 | 18.6 | 8.9 | 65.2 | 55.6 | 6.1 |
 | reset residue (%) | at most 0.1 | 0.023 | 0.024 | 0.019 | 0.030 | 0.037 | 0.016 | 0.017 | 0.033 |
 | noise (fA/rtHz) | at most 50 | 58.2 | 59.9 | 51.9 | 82.5 | 70.6 | 51.1 | 53.7 | 108.4 |
-| sizer, boosters left out | | 56.41 | 56.35 | 49.92 | 66.78 | 66.27 | 49.99 | 49.84 | 66.81 |
+| sizer, boosters counted | | 66.36 | 68.62 | 60.00 | 85.56 | 79.91 | 58.14 | 58.76 | 97.16 |
 | noise, 256-period transient | | 61.0 | 55.2 | 49.0 | 75.9 | 67.9 | 50.3 | 51.0 | 96.7 |
 | repeat (uV) | | -4 | -11 | 85 | -84 | -35 | -7 | -7 | -47 |
 | CMFB ratio, gain deck | -0.95 to 0.95 | 0.859 | 0.861 | 0.876 | 0.876 | 0.870 | 0.856 | 0.862 | 0.865 |

@@ -102,23 +102,23 @@ The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the ban
 
 Results on the schematic of the boosted design. The first seven columns are from `signoff run signoff/tia.toml` of 2026-12-25 on this tree. The gain deck's CMFB start changed before this run, and the noise bench takes its state from that deck. At fs_hot the output common mode now sits 18 mV higher at the end of a period, and the hot corners moved with it (fs_hot from 126.2 fA/rtHz with the previous start to 108.4), the cold corners and tt by at most 0.5 %. The previous gain deck run on this tree's netlists reads 126.17 fA/rtHz at fs_hot (signoff sim of 2026-12-25), so the move is the start's and not the netlists'. The columns for the node/C_F referral come from the earlier form of the script, run the same day at every corner with the previous start, so their hot corners belong to the previous state. The unboosted design was run the same day through that earlier form, on its netlist of 2026-12-25 before boosting, and was not run again:
 
-| Corner | Total (fA/rtHz) | Amplifier | Reset | Noise gain | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Total, node/C_F | Amplifier, node/C_F | Unboosted total, node/C_F | Sizer, boosters left out |
+| Corner | Total (fA/rtHz) | Amplifier | Reset | Noise gain | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Total, node/C_F | Amplifier, node/C_F | Unboosted total, node/C_F | Sizer, boosters counted |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 58.2 | 46.6 | 34.8 | 1.0120 | 126.6 | 76.6 | 59.6 | 48.4 | 55.2 | 56.41 |
-| tt_low | 59.9 | 48.7 | 34.9 | 1.0136 | 136.9 | 77.1 | 61.4 | 50.5 | 55.1 | 56.35 |
-| ss_cold | 51.9 | 41.6 | 30.9 | 1.0089 | 110.7 | 75.3 | 52.9 | 42.9 | 48.6 | 49.92 |
-| ff_hot | 82.5 | 71.8 | 40.7 | 1.0149 | 210.6 | 79.3 | 85.6 | 75.3 | 66.1 | 66.78 |
-| ss_hot | 70.6 | 57.7 | 40.7 | 1.0153 | 165.1 | 81.1 | 72.8 | 60.4 | 66.7 | 66.27 |
-| ff_cold | 51.1 | 40.8 | 30.7 | 1.0086 | 105.0 | 70.9 | 52.2 | 42.2 | 48.3 | 49.99 |
-| sf_cold | 53.7 | 43.8 | 30.9 | 1.0083 | 116.6 | 76.3 | 54.8 | 45.2 | 48.5 | 49.84 |
-| fs_hot | 108.4 | 100.4 | 40.9 | 1.0156 | 310.9 | 83.5 | 131.0 | 124.4 | 66.9 | 66.81 |
+| tt | 58.2 | 46.6 | 34.8 | 1.0120 | 126.6 | 76.6 | 59.6 | 48.4 | 55.2 | 66.36 |
+| tt_low | 59.9 | 48.7 | 34.9 | 1.0136 | 136.9 | 77.1 | 61.4 | 50.5 | 55.1 | 68.62 |
+| ss_cold | 51.9 | 41.6 | 30.9 | 1.0089 | 110.7 | 75.3 | 52.9 | 42.9 | 48.6 | 60.00 |
+| ff_hot | 82.5 | 71.8 | 40.7 | 1.0149 | 210.6 | 79.3 | 85.6 | 75.3 | 66.1 | 85.56 |
+| ss_hot | 70.6 | 57.7 | 40.7 | 1.0153 | 165.1 | 81.1 | 72.8 | 60.4 | 66.7 | 79.91 |
+| ff_cold | 51.1 | 40.8 | 30.7 | 1.0086 | 105.0 | 70.9 | 52.2 | 42.2 | 48.3 | 58.14 |
+| sf_cold | 53.7 | 43.8 | 30.9 | 1.0083 | 116.6 | 76.3 | 54.8 | 45.2 | 48.5 | 58.76 |
+| fs_hot | 108.4 | 100.4 | 40.9 | 1.0156 | 310.9 | 83.5 | 131.0 | 124.4 | 66.9 | 97.16 |
 
 The row misses at every corner. The unboosted design agreed with the sizer within 4 % under the old referral, but the boosters add most of the noise at the hot corners. At fs_hot, with the previous start, the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) was:
 - 69 % of the amplifier's noise power from the boosters, most of it from their wide nfet mirrors in weak inversion;
 - 14 % from the sinks;
 - 10 % from the input pair.
 
-The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. The sizer does not model the boosters' noise; that is on the sizing row of `signoff/pending`.
+The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. The sizer now counts it that way (last column, `odelta size` of 2026-12-25 on this tree; before, it read 49.84 to 66.81 fA/rtHz) and lies within -10.4 % to +15.7 % of the bench; `doc/sizing.md` compares its split with the bench's at fs_hot.
 
 The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 to 34.9 at 27 C and 40.7 to 40.9 at 125 C, close to the floor of the plan's noise budget.
 

@@ -25,7 +25,7 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 
 The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. Each mirror's current, each node voltage and each device's operating point are read from the tables at its own V_DS and V_SB.
 
-A search over the input pair (L = 1 or 2 um, gm/ID = 15 or 20), the sinks and the loads (L = 4 or 8 um, gm/ID = 10 or 14) keeps the candidate whose least margin is largest. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below, not by the search.
+A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below, not by the search.
 
 Per corner the sizer computes:
 
@@ -35,7 +35,7 @@ Per corner the sizer computes:
 - The lag tau = (C_L + C_F)(C_IN + C_P + C_F)/(g_m C_F).
 - The trim code, searched at 27 C for the corner's process, supply and cap setting.
 - The gain 2(T - tau)/C_F.
-- The noise from the capacitive form of the noise equations, with the closed-loop bandwidth into the load.
+- The noise from the capacitive form of the noise equations in three parts (reset charge, the amplifier's density at 10 kHz, and its aliased white part), with the closed-loop bandwidth at the chosen code into the load, the amplifier's own output and the CMFB capacitors. Every device on the signal path counts, the boosters too: each booster device but its tail reaches the booster's output one to one, the folding node follows the booster's input noise, and the node's own conductance, the sink's and the pair's g_ds, turns it into signal current.
 - The supply current, with each booster's tail and its two mirror branches and the replica's current.
 - The nonlinearity from the variation of A_0 over the swing.
 - The saturation margin V_DS - (4 U_T + overdrive) of every device.
@@ -79,7 +79,7 @@ Predicted rows:
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
-| noise (fA/rtHz) | at most 50 | 56.41 | 56.35 | 49.92 | 66.78 | 66.27 | 49.99 | 49.84 | 66.81 |
+| noise (fA/rtHz) | at most 50 | 66.36 | 68.62 | 60.00 | 85.56 | 79.91 | 58.14 | 58.76 | 97.16 |
 | current (uA) | at most 2.5 | 2.44 | 2.31 | 2.24 | 2.37 | 2.32 | 2.47 | 2.23 | 2.41 |
 | loop gain (dB) | at least 70 | 85.32 | 72.13 | 76.71 | 62.75 | 66.03 | 85.13 | 76.92 | 60.33 |
 | phase margin (deg) | at least 60 | 86.84 | 86.72 | 86.39 | 86.84 | 86.69 | 86.67 | 86.47 | 86.84 |
@@ -90,11 +90,46 @@ The current at tt, 1.8 V and 125 C is 2.45 uA.
 
 The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -113 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 88 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
 
-Misses: noise at five corners (worst 66.81 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.9 dB (fs_hot) to 85.0 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at every corner (worst 97.16 fA/rtHz at fs_hot, with the boosters' noise counted), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.9 dB (fs_hot) to 85.0 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
-- The `nfet_01v8_lvt` sinks carry most of the noise. Their gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set it.
+- The boosters carry most of the noise at the hot corners, 62 % of the power at fs_hot by the sizer's count and 72 % by the noise bench's, and the `nfet_01v8_lvt` sinks most of the rest. The sinks' gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set their part.
 - 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
 - The current has 22 nA left at ff_cold on the schematic (2.478 uA by the current bench in the sign-off run of 2026-12-25, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
+
+## The sizer against the benches
+
+The sizer's rows against the benches at every corner, sizer first. The benches are the `signoff sim` runs of the boosted candidate in the amplifier study below (2026-12-25), on the same netlists as `cells/`; the sizer is `odelta size specs/tia.toml` on this tree. The sizer counts no current of `vcmo` and `vcmi`; the bench does.
+
+| Row | Held to | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| noise (fA/rtHz) | 20 % | 66.36 / 58.18 | 68.62 / 59.89 | 60.00 / 51.87 | 85.56 / 82.54 | 79.91 / 70.56 | 58.14 / 51.11 | 58.76 / 53.65 | 97.16 / 108.44 |
+| gain (dB) | 0.3 dB | 138.00 / 137.99 | 138.03 / 138.01 | 137.88 / 137.77 | 137.90 / 137.87 | 137.90 / 137.89 | 137.93 / 137.83 | 137.88 / 137.76 | 137.94 / 137.88 |
+| current (uA) | 5 % | 2.44 / 2.47 | 2.31 / 2.32 | 2.24 / 2.22 | 2.37 / 2.43 | 2.32 / 2.36 | 2.47 / 2.48 | 2.23 / 2.21 | 2.41 / 2.45 |
+| loop gain (dB) | 3 dB | 85.32 / 84.76 | 72.13 / 78.65 | 76.71 / 81.24 | 62.75 / 70.61 | 66.03 / 72.75 | 85.13 / 85.00 | 76.92 / 80.90 | 60.33 / 63.89 |
+
+Noise, gain and current hold at every corner: the noise within -10.4 % (fs_hot) to +15.7 % (ss_cold), the gain within 0.12 dB and the current within 2.5 %. Before the boosters were counted the sizer read 66.81 fA/rtHz at fs_hot, 38 % under the bench. The loop gain misses at six corners, 3.6 dB (fs_hot) to 7.9 dB (ff_hot) under the probe (0.6 dB over it at tt), because the sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'. Taking that mean instead (tried on this tree) reads 0.7 dB under to 11.2 dB over the probe, over at every hot corner, and would have shown the loop-gain row met at fs_hot where the probe reads 63.9 dB, so the least was kept. Each miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
+
+At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain):
+
+| Part | Sizer (fA/rtHz) | Bench (fA/rtHz) |
+|---|---|---|
+| reset charge | 35.63 | 34.77 |
+| amplifier at 10 kHz, fixed | 22.68 | 18.89 |
+| aliased white part | 51.18 | 42.65 |
+
+The fixed part reads 20.06 % high and the aliased part 20.003 % high, both just past the 20 % (`odelta:miss:sizer_noise_fixed_tt`, `odelta:miss:sizer_noise_aliased_tt`).
+
+At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run) against the sizer's split, in percent of the amplifier's noise power:
+
+| Group | Bench | Sizer |
+|---|---|---|
+| sink | 17.1 | 21.9 |
+| boost_sink | 14.0 | 11.8 |
+| boost_diode_ref | 13.8 | 11.4 |
+| boost_diode_in | 13.4 | 11.4 |
+| boost_mirror | 12.7 | 11.9 |
+
+The pair follows with 8.8 % against the sizer's 13.4 %. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.989 MHz against the probe's 0.864 MHz.
 
 ## Loop gain: what was tried
 
@@ -118,12 +153,13 @@ The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA
 
 ## Amplifier study
 
-The plan asks for the amplifier to be chosen by a measured study at all eight corners. Three amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice`, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d.
+The plan asks for the amplifier to be chosen by a measured study at all eight corners. Four amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d.
 
 | Candidate | What it is |
 |---|---|
 | boosted | the landed design, from `odelta size` |
 | plain | the unboosted folded cascode that the sizer drew before the boosters (6fe96fb), its bias diodes at 19.99 um |
+| resized | the boosted design as the sizer sizes it over its earlier search grid once it counts the boosters' noise: pair at L = 2 um, loads at gm/ID = 10 |
 | quiet | plain resized for noise by hand: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
 
 Worst corner of each row; a star marks a figure from a run that failed a check of its bench, and the noise parts are at the noise's worst corner. The fixed and aliased parts come from a fit of the amplifier's noise power, a + b f_cl, through the two loads at that corner.
@@ -136,14 +172,23 @@ Worst corner of each row; a star marks a figure from a run that failed a check o
 | plain, 1 pF more | 58.8 (fs_hot) | 44.2 | 51.6* (fs_hot) | 87.7* (ff_hot) | 137.00 (sf_cold) to 138.06 (tt_low) | 5.77* (ss_cold) | 2.417 (tt) | 19.5* (ss_hot) |
 | quiet | 63.2 (fs_hot) | 46.9, 13.6, 40.1 | 34.4* (fs_hot) | 83.3* (ff_cold) | 136.78 (fs_hot) to 138.02 (tt_low) | 11.9* (ss_cold) | 2.432 (fs_hot) | -56.4* (ss_hot) |
 | quiet, 1 pF more | 63.6 (fs_hot) | 54.6 | 42.9* (fs_hot) | 86.4* (ff_cold) | 135.75 (sf_cold) to 137.83 (ss_hot) | 23.3* (ff_cold) | 2.497 (fs_hot) | -6.4* (ss_hot) |
+| resized | 85.8 (fs_hot) | 43.9, 21.0, 70.7 | 60.9 (fs_hot) | 85.3 (fs_hot) | 137.60 (sf_cold) to 138.00 (tt_low) | 0.128 (fs_hot) | 2.484 (tt) | -309.9* (tt_low) |
+| resized, 1 pF more | 73.0 (fs_hot) | 47.0 | 61.3* (fs_hot) | 87.6* (fs_hot) | 136.81 (sf_cold) to 137.93 (tt) | 6.21* (ss_cold) | 2.519 (tt) | 4.6* (fs_hot) |
 
-No candidate meets the noise row at fs_hot or the loop-gain row over the swing, so none is adopted yet, and `cells/` still holds the boosted design. What the runs show:
+No candidate meets the noise row at fs_hot or the loop-gain row over the swing. The boosted design has the least worst-corner miss, 108.4 fA/rtHz against 50 at fs_hot (6.7 dB over the row), against the plain design's 50.5 dB of loop gain (19.5 dB under), the quiet design's 34.4 dB (35.6 dB under, with its outputs short of full scale) and the resized design's 60.9 dB (9.1 dB under, with an NMOS cascode 310 mV out of saturation at tt_low), so it stays adopted and `cells/` is unchanged. What the runs show:
 
 - The boosted amplifier's noise is mostly aliased (98.7 of 108.4 fA/rtHz at fs_hot). Per device, the `.noise` of the noise bench's integration-phase deck at fs_hot, with a summary per device, puts 72 % of the output noise power at 10 kHz in the boosters, 54 % in their four nfet diode and mirror groups alone, then 17 % in the sinks, 9 % in the pair and 2 % in the loads. At 300 kHz the boosters' share is 79 %, so their noise is white and aliases in full. We read it as reaching the output through the folding node's conductance, which the booster's input noise drives; this was not checked by a separate run.
 - Without boosters the aliased part halves (47.3 fA/rtHz) and the sinks carry 59 % of the noise power at fs_hot, the pair 32 % and the loads 9 %. The loop gain at fs_hot falls to 61.4 dB at zero input and 50.5 dB at the end of a full-scale period.
 - Giving the sinks a lower gm/ID takes the NMOS side's headroom. In the quiet candidate the outputs no longer reach full scale (the loop bench's negative full-scale period ends at -349 mV at fs_hot), a cascode leaves saturation by 56 mV at ss_hot, and the loop gain at the swing end falls to 34.4 dB. Its noise gains little (63.2 fA/rtHz) because the gain at fs_hot falls to 136.78 dB, which raises the referred reset part to 46.9 fA/rtHz.
+- Counting the boosters' noise moves the sizer's choice over its earlier grid to a pair at L = 2 um and loads at gm/ID = 10 (resized). That design reads 85.8 fA/rtHz at fs_hot against the landed design's 108.4, with a longer lag (a reset part of 43.9), but at tt_low an NMOS cascode leaves saturation by 310 mV at negative full scale and the loop bench fails there, and its least loop gain at fs_hot is 60.9 dB.
 - 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there.
 - The kit's `nfet_01v8_lvt` is the noisy device: at fs and 125 C the tables give its drain noise as gamma = S_id/(4kT g_m) of 1.4 to 2.8 for gm/ID of 5 to 18, against 0.7 to 1.5 for `pfet_01v8_lvt` at gm/ID of 5 to 12 (L of 1 to 8 um, V_DS of 0.15 and 0.25 V). Any nfet that carries the pair's current therefore adds more noise than the pair unless its gm is well below the pair's, which at 1.2 V the swing does not leave room for.
+
+### Why the noise row is out of reach at fs_hot
+
+The pair's V_SG at its current density (0.137 uA/um, L = 1 um) is 0.135 V at fs_hot and 0.734 V at sf_cold, from the tables. With `vcmi` at 0.35 V the tail node is then at 0.485 V at fs_hot, so the pair's drains may sit at 0.270 V at most (4 U_T plus the overdrive below the tail node), and at 1.084 V at sf_cold, which leaves the tail 0.116 V at 1.2 V. Moving `vcmi` gives the drains room at fs_hot only by taking it from the tail at sf_cold. Whatever carries the pair's current away from its drains therefore has at most 0.27 V at fs_hot. For an `nfet_01v8_lvt` sink that means gm/ID of 12 or more, where its gamma is about 1.8, against the pair's gm/ID of 12.5 and gamma of about 0.75. At equal current the sink then adds at least 2.3 times the pair's noise power, so gamma_eff, the noise of every device over the pair's g_m, is at least 2.5.
+
+The noise bench's amplifier part follows 4kT gamma_eff T_s/(g_m tau) (C_F + C_IN + C_P)^2/(2(T - tau))^2 for a single-pole loop, with T_s the period and tau the lag. For the plain design at fs_hot (gamma_eff 3.85 from its per-device split, g_m 8.4 uS, tau 163 ns) this gives 46.3 fA/rtHz against the bench's 49.4 for its white part alone (50.4 with the flicker part). At best, the whole current budget less `ibias`, one bias branch and the references (2.3 uA) goes into the tail, which gives the pair 14.4 uS at fs_hot, and the lag at fs_hot grows to 15 % of T, beyond which the cap-high cold corners lose their gain (their g_m is 1.4 times larger, so their lag is 11 % of T). That leaves 22.6 fA/rtHz of amplifier noise, while the reset part grows with the lag from 40.9 to 44.2 fA/rtHz, for 49.6 fA/rtHz in all with no branch current, no load, no bias device and no flicker noise. Any folded cascode with this pair and `vcmi` therefore misses the row at fs_hot, and so does a second stage behind one. The row needs a change of the plan: a `vcmi` that follows the pair's V_SG over process and temperature, a higher lowest supply, or an input pair whose drains do not feed nfet devices.
 
 ### Second stage, by hand
 

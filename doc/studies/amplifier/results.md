@@ -1,4 +1,4 @@
-Written by doc/studies/amplifier/collect.py from the run folders of run.sh; candidates boosted, plain, quiet.
+Written by doc/studies/amplifier/collect.py from the run folders of run.sh; candidates boosted, plain, quiet, resized.
 
 | Candidate | Noise, worst (fA/rtHz) | Reset, fixed, aliased at that corner | Loop gain, least (dB) | Phase margin (deg) | Gain (dB) | Nonlinearity (%) | Current (uA) | Saturation (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -8,6 +8,8 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh; cand
 | plain, 1 pF more | 58.8 (fs_hot) | 44.2 | 51.6* (fs_hot) | 87.7* (ff_hot) | 137.00 (sf_cold) to 138.06 (tt_low) | 5.766* (ss_cold) | 2.417 (tt) | 19.5* (ss_hot) |
 | quiet | 63.2 (fs_hot) | 46.9, 13.6, 40.1 | 34.4* (fs_hot) | 83.3* (ff_cold) | 136.78 (fs_hot) to 138.02 (tt_low) | 11.946* (ss_cold) | 2.432 (fs_hot) | -56.4* (ss_hot) |
 | quiet, 1 pF more | 63.6 (fs_hot) | 54.6 | 42.9* (fs_hot) | 86.4* (ff_cold) | 135.75 (sf_cold) to 137.83 (ss_hot) | 23.286* (ff_cold) | 2.497 (fs_hot) | -6.4* (ss_hot) |
+| resized | 85.8 (fs_hot) | 43.9, 21.0, 70.7 | 60.9 (fs_hot) | 85.3 (fs_hot) | 137.60 (sf_cold) to 138.00 (tt_low) | 0.128 (fs_hot) | 2.484 (tt) | -309.9* (tt_low) |
+| resized, 1 pF more | 73.0 (fs_hot) | 47.0 | 61.3* (fs_hot) | 87.6* (fs_hot) | 136.81 (sf_cold) to 137.93 (tt) | 6.205* (ss_cold) | 2.519 (tt) | 4.6* (fs_hot) |
 
 - boosted, 1 pF more, linearity at tt: Error: RHS "cmfb_drift_over_limit" invalid
 - boosted, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
@@ -67,3 +69,20 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh; cand
 - quiet, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 257.08 mV, more than 4 mV from 400 mV
 - quiet, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 304.34 mV, more than 4 mV from 400 mV
 - quiet, 1 pF more, noise at tt_low: noise: the fit gave a negative part: white -4.49e-16, 1/f 6.63e-11
+- resized, linearity at ss_cold: Error: RHS "cmfb_drift_over_limit" invalid
+- resized, loop at tt_low: loop: neg: the operating point lies 408.6 mV from the transient state (limit 10 mV)
+- resized, noise at sf_cold: noise: the fit gave a negative part: white -3.58e-16, 1/f 6.8e-11
+- resized, 1 pF more, linearity at tt_low: Error: RHS "span_under_800_mv" invalid
+- resized, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- resized, 1 pF more, linearity at ff_hot: Error: RHS "span_under_800_mv" invalid
+- resized, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- resized, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- resized, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- resized, 1 pF more, loop at tt: loop: the pos full-scale period ends at 394.91 mV, more than 4 mV from 400 mV
+- resized, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 393.89 mV, more than 4 mV from 400 mV
+- resized, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 388.91 mV, more than 4 mV from 400 mV
+- resized, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 393.83 mV, more than 4 mV from 400 mV
+- resized, 1 pF more, loop at ss_hot: loop: the pos full-scale period ends at 394.76 mV, more than 4 mV from 400 mV
+- resized, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 390.40 mV, more than 4 mV from 400 mV
+- resized, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 387.38 mV, more than 4 mV from 400 mV
+- resized, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 391.87 mV, more than 4 mV from 400 mV
