@@ -78,7 +78,11 @@ print cfa cfb
 def common(code, state, levels, clocks):
     return f"""{loop.dut(levels, clocks, loop.trim_sources(code))}
 * DC-ONLY PATHS, as in the loop probe
-{loop.servo(state)}"""
+{loop.servo(state)}
+* As in the loop probe: with the slow boosters the default 100 Newton iterations ended at ss_cold in an
+* operating point with the control node at -0.89 V.
+.option itl1=1000
+"""
 
 
 def node_deck(header, cells, code, state, levels):

@@ -106,7 +106,7 @@ Third review
 Review of the sized TIA and its benches
 ---------------------------------------
 
-The review ran a clean clone of 37ba98c and read the benches against the plan, ran them at chosen states, checked three device points against ngspice, tried the command line with bad inputs and read every test file. Findings 13, 14, 21 and 23 to 27 change the plan and are on ``signoff/pending`` for the issues that follow; the rows below are the repairs made in this tree. Figures are from ``signoff run signoff/tia.toml`` of 2026-12-25 on this tree, on the schematic, unless a row names another run.
+The review ran a clean clone of 37ba98c and read the benches against the plan, ran them at chosen states, checked three device points against ngspice, tried the command line with bad inputs and read every test file. Findings 13, 14, 21 and 23 to 27 change the plan and are on ``signoff/pending`` for the issues that follow; the rows below are the repairs made in this tree. Figures are from ``signoff run signoff/tia.toml`` of 2026-12-25 on 39aa97d, the tree of these repairs, on the schematic, unless a row names another run; the amplifier study below has since changed the design.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The review ran a clean clone of 37ba98c and read the benches against the plan, r
 Review of the changed plan and the amplifier study
 --------------------------------------------------
 
-Findings 13 and 14 came from the review's lever study, and 23 to 27 from a reading of the plan as changed for them. Each is shown by the amplifier study (``doc/sizing.md``, Amplifier study): four amplifiers through the gain, linearity, current, loop and noise benches at all eight corners, each also with 1 pF more per output (``signoff sim`` runs of 2026-12-25 on the benches of 39aa97d). No candidate meets the noise row and the loop-gain row together. The boosted design has the least worst-corner miss and stays adopted, and by hand no folded cascode with this pair and ``vcmi`` reaches the noise row at fs_hot (``doc/sizing.md``, Why the noise row is out of reach at fs_hot). Every row below is open on ``signoff/pending``.
+Findings 13 and 14 came from the review's lever study, and 23 to 27 from a reading of the plan as changed for them. Each is shown by the amplifier study (``doc/sizing.md``, Amplifier study): five amplifiers through the gain, linearity, current, loop and noise benches at all eight corners, each also with 1 pF more per output (``signoff sim`` runs of 2026-12-25 on the benches of 39aa97d). No candidate meets the noise row and the loop-gain row together. The boosted design with its boosters slowed by 3 pF has the least worst-corner miss and is adopted, with its boosters' outputs shorted in reset, and by hand no folded cascode with this pair and ``vcmi`` reaches the noise row at fs_hot (``doc/sizing.md``, Why the noise row is out of reach at fs_hot). Every row below is open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from a readi
    * - 13
      - The gain boosters set a noise floor above the row.
      - The study's runs of the landed, boosted design. ``tests/test_noise_bench.py``: the per-device ``.noise`` at 10 kHz of the noise bench's integration-phase deck at fs_hot, its five largest groups against the sizer's split within 30 %.
-     - Shown, open. The boosters carry 72 % of the output noise power at 10 kHz at fs_hot and 79 % at 300 kHz, and the row reads 108.4 fA/rtHz there. Without them it reads 65.2 (plain) and 63.2 (quiet), still above the row, with the loop gain at fs_hot down to 50.5 and 34.4 dB. The sizer now counts the boosters' noise; at fs_hot it gives the sinks 21.9 % against the bench's 17.1 % and the four largest booster groups 11.4 % to 11.9 % against 12.7 % to 14.0 %.
+     - Shown, open. The boosters carry 72 % of the output noise power at 10 kHz at fs_hot and 79 % at 300 kHz, and the row reads 108.4 fA/rtHz there. Without them it reads 65.2 (plain) and 63.2 (quiet), still above the row, with the loop gain at fs_hot down to 50.5 and 34.4 dB. Slowed by 3 pF on each booster output, the boosters' noise leaves the loop's band and the adopted design reads 47.7 to 71.3 fA/rtHz, meeting the row at the three cold corners, with the boosters still at 54 % of the noise power at 10 kHz at fs_hot. The sizer now counts the boosters' noise through their band and lies within -10.4 % to +2.1 % of the bench; its split at fs_hot gives the boosters 37 % against the bench's 54 %, a listed miss (``odelta:miss:sizer_split_fs_hot``).
    * - 14
      - Output load trades noise for lag, and the trim runs out at the cap-high cold corners.
      - Each candidate again with 1 pF of ``cap_mim_m3_1`` more per output; the gain bench at ss_cold, ff_cold and sf_cold prints the code.
@@ -177,7 +177,7 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from a readi
    * - 23
      - The gain budget gave a bank that cannot reach the row at the cap-high cold corners.
      - The gain bench at ss_cold, ff_cold and sf_cold, code and gain printed, for each candidate. The gain bench prints no lag; the noise bench's closed-loop bandwidth stands in for it.
-     - Open. The adopted, boosted design reads 137.77, 137.83 and 137.76 dB at code 0 at ss_cold, ff_cold and sf_cold, with a lag of 128, 117 and 127 ns (1/(2 pi f_cl), 5.9 % to 6.4 % of T). The other candidates read 137.60 dB to 137.89 dB there with the bench's 1 pF, and 135.75 dB (quiet at sf_cold) to 137.28 dB with 1 pF more. The amplifier and its lag are unchanged, so the bank's fixed part and range stay.
+     - Open. The adopted design reads 137.72, 137.79 and 137.70 dB at code 0 at ss_cold, ff_cold and sf_cold (sign-off run of 2026-12-25 on this tree), with a lag of 185, 170 and 189 ns (from the gain and the sizer's C_F at code 0, 8.6 % to 9.5 % of T), inside the 11 % that code 0 allows. With 30 fF on the boosters it read 137.77, 137.83 and 137.76 dB. The other candidates read 137.60 dB to 137.89 dB there with the bench's 1 pF, and 135.75 dB (quiet at sf_cold) to 137.28 dB with 1 pF more. The slow boosters' lag still leaves code 0 in reach, so the bank's fixed part and range stay.
    * - 24
      - A second stage carries the last period across the reset through its Miller capacitor.
      - The outputs 100 ns after the reset's release after a period at each full scale; not run.
@@ -193,7 +193,7 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from a readi
    * - 27
      - Part of the noise does not fall with bandwidth.
      - Each candidate at two loads; the amplifier's noise power fitted as a + b f_cl through them at the worst corner. ``tests/test_noise_bench.py``: the sizer's three parts against the bench at tt within 20 %.
-     - Shown, open. At fs_hot the fixed part is 18.7 (boosted), 17.2 (plain), 13.6 (quiet) and 21.0 (resized) fA/rtHz and the aliased part 98.7, 47.3, 40.1 and 70.7, beside a reset part of 40.9 to 46.9. At tt the sizer's reset part lies 2.5 % above the bench's, and its fixed and aliased parts 20.06 % and 20.003 % above, just past the limit (``odelta:miss:sizer_noise_fixed_tt``, ``odelta:miss:sizer_noise_aliased_tt``).
+     - Shown, open. At fs_hot the fixed part is 18.7 (boosted), 17.2 (plain), 13.6 (quiet), 21.0 (resized) and 22.3 (slow) fA/rtHz and the aliased part 98.7, 47.3, 40.1, 70.7 and 53.3, beside a reset part of 40.9 to 46.9. On the adopted design at tt the sizer's parts lie within 20 % of the bench's: reset 35.63 against 34.83, fixed 20.62 against 17.75, aliased 36.44 against 37.62 fA/rtHz. On the design with 30 fF, before the boosters' band was counted, the fixed and aliased parts lay 20.06 % and 20.003 % above.
 
 Found while drawing
 -------------------

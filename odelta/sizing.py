@@ -37,7 +37,7 @@ def _toml(path, what):
 
 SPEC_KEYS = {"timing": ("t_int", "period", "reset"), "load": ("c_l", "c_wiring"),
              "levels": ("vcmi", "vcmo", "swing", "stack_vds"), "current": ("tail", "branch", "ibias"),
-             "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w"),
+             "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w", "boost_w"),
              "boost": ("cascode_l", "tail_w", "input_w", "input_l", "mirror_n_w", "mirror_n_l", "mirror_p_w",
                        "mirror_p_l", "c_comp", "replica_w", "replica_l", "replica_sink_w", "replica_sink_l"),
              "margin": ROWS, "search": ("pair", "sink", "load")}
@@ -242,7 +242,7 @@ def switches(spec):
     sw = spec["switch"]
     out = {}
     for name, w, l in (("reset_out", sw["output_w"], sw["l"]), ("reset_in", sw["input_w"], sw["input_l"]),
-                       ("cmfb", sw["cmfb_w"], sw["l"])):
+                       ("cmfb", sw["cmfb_w"], sw["l"]), ("reset_boost", sw["boost_w"], sw["l"])):
         fingers = max(1, math.ceil(w / sw["finger_w"]))
         out[name] = Group(name, "nfet_01v8_lvt", l, w, fingers, 0.0, 0.0)
     return out
@@ -397,10 +397,16 @@ def evaluate(spec, devs, groups, corner, temp=None):
     parts, _ = noise.refer(raw)
     white = sum(p[0] for p in parts.values())
     flicker = sum(p[1] for p in parts.values())
-    split = {name: (w + f) / (white + flicker) for name, (w, f) in parts.items()}
+    # the booster follows the folding node only up to its own unity gain, gm over its compensation, so
+    # its devices' share at 10 kHz falls by that band
+    f_boost = boost_in["gm"] / (2 * math.pi * spec["boost"]["c_comp"])
+    in_band = {name: 1 / (1 + (1e4 / f_boost) ** 2) if name.startswith("boost_") else 1.0 for name in parts}
+    at_10k = sum((w + f) * in_band[name] for name, (w, f) in parts.items())
+    split = {name: (w + f) * in_band[name] / at_10k for name, (w, f) in parts.items()}
     return {"gm_in": gm_in, "a_0_db": 20 * math.log10(a_0), "a_0_mid_db": 20 * math.log10(gains[lv["vcmo"]]),
             "c_out_ota": c_out_ota, "beta": beta, "c_in": c_in, "c_p": c_p,
             "f_u": f_u, "f_p2": f_p2, "phase_margin": pm, "lag": lag, "white": white, "flicker": flicker,
+            "f_boost": f_boost,
             "parts": parts, "noise_split": split, "sat_margin": min(margins.values()), "margins": margins,
             "gains": gains,
             "currents": {"tail": i_tail, "load": i_load, "sink": i_sink, "ibias": cur["ibias"],
@@ -462,8 +468,17 @@ def rows_of(spec, devs, groups, corner):
     beta = cf / node
     c_out = here["c_out_ota"] + spec["cmfb"]["c_c"] + spec["cmfb"]["c_s"]
     f_cl = beta * here["gm_in"] / (2 * math.pi * (spec["load"]["c_l"] + c_out + cf * (1 - beta)))
-    terms = noise.capacitive(cf, here["c_in"], here["c_p"], t_int, period, corner["temp"], here["white"],
-                             here["flicker"], f_cl, 1e4, here["lag"])
+    # the boosters' noise passes the booster's own band as well as the loop's: its density at 10 kHz
+    # falls by that band, and it aliases over the two poles' noise bandwidth
+    boosters = [part for name, part in here["parts"].items() if name.startswith("boost_")]
+    white_b, flicker_b = sum(p[0] for p in boosters), sum(p[1] for p in boosters)
+    terms = noise.capacitive(cf, here["c_in"], here["c_p"], t_int, period, corner["temp"], here["white"] - white_b,
+                             here["flicker"] - flicker_b, f_cl, 1e4, here["lag"])
+    f_b = here["f_boost"]
+    in_band = 1 / (1 + (1e4 / f_b) ** 2)
+    scale = (node / cf) ** 2 / noise.integration_gain(cf, t_int, here["lag"], 1e4) ** 2
+    terms["amplifier"] += (white_b + flicker_b) * in_band * scale
+    terms["aliasing"] += white_b * (noise.aliasing(f_b * f_cl / (f_b + f_cl), period, 1e4) - 1) * scale
     noise_fa = math.sqrt(noise.total(terms)) * 1e15
     here["f_cl"] = f_cl
     # reset charge, the amplifier's density at 10 kHz (fixed), and its aliased white part, fA/rtHz
@@ -609,7 +624,7 @@ def run(spec_path, out_path, where=None):
         "worst": {row: dict(zip(("corner", "margin"), worst(figures[row], rows[row]))) for row in ROWS},
         "current_tt_1v8_125c_ua": current_hot,
         "amplifier": {c: {k: details[c][k] for k in ("gm_in", "a_0_db", "a_0_mid_db", "beta", "c_in", "c_p",
-                                                      "c_out_ota", "f_u", "f_p2", "f_cl", "lag", "sat_margin",
+                                                      "c_out_ota", "f_u", "f_p2", "f_cl", "f_boost", "lag", "sat_margin",
                                                       "margins", "nodes", "noise_parts", "noise_split")}
                       for c in details},
         "switches": switch,

@@ -324,7 +324,7 @@ def test_dc_loop_gain_against_open_loop_gain_times_feedback_factor(tmp_path, at_
     lines = [netlist.subcircuit(ota.describe(design)), f"vdd vdd 0 {vdd}", f"iib 0 ibias {design['currents_tt']['ibias']}",
              f"vinp inp 0 dc {vcmi} ac 0.5", f"vinn inn 0 dc {vcmi} ac 0.5 180", "cla outp 0 1p", "clb outn 0 1p",
              f"bcm cmfb 0 v = 0.55 + 20 * ((v(outp) + v(outn)) / 2 - {vcmo})",
-             "xa vdd 0 inp inn outp outn ibias cmfb ota",
+             "xa vdd 0 inp inn outp outn ibias cmfb ga gb ota",
              f".nodeset v(cmfb)=0.55 v(outp)={vcmo} v(outn)={vcmo}",
              ".control", "set num_threads=1", "ac dec 10 0.1 1e3", "let adb = db(v(outp) - v(outn))",
              "meas ac a0 find adb at=1", ".endc"]

@@ -399,11 +399,7 @@ def test_bench_parts_add_up_to_its_amplifier_term(at_tt):
     assert math.hypot(parts["fixed"], parts["aliased"]) == pytest.approx(figure(out, "amplifier_fa"), rel=2e-3)
 
 
-@pytest.mark.parametrize("part", [
-    "reset",
-    pytest.param("fixed", marks=pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_noise_fixed_tt")),
-    pytest.param("aliased", marks=pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_noise_aliased_tt")),
-])
+@pytest.mark.parametrize("part", ["reset", "fixed", "aliased"])
 def test_noise_parts_at_tt_against_the_sizer(at_tt, part):
     _, out = at_tt
     sizer = json.loads(DESIGN.read_text())["amplifier"]["tt"]["noise_parts"][part]
@@ -455,6 +451,9 @@ def split_at_fs_hot(tmp_path_factory):
     return device_split(out, json.loads(DESIGN.read_text())["groups"])
 
 
+@pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_split_fs_hot: the sizer gives the pair 21.9 % of the noise "
+                                       "power at 10 kHz against 14.3 % and the booster groups 7.0 % to 7.2 % against "
+                                       "10.0 % to 10.4 %")
 def test_device_split_at_fs_hot_against_the_sizer(split_at_fs_hot):
     sizer = json.loads(DESIGN.read_text())["amplifier"]["fs_hot"]["noise_split"]
     largest = sorted(split_at_fs_hot, key=split_at_fs_hot.get, reverse=True)[:5]

@@ -107,7 +107,7 @@ def test_ota_open_loop_against_the_sizer(tmp_path, sized):
              f"iib vdd ibias {sized['currents_tt']['ibias']}",
              f"vinp inp 0 dc {vcmi} ac 0.5", f"vinn inn 0 dc {vcmi} ac 0.5 180", "cla outp 0 1p", "clb outn 0 1p",
              f"bcm cmfb 0 v = 0.55 + 20 * ((v(outp) + v(outn)) / 2 - {vcmo})",
-             "xa vdd 0 inp inn outp outn ibias cmfb ota",
+             "xa vdd 0 inp inn outp outn ibias cmfb ga gb ota",
              f".nodeset v(cmfb)=0.55 v(outp)={vcmo} v(outn)={vcmo}",
              ".control", "set num_threads=1", "op"]
     for group, name in (("tail", "xmtail_f"), ("load", "xmloada_f"), ("sink", "xmsinka_f")):

@@ -7,7 +7,8 @@ from . import Cell, Device, MIM, MIM_CA, MIM_DW, NFET_LVT, PFET_LVT
 
 DESIGN = Path("build/tia/design.json")
 MODELS = {"nfet_01v8_lvt": NFET_LVT, "pfet_01v8_lvt": PFET_LVT}
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb"]
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb", "ga", "gb"]
+COMP_UNIT = 1.5e-12  # F, largest cap_mim_m3_1 of the boosters' compensation
 
 # group: (drain, gate, source, body) per device; inp drives the fold fa, whose output is outn
 CONNECTIONS = {
@@ -40,7 +41,7 @@ CONNECTIONS = {
 
 
 # tia's own groups and capacitors, read from the same design
-SWITCH_GROUPS = ("reset_in", "reset_out", "cmfb")
+SWITCH_GROUPS = ("reset_in", "reset_out", "cmfb", "reset_boost")
 CAPACITOR_KEYS = ("c_comp", "c_s", "c_c")
 
 
@@ -98,8 +99,9 @@ def describe(design=None):
         spec = design["groups"][group]
         for index, nets in enumerate(devices):
             cell.devices += fingers(f"M{group}{'ab'[index] if len(devices) > 1 else ''}", spec, nets)
-    # boosters' compensation
-    side = round(math.sqrt(design["capacitors"]["c_comp"] / MIM_CA) - MIM_DW, 2)
+    # boosters' compensation, in equal units
+    units = math.ceil(design["capacitors"]["c_comp"] / COMP_UNIT - 1e-9)
+    side = round(math.sqrt(design["capacitors"]["c_comp"] / units / MIM_CA) - MIM_DW, 2)
     for gate in ("ga", "gb"):
-        cell.devices.append(Device(f"Ccomp{gate[1]}", MIM, (gate, "vss"), {"w": side, "l": side}))
+        cell.devices += [Device(f"Ccomp{gate[1]}{k}", MIM, (gate, "vss"), {"w": side, "l": side}) for k in range(units)]
     return cell

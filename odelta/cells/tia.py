@@ -23,7 +23,8 @@ def describe(design=None):
     groups, caps = design["groups"], design["capacitors"]
     cell = Cell("tia", list(PORTS))
     cell.children = [ota.describe(design), cf_bank.describe()]
-    cell.devices.append(Device("A", "ota", ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb"), {}))
+    cell.devices.append(Device("A", "ota", ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb", "ga", "gb"),
+                               {}))
 
     # C_F bank: inp's side feeds back from outn; both sides take one code
     bank = {"ina": "inp", "outa": "outn", "inb": "inn", "outb": "outp", "vcmi": "vcmi", "vss": "vss"}
@@ -43,6 +44,9 @@ def describe(design=None):
                                ("outp", "vcmo", "reset_out"), ("outn", "vcmo", "reset_out")):
         cell.devices += switch(f"MR{node}", groups[group], node, "rst", level)
         cell.devices += switch(f"MD{node}", groups[group], node, "rst_b", node, share=0.5)
+
+    # the slow boosters would carry the last period's difference across the reset
+    cell.devices += switch("MRg", groups["reset_boost"], "ga", "rst", "gb")
 
     # SC-CMFB: C_S holds vcmo against the sinks' bias in phi1 and joins C_C in phi2
     c_s, c_c = mim_side(caps["c_s"]), mim_side(caps["c_c"])

@@ -1,9 +1,11 @@
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).parent
 ROOT = HERE.parents[2]
+BASE = "39aa97d"  # the study's tree: cells/tia.spice of the landed, boosted design
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -77,10 +79,26 @@ QUIET = resized(PLAIN, {
 })
 
 
+# the boosted design with its boosters slowed 100 times: 3 pF on each booster output in place of 30 fF, as
+# two units of 1.5 pF, so that the boosters' white noise leaves the loop's band
+SLOW_SIDE = 27.24  # um, 1.5 pF of cap_mim_m3_1 at tt
+
+
+def with_slow_boosters(cells):
+    for side in "ab":
+        old = f"XCcomp{side} g{side} vss {MIM} w=3.72 l=3.72"
+        if old not in cells:
+            raise ValueError(f"cells/tia.spice has no {old}")
+        cells = cells.replace(old, "\n".join(f"XCcomp{side}{k} g{side} vss {MIM} w={SLOW_SIDE} l={SLOW_SIDE}"
+                                             for k in range(2)))
+    return cells
+
+
 def candidates(cells, resized=None):
     """Each candidate as it stands and with the extra load; resized is the TIA that the sizer draws over
     the full search grid (full_grid.toml)."""
-    named = [("boosted", cells), ("plain", with_ota(cells, ota(PLAIN))), ("quiet", with_ota(cells, ota(QUIET)))]
+    named = [("boosted", cells), ("plain", with_ota(cells, ota(PLAIN))), ("quiet", with_ota(cells, ota(QUIET))),
+             ("slow", with_slow_boosters(cells))]
     if resized is not None:
         named.append(("resized", resized))
     out = {}
@@ -91,13 +109,14 @@ def candidates(cells, resized=None):
 
 
 def main(folder, resized=None):
-    cells = (ROOT / "cells" / "tia.spice").read_text()
+    cells = subprocess.run(["git", "-C", str(ROOT), "show", f"{BASE}:cells/tia.spice"], capture_output=True,
+                           text=True, check=True).stdout
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     source = {"resized": str(resized)}
     for name, text in candidates(cells, Path(resized).read_text() if resized else None).items():
         header = (f"* written by doc/studies/amplifier/candidates.py from "
-                  f"{source.get(name.removesuffix('_1p'), 'cells/tia.spice')}; candidate {name}\n")
+                  f"{source.get(name.removesuffix('_1p'), f'cells/tia.spice of {BASE}')}; candidate {name}\n")
         (folder / f"{name}.spice").write_text(header + text)
         print(folder / f"{name}.spice")
 

@@ -42,5 +42,5 @@ Every package named in the plan so far is served under its own name; none was re
 |---|---|---|---|
 | `cf_bank` | both sides' C_F: four fixed `cap_mim_m3_1` units each in one common-centroid array (ABBA over BAAB), five binary trim capacitors per side hung from the output and switched to the input node or to `vcmi` by `nfet_01v8_lvt` pairs, a ring of dummy units and a p+ guard ring (notes in `doc/cf_bank.md`) | `cells/cf_bank.spice` | `build/gds/cf_bank.gds` |
 | `input_pair` | two `pfet_01v8_lvt` of W = 20 um, L = 1 um in two-finger units on ABBA over BAAB, shared source, dummy ring, n+ guard ring in the n-well | `cells/input_pair.spice` | `build/gds/input_pair.gds` |
-| `ota` | folded cascode with gain-boosted NMOS cascodes and its bias network, sized by `odelta size` | `cells/ota.spice` | not drawn yet |
-| `tia` | `ota`, `cf_bank`, reset switches with dummies, SC-CMFB and trim inverters | `cells/tia.spice` | not drawn yet |
+| `ota` | folded cascode with gain-boosted NMOS cascodes, whose boosters are slowed by 3 pF each so that their noise stays out of the loop's band, and its bias network, sized by `odelta size` | `cells/ota.spice` | not drawn yet |
+| `tia` | `ota`, `cf_bank`, reset switches with dummies, a switch that shorts the boosters' outputs in reset, SC-CMFB and trim inverters | `cells/tia.spice` | not drawn yet |

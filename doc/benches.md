@@ -153,47 +153,47 @@ With the gain deck's previous CMFB start, from which this bench takes its states
 
 ## Results on the schematic
 
-From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted design): the rows from its table, the rest from each bench's command log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` of the same day, on the same tables; its noise line is from the run after it began to count the boosters' noise (before, it read 49.84 to 66.81 fA/rtHz).
+From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted design with its boosters slowed by 3 pF and shorted in reset): the rows from its table, the rest from each bench's command log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` on the same tree and tables.
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 137 to 139 | 137.99 | 138.01 | 137.77 | 137.87 | 137.89 | 137.83 | 137.76 | 137.88 |
+| gain (dB) | 137 to 139 | 138.02 | 138.03 | 137.72 | 137.84 | 137.89 | 137.79 | 137.70 | 137.74 |
 | sizer | | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
-| trim code | | 12 | 11 | 0 | 30 | 30 | 0 | 0 | 29 |
+| trim code |  | 11 | 10 | 0 | 29 | 29 | 0 | 0 | 28 |
 | sizer | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
-| nonlinearity (%) | at most 0.5 | 0.050 | 0.061 | 0.069 | 0.064 | 0.065 | 0.052 | 0.075 | 0.082 |
+| nonlinearity (%) | at most 0.5 | 0.066 | 0.087 | 0.101 | 0.109 | 0.091 | 0.070 | 0.115 | 0.264 |
 | sizer | | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| span of the end points (mV) | at least 800 | 801.9 | 801.9 | 802.2 | 801.8 | 801.9 | 801.9 | 801.9 | 801.9 |
-| current (uA) | at most 2.5 | 2.472 | 2.325 | 2.220 | 2.428 | 2.362 | 2.478 | 2.209 | 2.455 |
-| of which `vcmo` (nA) | | 30.9 | 34.6 | 33.6 | 35.6 | 47.0 | 21.6 | 31.3 | 39.2 |
+| span of the end points (mV) | at least 800 | 801.9 | 801.8 | 802.0 | 801.7 | 801.8 | 801.9 | 801.7 | 802.6 |
+| current (uA) | at most 2.5 | 2.470 | 2.324 | 2.219 | 2.427 | 2.361 | 2.476 | 2.209 | 2.453 |
+| of which `vcmo` (nA) |  | 31.9 | 36.3 | 36.4 | 36.0 | 48.7 | 22.3 | 33.0 | 40.4 |
 | sizer | | 2.44 | 2.31 | 2.24 | 2.37 | 2.32 | 2.47 | 2.23 | 2.41 |
-| loop gain, least of three runs (dB) | at least 70 | 84.76 | 78.65 | 81.24 | 70.61 | 72.75 | 85.00 | 80.90 | 63.89 |
-| loop gain, `zero` run (dB) | | 86.04 | 83.11 | 83.61 | 79.45 | 83.27 | 85.36 | 83.03 | 76.59 |
+| loop gain, least of three runs (dB) | at least 70 | 84.57 | 78.72 | 81.27 | 71.41 | 72.67 | 84.97 | 80.90 | 63.97 |
+| loop gain, `zero` run (dB) |  | 85.86 | 83.19 | 83.60 | 79.76 | 83.22 | 85.34 | 83.01 | 76.55 |
 | sizer, at the swing ends | | 85.32 | 72.13 | 76.71 | 62.75 | 66.03 | 85.13 | 76.92 | 60.33 |
-| phase margin (deg) | at least 60 | 84.5 | 83.7 | 84.4 | 80.5 | 83.6 | 84.3 | 83.0 | 78.4 |
+| phase margin (deg) | at least 60 | 88.2 | 87.9 | 87.9 | 88.0 | 88.0 | 88.1 | 87.6 | 88.6 |
 | sizer | | 86.8 | 86.7 | 86.4 | 86.9 | 86.7 | 86.7 | 86.5 | 86.9 |
-| unity gain (MHz) | | 1.17 | 1.09 | 1.14 | 0.96 | 1.03 | 1.25 | 1.13 | 0.86 |
-| common-mode margin, least of three (deg) | | 80.7 | 78.1 | 77.7 | 78.5 | 80.4 | 78.7 | 75.3 | 81.1 |
-| operating point error, greatest of three (mV) | at most 10 | 0.47 | 0.48 | 0.36 | 0.57 | 0.51 | 0.46 | 0.48 | 0.53 |
-| least saturation margin of three (mV) | above 0 | 75.2 | 66.7 | 71.6 | 18.6 | 8.9 | 65.2 | 55.6 | 6.1 |
-| reset residue (%) | at most 0.1 | 0.023 | 0.024 | 0.019 | 0.030 | 0.037 | 0.016 | 0.017 | 0.033 |
-| noise (fA/rtHz) | at most 50 | 58.2 | 59.9 | 51.9 | 82.5 | 70.6 | 51.1 | 53.7 | 108.4 |
-| sizer, boosters counted | | 66.36 | 68.62 | 60.00 | 85.56 | 79.91 | 58.14 | 58.76 | 97.16 |
-| noise, 256-period transient | | 61.0 | 55.2 | 49.0 | 75.9 | 67.9 | 50.3 | 51.0 | 96.7 |
-| repeat (uV) | | -4 | -11 | 85 | -84 | -35 | -7 | -7 | -47 |
-| CMFB ratio, gain deck | -0.95 to 0.95 | 0.859 | 0.861 | 0.876 | 0.876 | 0.870 | 0.856 | 0.862 | 0.865 |
-| CMFB drift, gain deck (mV) | at most 10 | -0.20 | -0.31 | -1.02 | -0.32 | -0.20 | -0.11 | -0.42 | -0.08 |
+| unity gain (MHz) |  | 1.17 | 1.09 | 1.15 | 1.00 | 1.04 | 1.25 | 1.13 | 0.89 |
+| common-mode margin, least of three (deg) |  | 88.3 | 88.3 | 88.3 | 88.4 | 88.5 | 88.1 | 88.3 | 88.3 |
+| operating point error, greatest of three (mV) | at most 10 | 0.48 | 0.49 | 0.38 | 0.63 | 0.53 | 0.46 | 0.49 | 0.54 |
+| least saturation margin of three (mV) | above 0 | 75.2 | 66.7 | 71.6 | 42.8 | 8.5 | 65.2 | 55.6 | 6.7 |
+| reset residue (%) | at most 0.1 | 0.024 | 0.024 | 0.019 | 0.029 | 0.037 | 0.016 | 0.017 | 0.032 |
+| noise (fA/rtHz) | at most 50 | 54.3 | 54.3 | 47.8 | 67.4 | 65.5 | 47.7 | 48.0 | 71.3 |
+| sizer, boosters counted in their band |  | 54.98 | 54.81 | 48.66 | 64.77 | 64.55 | 48.66 | 48.58 | 63.84 |
+| noise, 256-period transient |  | 56.1 | 50.3 | 45.4 | 61.8 | 63.4 | 47.4 | 46.0 | 65.0 |
+| repeat (uV) |  | 11 | 4 | 98 | 14 | 44 | 2 | -18 | 253 |
+| CMFB ratio, gain deck | -0.95 to 0.95 | 0.847 | 0.849 | 0.855 | 0.859 | 0.852 | 0.842 | 0.847 | 0.855 |
+| CMFB drift, gain deck (mV) | at most 10 | 0.18 | 0.19 | -0.52 | 0.62 | 0.12 | 0.22 | 0.16 | 0.23 |
 
-Under mismatch at tt, the sign-off run's 20 samples of the gain read 137.98 dB to 138.05 dB, and its 10 samples of the nonlinearity 0.042 % to 0.074 %. Ngspice runs of sign-off's tt decks with mismatch on (seeds 1 to 20 and 1 to 10, 2026-12-25) chose codes 10 to 12, gave spans of 801.9 mV to 802.0 mV, and passed the CMFB checks with drifts of -0.98 mV to 0.36 mV. Every row that these benches measure holds on the schematic at every corner except noise, which misses at all eight (see the noise note), and loop gain, which misses at fs_hot.
+Under mismatch at tt, the sign-off run's 20 samples of the gain read 137.98 dB to 138.06 dB at codes 10 to 12, and its 10 samples of the nonlinearity 0.056 % to 0.094 %. On the design with 30 fF boosters, ngspice runs of sign-off's tt decks with mismatch on (seeds 1 to 20 and 1 to 10, 2026-12-25) chose codes 10 to 12, gave spans of 801.9 mV to 802.0 mV, and passed the CMFB checks with drifts of -0.98 mV to 0.36 mV. Every row that these benches measure holds on the schematic at every corner except noise, which misses at five corners and meets it at ss_cold, ff_cold and sf_cold (see the noise note), and loop gain, which misses at fs_hot.
 
 Notes on these figures:
 
-- The cap-high corners (ss_cold, ff_cold, sf_cold) stop at code 0 and read 137.76 dB to 137.83 dB. Code 0 is already more C_F than they need at 27 C, so they cannot reach 138.02 dB. The row still holds with 0.76 dB to spare, inside the 138 +/- 0.7 dB that needs no re-centring of the bank.
-- The lag behind the ideal ramp, from the gain and the sizer's C_F at the chosen code, is 161 ns to 213 ns (8 % to 11 % of T). The sizer's formula gives 141 ns to 186 ns, so its codes run one step high. Its gain agrees within 0.12 dB at every corner.
-- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.050 % to 0.082 %, worst at fs_hot. With the previous start they read up to 0.136 %, because the control node drifted in the measured periods.
-- The sizer holds the loop gain at the ends of the swing, where the sinks and the PMOS cascodes leave saturation at 125 C, so it reads 60 dB to 66 dB at the hot corners. The probe, now also run from both full-scale states, reads 63.9 dB to 72.8 dB there, and misses at fs_hot.
-- The least saturation margin of the probe's three operating points, 6.1 mV at fs_hot, belongs to `xmcascode_nb_f0` at negative full scale. In the `zero` run it is 15.3 mV, in the boosters' reference-side pfet.
-- The reset leaves at most 0.037 % (ss_hot). What differs between two +I periods (`repeat_uv`) is at most 85 uV (ss_cold, 0.03 % of the output).
+- The cap-high corners (ss_cold, ff_cold, sf_cold) stop at code 0 and read 137.70 dB to 137.79 dB. Code 0 is already more C_F than they need at 27 C, so they cannot reach 138.02 dB. The row still holds with 0.70 dB to spare, inside the 138 +/- 0.7 dB that needs no re-centring of the bank.
+- The lag behind the ideal ramp, from the gain and the sizer's C_F at the chosen code, is 170 ns (ff_cold) to 252 ns (fs_hot), 8.6 % to 12.7 % of T; with 30 fF on the boosters it was 161 ns to 213 ns. The sizer's formula gives 141 ns to 186 ns and counts no booster, so its codes run one step high. Its gain agrees within 0.18 dB at every corner.
+- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.066 % to 0.264 %, worst at fs_hot, where the slow boosters cost most (0.082 % with 30 fF).
+- The sizer holds the loop gain at the ends of the swing, where the sinks and the PMOS cascodes leave saturation at 125 C, so it reads 60 dB to 66 dB at the hot corners. The probe, also run from both full-scale states, reads 63.97 dB to 72.67 dB there, and misses at fs_hot.
+- The least saturation margin of the probe's three operating points, 6.7 mV at fs_hot, belongs to `xmcascode_na_f0` at positive full scale. In the `zero` run it is 15.3 mV.
+- The reset leaves at most 0.037 % (ss_hot). What differs between two +I periods (`repeat_uv`) is at most 253 uV (fs_hot, 0.08 % of the output), which the slow boosters carry over although their outputs are shorted in reset; with 30 fF it was at most 85 uV, and without the short 776 uV (amplifier study).
 
 Before gain boosting, the same run read 137.70 dB to 138.02 dB of gain, 0.066 % to 0.287 % of nonlinearity, 2.114 uA to 2.358 uA, 59.9 dB to 69.0 dB of loop gain and 85.7 to 86.7 degrees of phase margin.
 

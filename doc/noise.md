@@ -100,27 +100,27 @@ The amplifier's density is referred to the probe source, which sits between the 
 
 The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, the noise gain, C_F, the node and the trim code, and then runs the transient cross-check below. It fails beyond 10 mV between its operating point and the transient state, and beyond three standard errors between the transient and the `.noise` figure. A figure that is not a finite number fails both checks. A test holds the rest of its referral equal to `odelta.noise.capacitive` to 1e-9, given the equations' noise gain.
 
-Results on the schematic of the boosted design. The first seven columns are from `signoff run signoff/tia.toml` of 2026-12-25 on this tree. The gain deck's CMFB start changed before this run, and the noise bench takes its state from that deck. At fs_hot the output common mode now sits 18 mV higher at the end of a period, and the hot corners moved with it (fs_hot from 126.2 fA/rtHz with the previous start to 108.4), the cold corners and tt by at most 0.5 %. The previous gain deck run on this tree's netlists reads 126.17 fA/rtHz at fs_hot (signoff sim of 2026-12-25), so the move is the start's and not the netlists'. The columns for the node/C_F referral come from the earlier form of the script, run the same day at every corner with the previous start, so their hot corners belong to the previous state. The unboosted design was run the same day through that earlier form, on its netlist of 2026-12-25 before boosting, and was not run again:
+Results on the schematic of the adopted design, the boosted amplifier with its boosters slowed by 3 pF (`doc/sizing.md`, Amplifier study), from `signoff run signoff/tia.toml` of 2026-12-25 on this tree, and the sizer's prediction from `odelta size specs/tia.toml` on the same tree:
 
-| Corner | Total (fA/rtHz) | Amplifier | Reset | Noise gain | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Total, node/C_F | Amplifier, node/C_F | Unboosted total, node/C_F | Sizer, boosters counted |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 58.2 | 46.6 | 34.8 | 1.0120 | 126.6 | 76.6 | 59.6 | 48.4 | 55.2 | 66.36 |
-| tt_low | 59.9 | 48.7 | 34.9 | 1.0136 | 136.9 | 77.1 | 61.4 | 50.5 | 55.1 | 68.62 |
-| ss_cold | 51.9 | 41.6 | 30.9 | 1.0089 | 110.7 | 75.3 | 52.9 | 42.9 | 48.6 | 60.00 |
-| ff_hot | 82.5 | 71.8 | 40.7 | 1.0149 | 210.6 | 79.3 | 85.6 | 75.3 | 66.1 | 85.56 |
-| ss_hot | 70.6 | 57.7 | 40.7 | 1.0153 | 165.1 | 81.1 | 72.8 | 60.4 | 66.7 | 79.91 |
-| ff_cold | 51.1 | 40.8 | 30.7 | 1.0086 | 105.0 | 70.9 | 52.2 | 42.2 | 48.3 | 58.14 |
-| sf_cold | 53.7 | 43.8 | 30.9 | 1.0083 | 116.6 | 76.3 | 54.8 | 45.2 | 48.5 | 58.76 |
-| fs_hot | 108.4 | 100.4 | 40.9 | 1.0156 | 310.9 | 83.5 | 131.0 | 124.4 | 66.9 | 97.16 |
+| Corner | Total (fA/rtHz) | Amplifier | Reset | Noise gain | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Transient (fA/rtHz) | Sizer |
+|---|---|---|---|---|---|---|---|---|
+| tt | 54.3 | 41.6 | 34.8 | 1.0136 | 115.4 | 78.1 | 56.1 | 54.98 |
+| tt_low | 54.3 | 41.6 | 34.9 | 1.0121 | 119.4 | 79.4 | 50.3 | 54.81 |
+| ss_cold | 47.8 | 36.3 | 31.1 | 1.0088 | 97.1 | 77.0 | 45.4 | 48.66 |
+| ff_hot | 67.4 | 53.4 | 41.1 | 1.0149 | 157.7 | 84.2 | 61.8 | 64.77 |
+| ss_hot | 65.5 | 51.3 | 40.8 | 1.0154 | 148.7 | 83.3 | 63.4 | 64.55 |
+| ff_cold | 47.7 | 36.3 | 30.9 | 1.0085 | 94.7 | 72.3 | 47.4 | 48.66 |
+| sf_cold | 48.0 | 36.5 | 31.2 | 1.0083 | 97.9 | 78.6 | 46.0 | 48.58 |
+| fs_hot | 71.3 | 57.8 | 41.7 | 1.0139 | 178.5 | 100.5 | 65.0 | 63.84 |
 
-The row misses at every corner. The unboosted design agreed with the sizer within 4 % under the old referral, but the boosters add most of the noise at the hot corners. At fs_hot, with the previous start, the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) was:
+The row holds at the three cold corners and misses at the other five. With 30 fF on the boosters the same bench read 51.1 fA/rtHz (ff_cold) to 108.4 (fs_hot) in the sign-off run of 39aa97d, and 126.2 at fs_hot with the gain deck's previous CMFB start; under the bench's earlier referral through node/C_F it read up to 131.0, and the unboosted design 48.3 to 66.9. At fs_hot, with 30 fF and the previous start, the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) was:
 - 69 % of the amplifier's noise power from the boosters, most of it from their wide nfet mirrors in weak inversion;
 - 14 % from the sinks;
 - 10 % from the input pair.
 
-The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. The sizer now counts it that way (last column, `odelta size` of 2026-12-25 on this tree; before, it read 49.84 to 66.81 fA/rtHz) and lies within -10.4 % to +15.7 % of the bench; `doc/sizing.md` compares its split with the bench's at fs_hot.
+The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. With 3 pF the boosters follow the folding node only up to about 10 kHz, so most of their white noise no longer aliases; at fs_hot they still give 54 % of the amplifier's noise power at 10 kHz (`tests/test_noise_bench.py`). The sizer counts their noise that way and lies within -10.4 % to +2.1 % of the bench (last column); `doc/sizing.md` compares its split with the bench's at fs_hot.
 
-The reset part is 30.7 to 30.9 fA/rtHz at -40 C, 34.8 to 34.9 at 27 C and 40.7 to 40.9 at 125 C, close to the floor of the plan's noise budget.
+The reset part is 30.9 to 31.2 fA/rtHz at -40 C, 34.8 to 34.9 at 27 C and 40.8 to 41.7 at 125 C, close to the floor of the plan's noise budget.
 
 ### Input node against the sizer
 
@@ -155,20 +155,20 @@ Three details of ngspice-45 shaped the sources:
 
 | Corner | `.noise` figure (fA/rtHz) | Transient (fA/rtHz) | Standard error | Difference in errors |
 |---|---|---|---|---|
-| tt | 58.2 | 61.0 | 7.2 | +0.4 |
-| tt_low | 59.9 | 55.2 | 4.3 | -1.1 |
-| ss_cold | 51.9 | 49.0 | 3.8 | -0.7 |
-| ff_hot | 82.5 | 75.9 | 5.9 | -1.1 |
-| ss_hot | 70.6 | 67.9 | 5.3 | -0.5 |
-| ff_cold | 51.1 | 50.3 | 3.9 | -0.2 |
-| sf_cold | 53.7 | 51.0 | 4.0 | -0.7 |
-| fs_hot | 108.4 | 96.7 | 7.6 | -1.6 |
+| tt | 54.3 | 56.1 | 6.4 | +0.3 |
+| tt_low | 54.3 | 50.3 | 3.9 | -1.0 |
+| ss_cold | 47.8 | 45.4 | 3.6 | -0.7 |
+| ff_hot | 67.4 | 61.8 | 4.8 | -1.2 |
+| ss_hot | 65.5 | 63.4 | 5.0 | -0.4 |
+| ff_cold | 47.7 | 47.4 | 3.7 | -0.1 |
+| sf_cold | 48.0 | 46.0 | 3.6 | -0.5 |
+| fs_hot | 71.3 | 65.0 | 5.6 | -1.1 |
 
-These are from the run of the results table above (`signoff run signoff/tia.toml`, 2026-12-25). The transient does not depend on the referral, and two runs at tt gave the same figures to the last digit. Every corner agrees within three errors. The transient reads lower at seven corners of eight, by 4.7 % on average over the eight, so a bias of that size in the folding or the sources is not ruled out. A transient of 520 us took about 90 s on one core.
+These are from the run of the results table above (`signoff run signoff/tia.toml`, 2026-12-25). The transient does not depend on the referral. Every corner agrees within three errors. The transient reads lower at seven corners of eight, by 4.2 % on average over the eight (4.7 % with 30 fF on the boosters), so a bias of that size in the folding or the sources is not ruled out. A transient of 520 us took about 90 s on one core.
 
 ## Checks of the bench
 
-`tests/test_noise_bench.py`:
+`tests/test_noise_bench.py`, with the Read column from its run of 2026-12-25 on the design with 30 fF on the boosters:
 
 | Case | Expected | Read |
 |---|---|---|
@@ -195,13 +195,13 @@ The periodogram fit's standard error is taken from the Fisher information at the
 
 ## Half-width pair
 
-`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). It was run on a copy, outside sign-off, with `signoff sim signoff/tia.toml noise --schematic` (2026-12-25), under the node/C_F referral and with the previous CMFB start, and was not run again since:
+`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). Sign-off plants it in a copy and runs the noise bench on it; from the fault's run in the sign-off run of 2026-12-25 on this tree:
 
 | Corner | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| clean (fA/rtHz) | 59.6 | 61.4 | 52.9 | 85.6 | 72.8 | 52.2 | 54.8 | 131.0 |
-| half-width pair | 63.0 | 64.8 | 56.2 | 84.9 | 76.9 | 55.7 | 57.6 | 131.5 |
+| clean (fA/rtHz) | 54.3 | 54.3 | 47.8 | 67.4 | 65.5 | 47.7 | 48.0 | 71.3 |
+| half-width pair | 57.4 | 57.3 | 50.9 | 71.0 | 69.5 | 50.9 | 50.7 | 76.4 |
 
-The noise moves by 3 to 4 fA/rtHz, and at ff_hot down by 0.7. The fault is an entry of `signoff/tia.toml` (its build rewrites `cells/` from the patched description). Sign-off reports that the noise row fails without the fault too, so it can catch nothing; the entry stays listed in `signoff/pending` until the clean design meets the row.
+The fault raises the noise by 2.7 to 5.1 fA/rtHz at every corner and takes the three cold corners, which meet the row on the clean design, past 50 fA/rtHz. Sign-off judges the row over all corners, and the clean design misses it at five, so it reports that the fault can catch nothing; the entry stays listed in `signoff/pending` until the clean design meets the row. With 30 fF on the boosters, a run on a copy outside sign-off (2026-12-25, node/C_F referral, previous CMFB start) had moved the noise by 3 to 4 fA/rtHz and at ff_hot down by 0.7.
 
 A test compares the reset source's size with the integrated `.noise` of the reset-phase network at tt. There the two input nodes' differential noise reads 2kT over 377 fF, against the 481 fF measured by admittance. The kit's on switch gives 27 % more noise power than its conductance would. The case stays as a listed miss (`odelta:miss:reset_noise_against_kt_over_c`), and the bench keeps kT over the measured capacitance.

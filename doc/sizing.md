@@ -6,9 +6,9 @@
 
 `ota` is a folded cascode with gain-boosted NMOS cascodes. A `pfet_01v8_lvt` pair with its body on its own source, below a pfet tail, folds into `nfet_01v8_lvt` sinks. NMOS cascodes lead to the outputs, and PMOS cascodes and loads sit above them. The sinks' gates are the common-mode control node `cmfb`. `ibias` is sunk by an nfet diode whose V_GS is the sinks' design V_GS, which is also the CMFB capacitors' reference. It is mirrored into a pfet diode that biases the tail and the loads. A narrow, long diode sets the PMOS cascodes' gate.
 
-Each NMOS cascode's gate is driven by a booster that holds its folding node at `vref`. The booster is a pfet pair (one gate on the folding node, one on `vref`) with its tail from `vbp`, nfet diodes under both halves, an nfet mirror that sinks from the output and an nfet-to-pfet mirror that sources into it, and 30 fF of `cap_mim_m3_1` from the output to `vss`. A pfet pair takes the folding node's 0.14 V to 0.2 V as its input, and the double mirror lets the output reach the cascode's gate, about 0.7 V. `vref` is the source of an nfet follower (`replica`) whose gate `vbn2` is a narrow, long diode at the follower's V_GS plus the V_DS wanted across the sinks.
+Each NMOS cascode's gate is driven by a booster that holds its folding node at `vref`. The booster is a pfet pair (one gate on the folding node, one on `vref`) with its tail from `vbp`, nfet diodes under both halves, an nfet mirror that sinks from the output and an nfet-to-pfet mirror that sources into it, and 3 pF of `cap_mim_m3_1` from the output to `vss`, as two units of 1.5 pF. The capacitor slows the booster to about 10 kHz of unity gain, so that its white noise stays out of the loop's band while it still holds the loop gain at low frequencies (Amplifier study, below). A pfet pair takes the folding node's 0.14 V to 0.2 V as its input, and the double mirror lets the output reach the cascode's gate, about 0.7 V. `vref` is the source of an nfet follower (`replica`) whose gate `vbn2` is a narrow, long diode at the follower's V_GS plus the V_DS wanted across the sinks.
 
-`tia` holds `ota`, `cf_bank` with both sides on one code, five trim inverters that make `trim_b*` from `trim[4:0]`, and the reset switches. Each input node is tied to `vcmi` and each output to `vcmo`, every switch a single `nfet_01v8_lvt` on `rst` with a half-width dummy on `rst_b`. The SC-CMFB has per side a C_C of about 100 fF from the output to `cmfb` and a C_S of about 25 fF. C_S is charged between `vcmo` and the bias reference in `phi1`, and placed between the output and `cmfb` in `phi2`. No ideal element and no `m=` is used. Every finger is at least 0.42 um wide.
+`tia` holds `ota`, `cf_bank` with both sides on one code, five trim inverters that make `trim_b*` from `trim[4:0]`, and the reset switches. Each input node is tied to `vcmi` and each output to `vcmo`, every switch a single `nfet_01v8_lvt` on `rst` with a half-width dummy on `rst_b`. One more switch on `rst` shorts the two boosters' outputs, which `ota` brings out as `ga` and `gb`, so that the slow boosters carry no difference from one period to the next. The SC-CMFB has per side a C_C of about 100 fF from the output to `cmfb` and a C_S of about 25 fF. C_S is charged between `vcmo` and the bias reference in `phi1`, and placed between the output and `cmfb` in `phi2`. No ideal element and no `m=` is used. Every finger is at least 0.42 um wide.
 
 | Port | Function |
 |---|---|
@@ -25,7 +25,7 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 
 The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. Each mirror's current, each node voltage and each device's operating point are read from the tables at its own V_DS and V_SB.
 
-A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below, not by the search.
+A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below and, for their 3 pF, by the amplifier study, not by the search.
 
 Per corner the sizer computes:
 
@@ -67,10 +67,11 @@ From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the
 | boost_ref, boost_in | `pfet_01v8_lvt` | 0.42 | 8 | 1 | 0.013 | |
 | boost nfet diodes and mirrors (4 a side) | `nfet_01v8_lvt` | 4 | 2 | 2 | 0.013 | |
 | boost pfet mirror (2 a side) | `pfet_01v8_lvt` | 0.42 | 4 | 1 | 0.013 | |
-| boost compensation | `cap_mim_m3_1` | 3.72 | 3.72 | | | |
+| boost compensation, 2 a side | `cap_mim_m3_1` | 27.24 | 27.24 | | | |
 | output reset | `nfet_01v8_lvt` | 10 | 0.15 | 4 | | |
 | input reset | `nfet_01v8_lvt` | 2 | 0.25 | 1 | | |
 | CMFB switches | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
+| booster reset | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
 
 The input reset switch is 2/0.25 um. An earlier sizing run of the same day with a 5/0.15 um switch predicted 369 pA of leakage at ff_hot, more than the 50 pA that is 0.1 % of full scale.
 
@@ -79,7 +80,7 @@ Predicted rows:
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
-| noise (fA/rtHz) | at most 50 | 66.36 | 68.62 | 60.00 | 85.56 | 79.91 | 58.14 | 58.76 | 97.16 |
+| noise (fA/rtHz) | at most 50 | 54.98 | 54.81 | 48.66 | 64.77 | 64.55 | 48.66 | 48.58 | 63.84 |
 | current (uA) | at most 2.5 | 2.44 | 2.31 | 2.24 | 2.37 | 2.32 | 2.47 | 2.23 | 2.41 |
 | loop gain (dB) | at least 70 | 85.32 | 72.13 | 76.71 | 62.75 | 66.03 | 85.13 | 76.92 | 60.33 |
 | phase margin (deg) | at least 60 | 86.84 | 86.72 | 86.39 | 86.84 | 86.69 | 86.67 | 86.47 | 86.84 |
@@ -90,46 +91,46 @@ The current at tt, 1.8 V and 125 C is 2.45 uA.
 
 The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -113 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 88 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
 
-Misses: noise at every corner (worst 97.16 fA/rtHz at fs_hot, with the boosters' noise counted), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.9 dB (fs_hot) to 85.0 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 64.77 fA/rtHz at ff_hot, with the boosters' noise counted in their own band), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.97 dB (fs_hot) to 84.97 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
-- The boosters carry most of the noise at the hot corners, 62 % of the power at fs_hot by the sizer's count and 72 % by the noise bench's, and the `nfet_01v8_lvt` sinks most of the rest. The sinks' gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set their part.
+- The boosters, slowed as they are, still carry about half of the noise at the hot corners (54 % of the power at 10 kHz at fs_hot by the noise bench's count, 37 % by the sizer's), and the `nfet_01v8_lvt` sinks most of the rest (28 %). The sinks' gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set their part.
 - 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
-- The current has 22 nA left at ff_cold on the schematic (2.478 uA by the current bench in the sign-off run of 2026-12-25, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
+- The current has 24 nA left at ff_cold on the schematic (2.476 uA by the current bench in the sign-off run of 2026-12-25, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
 
 ## The sizer against the benches
 
-The sizer's rows against the benches at every corner, sizer first. The benches are the `signoff sim` runs of the boosted candidate in the amplifier study below (2026-12-25), on the same netlists as `cells/`; the sizer is `odelta size specs/tia.toml` on this tree. The sizer counts no current of `vcmo` and `vcmi`; the bench does.
+The sizer's rows against the benches at every corner, sizer first. The benches are from `signoff run signoff/tia.toml` of 2026-12-25 on this tree; the sizer is `odelta size specs/tia.toml` on the same tree. The sizer counts no current of `vcmo` and `vcmi`; the bench does.
 
 | Row | Held to | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| noise (fA/rtHz) | 20 % | 66.36 / 58.18 | 68.62 / 59.89 | 60.00 / 51.87 | 85.56 / 82.54 | 79.91 / 70.56 | 58.14 / 51.11 | 58.76 / 53.65 | 97.16 / 108.44 |
-| gain (dB) | 0.3 dB | 138.00 / 137.99 | 138.03 / 138.01 | 137.88 / 137.77 | 137.90 / 137.87 | 137.90 / 137.89 | 137.93 / 137.83 | 137.88 / 137.76 | 137.94 / 137.88 |
+| noise (fA/rtHz) | 20 % | 54.98 / 54.25 | 54.81 / 54.34 | 48.66 / 47.79 | 64.77 / 67.39 | 64.55 / 65.53 | 48.66 / 47.66 | 48.58 / 47.98 | 63.84 / 71.28 |
+| gain (dB) | 0.3 dB | 138.00 / 138.02 | 138.03 / 138.03 | 137.88 / 137.72 | 137.90 / 137.84 | 137.90 / 137.89 | 137.93 / 137.79 | 137.88 / 137.70 | 137.94 / 137.74 |
 | current (uA) | 5 % | 2.44 / 2.47 | 2.31 / 2.32 | 2.24 / 2.22 | 2.37 / 2.43 | 2.32 / 2.36 | 2.47 / 2.48 | 2.23 / 2.21 | 2.41 / 2.45 |
-| loop gain (dB) | 3 dB | 85.32 / 84.76 | 72.13 / 78.65 | 76.71 / 81.24 | 62.75 / 70.61 | 66.03 / 72.75 | 85.13 / 85.00 | 76.92 / 80.90 | 60.33 / 63.89 |
+| loop gain (dB) | 3 dB | 85.32 / 84.57 | 72.13 / 78.72 | 76.71 / 81.27 | 62.75 / 71.41 | 66.03 / 72.67 | 85.13 / 84.97 | 76.92 / 80.90 | 60.33 / 63.97 |
 
-Noise, gain and current hold at every corner: the noise within -10.4 % (fs_hot) to +15.7 % (ss_cold), the gain within 0.12 dB and the current within 2.5 %. Before the boosters were counted the sizer read 66.81 fA/rtHz at fs_hot, 38 % under the bench. The loop gain misses at six corners, 3.6 dB (fs_hot) to 7.9 dB (ff_hot) under the probe (0.6 dB over it at tt), because the sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'. Taking that mean instead (tried on this tree) reads 0.7 dB under to 11.2 dB over the probe, over at every hot corner, and would have shown the loop-gain row met at fs_hot where the probe reads 63.9 dB, so the least was kept. Each miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
+Noise, gain and current hold at every corner: the noise within -10.4 % (fs_hot) to +2.1 % (ff_cold), the gain within 0.18 dB and the current within 2.4 %. The boosters' noise counts through the folding node's conductance and, for the slow boosters, through their own band, the booster pair's gm over the 3 pF (7.7 kHz to 11.8 kHz): their density at 10 kHz falls by that band, and their white part aliases over the noise bandwidth of that pole and the loop's together. On the boosted design with 30 fF, before the boosters were counted, the sizer read 66.81 fA/rtHz at fs_hot against the bench's 108.4; counted without their band, 97.16.
 
-At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain):
+The loop gain misses at six corners, 3.6 dB (fs_hot) to 8.7 dB (ff_hot) under the probe (0.8 dB over it at tt), because the sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'. Taking that mean instead (tried on the boosted design with 30 fF) read 0.7 dB under to 11.2 dB over the probe, over at every hot corner, and would have shown the loop-gain row met at fs_hot where the probe reads 63.9 dB, so the least was kept. Each miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
+
+At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain); each part holds within 20 %:
 
 | Part | Sizer (fA/rtHz) | Bench (fA/rtHz) |
 |---|---|---|
-| reset charge | 35.63 | 34.77 |
-| amplifier at 10 kHz, fixed | 22.68 | 18.89 |
-| aliased white part | 51.18 | 42.65 |
-
-The fixed part reads 20.06 % high and the aliased part 20.003 % high, both just past the 20 % (`odelta:miss:sizer_noise_fixed_tt`, `odelta:miss:sizer_noise_aliased_tt`).
+| reset charge | 35.63 | 34.83 |
+| amplifier at 10 kHz, fixed | 20.62 | 17.75 |
+| aliased white part | 36.44 | 37.62 |
 
 At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run) against the sizer's split, in percent of the amplifier's noise power:
 
 | Group | Bench | Sizer |
 |---|---|---|
-| sink | 17.1 | 21.9 |
-| boost_sink | 14.0 | 11.8 |
-| boost_diode_ref | 13.8 | 11.4 |
-| boost_diode_in | 13.4 | 11.4 |
-| boost_mirror | 12.7 | 11.9 |
+| sink | 27.9 | 36.0 |
+| input | 14.3 | 21.9 |
+| boost_sink | 10.4 | 7.2 |
+| boost_diode_ref | 10.3 | 7.0 |
+| boost_diode_in | 10.0 | 7.0 |
 
-The pair follows with 8.8 % against the sizer's 13.4 %. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.989 MHz against the probe's 0.864 MHz.
+The boosters together carry 53.5 % by the bench and 37 % by the sizer. The pair and three booster groups lie more than 30 % off (`odelta:miss:sizer_split_fs_hot`). Counted without their band, the booster groups read 11.4 % to 11.9 % and lie within 30 %, but the total would then be 97 fA/rtHz against the bench's 71.3, so the band stays. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.989 MHz against the probe's 0.89 MHz.
 
 ## Loop gain: what was tried
 
@@ -153,13 +154,14 @@ The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA
 
 ## Amplifier study
 
-The plan asks for the amplifier to be chosen by a measured study at all eight corners. Four amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d.
+The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d.
 
 | Candidate | What it is |
 |---|---|
 | boosted | the landed design, from `odelta size` |
 | plain | the unboosted folded cascode that the sizer drew before the boosters (6fe96fb), its bias diodes at 19.99 um |
 | resized | the boosted design as the sizer sizes it over its earlier search grid once it counts the boosters' noise: pair at L = 2 um, loads at gm/ID = 10 |
+| slow | the boosted design with 3 pF in place of 30 fF on each booster's output, as two 1.5 pF units, which slows the boosters from about 1 MHz to about 10 kHz of unity gain (7.7 kHz to 11.8 kHz over the corners, the booster pair's gm over the capacitance, by the sizer) |
 | quiet | plain resized for noise by hand: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
 
 Worst corner of each row; a star marks a figure from a run that failed a check of its bench, and the noise parts are at the noise's worst corner. The fixed and aliased parts come from a fit of the amplifier's noise power, a + b f_cl, through the two loads at that corner.
@@ -174,12 +176,15 @@ Worst corner of each row; a star marks a figure from a run that failed a check o
 | quiet, 1 pF more | 63.6 (fs_hot) | 54.6 | 42.9* (fs_hot) | 86.4* (ff_cold) | 135.75 (sf_cold) to 137.83 (ss_hot) | 23.3* (ff_cold) | 2.497 (fs_hot) | -6.4* (ss_hot) |
 | resized | 85.8 (fs_hot) | 43.9, 21.0, 70.7 | 60.9 (fs_hot) | 85.3 (fs_hot) | 137.60 (sf_cold) to 138.00 (tt_low) | 0.128 (fs_hot) | 2.484 (tt) | -309.9* (tt_low) |
 | resized, 1 pF more | 73.0 (fs_hot) | 47.0 | 61.3* (fs_hot) | 87.6* (fs_hot) | 136.81 (sf_cold) to 137.93 (tt) | 6.21* (ss_cold) | 2.519 (tt) | 4.6* (fs_hot) |
+| slow | 71.3 (fs_hot) | 41.7, 22.3, 53.3 | 63.9 (fs_hot) | 87.6 (sf_cold) | 137.70 (sf_cold) to 138.03 (tt_low) | 0.267 (fs_hot) | 2.476 (ff_cold) | 6.1 (fs_hot) |
+| slow, 1 pF more | 63.8 (fs_hot) | 44.8 | 65.4* (fs_hot) | 88.7* (sf_cold) | 137.00 (sf_cold) to 138.04 (tt) | 5.58* (ss_cold) | 2.495 (tt) | 11.6* (ss_hot) |
 
-No candidate meets the noise row at fs_hot or the loop-gain row over the swing. The boosted design has the least worst-corner miss, 108.4 fA/rtHz against 50 at fs_hot (6.7 dB over the row), against the plain design's 50.5 dB of loop gain (19.5 dB under), the quiet design's 34.4 dB (35.6 dB under, with its outputs short of full scale) and the resized design's 60.9 dB (9.1 dB under, with an NMOS cascode 310 mV out of saturation at tt_low), so it stays adopted and `cells/` is unchanged. What the runs show:
+No candidate meets the noise row at fs_hot or the loop-gain row over the swing. The slow design has the least worst-corner miss: 63.9 dB of loop gain at fs_hot (6.1 dB under the row) and 71.3 fA/rtHz of noise there (3.1 dB over), against the boosted design's 108.4 fA/rtHz (6.7 dB over), the plain design's 50.5 dB of loop gain (19.5 dB under), the quiet design's 34.4 dB (35.6 dB under, with its outputs short of full scale) and the resized design's 60.9 dB (9.1 dB under, with an NMOS cascode 310 mV out of saturation at tt_low). It meets the noise row at the three cold corners (47.7 to 48.0 fA/rtHz) and every other row but the loop gain at fs_hot. It is adopted, with one addition: the slow boosters carry the last period across the reset (the gain bench's second +I period differs from the first by 776 uV at fs_hot), so a 1/0.15 um switch on `rst` now shorts the two boosters' outputs in reset, which took that to 253 uV at fs_hot in a run of the same netlist with the switch (signoff sim of 2026-12-25) and left the noise and loop gain unchanged. `cells/` holds that design; its sign-off figures are in the note on the benches. What the runs show:
 
 - The boosted amplifier's noise is mostly aliased (98.7 of 108.4 fA/rtHz at fs_hot). Per device, the `.noise` of the noise bench's integration-phase deck at fs_hot, with a summary per device, puts 72 % of the output noise power at 10 kHz in the boosters, 54 % in their four nfet diode and mirror groups alone, then 17 % in the sinks, 9 % in the pair and 2 % in the loads. At 300 kHz the boosters' share is 79 %, so their noise is white and aliases in full. We read it as reaching the output through the folding node's conductance, which the booster's input noise drives; this was not checked by a separate run.
 - Without boosters the aliased part halves (47.3 fA/rtHz) and the sinks carry 59 % of the noise power at fs_hot, the pair 32 % and the loads 9 %. The loop gain at fs_hot falls to 61.4 dB at zero input and 50.5 dB at the end of a full-scale period.
 - Giving the sinks a lower gm/ID takes the NMOS side's headroom. In the quiet candidate the outputs no longer reach full scale (the loop bench's negative full-scale period ends at -349 mV at fs_hot), a cascode leaves saturation by 56 mV at ss_hot, and the loop gain at the swing end falls to 34.4 dB. Its noise gains little (63.2 fA/rtHz) because the gain at fs_hot falls to 136.78 dB, which raises the referred reset part to 46.9 fA/rtHz.
+- Slowing the boosters takes their noise out of the loop's band: the aliased part at fs_hot falls from 98.7 to 53.3 fA/rtHz, and the row from 108.4 to 71.3. The boosted loop gain stays (63.9 dB at fs_hot), because the boosters still hold the low frequencies, and the phase margin rises to 87.6 degrees at least. The cost is the carry-over above and a nonlinearity of up to 0.267 % at fs_hot (0.082 % before), inside the 0.5 % row. 1 pF more per output takes the slow design to 63.8 fA/rtHz at fs_hot, and costs the cold corners their gain and full scale as in the other candidates.
 - Counting the boosters' noise moves the sizer's choice over its earlier grid to a pair at L = 2 um and loads at gm/ID = 10 (resized). That design reads 85.8 fA/rtHz at fs_hot against the landed design's 108.4, with a longer lag (a reset part of 43.9), but at tt_low an NMOS cascode leaves saturation by 310 mV at negative full scale and the loop bench fails there, and its least loop gain at fs_hot is 60.9 dB.
 - 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there.
 - The kit's `nfet_01v8_lvt` is the noisy device: at fs and 125 C the tables give its drain noise as gamma = S_id/(4kT g_m) of 1.4 to 2.8 for gm/ID of 5 to 18, against 0.7 to 1.5 for `pfet_01v8_lvt` at gm/ID of 5 to 12 (L of 1 to 8 um, V_DS of 0.15 and 0.25 V). Any nfet that carries the pair's current therefore adds more noise than the pair unless its gm is well below the pair's, which at 1.2 V the swing does not leave room for.

@@ -1,4 +1,4 @@
-Written by doc/studies/amplifier/collect.py from the run folders of run.sh; candidates boosted, plain, quiet, resized.
+Written by doc/studies/amplifier/collect.py from the run folders of run.sh; candidates boosted, plain, quiet, resized, slow.
 
 | Candidate | Noise, worst (fA/rtHz) | Reset, fixed, aliased at that corner | Loop gain, least (dB) | Phase margin (deg) | Gain (dB) | Nonlinearity (%) | Current (uA) | Saturation (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -10,6 +10,8 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh; cand
 | quiet, 1 pF more | 63.6 (fs_hot) | 54.6 | 42.9* (fs_hot) | 86.4* (ff_cold) | 135.75 (sf_cold) to 137.83 (ss_hot) | 23.286* (ff_cold) | 2.497 (fs_hot) | -6.4* (ss_hot) |
 | resized | 85.8 (fs_hot) | 43.9, 21.0, 70.7 | 60.9 (fs_hot) | 85.3 (fs_hot) | 137.60 (sf_cold) to 138.00 (tt_low) | 0.128 (fs_hot) | 2.484 (tt) | -309.9* (tt_low) |
 | resized, 1 pF more | 73.0 (fs_hot) | 47.0 | 61.3* (fs_hot) | 87.6* (fs_hot) | 136.81 (sf_cold) to 137.93 (tt) | 6.205* (ss_cold) | 2.519 (tt) | 4.6* (fs_hot) |
+| slow | 71.3 (fs_hot) | 41.7, 22.3, 53.3 | 63.9 (fs_hot) | 87.6 (sf_cold) | 137.70 (sf_cold) to 138.03 (tt_low) | 0.267 (fs_hot) | 2.476 (ff_cold) | 6.1 (fs_hot) |
+| slow, 1 pF more | 63.8 (fs_hot) | 44.8 | 65.4* (fs_hot) | 88.7* (sf_cold) | 137.00 (sf_cold) to 138.04 (tt) | 5.582* (ss_cold) | 2.495 (tt) | 11.6* (ss_hot) |
 
 - boosted, 1 pF more, linearity at tt: Error: RHS "cmfb_drift_over_limit" invalid
 - boosted, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
@@ -86,3 +88,17 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh; cand
 - resized, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 390.40 mV, more than 4 mV from 400 mV
 - resized, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 387.38 mV, more than 4 mV from 400 mV
 - resized, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 391.87 mV, more than 4 mV from 400 mV
+- slow, 1 pF more, linearity at tt_low: Error: RHS "span_under_800_mv" invalid
+- slow, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- slow, 1 pF more, linearity at ff_hot: Error: RHS "span_under_800_mv" invalid
+- slow, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- slow, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- slow, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- slow, 1 pF more, loop at tt: loop: the neg full-scale period ends at -395.52 mV, more than 4 mV from -400 mV
+- slow, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 393.01 mV, more than 4 mV from 400 mV
+- slow, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 373.77 mV, more than 4 mV from 400 mV
+- slow, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 392.82 mV, more than 4 mV from 400 mV
+- slow, 1 pF more, loop at ss_hot: loop: the neg full-scale period ends at -394.74 mV, more than 4 mV from -400 mV
+- slow, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 389.96 mV, more than 4 mV from 400 mV
+- slow, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 373.93 mV, more than 4 mV from 400 mV
+- slow, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 382.91 mV, more than 4 mV from 400 mV
