@@ -154,7 +154,15 @@ The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA
 
 ## Amplifier study
 
-The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d.
+The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d. The commands, from the repository's root:
+
+```
+odelta size doc/studies/amplifier/full_grid.toml --out build/study/design.json
+odelta netlist --design build/study/design.json --out build/study tia
+python3 doc/studies/amplifier/candidates.py doc/studies/amplifier/netlists build/study/tia.spice
+doc/studies/amplifier/run.sh doc/studies/amplifier/netlists/NAME.spice RUNS/run_NAME    # each netlist
+python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow
+```
 
 | Candidate | What it is |
 |---|---|
