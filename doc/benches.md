@@ -87,7 +87,7 @@ At each reset `vcmo` returns both outputs from their common mode at the end of i
 
 The bench reads 2.8 % below the hand figure. `vcmi` sinks 0.22 nA. A test runs the current deck at tt and holds `ivcmo_ua` within 10 % of the same calculation.
 
-Over the eight corners `vcmo` delivers 21.6 nA (ff_cold) to 47.0 nA (ss_hot), and 30.9 nA at tt (signoff sim of 2026-12-25). With the previous start, which released the control node 4.4 mV above its steady state at tt, the review of the sized TIA read 43.6 nA there (design review, finding 19). Released 5 mV above, the present deck reads 45.3 nA (ngspice run of 2026-12-25), so the difference is the start. The current row at tt reads 2.472 uA, 28 nA under the limit, and at ff_cold 2.478 uA, 22 nA under it.
+Over the eight corners `vcmo` delivers 21.6 nA (ff_cold) to 47.0 nA (ss_hot), and 30.9 nA at tt (signoff sim of 2026-12-25, on the design with 30 fF on the boosters; 22.3 nA to 48.7 nA and 31.9 nA at tt in the sign-off run of this tree). With the previous start, which released the control node 4.4 mV above its steady state at tt, the review of the sized TIA read 43.6 nA there (design review, finding 19). Released 5 mV above, the present deck reads 45.3 nA (ngspice run of 2026-12-25), so the difference is the start. The current row at tt reads 2.472 uA, 28 nA under the limit, and at ff_cold 2.478 uA, 22 nA under it.
 
 ## Loop probe
 
