@@ -156,7 +156,7 @@ The review ran a clean clone of 37ba98c and read the benches against the plan, r
 Review of the changed plan and the amplifier study
 --------------------------------------------------
 
-Findings 13 and 14 came from the review's lever study, and 23 to 27 from a reading of the plan as changed for them. Each is shown by the amplifier study (``doc/sizing.md``, Amplifier study): five amplifiers through the gain, linearity, current, loop and noise benches at all eight corners, each also with 1 pF more per output (``signoff sim`` runs of 2026-12-25 on the benches of 39aa97d). No candidate meets the noise row and the loop-gain row together. The boosted design with its boosters slowed by 3 pF has the least worst-corner miss and is adopted, with its boosters' outputs shorted in reset, and by hand no folded cascode with this pair and ``vcmi`` reaches the noise row at fs_hot (``doc/sizing.md``, Why the noise row is out of reach at fs_hot). Every row below is open on ``signoff/pending``.
+Findings 13 and 14 came from the review's lever study, and 23 to 27 from the review of the changed plan. Each is shown by the amplifier study (``doc/sizing.md``, Amplifier study): five amplifiers through the gain, linearity, current, loop and noise benches at all eight corners, each also with 1 pF more per output (``signoff sim`` runs of 2026-12-25 on the benches of 39aa97d). No candidate meets the noise row and the loop-gain row together. The boosted design with its boosters slowed by 3 pF has the least worst-corner miss and is adopted, with its boosters' outputs shorted in reset, and by the calculation in ``doc/sizing.md`` no folded cascode with this pair and ``vcmi`` reaches the noise row at fs_hot (``doc/sizing.md``, Why the noise row is out of reach at fs_hot). Every row below is open on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +181,7 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from a readi
    * - 24
      - A second stage carries the last period across the reset through its Miller capacitor.
      - The outputs 100 ns after the reset's release after a period at each full scale; not run.
-     - Open. The two-stage candidate is not built; ``doc/sizing.md`` gives its levels and current by hand.
+     - Open. The two-stage candidate is not built; ``doc/sizing.md`` gives its levels and current, calculated from the tables.
    * - 25
      - A second stage's first-stage common mode is free.
      - The common-mode loop's probe and the operating point under mismatch; not run.
@@ -189,7 +189,7 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from a readi
    * - 26
      - A second stage misses phase margin or current.
      - The study's row for that candidate; not run.
-     - Open. By hand from the tables at 125 C the current fits (2.35 uA with 2 x 0.4 uA in the second stage), but the first-stage output must sit at the nfet stage's gate, 0.345 V at ff_hot, which leaves the folded first stage's sinks near weak inversion and noisy.
+     - Open. Calculated from the tables at 125 C, the current fits (2.35 uA with 2 x 0.4 uA in the second stage), but the first-stage output must sit at the nfet stage's gate, 0.345 V at ff_hot, which leaves the folded first stage's sinks near weak inversion and noisy.
    * - 27
      - Part of the noise does not fall with bandwidth.
      - Each candidate at two loads; the amplifier's noise power fitted as a + b f_cl through them at the worst corner. ``tests/test_noise_bench.py``: the sizer's three parts against the bench at tt within 20 %.

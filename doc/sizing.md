@@ -170,7 +170,7 @@ python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow
 | plain | the unboosted folded cascode that the sizer drew before the boosters (6fe96fb), its bias diodes at 19.99 um |
 | resized | the boosted design as the sizer sizes it over its earlier search grid once it counts the boosters' noise: pair at L = 2 um, loads at gm/ID = 10 |
 | slow | the boosted design with 3 pF in place of 30 fF on each booster's output, as two 1.5 pF units, which slows the boosters from about 1 MHz to about 10 kHz of unity gain (7.7 kHz to 11.8 kHz over the corners, the booster pair's gm over the capacitance, by the sizer) |
-| quiet | plain resized for noise by hand: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
+| quiet | plain resized for noise, with sizes chosen from the tables and edited into the netlist by `candidates.py`: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
 
 Worst corner of each row; a star marks a figure from a run that failed a check of its bench, and the noise parts are at the noise's worst corner. The fixed and aliased parts come from a fit of the amplifier's noise power, a + b f_cl, through the two loads at that corner.
 
@@ -203,7 +203,7 @@ The pair's V_SG at its current density (0.137 uA/um, L = 1 um) is 0.135 V at fs_
 
 The noise bench's amplifier part follows 4kT gamma_eff T_s/(g_m tau) (C_F + C_IN + C_P)^2/(2(T - tau))^2 for a single-pole loop, with T_s the period and tau the lag. For the plain design at fs_hot (gamma_eff 3.85 from its per-device split, g_m 8.4 uS, tau 163 ns) this gives 46.3 fA/rtHz against the bench's 49.4 for its white part alone (50.4 with the flicker part). At best, the whole current budget less `ibias`, one bias branch and the references (2.3 uA) goes into the tail, which gives the pair 14.4 uS at fs_hot, and the lag at fs_hot grows to 15 % of T, beyond which the cap-high cold corners lose their gain (their g_m is 1.4 times larger, so their lag is 11 % of T). That leaves 22.6 fA/rtHz of amplifier noise, while the reset part grows with the lag from 40.9 to 44.2 fA/rtHz, for 49.6 fA/rtHz in all with no branch current, no load, no bias device and no flicker noise. Any folded cascode with this pair and `vcmi` therefore misses the row at fs_hot, and so does a second stage behind one. The row needs a change of the plan: a `vcmi` that follows the pair's V_SG over process and temperature, a higher lowest supply, or an input pair whose drains do not feed nfet devices.
 
-### Second stage, by hand
+### Second stage, calculated from the tables
 
 The two-stage candidate (a folded cascode, a class-A stage per side and Miller compensation) is not run. Its first-stage output must sit at the second stage's gate level. From the tables, with 0.4 uA in a 4/1 um device, an nfet stage needs its gate at 0.345 V (ff_hot) to 0.520 V (ss_cold), and a pfet stage at 0.484 V (sf_cold) to 1.090 V (fs_hot) at 1.2 V, so only the nfet stage fits one design. Under 0.345 V at ff_hot, a sink of 0.65 uA in 2/8 um has 0.18 V of overdrive, and with 4 U_T it alone needs 0.32 V, so the first stage's sinks and NMOS cascodes would run near weak inversion (gm/ID 10 to 14), where they are noisier than the pair. A first stage without the fold (the pair into nfet loads) has the headroom, but about 25 dB of gain, and with about 30 dB from the second stage the loop gain is near 55 dB. The current fits: 1.1 uA of tail, 2 x 0.1 uA of branches, 2 x 0.4 uA of second stage (g_m2 of at least 8 uS for 60 degrees into 1.2 pF with a 2 pF compensation capacitor at fs_hot), 0.2 uA of bias and about 0.05 uA of references, 2.35 uA in all. Running it needs a first-stage common-mode loop (finding 25) that the loop and noise benches' DC paths can hold, and the reset of the first-stage outputs (finding 24); neither is built, so the candidate stands on `signoff/pending`.
 
