@@ -400,13 +400,14 @@ def evaluate(spec, devs, groups, corner, temp=None):
     # the booster follows the folding node only up to its own unity gain, gm over its compensation, so
     # its devices' share at 10 kHz falls by that band
     f_boost = boost_in["gm"] / (2 * math.pi * spec["boost"]["c_comp"])
-    in_band = {name: 1 / (1 + (1e4 / f_boost) ** 2) if name.startswith("boost_") else 1.0 for name in parts}
+    boost_in_band = 1 / (1 + (1e4 / f_boost) ** 2)
+    in_band = {name: boost_in_band if name.startswith("boost_") else 1.0 for name in parts}
     at_10k = sum((w + f) * in_band[name] for name, (w, f) in parts.items())
     split = {name: (w + f) * in_band[name] / at_10k for name, (w, f) in parts.items()}
     return {"gm_in": gm_in, "a_0_db": 20 * math.log10(a_0), "a_0_mid_db": 20 * math.log10(gains[lv["vcmo"]]),
             "c_out_ota": c_out_ota, "beta": beta, "c_in": c_in, "c_p": c_p,
             "f_u": f_u, "f_p2": f_p2, "phase_margin": pm, "lag": lag, "white": white, "flicker": flicker,
-            "f_boost": f_boost,
+            "f_boost": f_boost, "boost_in_band": boost_in_band,
             "parts": parts, "noise_split": split, "sat_margin": min(margins.values()), "margins": margins,
             "gains": gains,
             "currents": {"tail": i_tail, "load": i_load, "sink": i_sink, "ibias": cur["ibias"],
@@ -475,9 +476,8 @@ def rows_of(spec, devs, groups, corner):
     terms = noise.capacitive(cf, here["c_in"], here["c_p"], t_int, period, corner["temp"], here["white"] - white_b,
                              here["flicker"] - flicker_b, f_cl, 1e4, here["lag"])
     f_b = here["f_boost"]
-    in_band = 1 / (1 + (1e4 / f_b) ** 2)
     scale = (node / cf) ** 2 / noise.integration_gain(cf, t_int, here["lag"], 1e4) ** 2
-    terms["amplifier"] += (white_b + flicker_b) * in_band * scale
+    terms["amplifier"] += (white_b + flicker_b) * here["boost_in_band"] * scale
     terms["aliasing"] += white_b * (noise.aliasing(f_b * f_cl / (f_b + f_cl), period, 1e4) - 1) * scale
     noise_fa = math.sqrt(noise.total(terms)) * 1e15
     here["f_cl"] = f_cl

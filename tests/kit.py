@@ -16,7 +16,7 @@ def kit_deck(title, body, corner="tt", temp=27):
 
 def corner_header(process, temp, vdd, rescap):
     """A header with the kit's combined models at a process and res/cap setting, as sign-off writes one."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+    root = devices.kit_root() / "libs.tech" / "combined"
     params = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                                                            ("process_mc_factor", 1), ("mismatch_factor", 1))]
     res, cap = rescap

@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+import time
 from pathlib import Path
 
 CORNERS = ("tt", "tt_low", "ss_cold", "ff_hot", "ss_hot", "ff_cold", "sf_cold", "fs_hot")
@@ -134,8 +135,10 @@ def table(names, folder):
 
 if __name__ == "__main__":
     try:
-        print(f"Written by doc/studies/amplifier/collect.py from the run folders of run.sh; candidates "
-              f"{', '.join(sys.argv[2:])}.\n")
+        logs = Path(sys.argv[1]).glob("run_*/build/signoff/tia.sim.*/spec/*/*/*.log")
+        dates = sorted({time.strftime("%Y-%m-%d", time.gmtime(p.stat().st_mtime)) for p in logs})
+        print(f"Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of "
+              f"{', '.join(dates) or 'no date'}); candidates {', '.join(sys.argv[2:])}.\n")
         print(table(sys.argv[2:], sys.argv[1]))
     except StudyError as error:
         print(f"collect: {error}", file=sys.stderr)

@@ -1,4 +1,4 @@
-Written by doc/studies/amplifier/collect.py from the run folders of run.sh; candidates boosted, plain, quiet, resized, slow.
+Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of 2026-12-25); candidates boosted, plain, quiet, resized, slow.
 
 | Candidate | Noise, worst (fA/rtHz) | Reset, fixed, aliased at that corner | Loop gain, least (dB) | Phase margin (deg) | Gain (dB) | Nonlinearity (%) | Current (uA) | Saturation (mV) |
 |---|---|---|---|---|---|---|---|---|
