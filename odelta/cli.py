@@ -41,8 +41,9 @@ def run_size(args):
     from . import sizing
     design, table = sizing.run(args.spec, args.out)
     print(table)
-    boost = design["gain_boosting"]["a_boost_db"]
-    print(f"gain boosting of the NMOS cascodes: {min(boost.values()):.1f} to {max(boost.values()):.1f} dB")
+    if design["gain_boosting"]["used"]:
+        boost = design["gain_boosting"]["a_boost_db"]
+        print(f"gain boosting: {min(boost.values()):.1f} to {max(boost.values()):.1f} dB")
     for miss in design["misses"]:
         print(f"miss: {miss}")
     print(f"design: {args.out}")

@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from . import devices, noise, tables
+from . import devices, noise, tables, topology
 from .cells import MIM_CA, MIM_DW, cf_bank, mim_capacitance
 
 K_B = noise.K_B
@@ -37,33 +37,44 @@ def _toml(path, what):
 
 SPEC_KEYS = {"timing": ("t_int", "period", "reset"), "load": ("c_l", "c_wiring"),
              "levels": ("vcmi", "vcmo", "swing", "stack_vds"), "current": ("tail", "branch", "ibias"),
-             "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w", "boost_w"),
-             "boost": ("cascode_l", "tail_w", "input_w", "input_l", "mirror_n_w", "mirror_n_l", "mirror_p_w",
-                       "mirror_p_l", "c_comp", "replica_w", "replica_l", "replica_sink_w", "replica_sink_l"),
-             "margin": ROWS, "search": ("pair", "sink", "load")}
+             "cmfb": ("c_s", "c_c"), "switch": ("l", "input_l", "finger_w", "output_w", "input_w", "cmfb_w"),
+             "margin": ROWS}
 
 
 def load_spec(path):
-    """The specification, with its limits path taken from the specification's own folder."""
+    """The specification with its topology loaded, and its limits path taken from the specification's
+    own folder."""
     spec = _toml(path, "sizing specification")
+    name = spec.get("topology")
+    if not isinstance(name, str) or not name:
+        raise SizingError(f"{path}: 'topology' must name an amplifier topology")
+    try:
+        topo = topology.load(name)
+    except topology.TopologyError as error:
+        raise SizingError(f"{path}: {error}") from None
+    keys = {section: list(inner) for section, inner in SPEC_KEYS.items()}
+    keys.update(topo.parameters)
+    keys["search"] = topo.search
+    if topo.booster.get("reset"):
+        keys["switch"].append("boost_w")
     for key, value in spec.items():
-        if key == "limits":
+        if key in ("limits", "topology"):
             if not isinstance(value, str) or not value:
-                raise SizingError(f"{path}: 'limits' must name a file")
-        elif key not in SPEC_KEYS:
+                raise SizingError(f"{path}: '{key}' must name a file")
+        elif key not in keys:
             raise SizingError(f"{path}: unknown key '{key}' at the top level")
         elif not isinstance(value, dict):
             raise SizingError(f"{path}: '{key}' must be a table ([{key}])")
         else:
             for inner in value:
-                if inner not in SPEC_KEYS[key]:
+                if inner not in keys[key]:
                     raise SizingError(f"{path}: unknown key '{inner}' in [{key}]")
 
     def number(value):
         return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
-    for section, keys in SPEC_KEYS.items():
-        for key in keys:
+    for section, inner in keys.items():
+        for key in inner:
             value = spec.get(section, {}).get(key)
             if section == "search":
                 if not isinstance(value, list) or not value or not all(
@@ -76,6 +87,7 @@ def load_spec(path):
     if "limits" not in spec:
         raise SizingError(f"{path}: no 'limits' file named")
     spec["limits"] = str(Path(path).parent / spec["limits"])
+    spec["topology"] = topo
     return spec
 
 
@@ -96,6 +108,17 @@ def load_limits(path):
             if key not in corner:
                 raise SizingError(f"{path}: a corner has no '{key}'")
     return corners, rows
+
+
+def spec_names(spec):
+    """A name reader for topology expressions that read only the specification."""
+    def read(name):
+        head, _, rest = name.partition(".")
+        section, _, key = rest.partition(".")
+        if head != "spec" or key not in spec.get(section, {}):
+            raise SizingError(f"topology {spec['topology'].name}: '{name}' is not a value of the specification")
+        return spec[section][key]
+    return read
 
 
 # DEVICES
@@ -130,6 +153,11 @@ class Devices:
         out["sfl"] = table.lookup("sfl", freq=freq, **{**point, "vds": max(vds, 0.05)}) * scale
         return out
 
+    def vgs(self, group, process, temp, current, vds, vsb=0.0):
+        table = self.tables[group.device]
+        return table.vgs_for_current(current * table.w / group.w, corner=process, temp=temp, l=group.l, vds=vds,
+                                     vsb=vsb)
+
     def current(self, group, process, temp, vgs, vds, vsb=0.0):
         table = self.tables[group.device]
         return table.lookup("id", corner=process, temp=temp, l=group.l, vds=vds, vsb=vsb, vgs=vgs) * group.w / table.w
@@ -150,64 +178,70 @@ def fingered(name, device, l, w, current, gm_id, finger_max=2.1):
 
 # SIZING
 def choose(spec, devs, choice):
-    """Groups of one candidate: choice = (pair L, pair gm/ID, sink L, sink gm/ID, load L, load gm/ID)."""
-    pair_l, pair_gmid, sink_l, sink_gmid, load_l, load_gmid = choice
-    cur, stack, boost = spec["current"], spec["levels"]["stack_vds"], spec["boost"]
-    nfet, pfet = devs.tables["nfet_01v8_lvt"], devs.tables["pfet_01v8_lvt"]
-    half, branch = cur["tail"] / 2, cur["branch"]
-    sink = half + branch
-    groups = {
-        "input": fingered("input", "pfet_01v8_lvt", pair_l,
-                          width_for(pfet, pair_l, pair_gmid, half, 0.5), half, pair_gmid),
-        "tail": fingered("tail", "pfet_01v8_lvt", load_l,
-                         width_for(pfet, load_l, load_gmid, cur["tail"], 0.35), cur["tail"], load_gmid),
-        "sink": fingered("sink", "nfet_01v8_lvt", sink_l,
-                         width_for(nfet, sink_l, sink_gmid, sink, stack), sink, sink_gmid),
-        "cascode_n": fingered("cascode_n", "nfet_01v8_lvt", boost["cascode_l"],
-                              width_for(nfet, boost["cascode_l"], 20, branch, 0.2, 0.2), branch, 20),
-        "cascode_p": fingered("cascode_p", "pfet_01v8_lvt", 4.0,
-                              width_for(pfet, 4.0, 15, branch, 0.2, 0.2), branch, 15),
-        "load": fingered("load", "pfet_01v8_lvt", load_l,
-                         width_for(pfet, load_l, load_gmid, branch, stack), branch, load_gmid),
-    }
-    # bias: ibias into an nfet diode at the sinks' V_GS (vbn, the CMFB's reference), mirrored into
-    # a pfet diode at the loads' V_GS (vbp). The PMOS cascodes' gate comes from a narrow, long diode
-    # at their V_GS plus the V_DS left across the loads.
-    ib = cur["ibias"]
-    sink_op = devs.op(groups["sink"], "tt", 27, sink, stack)
-    load_op = devs.op(groups["load"], "tt", 27, branch, stack)
-    groups["bias_n"] = diode_for(devs, "bias_n", "nfet_01v8_lvt", sink_op["vgs"], ib, sink_l)
-    groups["mirror_n"] = Group("mirror_n", **{k: v for k, v in asdict(groups["bias_n"]).items() if k != "name"})
-    groups["bias_p"] = diode_for(devs, "bias_p", "pfet_01v8_lvt", load_op["vgs"], ib, load_l)
-    casc_p = devs.op(groups["cascode_p"], "tt", 27, branch, 0.3, stack)
-    groups["bias_cp"] = narrow_diode(devs, "bias_cp", "pfet_01v8_lvt", casc_p["vgs"] + stack)
-    groups["mirror_n2"] = diode_for(devs, "mirror_n2", "nfet_01v8_lvt", sink_op["vgs"],
-                                    groups["bias_cp"].current, sink_l)
+    """Groups of one candidate, in the topology's order; choice maps each search name to (L, gm/ID).
+    A group that another's size reads is sized first."""
+    topo = spec["topology"]
+    groups, busy = {}, []
 
-    # gain boosting: each booster holds its fold node at vref, the source of a replica follower
-    # whose gate vbn2 sits one replica V_GS above the V_DS wanted across the sinks
-    i_rep = devs.current(Group("replica_sink", "nfet_01v8_lvt", boost["replica_sink_l"], boost["replica_sink_w"],
-                               1, 0.0, 0.0), "tt", 27, sink_op["vgs"], stack)
-    groups["replica_sink"] = fingered("replica_sink", "nfet_01v8_lvt", boost["replica_sink_l"],
-                                      boost["replica_sink_w"], i_rep, 0.0)
-    groups["replica"] = fingered("replica", "nfet_01v8_lvt", boost["replica_l"], boost["replica_w"], i_rep, 0.0)
-    replica = devs.op(groups["replica"], "tt", 27, i_rep, 1.0, stack)
-    groups["bias_cn"] = narrow_diode(devs, "bias_cn", "nfet_01v8_lvt", replica["vgs"] + stack)
-    groups["mirror_p"] = diode_for(devs, "mirror_p", "pfet_01v8_lvt", load_op["vgs"], groups["bias_cn"].current,
-                                   load_l)
-    i_bt = branch * boost["tail_w"] / groups["load"].w
-    for name, device, w, l, current in (
-            ("boost_tail", "pfet_01v8_lvt", boost["tail_w"], load_l, i_bt),
-            ("boost_ref", "pfet_01v8_lvt", boost["input_w"], boost["input_l"], i_bt / 2),
-            ("boost_in", "pfet_01v8_lvt", boost["input_w"], boost["input_l"], i_bt / 2),
-            ("boost_diode_ref", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
-            ("boost_diode_in", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
-            ("boost_sink", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
-            ("boost_mirror", "nfet_01v8_lvt", boost["mirror_n_w"], boost["mirror_n_l"], i_bt / 2),
-            ("boost_load", "pfet_01v8_lvt", boost["mirror_p_w"], boost["mirror_p_l"], i_bt / 2),
-            ("boost_source", "pfet_01v8_lvt", boost["mirror_p_w"], boost["mirror_p_l"], i_bt / 2)):
-        groups[name] = fingered(name, device, l, w, current, 0.0)
-    return groups
+    def names(name):
+        head, _, rest = name.partition(".")
+        try:
+            if head == "spec":
+                section, _, key = rest.partition(".")
+                return spec[section][key]
+            if head == "search":
+                point, _, field = rest.partition(".")
+                return choice[point][("l", "gm_id").index(field)]
+            if head in topo.groups:
+                group = sized(head)
+                return getattr(group, rest) if rest else group
+        except SizingError:
+            raise
+        except (KeyError, ValueError, AttributeError):
+            pass
+        raise SizingError(f"topology {topo.name}: '{name}' is not known where it is read")
+
+    def vgs(group, vds, vsb=0.0):
+        return devs.op(group, "tt", 27, group.current, vds, vsb)["vgs"]
+
+    def sized(name):
+        if name in groups:
+            return groups[name]
+        if name in busy:
+            raise SizingError(f"topology {topo.name}: the sizes of {' and '.join(busy)} read each other")
+        busy.append(name)
+        device, size = topo.groups[name].device, topo.groups[name].size
+        own = {}
+
+        def carries(gate, vds):
+            probe = Group(name, device, own["l"], own["w"], 1, 0.0, 0.0)
+            return devs.current(probe, "tt", 27, gate, vds)
+
+        def get(key):
+            return topology.value(size[key], names, {"vgs": vgs, "carries": carries}, f"group {name}: size.{key}")
+
+        rule = size["rule"]
+        if rule == "gm_id":
+            l, gm_id, current = get("l"), get("gm_id"), get("current")
+            vsb = get("vsb") if "vsb" in size else 0.0
+            group = fingered(name, device, l, width_for(devs.tables[device], l, gm_id, current, get("vds"), vsb),
+                             current, gm_id)
+        elif rule == "diode":
+            group = diode_for(devs, name, device, get("vgs"), get("current"), get("l"))
+        elif rule == "narrow_diode":
+            group = narrow_diode(devs, name, device, get("vgs"))
+        elif rule == "given":
+            own["w"], own["l"] = get("w"), get("l")
+            group = fingered(name, device, own["l"], own["w"], get("current"), 0.0)
+        else:
+            group = Group(name, **{k: v for k, v in asdict(sized(size["of"])).items() if k != "name"})
+        busy.remove(name)
+        groups[name] = group
+        return group
+
+    for name in topo.groups:
+        sized(name)
+    return {name: groups[name] for name in topo.groups}
 
 
 def longest(table):
@@ -241,8 +275,11 @@ def diode_for(devs, name, device, vgs, current, l):
 def switches(spec):
     sw = spec["switch"]
     out = {}
-    for name, w, l in (("reset_out", sw["output_w"], sw["l"]), ("reset_in", sw["input_w"], sw["input_l"]),
-                       ("cmfb", sw["cmfb_w"], sw["l"]), ("reset_boost", sw["boost_w"], sw["l"])):
+    kinds = [("reset_out", sw["output_w"], sw["l"]), ("reset_in", sw["input_w"], sw["input_l"]),
+             ("cmfb", sw["cmfb_w"], sw["l"])]
+    if spec["topology"].booster.get("reset"):
+        kinds.append(("reset_boost", sw["boost_w"], sw["l"]))
+    for name, w, l in kinds:
         fingers = max(1, math.ceil(w / sw["finger_w"]))
         out[name] = Group(name, "nfet_01v8_lvt", l, w, fingers, 0.0, 0.0)
     return out
@@ -265,158 +302,210 @@ def c_f(code, cap):
     return fixed_units() * unit + sum(t for b, t in enumerate(trims) if code >> b & 1)
 
 
+# OPERATING POINT
+SETTLE_PASSES = 80
+SETTLE_V = 1e-7  # V
+SETTLE_I = 1e-7  # of each current
+
+
+def operating_point(spec, devs, groups, process, vdd, temp):
+    """Node voltages and group currents of the topology's first side at one corner, solved by its node
+    and current rules pass after pass until they settle."""
+    topo = spec["topology"]
+    volts = {"vdd": vdd}
+    amps = {name: group.current for name, group in groups.items() if name in topo.groups}
+
+    def spec_name(name):
+        head, _, rest = name.partition(".")
+        section, _, key = rest.partition(".")
+        if head == "spec" and key in spec.get(section, {}):
+            return spec[section][key]
+        if name == "vdd":
+            return vdd
+        if name in amps:
+            return amps[name]
+        raise SizingError(f"topology {topo.name}: '{name}' is not known where it is read")
+
+    for node, text in topo.held.items():
+        volts[node] = topology.value(text, spec_name, where=f"held {node}")
+    for node, body in topo.nodes.items():
+        if "guess" in body:
+            volts[node] = topology.value(body["guess"], spec_name, where=f"node {node} guess")
+
+    def volt(net):
+        net = topo.other_side.get(net, net)
+        if net not in volts:
+            raise SizingError(f"topology {topo.name}: node {net} is read before it is solved; give it a guess")
+        return volts[net]
+
+    def bias(name):
+        nets = topo.groups[name].nets[0]
+        drain, source, body = volt(nets[0]), volt(nets[2]), volt(nets[3])
+        # a gate that a loop sets is read only once it is solved
+        gate = volt(nets[1]) if topo.other_side.get(nets[1], nets[1]) in volts else source
+        sign = 1.0 if groups[name].device.startswith("nfet") else -1.0
+        return (min(max(sign * (gate - source), 0.0), 1.8), max(sign * (drain - source), 0.05),
+                min(max(sign * (source - body), 0.0), 0.8), sign)
+
+    def gate_source(name):
+        _, vds, vsb, sign = bias(name)
+        return sign * devs.vgs(groups[name], process, temp, amps[name], vds, vsb)
+
+    for _ in range(SETTLE_PASSES):
+        before_v, before_i = dict(volts), dict(amps)
+        for node, body in topo.nodes.items():
+            rule, name = body["rule"], body["of"]
+            if rule == "held":
+                volts[node] = volt(name)
+                continue
+            drain, gate, source, _ = topo.groups[name].nets[0]
+            if rule == "diode":
+                # a diode's V_DS is its V_GS
+                sign = 1.0 if groups[name].device.startswith("nfet") else -1.0
+                vgs = abs(volts.get(node, volt(source) + sign * 0.5) - volt(source)) or 0.5
+                for _ in range(4):
+                    vgs = devs.vgs(groups[name], process, temp, amps[name], vgs)
+                volts[node] = volt(source) + sign * vgs
+            elif rule == "source":
+                volts[node] = min(max(volt(gate) - gate_source(name), 0.0), vdd)
+            else:
+                volts[node] = min(max(volt(source) + gate_source(name), 0.0), vdd)
+        for name, group in topo.groups.items():
+            if group.current == "mirror":
+                vgs, vds, vsb, _ = bias(name)
+                amps[name] = devs.current(groups[name], process, temp, vgs, vds, vsb)
+            else:
+                amps[name] = topology.value(group.current, spec_name, where=f"group {name}: current")
+        if (max(abs(volts[n] - before_v.get(n, math.inf)) for n in volts) < SETTLE_V
+                and max(abs(amps[n] - before_i[n]) / max(abs(before_i[n]), 1e-18) for n in amps) < SETTLE_I):
+            return volts, amps, bias
+    raise SizingError(f"topology {topo.name}: the operating point at {process}, {vdd} V, {temp} C did not settle "
+                      f"in {SETTLE_PASSES} passes")
+
+
 def evaluate(spec, devs, groups, corner, temp=None):
     """Every figure of one corner (temp overrides the corner's for the 27 C trim search)."""
+    topo = spec["topology"]
     process, vdd = corner["process"], corner["vdd"]
     temp = corner["temp"] if temp is None else temp
     lv, cur = spec["levels"], spec["current"]
     u_t = K_B * (temp + 273.15) / Q_E
-    g = groups
+    volts, amps, bias = operating_point(spec, devs, groups, process, vdd, temp)
 
-    # bias currents: ibias fixed, mirrors at their own V_DS, diodes at V_DS = V_GS
-    def diode(group, current):
-        vgs = 0.5
-        for _ in range(4):
-            vgs = devs.op(group, process, temp, current, vgs)["vgs"]
-        return vgs
+    def op(name):
+        _, vds, vsb, _ = bias(name)
+        return devs.op(groups[name], process, temp, amps[name], vds, vsb)
 
-    vbn = diode(g["bias_n"], cur["ibias"])
-    i_p = cur["ibias"]
-    for _ in range(3):
-        vbp = diode(g["bias_p"], i_p)
-        i_p = devs.current(g["mirror_n"], process, temp, vbn, vdd - vbp)
-    tail_guess = vdd - (lv["vcmi"] + 0.45)
-    i_tail = devs.current(g["tail"], process, temp, vbp, max(tail_guess, 0.05))
-    i_load = devs.current(g["load"], process, temp, vbp, lv["stack_vds"])
-    i_bb, i_bb2 = g["bias_cn"].current, g["bias_cp"].current
-    for _ in range(3):
-        vbn2 = diode(g["bias_cn"], i_bb)
-        vbp2 = diode(g["bias_cp"], i_bb2)
-        i_bb = devs.current(g["mirror_p"], process, temp, vbp, vdd - vbn2)
-        i_bb2 = devs.current(g["mirror_n2"], process, temp, vbn, vdd - vbp2)
-    i_sink = i_tail / 2 + i_load
-
-    # node voltages; the boosters hold the fold nodes at the replica's source, and the PMOS
-    # cascodes' sources follow their gate; body effect needs a few passes
-    pair = devs.op(g["input"], process, temp, i_tail / 2, 0.4)
-    v_tail = lv["vcmi"] + pair["vgs"]
-    i_rep = devs.current(g["replica_sink"], process, temp, vbn, 0.2)
-    v_fold, v_top = 0.2, 0.2
-    for _ in range(4):
-        i_rep = devs.current(g["replica_sink"], process, temp, vbn, max(v_fold, 0.05))
-        replica = devs.op(g["replica"], process, temp, i_rep, max(vdd - v_fold, 0.05), v_fold)
-        v_fold = min(max(vbn2 - replica["vgs"], 0.05), 0.8)
-        casc_p0 = devs.op(g["cascode_p"], process, temp, i_load, max(vdd - v_top - lv["vcmo"], 0.05), v_top)
-        v_top = min(max(vbp2 - casc_p0["vgs"], 0.05), 0.8)
-    v_pa = vdd - v_top
-
-    # boosters: a pfet pair on the fold node and vref, nfet mirrors, a pfet mirror to the output
-    boost_in = devs.op(g["boost_in"], process, temp, 1e-9, 0.2, 0.0)
-    v_bt = v_fold + boost_in["vgs"]
-    i_bt = devs.current(g["boost_tail"], process, temp, vbp, max(vdd - v_bt, 0.05))
-    for _ in range(3):
-        diode_b = devs.op(g["boost_diode_in"], process, temp, i_bt / 2, 0.3)
-        boost_in = devs.op(g["boost_in"], process, temp, i_bt / 2, max(v_bt - diode_b["vgs"], 0.05))
-        v_bt = v_fold + boost_in["vgs"]
-        i_bt = devs.current(g["boost_tail"], process, temp, vbp, max(vdd - v_bt, 0.05))
-    casc_gate = v_fold + devs.op(g["cascode_n"], process, temp, i_load, lv["vcmo"] - v_fold, v_fold)["vgs"]
-    b_sink = devs.op(g["boost_sink"], process, temp, i_bt / 2, casc_gate)
-    b_source = devs.op(g["boost_source"], process, temp, i_bt / 2, max(vdd - casc_gate, 0.05))
-    a_boost = boost_in["gm"] / (b_sink["gds"] + b_source["gds"])
-    b_diode = devs.op(g["boost_diode_in"], process, temp, i_bt / 2, diode_b["vgs"])
-    b_load = devs.op(g["boost_load"], process, temp, i_bt / 2, 0.4)
-    b_load = devs.op(g["boost_load"], process, temp, i_bt / 2, b_load["vgs"])
-    booster_ops = {"boost_in": boost_in, "boost_ref": boost_in, "boost_diode_in": b_diode,
-                   "boost_diode_ref": b_diode, "boost_sink": b_sink, "boost_source": b_source, "boost_load": b_load,
-                   "boost_mirror": devs.op(g["boost_mirror"], process, temp, i_bt / 2,
-                                           max(vdd - b_load["vgs"], 0.05))}
-
-    ops = {"tail": devs.op(g["tail"], process, temp, i_tail, max(vdd - v_tail, 0.05)),
-           "input": devs.op(g["input"], process, temp, i_tail / 2, max(v_tail - v_fold, 0.05)),
-           "sink": devs.op(g["sink"], process, temp, i_sink, v_fold),
-           "load": devs.op(g["load"], process, temp, i_load, vdd - v_pa),
-           "boost_in": boost_in}
+    ops = {name: op(name) for name in topo.groups}
     gm_in = ops["input"]["gm"]
+    out_node, fold = topo.output["nodes"][0], topo.output["fold"]
 
-    # output resistance and A_0 at the swing ends and the centre
+    def on(node, *terminals):
+        return [name for name, terminal in topo.devices_on(node) if terminal in terminals]
+
+    # booster: its input device's gm over the conductance of its output node
+    booster = topo.booster
+    a_boost, f_boost = 0.0, None
+    if booster:
+        boost_in = ops[booster["input"]]
+        a_boost = boost_in["gm"] / sum(ops[name]["gds"] for name in on(booster["output"], "drain"))
+        c_comp = topology.value(topo.capacitors[booster["compensation"]]["value"],
+                                spec_names(spec), where="compensation")
+        f_boost = boost_in["gm"] / (2 * math.pi * c_comp)
+
+    # output resistance and A_0 at the swing ends and the centre: each device on the output is a
+    # cascode over the conductance of its source node, boosted where its gate is the booster's output
+    cascodes = on(out_node, "drain")
+
+    def cascode_r(name, device_op):
+        _, gate, source, _ = topo.groups[name].nets[0]
+        below = sum(ops[other]["gds"] for other, terminal in topo.devices_on(source)
+                    if other != name and terminal in ("drain", "source"))
+        gain = a_boost if booster and gate == booster["output"] else 0.0
+        return ((1 + gain) * device_op["gm"] + device_op["gmb"]) / device_op["gds"] / below + 1 / device_op["gds"]
+
     def r_out(v_out):
-        cn = devs.op(g["cascode_n"], process, temp, i_load, max(v_out - v_fold, 0.05), min(v_fold, 0.8))
-        cp = devs.op(g["cascode_p"], process, temp, i_load, max(v_pa - v_out, 0.05), min(vdd - v_pa, 0.8))
-        rn = ((1 + a_boost) * cn["gm"] + cn["gmb"]) / cn["gds"] / (ops["sink"]["gds"] + ops["input"]["gds"]) \
-            + 1 / cn["gds"]
-        rp = (cp["gm"] + cp["gmb"]) / cp["gds"] / ops["load"]["gds"] + 1 / cp["gds"]
-        return rn * rp / (rn + rp), cn, cp
+        held = volts[out_node]
+        volts[out_node] = v_out
+        here = {name: op(name) for name in cascodes}
+        volts[out_node] = held
+        return 1 / sum(1 / cascode_r(name, here[name]) for name in cascodes), here
 
-    def saturation(op):
-        return op["vds"] - (4 * u_t + max(op["vgs"] - op["vth"], 0.0))
+    def saturation(device_op):
+        return device_op["vds"] - (4 * u_t + max(device_op["vgs"] - device_op["vth"], 0.0))
 
     swing = lv["swing"]
     gains = {}
-    margins = {name: saturation(op) for name, op in ops.items()}
+    margins = {name: saturation(ops[name]) for name, group in topo.groups.items()
+               if group.check and name not in cascodes}
     for v_out in (lv["vcmo"] - swing, lv["vcmo"], lv["vcmo"] + swing):
-        r, cn, cp = r_out(v_out)
+        r, here = r_out(v_out)
         gains[v_out] = gm_in * r
-        margins["cascode_n"] = min(margins.get("cascode_n", math.inf), saturation(cn))
-        margins["cascode_p"] = min(margins.get("cascode_p", math.inf), saturation(cp))
+        for name in cascodes:
+            if topo.groups[name].check:
+                margins[name] = min(margins.get(name, math.inf), saturation(here[name]))
     # The least of the three points, although at full scale one output sits at each end and the
     # differential gain is the mean of the two halves'. The mean reads 5 to 11 dB above the loop bench at
     # the hot corners, where the bench finds a cascode at the edge of saturation, and hides the miss at
     # fs_hot; the least reads 0.6 dB above to 7.9 dB below it (doc/sizing.md, The sizer against the benches).
     a_0 = min(gains.values())
-    _, cn, cp = r_out(lv["vcmo"])
 
     # capacitances
     c_in = ops["input"]["cgg"]
-    c_sw = switch_caps(devs, g, process, temp, lv)
+    c_sw = switch_caps(devs, groups, process, temp, lv)
     c_p = spec["load"]["c_wiring"] + BANK_INPUT_LOAD + c_sw
     cf0 = c_f(0, cap_setting(corner))
     beta = cf0 / (cf0 + c_in + c_p)
     c_cmfb = spec["cmfb"]["c_c"] + spec["cmfb"]["c_s"]
-    c_out_ota = cn["cdd"] + cn["cjd"] + cp["cdd"] + cp["cjd"]
+    c_out_ota = sum(ops[name]["cdd"] + ops[name]["cjd"] for name in cascodes)
     c_out = c_out_ota + c_cmfb
     c_leff = spec["load"]["c_l"] + c_out + cf0 * (1 - beta)
     f_u = beta * gm_in / (2 * math.pi * c_leff)
-    casc_n = devs.op(g["cascode_n"], process, temp, i_load, lv["vcmo"] - v_fold, min(v_fold, 0.8))
-    c_fold = (ops["input"]["cdd"] + ops["input"]["cjd"] + ops["sink"]["cdd"] + ops["sink"]["cjd"]
-              + casc_n["cgs"] + casc_n["cjd"] + boost_in["cgg"])
-    f_p2 = (casc_n["gm"] + casc_n["gmb"]) / (2 * math.pi * c_fold)
+    # the fold node's pole: its cascode's gm over every capacitance on the node
+    terminal_caps = {"drain": ("cdd", "cjd"), "source": ("cgs", "cjd"), "gate": ("cgg",), "body": ()}
+    c_fold = sum(ops[name][q] for name, terminal in topo.devices_on(fold) for q in terminal_caps[terminal])
+    fold_cascode = [name for name in cascodes if topo.groups[name].nets[0][2] == fold][0]
+    f_p2 = (ops[fold_cascode]["gm"] + ops[fold_cascode]["gmb"]) / (2 * math.pi * c_fold)
     pm = 90 - math.degrees(math.atan(f_u / f_p2))
 
     # lag and noise
-    t_int, period = spec["timing"]["t_int"], spec["timing"]["period"]
     c_l = spec["load"]["c_l"]
     lag = (c_l + cf0) * (c_in + c_p + cf0) / (gm_in * cf0)
-    raw = {name: (op["gm"], op["sth"], op["sfl"]) for name, op in ops.items() if name != "boost_in"}
-    # Each booster device but the tail reaches the booster's output one to one, so it adds its drain
-    # noise over the booster pair's gm to the booster's input. The folding node follows that input,
-    # and the node's own conductance turns it into signal current.
-    g_fold = ops["sink"]["gds"] + ops["input"]["gds"]
-    to_signal = (g_fold / boost_in["gm"]) ** 2
-    for name, op in booster_ops.items():
-        raw[name] = (op["gm"], op["sth"] * to_signal, op["sfl"] * to_signal)
+    roles = {name: group.noise for name, group in topo.groups.items()}
+    raw = {name: (ops[name]["gm"], ops[name]["sth"], ops[name]["sfl"]) for name in topo.groups
+           if roles[name] == "signal"}
+    boost_in_band = 1.0
+    if booster:
+        # Each booster device reaches the booster's output one to one, so it adds its drain noise over
+        # the booster pair's gm to the booster's input. The folding node follows that input, and the
+        # node's own conductance turns it into signal current.
+        g_fold = sum(ops[name]["gds"] for name in on(fold, "drain"))
+        to_signal = (g_fold / ops[booster["input"]]["gm"]) ** 2
+        for name in topo.groups:
+            if roles[name] == "booster":
+                raw[name] = (ops[name]["gm"], ops[name]["sth"] * to_signal, ops[name]["sfl"] * to_signal)
+        # the booster follows the folding node only up to its own unity gain, gm over its
+        # compensation, so its devices' share at 10 kHz falls by that band
+        boost_in_band = 1 / (1 + (1e4 / f_boost) ** 2)
     parts, _ = noise.refer(raw)
     white = sum(p[0] for p in parts.values())
     flicker = sum(p[1] for p in parts.values())
-    # the booster follows the folding node only up to its own unity gain, gm over its compensation, so
-    # its devices' share at 10 kHz falls by that band
-    f_boost = boost_in["gm"] / (2 * math.pi * spec["boost"]["c_comp"])
-    boost_in_band = 1 / (1 + (1e4 / f_boost) ** 2)
-    in_band = {name: boost_in_band if name.startswith("boost_") else 1.0 for name in parts}
+    in_band = {name: boost_in_band if roles[name] == "booster" else 1.0 for name in parts}
     at_10k = sum((w + f) * in_band[name] for name, (w, f) in parts.items())
     split = {name: (w + f) * in_band[name] / at_10k for name, (w, f) in parts.items()}
+
+    # supply current: every device with its drain or source on vdd, both sides, and the ports
+    idd = sum(amps[name] * sum(1 for nets in group.nets if "vdd" in (nets[0], nets[2]))
+              for name, group in topo.groups.items())
+    idd += sum(topology.value(text, spec_names(spec), where="supply")
+               for text in topo.supply)
     return {"gm_in": gm_in, "a_0_db": 20 * math.log10(a_0), "a_0_mid_db": 20 * math.log10(gains[lv["vcmo"]]),
             "c_out_ota": c_out_ota, "beta": beta, "c_in": c_in, "c_p": c_p,
             "f_u": f_u, "f_p2": f_p2, "phase_margin": pm, "lag": lag, "white": white, "flicker": flicker,
-            "f_boost": f_boost, "boost_in_band": boost_in_band,
+            "f_boost": f_boost, "boost_in_band": boost_in_band, "booster_groups": [n for n in parts if roles[n] == "booster"],
             "parts": parts, "noise_split": split, "sat_margin": min(margins.values()), "margins": margins,
-            "gains": gains,
-            "currents": {"tail": i_tail, "load": i_load, "sink": i_sink, "ibias": cur["ibias"],
-                         "bias_p": i_p, "bias_cn": i_bb, "bias_cp": i_bb2, "boost_tail": i_bt, "replica": i_rep},
-            # each booster: its tail, and half of it again in each of the two mirror branches
-            "idd": i_tail + 2 * i_load + i_p + i_bb + i_bb2 + cur["ibias"] + 2 * 2 * i_bt + i_rep,
-            "a_boost_db": 20 * math.log10(a_boost),
-            "nodes": {"vbn": vbn, "vbp": vbp, "vbn2": vbn2, "vbp2": vbp2, "tail": v_tail, "fold": v_fold,
-                      "pa": v_pa, "boost_tail": v_bt, "cascode_n_gate": casc_gate}}
+            "gains": gains, "currents": {**amps, "ibias": cur["ibias"]}, "idd": idd,
+            "a_boost_db": 20 * math.log10(a_boost) if booster else None, "nodes": dict(volts)}
 
 
 # measured load of the drawn C_F bank on each input node, code 31 (sign-off run of 2026-12-24)
@@ -471,14 +560,15 @@ def rows_of(spec, devs, groups, corner):
     f_cl = beta * here["gm_in"] / (2 * math.pi * (spec["load"]["c_l"] + c_out + cf * (1 - beta)))
     # the boosters' noise passes the booster's own band as well as the loop's: its density at 10 kHz
     # falls by that band, and it aliases over the two poles' noise bandwidth
-    boosters = [part for name, part in here["parts"].items() if name.startswith("boost_")]
+    boosters = [here["parts"][name] for name in here["booster_groups"]]
     white_b, flicker_b = sum(p[0] for p in boosters), sum(p[1] for p in boosters)
     terms = noise.capacitive(cf, here["c_in"], here["c_p"], t_int, period, corner["temp"], here["white"] - white_b,
                              here["flicker"] - flicker_b, f_cl, 1e4, here["lag"])
     f_b = here["f_boost"]
-    scale = (node / cf) ** 2 / noise.integration_gain(cf, t_int, here["lag"], 1e4) ** 2
-    terms["amplifier"] += (white_b + flicker_b) * here["boost_in_band"] * scale
-    terms["aliasing"] += white_b * (noise.aliasing(f_b * f_cl / (f_b + f_cl), period, 1e4) - 1) * scale
+    if boosters:
+        scale = (node / cf) ** 2 / noise.integration_gain(cf, t_int, here["lag"], 1e4) ** 2
+        terms["amplifier"] += (white_b + flicker_b) * here["boost_in_band"] * scale
+        terms["aliasing"] += white_b * (noise.aliasing(f_b * f_cl / (f_b + f_cl), period, 1e4) - 1) * scale
     noise_fa = math.sqrt(noise.total(terms)) * 1e15
     here["f_cl"] = f_cl
     # reset charge, the amplifier's density at 10 kHz (fixed), and its aliased white part, fA/rtHz
@@ -554,9 +644,10 @@ def predict(spec, rows, corners, devs, groups, search=False):
 
 def size(spec, corners, rows, devs):
     best = None
-    grids = [[tuple(point) for point in spec["search"][key]] for key in ("pair", "sink", "load")]
-    for pair, sink, load in itertools.product(*grids):
-        choice = (*pair, *sink, *load)
+    names = spec["topology"].search
+    grids = [[tuple(point) for point in spec["search"][key]] for key in names]
+    for points in itertools.product(*grids):
+        choice = dict(zip(names, points))
         try:
             groups = choose(spec, devs, choice)
             groups.update(switches(spec))
@@ -606,16 +697,22 @@ def run(spec_path, out_path, where=None):
                       f"(0.1 % of full scale is {1e-3 * full_scale * 1e12:.1f} pA)")
     if sat < 0:
         misses.append(f"saturation: least margin {sat * 1e3:.0f} mV over the swing and corners")
-    boosting = {"used": True, "cascodes": "nfet", "a_boost_db": {c: details[c]["a_boost_db"] for c in details}}
+    topo = spec["topology"]
+    boosting = {"used": bool(topo.booster), "a_boost_db": {c: details[c]["a_boost_db"] for c in details}}
+    capacitors = {f"c_{name}": topology.value(body["value"], spec_names(spec),
+                                              where=f"capacitor {name}")
+                  for name, body in topo.capacitors.items()}
     design = {
         "generated": f"odelta size {spec_path}",
-        "choice": dict(zip(("pair_l", "pair_gm_id", "sink_l", "sink_gm_id", "load_l", "load_gm_id"), choice)),
+        "topology": topo.name,
+        "choice": {f"{name}_{field}": value for name, point in choice.items()
+                   for field, value in zip(("l", "gm_id"), point)},
         "score": value,
         "groups": {name: asdict(g) for name, g in groups.items()},
         "capacitors": {"c_f_fixed_units": 4, "c_f_unit_side_um": cf_bank.CF_UNIT_SIDE,
                        "trim_sides_um": [cf_bank.trim_side(b) for b in range(cf_bank.TRIM_BITS)],
                        "c_s": spec["cmfb"]["c_s"], "c_c": spec["cmfb"]["c_c"], "c_l": spec["load"]["c_l"],
-                       "c_comp": spec["boost"]["c_comp"]},
+                       **capacitors},
         "levels": spec["levels"],
         "currents_tt": details["tt"]["currents"],
         "trim_codes": codes,

@@ -99,15 +99,26 @@ def test_tia_ports_follow_the_block_table(sized):
 
 
 # SECOND SIMULATION
-def test_ota_open_loop_against_the_sizer(tmp_path, sized):
+@pytest.fixture(scope="module")
+def sized_plain(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("plain")
+    design, _ = sizing.run(ROOT / "tests" / "cases" / "folded_cascode.toml", folder / "design.json", tables_folder())
+    return design
+
+
+@pytest.mark.parametrize("which", ["boosted_folded_cascode", "folded_cascode"])
+def test_ota_open_loop_against_the_sizer(tmp_path, request, which):
+    sized = request.getfixturevalue("sized" if which == "boosted_folded_cascode" else "sized_plain")
+    assert sized["topology"] == which
     groups = sized["groups"]
+    amplifier = ota.describe(sized)
     vdd, vcmi, vcmo = 1.8, sized["levels"]["vcmi"], sized["levels"]["vcmo"]
     # bench only: a common-mode servo on the sinks' gate gives the open loop its DC point
-    lines = [netlist.subcircuit(ota.describe(sized)), f"vdd vdd 0 {vdd}",
+    lines = [netlist.subcircuit(amplifier), f"vdd vdd 0 {vdd}",
              f"iib vdd ibias {sized['currents_tt']['ibias']}",
              f"vinp inp 0 dc {vcmi} ac 0.5", f"vinn inn 0 dc {vcmi} ac 0.5 180", "cla outp 0 1p", "clb outn 0 1p",
              f"bcm cmfb 0 v = 0.55 + 20 * ((v(outp) + v(outn)) / 2 - {vcmo})",
-             "xa vdd 0 inp inn outp outn ibias cmfb ga gb ota",
+             f"xa {' '.join('0' if port == 'vss' else port for port in amplifier.ports)} ota",
              f".nodeset v(cmfb)=0.55 v(outp)={vcmo} v(outn)={vcmo}",
              ".control", "set num_threads=1", "op"]
     for group, name in (("tail", "xmtail_f"), ("load", "xmloada_f"), ("sink", "xmsinka_f")):

@@ -4,45 +4,14 @@ from pathlib import Path
 import math
 
 from . import Cell, Device, MIM, MIM_CA, MIM_DW, NFET_LVT, PFET_LVT
+from .. import topology
 
 DESIGN = Path("build/tia/design.json")
 MODELS = {"nfet_01v8_lvt": NFET_LVT, "pfet_01v8_lvt": PFET_LVT}
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb", "ga", "gb"]
-COMP_UNIT = 1.5e-12  # F, largest cap_mim_m3_1 of the boosters' compensation
-
-# group: (drain, gate, source, body) per device; inp drives the fold fa, whose output is outn
-CONNECTIONS = {
-    "tail": [("tail", "vbp", "vdd", "vdd")],
-    "input": [("fa", "inp", "tail", "tail"), ("fb", "inn", "tail", "tail")],
-    "sink": [("fa", "cmfb", "vss", "vss"), ("fb", "cmfb", "vss", "vss")],
-    "cascode_n": [("outn", "ga", "fa", "vss"), ("outp", "gb", "fb", "vss")],
-    "cascode_p": [("outn", "vbp2", "pa", "vdd"), ("outp", "vbp2", "pb", "vdd")],
-    "load": [("pa", "vbp", "vdd", "vdd"), ("pb", "vbp", "vdd", "vdd")],
-    "bias_n": [("ibias", "ibias", "vss", "vss")],
-    "mirror_n": [("vbp", "ibias", "vss", "vss")],
-    "bias_p": [("vbp", "vbp", "vdd", "vdd")],
-    "mirror_p": [("vbn2", "vbp", "vdd", "vdd")],
-    "bias_cn": [("vbn2", "vbn2", "vss", "vss")],
-    "mirror_n2": [("vbp2", "ibias", "vss", "vss")],
-    "bias_cp": [("vbp2", "vbp2", "vdd", "vdd")],
-    # gain boosting of the NMOS cascodes: vref is the replica's source, ga and gb the cascode gates
-    "replica": [("vdd", "vbn2", "vref", "vss")],
-    "replica_sink": [("vref", "ibias", "vss", "vss")],
-    "boost_tail": [("bta", "vbp", "vdd", "vdd"), ("btb", "vbp", "vdd", "vdd")],
-    "boost_ref": [("dra", "vref", "bta", "bta"), ("drb", "vref", "btb", "btb")],
-    "boost_in": [("dia", "fa", "bta", "bta"), ("dib", "fb", "btb", "btb")],
-    "boost_diode_ref": [("dra", "dra", "vss", "vss"), ("drb", "drb", "vss", "vss")],
-    "boost_diode_in": [("dia", "dia", "vss", "vss"), ("dib", "dib", "vss", "vss")],
-    "boost_sink": [("ga", "dra", "vss", "vss"), ("gb", "drb", "vss", "vss")],
-    "boost_mirror": [("ma", "dia", "vss", "vss"), ("mb", "dib", "vss", "vss")],
-    "boost_load": [("ma", "ma", "vdd", "vdd"), ("mb", "mb", "vdd", "vdd")],
-    "boost_source": [("ga", "ma", "vdd", "vdd"), ("gb", "mb", "vdd", "vdd")],
-}
-
 
 # tia's own groups and capacitors, read from the same design
-SWITCH_GROUPS = ("reset_in", "reset_out", "cmfb", "reset_boost")
-CAPACITOR_KEYS = ("c_comp", "c_s", "c_c")
+SWITCH_GROUPS = ("reset_in", "reset_out", "cmfb")
+CAPACITOR_KEYS = ("c_s", "c_c")
 
 
 def load(path=DESIGN):
@@ -68,8 +37,13 @@ def check(design, path):
             raise ValueError(f"{path}: {key} is missing or not a positive number")
 
     table(design, "the top level")
+    try:
+        topo = topology.load(design.get("topology") or "")
+    except topology.TopologyError as error:
+        raise ValueError(f"{path}: {error}") from None
     groups = table(design.get("groups"), "groups")
-    for name in (*CONNECTIONS, *SWITCH_GROUPS):
+    switches = [*SWITCH_GROUPS, "reset_boost"] if topo.booster.get("reset") else SWITCH_GROUPS
+    for name in (*topo.groups, *switches):
         group = table(groups.get(name), f"groups.{name}")
         if group.get("device") not in MODELS:
             raise ValueError(f"{path}: groups.{name}.device is missing or not one of {', '.join(MODELS)}")
@@ -79,8 +53,9 @@ def check(design, path):
                 or group["fingers"] < 1:
             raise ValueError(f"{path}: groups.{name}.fingers is missing or not a whole number of 1 or more")
     capacitors = table(design.get("capacitors"), "capacitors")
-    for key in CAPACITOR_KEYS:
+    for key in (*CAPACITOR_KEYS, *(f"c_{name}" for name in topo.capacitors)):
         number(capacitors.get(key), f"capacitors.{key}")
+    return topo
 
 
 def fingers(name, group, nets):
@@ -94,14 +69,19 @@ def fingers(name, group, nets):
 
 def describe(design=None):
     design = design or load()
-    cell = Cell("ota", list(PORTS))
-    for group, devices in CONNECTIONS.items():
-        spec = design["groups"][group]
-        for index, nets in enumerate(devices):
-            cell.devices += fingers(f"M{group}{'ab'[index] if len(devices) > 1 else ''}", spec, nets)
-    # boosters' compensation, in equal units
-    units = math.ceil(design["capacitors"]["c_comp"] / COMP_UNIT - 1e-9)
-    side = round(math.sqrt(design["capacitors"]["c_comp"] / units / MIM_CA) - MIM_DW, 2)
-    for gate in ("ga", "gb"):
-        cell.devices += [Device(f"Ccomp{gate[1]}{k}", MIM, (gate, "vss"), {"w": side, "l": side}) for k in range(units)]
+    topo = check(design, "the design")
+    cell = Cell("ota", list(topo.ports))
+    for group, spec in topo.groups.items():
+        sized = design["groups"][group]
+        for index, nets in enumerate(spec.nets):
+            cell.devices += fingers(f"M{group}{'ab'[index] if len(spec.nets) > 1 else ''}", sized, nets)
+    # capacitors in equal units of at most the topology's unit
+    for name, spec in topo.capacitors.items():
+        total = design["capacitors"][f"c_{name}"]
+        units = math.ceil(total / spec["unit"] - 1e-9)
+        side = round(math.sqrt(total / units / MIM_CA) - MIM_DW, 2)
+        for index, (top, bottom) in enumerate(spec["nets"]):
+            suffix = "ab"[index] if len(spec["nets"]) > 1 else ""
+            cell.devices += [Device(f"C{name}{suffix}{k}", MIM, (top, bottom), {"w": side, "l": side})
+                             for k in range(units)]
     return cell

@@ -21,10 +21,12 @@ def switch(name, group, drain, gate, source, share=1.0):
 def describe(design=None):
     design = design or ota.load()
     groups, caps = design["groups"], design["capacitors"]
+    topo = ota.check(design, "the design")
     cell = Cell("tia", list(PORTS))
-    cell.children = [ota.describe(design), cf_bank.describe()]
-    cell.devices.append(Device("A", "ota", ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "cmfb", "ga", "gb"),
-                               {}))
+    amplifier = ota.describe(design)
+    cell.children = [amplifier, cf_bank.describe()]
+    # the amplifier's ports are tia's nets of the same names
+    cell.devices.append(Device("A", "ota", tuple(amplifier.ports), {}))
 
     # C_F bank: inp's side feeds back from outn; both sides take one code
     bank = {"ina": "inp", "outa": "outn", "inb": "inn", "outb": "outp", "vcmi": "vcmi", "vss": "vss"}
@@ -46,7 +48,9 @@ def describe(design=None):
         cell.devices += switch(f"MD{node}", groups[group], node, "rst_b", node, share=0.5)
 
     # the slow boosters would carry the last period's difference across the reset
-    cell.devices += switch("MRg", groups["reset_boost"], "ga", "rst", "gb")
+    if topo.booster.get("reset"):
+        first, second = topo.booster["reset"]
+        cell.devices += switch("MRg", groups["reset_boost"], first, "rst", second)
 
     # SC-CMFB: C_S holds vcmo against the sinks' bias in phi1 and joins C_C in phi2
     c_s, c_c = mim_side(caps["c_s"]), mim_side(caps["c_c"])

@@ -28,7 +28,7 @@ Every package named in the plan so far is served under its own name; none was re
 
 | Folder | Contents |
 |---|---|
-| `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `noise.py` (noise equations), `sizing.py` (the sizer), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
+| `odelta/` | the package: `devices.py` (devices, corners, model bins), `characterise.py` and `tables.py` (gm/ID tables and their lookup), `noise.py` (noise equations), `sizing.py` (the sizer), `topology.py` and `topologies/` (amplifier descriptions that the sizer and the netlister read), `cells/` (cell descriptions), `netlist.py`, `spice.py`, `layout/` (tech, arrays, taps, mos, mim, cells), `cli.py` |
 | `specs/` | sizing inputs |
 | `cells/` | schematic netlists written by `odelta netlist` (committed, rebuilt and compared by sign-off) |
 | `benches/` | ngspice decks that sign-off runs (notes in `doc/benches.md`) |

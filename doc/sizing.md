@@ -10,6 +10,18 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 
 `tia` holds `ota`, `cf_bank` with both sides on one code, five trim inverters that make `trim_b*` from `trim[4:0]`, and the reset switches. Each input node is tied to `vcmi` and each output to `vcmo`, every switch a single `nfet_01v8_lvt` on `rst` with a half-width dummy on `rst_b`. One more switch on `rst` shorts the two boosters' outputs, which `ota` brings out as `ga` and `gb`, so that the slow boosters carry no difference from one period to the next. The SC-CMFB has per side a C_C of about 100 fF from the output to `cmfb` and a C_S of about 25 fF. C_S is charged between `vcmo` and the bias reference in `phi1`, and placed between the output and `cmfb` in `phi2`. No ideal element and no `m=` is used. Every finger is at least 0.42 um wide.
 
+The amplifier is a description, not code. `specs/tia.toml` names it (`topology = "boosted_folded_cascode"`), and `odelta/topologies/boosted_folded_cascode.toml` holds it: every group's device, the nets of each side's device, how the group is sized at tt and 27 C, its current at a corner, how its noise reaches the output, and the rule that solves each node. The sizer and the netlister read only the description, so another amplifier is another file. `odelta/topologies/folded_cascode.toml` is the unboosted folded cascode of the amplifier study (`plain`), and `tests/cases/folded_cascode.toml` sizes it with the same currents and search point. A description holds:
+
+| Part | Contents |
+|---|---|
+| `ports` | the amplifier's ports, which `tia` wires to its nets of the same names |
+| `[held]` | nodes the bench holds: the inputs at `vcmi`, the outputs at `vcmo` |
+| `[group.NAME]` | device, nets (drain, gate, source, body) of each side, size rule, current at a corner, noise role, saturation check |
+| `[node.NAME]` | a diode's node at its V_GS, a follower's source one V_GS from its gate, a gate that a loop drives one V_GS above its source, or a node held at another |
+| `[output]`, `[booster]`, `[capacitor.NAME]` | the output node and the fold node; the booster's input group, output node and compensation; capacitors in units |
+
+Size rules are `gm_id` (width from L, gm/ID, current and V_DS), `diode` (a diode at a given V_GS), `narrow_diode` (the longest 0.42 um diode at a V_GS), `given` (width and length from the specification) and `copy`. Currents at a corner are sums and ratios of other groups' currents, or `mirror`, the group's own current at its nets' voltages. Noise roles are `signal` (drain noise is signal current), `booster` (through the booster's input and band) and `quiet` (common mode, degenerated, or bias). Expressions read the specification (`spec.current.tail`), the search point (`search.pair.l`) and other groups, with `vgs()` of a sized group and `carries()`, the current of the group being sized.
+
 | Port | Function |
 |---|---|
 | vdd, vss | supply and ground |
@@ -23,13 +35,13 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 
 ## How each group is chosen
 
-The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. Each mirror's current, each node voltage and each device's operating point are read from the tables at its own V_DS and V_SB.
+The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. The description's node rules and currents are solved pass after pass from the tables until no node moves by more than 0.1 uV and no current by more than 1e-7 of itself; the landed design settles in 11 passes at ss_cold, and 80 passes are allowed before the sizer stops with a message. Every device's operating point is then read at its own V_DS and V_SB. The supply current is the current of every device with its drain or source on `vdd`, on both sides, plus `ibias`.
 
 A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below and, for their 3 pF, by the amplifier study, not by the search.
 
 Per corner the sizer computes:
 
-- A_0 from gm/gds at the V_DS that the stack leaves at each end of the ±0.2 V swing and at the centre. The least of the three is used. The NMOS side's resistance counts the booster's gain, gm of its input over the output conductance of its two output devices.
+- A_0 from gm/gds at the V_DS that the stack leaves at each end of the ±0.2 V swing and at the centre. The least of the three is used. Each device on the output is a cascode over the conductance of its source node. A cascode whose gate is the booster's output counts the booster's gain, gm of its input over the conductance of its output node.
 - The loop gain with the feedback factor C_F/(C_F + C_IN + C_P). C_P is the bank's measured 27.1 fF, the input switch and its dummy, and 10 fF of wiring.
 - The phase margin from the loop's unity crossing into 1 pF plus the CMFB capacitors, against the folding node's pole.
 - The lag tau = (C_L + C_F)(C_IN + C_P + C_F)/(g_m C_F).
@@ -41,11 +53,11 @@ Per corner the sizer computes:
 - The saturation margin V_DS - (4 U_T + overdrive) of every device.
 - Reset settling at ss_cold and sf_cold, and the input switch's leakage at ff_hot.
 
-The sizer prints the boosters' gain (30.5 dB to 31.8 dB over the corners in the run below).
+The sizer prints the boosters' gain (30.6 dB to 31.8 dB over the corners in the run below).
 
 ## The sized design
 
-From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the characterisation run of 2026-12-25, in sign-off's mode):
+From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (the sizes are those of the earlier sizer, which wrote the committed `cells/`; the description redraws them exactly) (tables of the characterisation run of 2026-12-25, in sign-off's mode):
 
 | Group | Device | W (um) | L (um) | Fingers | I_D (uA) | gm/ID at tt, 27 C |
 |---|---|---|---|---|---|---|
@@ -79,21 +91,21 @@ Predicted rows:
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
-| noise (fA/rtHz) | at most 50 | 54.98 | 54.81 | 48.66 | 64.77 | 64.55 | 48.66 | 48.58 | 63.84 |
-| current (uA) | at most 2.5 | 2.44 | 2.31 | 2.24 | 2.37 | 2.32 | 2.47 | 2.23 | 2.41 |
-| loop gain (dB) | at least 70 | 85.32 | 72.13 | 76.71 | 62.75 | 66.03 | 85.13 | 76.92 | 60.33 |
-| phase margin (deg) | at least 60 | 86.84 | 86.72 | 86.39 | 86.84 | 86.69 | 86.67 | 86.47 | 86.84 |
+| gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.87 | 137.90 | 137.90 | 137.93 | 137.85 | 137.95 |
+| noise (fA/rtHz) | at most 50 | 55.06 | 54.88 | 48.84 | 64.82 | 64.64 | 48.71 | 48.95 | 63.95 |
+| current (uA) | at most 2.5 | 2.46 | 2.32 | 2.21 | 2.41 | 2.34 | 2.47 | 2.18 | 2.45 |
+| loop gain (dB) | at least 70 | 85.09 | 71.82 | 76.49 | 62.10 | 65.55 | 84.98 | 76.58 | 59.72 |
+| phase margin (deg) | at least 60 | 86.89 | 86.76 | 86.48 | 86.91 | 86.75 | 86.70 | 86.65 | 86.91 |
 | nonlinearity (%) | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | trim code | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
 
-The current at tt, 1.8 V and 125 C is 2.45 uA.
+The current at tt, 1.8 V and 125 C is 2.48 uA.
 
-The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -113 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 88 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
+The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -109 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 89 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
 
-Misses: noise at five corners (worst 64.77 fA/rtHz at ff_hot, with the boosters' noise counted in their own band), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 60.33 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.97 dB (fs_hot) to 84.97 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 64.82 fA/rtHz at ff_hot, with the boosters' noise counted in their own band), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 59.72 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.97 dB (fs_hot) to 84.97 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
-- The boosters, slowed as they are, still carry about half of the noise at the hot corners (54 % of the power at 10 kHz at fs_hot by the noise bench's count, 37 % by the sizer's), and the `nfet_01v8_lvt` sinks most of the rest (28 %). The sinks' gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set their part.
+- The boosters, slowed as they are, still carry about half of the noise at the hot corners (54 % of the power at 10 kHz at fs_hot by the noise bench's count, 38 % by the sizer's), and the `nfet_01v8_lvt` sinks most of the rest (28 %). The sinks' gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set their part.
 - 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
 - The current has 24 nA left at ff_cold on the schematic (2.476 uA by the current bench in the sign-off run of 2026-12-25, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
 
@@ -103,34 +115,34 @@ The sizer's rows against the benches at every corner, sizer first. The benches a
 
 | Row | Held to | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| noise (fA/rtHz) | 20 % | 54.98 / 54.25 | 54.81 / 54.34 | 48.66 / 47.79 | 64.77 / 67.39 | 64.55 / 65.53 | 48.66 / 47.66 | 48.58 / 47.98 | 63.84 / 71.28 |
-| gain (dB) | 0.3 dB | 138.00 / 138.02 | 138.03 / 138.03 | 137.88 / 137.72 | 137.90 / 137.84 | 137.90 / 137.89 | 137.93 / 137.79 | 137.88 / 137.70 | 137.94 / 137.74 |
-| current (uA) | 5 % | 2.44 / 2.47 | 2.31 / 2.32 | 2.24 / 2.22 | 2.37 / 2.43 | 2.32 / 2.36 | 2.47 / 2.48 | 2.23 / 2.21 | 2.41 / 2.45 |
-| loop gain (dB) | 3 dB | 85.32 / 84.57 | 72.13 / 78.72 | 76.71 / 81.27 | 62.75 / 71.41 | 66.03 / 72.67 | 85.13 / 84.97 | 76.92 / 80.90 | 60.33 / 63.97 |
+| noise (fA/rtHz) | 20 % | 55.06 / 54.25 | 54.88 / 54.34 | 48.84 / 47.79 | 64.82 / 67.39 | 64.64 / 65.53 | 48.71 / 47.66 | 48.95 / 47.98 | 63.95 / 71.28 |
+| gain (dB) | 0.3 dB | 138.00 / 138.02 | 138.03 / 138.03 | 137.87 / 137.72 | 137.90 / 137.84 | 137.90 / 137.89 | 137.93 / 137.79 | 137.85 / 137.70 | 137.95 / 137.74 |
+| current (uA) | 5 % | 2.46 / 2.47 | 2.32 / 2.32 | 2.21 / 2.22 | 2.41 / 2.43 | 2.34 / 2.36 | 2.47 / 2.48 | 2.18 / 2.21 | 2.45 / 2.45 |
+| loop gain (dB) | 3 dB | 85.09 / 84.57 | 71.82 / 78.72 | 76.49 / 81.27 | 62.10 / 71.41 | 65.55 / 72.67 | 84.98 / 84.97 | 76.58 / 80.90 | 59.72 / 63.97 |
 
-Noise, gain and current hold at every corner: the noise within -10.4 % (fs_hot) to +2.1 % (ff_cold), the gain within 0.18 dB and the current within 2.4 %. The boosters' noise counts through the folding node's conductance and, for the slow boosters, through their own band, the booster pair's gm over the 3 pF (7.7 kHz to 11.8 kHz): their density at 10 kHz falls by that band, and their white part aliases over the noise bandwidth of that pole and the loop's together. On the boosted design with 30 fF, before the boosters were counted, the sizer read 66.81 fA/rtHz at fs_hot against the bench's 108.4; counted without their band, 97.16.
+Noise, gain and current hold at every corner: the noise within -10.3 % (fs_hot) to +2.2 % (ff_cold), the gain within 0.21 dB and the current within 1.6 %. The sizer before the description took the tail's and the loads' currents at guessed V_DS and read the current within 2.4 %; solving every node moved its rows by at most 0.7 dB of loop gain, 0.4 fA/rtHz of noise and 0.04 uA of current. The boosters' noise counts through the folding node's conductance and, for the slow boosters, through their own band, the booster pair's gm over the 3 pF (7.7 kHz to 11.8 kHz): their density at 10 kHz falls by that band, and their white part aliases over the noise bandwidth of that pole and the loop's together. On the boosted design with 30 fF, before the boosters were counted, the sizer read 66.81 fA/rtHz at fs_hot against the bench's 108.4; counted without their band, 97.16.
 
-The loop gain misses at six corners, 3.6 dB (fs_hot) to 8.7 dB (ff_hot) under the probe (0.8 dB over it at tt), because the sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'. Taking that mean instead (tried on the boosted design with 30 fF) read 0.7 dB under to 11.2 dB over the probe, over at every hot corner, and would have shown the loop-gain row met at fs_hot where the probe reads 63.9 dB, so the least was kept. Each miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
+The loop gain misses at six corners, 4.3 dB (fs_hot, 4.8 dB at ss_cold) to 9.3 dB (ff_hot) under the probe (0.5 dB over it at tt), because the sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'. Taking that mean instead (tried on the boosted design with 30 fF) read 0.7 dB under to 11.2 dB over the probe, over at every hot corner, and would have shown the loop-gain row met at fs_hot where the probe reads 63.9 dB, so the least was kept. Each miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
 
 At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain); each part holds within 20 %:
 
 | Part | Sizer (fA/rtHz) | Bench (fA/rtHz) |
 |---|---|---|
 | reset charge | 35.63 | 34.83 |
-| amplifier at 10 kHz, fixed | 20.62 | 17.75 |
-| aliased white part | 36.44 | 37.62 |
+| amplifier at 10 kHz, fixed | 20.70 | 17.75 |
+| aliased white part | 36.51 | 37.62 |
 
 At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run) against the sizer's split, in percent of the amplifier's noise power:
 
 | Group | Bench | Sizer |
 |---|---|---|
-| sink | 27.9 | 36.0 |
-| input | 14.3 | 21.9 |
+| sink | 27.9 | 35.7 |
+| input | 14.3 | 21.8 |
 | boost_sink | 10.4 | 7.2 |
 | boost_diode_ref | 10.3 | 7.0 |
 | boost_diode_in | 10.0 | 7.0 |
 
-The boosters together carry 53.5 % by the bench and 37 % by the sizer. The pair and three booster groups lie more than 30 % off (`odelta:miss:sizer_split_fs_hot`). Counted without their band, the booster groups read 11.4 % to 11.9 % and lie within 30 %, but the total would then be 97 fA/rtHz against the bench's 71.3, so the band stays. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.989 MHz against the probe's 0.89 MHz.
+The boosters together carry 53.5 % by the bench and 38 % by the sizer. The pair and three booster groups lie more than 30 % off (`odelta:miss:sizer_split_fs_hot`). Counted without their band, the booster groups read 11.4 % to 11.9 % and lie within 30 %, but the total would then be 97 fA/rtHz against the bench's 71.3, so the band stays. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.997 MHz against the probe's 0.89 MHz.
 
 ## Loop gain: what was tried
 
@@ -209,6 +221,6 @@ The two-stage candidate (a folded cascode, a class-A stage per side and Miller c
 
 ## Check against ngspice
 
-`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. On the boosted design it reads 87.5 dB of A_0 against the sizer's 87.3 dB at the centre of the swing (run of 2026-12-25); the unboosted design read 70.0 dB against 68.5 dB. It reads 1.48 MHz of unity-gain frequency against 1.63 MHz and 13.9 fF of input capacitance against 14.0 fF. The tail, load and sink currents agree within 3 % (tolerances 20 % and 10 %; runs of 2026-12-24 and 2026-12-25).
+`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. The test runs it on both descriptions. On the boosted design it reads 87.5 dB of A_0 against the sizer's 87.1 dB at the centre of the swing, 1.51 MHz of unity-gain frequency against 1.63 MHz and 14.1 fF of input capacitance against 14.0 fF; on the unboosted description it reads 69.5 dB against 68.9 dB and 1.45 MHz against 1.63 MHz (runs of 2026-12-25 with the sizer of this tree). The tail, load and sink currents agree within 2.6 % on both (tolerances 20 % and 10 %).
 
 The transient benches of the whole TIA, and how their gain, codes, nonlinearity and current compare with these predictions, are in the note on the benches.
