@@ -40,6 +40,63 @@ def reset_probed(text):
     return text.replace(tia, edited, 1)
 
 
+# kit poly resistors: ngspice gives their voltage-dependent body no thermal noise, so each one gets
+# the noise current 4kT/R of a plain resistor of its own value, read at the corner by a DC run of a
+# lone copy and copied across it by a CCCS
+POLY = ("sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_high_po")
+
+
+def poly_resistors(text):
+    """(name, top, bottom, size) of each kit poly resistor; size is its model and parameters."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        models = [k for k, word in enumerate(words) if "__res_" in word.lower()]
+        if not words or words[0][0] not in "Xx" or not models:
+            continue
+        k = models[0]
+        if not words[k].lower().startswith(POLY):
+            raise NoiseError(f"no thermal noise model for {words[k]}")
+        if k < 3 or any("=" in word for word in words[1:k]):
+            raise NoiseError(f"cannot read the terminals of '{line}'")
+        params = [word for word in words[k + 1:] if "=" in word]
+        if not any(word.lower().startswith("l=") for word in params):
+            raise NoiseError(f"{words[k]} without its length l")
+        found.append((words[0], words[1], words[2], " ".join([words[k], *params])))
+    return found
+
+
+def poly_deck(header, sizes):
+    lines = [f"xr{k} r{k} 0 0 {size}\nvr{k} r{k} 0 dc 0.1" for k, size in enumerate(sizes)]
+    reads = [f"let ohms{k} = -0.1 / i(vr{k})\nprint ohms{k}" for k in range(len(sizes))]
+    return (f"* noise: each kit poly resistor's value at the corner\n.include {header}\n" + "\n".join(lines)
+            + "\n.control\nset num_threads=1\nop\n" + "\n".join(reads) + "\n.endc\n.end\n")
+
+
+def with_poly_noise(text, ohms):
+    """ohms: the value of each size that poly_resistors finds."""
+    added = {name: (top, bottom, ohms[size]) for name, top, bottom, size in poly_resistors(text)}
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        words = line.split()
+        if words and words[0] in added:
+            name, (top, bottom, value) = words[0], added[words[0]]
+            if not value > 0:
+                raise NoiseError(f"{name} reads {value:g} ohm")
+            lines += [f"v{name}_nz {name}_nz 0 dc 0", f"r{name}_nz {name}_nz 0 {value:.6g}",
+                      f"f{name}_nz {top} {bottom} v{name}_nz 1"]
+    return "\n".join(lines) + "\n"
+
+
+def poly_ohms(header, text, folder):
+    sizes = sorted({size for *_, size in poly_resistors(text)})
+    if not sizes:
+        return {}
+    log = loop.ngspice(poly_deck(header, sizes), folder, "poly")
+    return {size: loop.printed(log, f"ohms{k}") for k, size in enumerate(sizes)}
+
+
 # DECKS
 def state_deck(header, cells):
     """The gain deck whole, with the nodes read at the end of its first period, which has no input."""
@@ -372,7 +429,8 @@ def measure(header, netlist, folder, temp):
     node = (loop.printed(log, "cnp") + loop.printed(log, "cnn")) / 2
 
     amp_cells = folder / "cells_amp.spice"
-    amp_cells.write_text(loop.probed(text, pins=("inp", "inn"), names=("nz_ip", "nz_in"))[0])
+    probed = loop.probed(text, pins=("inp", "inn"), names=("nz_ip", "nz_in"))[0]
+    amp_cells.write_text(with_poly_noise(probed, poly_ohms(header, probed, folder)))
     log = loop.ngspice(amp_deck(header, amp_cells, code, state, levels), folder, "amp")
     op = {node_name: loop.printed(log, f"v({node_name})") for node_name in loop.STATE}
     spectrum = [(row[0], row[1]) for row in read_columns(folder / "input_noise", 2)]

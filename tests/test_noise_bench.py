@@ -10,7 +10,7 @@ import pytest
 
 from odelta import noise as equations, spice
 
-from kit import corner_header, run_bench_script
+from kit import corner_header, kit_deck, run_bench_script
 
 ROOT = Path(__file__).parents[1]
 DESIGN = ROOT / "build" / "tia" / "design.json"
@@ -211,6 +211,56 @@ eop outp 0 xp 0 1
 eon outn 0 xn 0 1
 .ends tia
 """
+
+
+# KIT RESISTORS
+POLY_CELL = """.subckt pair a t
+XRa a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=26.5
+XRt t 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=26.5
+.ends pair
+"""
+
+
+def test_poly_resistor_noise_is_added_back_as_4kt_over_r(tmp_path):
+    # at 125 C: the edited resistor's .noise against 4kTR, with R from the bench's own DC run of a
+    # lone copy; the unedited copy shows that ngspice gives the kit's body almost none
+    temp = 125
+    (tmp_path / "header.spice").write_text(kit_deck("header", "", "tt", temp).replace(".end\n", ""))
+    ohms = bench.poly_ohms(tmp_path / "header.spice", POLY_CELL, tmp_path)
+    size = "sky130_fd_pr__res_xhigh_po_0p35 l=26.5"
+    edited = bench.with_poly_noise(POLY_CELL, ohms).replace(".subckt pair a t", ".subckt edited a t")
+    body = "\n".join([POLY_CELL, edited, "xp a t pair", "xe a2 t2 edited", "vin in 0 dc 0 ac 1", "ca in a 1f",
+                      "ca2 in a2 1f", "vt t 0 dc 0.1", ".control", "set num_threads=1", "op",
+                      "let ohms = -0.1 / i(vt)", "print ohms", "noise v(a2) vin lin 1 1k 1k", "setplot noise1",
+                      "let edited = onoise_spectrum", "print edited", "setplot const", "noise v(a) vin lin 1 1k 1k",
+                      "setplot noise2", "let plain = onoise_spectrum", "print plain", ".endc"])
+    log = spice.run(kit_deck("poly noise", body, "tt", temp), tmp_path)
+    assert ohms[size] == pytest.approx(spice.printed(log, "ohms"), rel=1e-6)
+    hand = math.sqrt(4 * K_B * (temp + 273.15) * spice.printed(log, "ohms"))
+    assert spice.printed(log, "edited") == pytest.approx(hand, rel=0.02, abs=0)
+    # the kit's contact end keeps a little noise, 3 % of the amplitude at 26.5 um
+    assert spice.printed(log, "plain") < 0.05 * hand
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XR1 a b 0 sky130_fd_pr__res_generic_po w=0.33 l=10", "no thermal noise model"),
+    ("XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35", "without its length l"),
+    ("XR1 a sky130_fd_pr__res_xhigh_po_0p35 l=10", "cannot read the terminals"),
+])
+def test_poly_resistor_that_cannot_be_read_fails(line, message):
+    with pytest.raises(bench.NoiseError, match=message):
+        bench.poly_resistors(line)
+
+
+def test_poly_resistor_without_a_value_fails():
+    with pytest.raises(bench.NoiseError, match="reads 0 ohm"):
+        bench.with_poly_noise("XR1 a b 0 sky130_fd_pr__res_xhigh_po_0p35 l=10\n",
+                              {"sky130_fd_pr__res_xhigh_po_0p35 l=10": 0.0})
+
+
+def test_netlist_without_poly_resistors_is_unchanged():
+    text = "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt w=1 l=1\nC1 a b 1p\n"
+    assert bench.poly_resistors(text) == [] and bench.with_poly_noise(text, {}) == text
 
 
 @pytest.mark.parametrize("c_x", [0.0, 0.3e-12])
