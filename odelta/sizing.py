@@ -502,7 +502,8 @@ def evaluate(spec, devs, groups, corner, temp=None):
     return {"gm_in": gm_in, "a_0_db": 20 * math.log10(a_0), "a_0_mid_db": 20 * math.log10(gains[lv["vcmo"]]),
             "c_out_ota": c_out_ota, "beta": beta, "c_in": c_in, "c_p": c_p,
             "f_u": f_u, "f_p2": f_p2, "phase_margin": pm, "lag": lag, "white": white, "flicker": flicker,
-            "f_boost": f_boost, "boost_in_band": boost_in_band, "booster_groups": [n for n in parts if roles[n] == "booster"],
+            "f_boost": f_boost, "boost_in_band": boost_in_band,
+            "booster_groups": [name for name in parts if roles[name] == "booster"],
             "parts": parts, "noise_split": split, "sat_margin": min(margins.values()), "margins": margins,
             "gains": gains, "currents": {**amps, "ibias": cur["ibias"]}, "idd": idd,
             "a_boost_db": 20 * math.log10(a_boost) if booster else None, "nodes": dict(volts)}

@@ -94,13 +94,121 @@ def with_slow_boosters(cells):
     return cells
 
 
-def candidates(cells, resized=None):
+# the adopted (slow) design with its nfet current sources degenerated: every sink finger, the bias diode
+# and the mirrors of ibias get their own source node and a resistor to vss, sized by their current for one
+# drop under the sinks and one under the bias side, so that the bias diode, the CMFB's reference, still
+# stands for the sinks' gate level at balance. A resistor under the vbn2 diode lifts vref, and with it the
+# folding nodes.
+# The resistors are ngspice R elements, a study stand-in for sky130_fd_pr__res_xhigh_po, to which ngspice
+# gives no thermal noise. They hold no process spread and no temperature coefficient.
+ADOPTED = "21b7df8"  # cells/tia.spice of the adopted slow design with the booster reset switch
+SINKS = ("sinka", "sinkb")
+BIAS_SIDE = ("bias_n", "mirror_n", "mirror_n2", "replica_sink")
+# current per finger (uA) of each group in the adopted design, from an ngspice operating point at tt with
+# no input; mirror_n2 carries 37 nA there, not the sizer's 24 nA
+CURRENT = {"sinka": 0.330, "sinkb": 0.330, "bias_n": 0.080, "mirror_n": 0.085, "mirror_n2": 0.037,
+           "replica_sink": 0.034, "bias_cn": 0.070}
+
+
+def with_degeneration(cells, drop, bias_drop, lift):
+    """drop, bias_drop: volts across each resistor under the sinks and under the bias side at its current;
+    lift: volts across a resistor under the bias_cn diode, none when 0."""
+    volts = dict.fromkeys(SINKS, drop) | dict.fromkeys(BIAS_SIDE, bias_drop) | ({"bias_cn": lift} if lift else {})
+    lines, found = [], set()
+    for line in cells.splitlines():
+        words = line.split()
+        match = re.match(r"XM(\w+)_f(\d+)$", words[0]) if words else None
+        if match and match.group(1) in volts:
+            group, finger = match.groups()
+            if words[3] != "vss" or words[5] != NFET:
+                raise ValueError(f"{words[0]} is not an nfet with its source on vss")
+            node = f"degenerated_{group}_{finger}"
+            words[3] = node
+            lines += [" ".join(words), f"R{group}_{finger} {node} vss {volts[group] / CURRENT[group] * 1e3:.4g}k"]
+            found.add(group)
+        else:
+            lines.append(line)
+    if found != set(volts):
+        raise ValueError(f"cells/tia.spice has no group {', '.join(sorted(set(volts) - found))}")
+    on_ibias = {re.sub(r"_f\d+$", "", words[0][2:]) for words in map(str.split, cells.splitlines())
+                if words and words[0].startswith("XM") and words[2] == "ibias" and NFET in words}
+    if not on_ibias <= set(BIAS_SIDE):
+        raise ValueError(f"nfets on ibias without degeneration: {', '.join(sorted(on_ibias - set(BIAS_SIDE)))}")
+    return "\n".join(lines) + ("\n" if cells.endswith("\n") else "")
+
+
+# ATTEMPTS
+# (sinks' drop, bias side's drop, lift) in volts. The folding node already sits at 0.252 V at fs_hot, so
+# the first lifts vref by 18 mV, up to the 0.27 V that the pair leaves there, not by its whole drop; its
+# NMOS cascodes left saturation at full scale at ss_hot and fs_hot. The second takes the lower drop with
+# no lift, about the most that the sinks' margin at sf_cold allows; its outputs' common mode sat about
+# 8 mV below the adopted design's, and the same cascodes still missed by 1.6 mV. The third gives the bias
+# side 15 mV less than the sinks, which raises that common mode by about 20 mV at fs_hot.
+# The bias side's drop also sets how far the gain deck's CMFB start, v(ibias), lies from the control
+# node's steady state. Within about 1 mV of it, the deck's three readings follow the boosters' slower
+# settling, and its ratio check voids the run, as at tt, ff_hot and sf_cold in the first attempt. Run
+# alone at every corner's two temperatures, that start failed the check with 40 mV (fs_hot) and 45 mV
+# (sf_cold) on the bias side, and passed everywhere with 35 mV.
+DEGENERATION = {"degenerated": (0.075, 0.075, 0.018), "degenerated_low": (0.05, 0.05, 0.0),
+                "degenerated_centred": (0.05, 0.035, 0.0)}
+
+
+# the adopted design with each booster replaced by one nfet common-source device, its gate on the folding
+# node, its drain on the cascode's gate and a pfet source from vbp as its load. The folding node then sits
+# at the booster's own V_GS, so the replica and the vbn2 diode that made vref go too. The 3 pF on each
+# booster output stay, to keep the booster's white noise out of the loop's band as in the adopted design.
+REPLACED = ("XMboost_", "XMreplica_", "XMmirror_p_", "XMbias_cn_")
+OTA_PORTS = ".subckt ota vdd vss inp inn outp outn ibias cmfb ga gb"
+# booster and source as (W, L, fingers), and the tail's fingers. The tables' 32/8 um booster put about
+# 0.85 pF of gate on each folding node, and the loop probe's deck at an operating point with no input
+# read 53 to 60 degrees of phase margin with it; 16/4 um sits within 6 mV of its V_GS and reads 77 to 78.
+# csboost_tail puts the current that the old boosters, the replica and the vbn2 branch drew into four
+# more tail fingers. csboost_small keeps that tail with a booster of a quarter of the gate area: the
+# 16/4 um gate lowered the folding node's pole enough to peak the closed loop, and the wider noise
+# band took back at the cold corners what the booster's lower noise gave. Its V_GS is about 12 mV higher.
+CS_BOOSTERS = {"csboost": {"booster": (2, 4, 8), "source": (0.42, 8, 1), "tail": 28},
+               "csboost_tail": {"booster": (2, 4, 8), "source": (0.42, 8, 1), "tail": 32},
+               "csboost_small": {"booster": (2, 2, 4), "source": (0.42, 8, 1), "tail": 32}}
+
+
+def with_cs_boosters(cells, booster, source, tail):
+    match = re.search(r"^\.subckt ota .*?^\.ends ota[ \t]*$", cells, re.M | re.S)
+    if not match or not match.group(0).startswith(OTA_PORTS):
+        raise ValueError(f"cells/tia.spice has no {OTA_PORTS}")
+    kept = [line for line in match.group(0).splitlines()[1:-1] if not line.startswith(REPLACED)]
+    tails = [line for line in kept if line.startswith("XMtail_f")]
+    if not tails or any(not line.startswith(("XM", "XC")) for line in kept):
+        raise ValueError("ota holds lines that are not devices, or no tail")
+    kept = [line for line in kept if not line.startswith("XMtail_f")]
+    template = tails[0].split(" ", 1)[1]
+    groups = [f"XMtail_f{k} {template}" for k in range(tail)]
+    for side, fold, gate in (("a", "fa", "ga"), ("b", "fb", "gb")):
+        groups += devices(f"boost{side}", NFET, gate, fold, "vss", "vss", *booster)
+        groups += devices(f"boost_source{side}", PFET, gate, "vbp", "vdd", "vdd", *source)
+    body = [OTA_PORTS, *groups, *kept, ".ends ota"]
+    # every net but a port must join two devices
+    nets = {}
+    for line in body[1:-1]:
+        words = [word for word in line.split()[1:] if "=" not in word][:-1]
+        for net in set(words):
+            nets[net] = nets.get(net, 0) + 1
+    loose = sorted(net for net, count in nets.items() if count < 2 and net not in OTA_PORTS.split())
+    if loose:
+        raise ValueError(f"nets left on one device: {', '.join(loose)}")
+    return with_ota(cells, "\n".join(body))
+
+
+def candidates(cells, resized=None, adopted=None):
     """Each candidate as it stands and with the extra load; resized is the TIA that the sizer draws over
-    the full search grid (full_grid.toml)."""
+    the full search grid (full_grid.toml), adopted the cells/tia.spice that the degenerated and the
+    common-source booster candidates edit."""
     named = [("boosted", cells), ("plain", with_ota(cells, ota(PLAIN))), ("quiet", with_ota(cells, ota(QUIET))),
              ("slow", with_slow_boosters(cells))]
     if resized is not None:
         named.append(("resized", resized))
+    if adopted is not None:
+        named += [(name, with_degeneration(adopted, *volts)) for name, volts in DEGENERATION.items()]
+        named += [(name, with_cs_boosters(adopted, **sizes)) for name, sizes in CS_BOOSTERS.items()]
     out = {}
     for name, text in named:
         out[name] = text
@@ -108,13 +216,18 @@ def candidates(cells, resized=None):
     return out
 
 
+def tree_cells(commit):
+    return subprocess.run(["git", "-C", str(ROOT), "show", f"{commit}:cells/tia.spice"], capture_output=True,
+                          text=True, check=True).stdout
+
+
 def main(folder, resized=None):
-    cells = subprocess.run(["git", "-C", str(ROOT), "show", f"{BASE}:cells/tia.spice"], capture_output=True,
-                           text=True, check=True).stdout
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    source = {"resized": str(resized)}
-    for name, text in candidates(cells, Path(resized).read_text() if resized else None).items():
+    edited = (*DEGENERATION, *CS_BOOSTERS)
+    source = {"resized": str(resized)} | {name: f"cells/tia.spice of {ADOPTED}" for name in edited}
+    for name, text in candidates(tree_cells(BASE), Path(resized).read_text() if resized else None,
+                                 tree_cells(ADOPTED)).items():
         header = (f"* written by doc/studies/amplifier/candidates.py from "
                   f"{source.get(name.removesuffix('_1p'), f'cells/tia.spice of {BASE}')}; candidate {name}\n")
         (folder / f"{name}.spice").write_text(header + text)

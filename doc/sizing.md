@@ -166,14 +166,15 @@ The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA
 
 ## Amplifier study
 
-The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers have been run so far, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25 on the benches of 39aa97d. The commands, from the repository's root:
+The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers and two families of variants of the adopted one have been run, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25, on the benches of 39aa97d for the first five and of 3acd40e for the degenerated and common-source booster variants, which `candidates.py` writes from `cells/tia.spice` of 21b7df8, the adopted design. The commands, from the repository's root:
 
 ```
 odelta size doc/studies/amplifier/full_grid.toml --out build/study/design.json
 odelta netlist --design build/study/design.json --out build/study tia
 python3 doc/studies/amplifier/candidates.py doc/studies/amplifier/netlists build/study/tia.spice
 doc/studies/amplifier/run.sh doc/studies/amplifier/netlists/NAME.spice RUNS/run_NAME    # each netlist
-python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow
+python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow degenerated degenerated_low \
+    degenerated_centred csboost csboost_tail csboost_small
 ```
 
 | Candidate | What it is |
@@ -181,6 +182,8 @@ python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow
 | boosted | the landed design, from `odelta size` |
 | plain | the unboosted folded cascode that the sizer drew before the boosters (6fe96fb), its bias diodes at 19.99 um |
 | resized | the boosted design as the sizer sizes it over its earlier search grid once it counts the boosters' noise: pair at L = 2 um, loads at gm/ID = 10 |
+| degenerated, degenerated_low, degenerated_centred | the adopted design with every sink finger and every nfet on `ibias` (the CMFB's reference diode and its mirrors) over its own resistor to `vss`, sized from the device's current at tt for a drop of 75, 50 and 50 mV under the sinks and 75, 50 and 35 mV on the bias side; the first also lifts `vref` by 18 mV with a resistor under the `vbn2` diode. The resistors are ngspice's plain `R`, a study stand-in for `res_xhigh_po` with its thermal noise and without its process spread or temperature coefficient |
+| csboost, csboost_tail, csboost_small | the adopted design with each booster replaced by one nfet common-source device (gate on the folding node, drain on the cascode's gate) and a 0.42/8 um pfet source from `vbp`, about 10 nA; the replica and the `vbn2` branch go, and the 3 pF stay. The device is 16/4 um, 16/4 um with the freed current in four more tail fingers, and 8/2 um with that tail |
 | slow | the boosted design with 3 pF in place of 30 fF on each booster's output, as two 1.5 pF units, which slows the boosters from about 1 MHz to about 10 kHz of unity gain (7.7 kHz to 11.8 kHz over the corners, the booster pair's gm over the capacitance, by the sizer) |
 | quiet | plain resized for noise, with sizes chosen from the tables and edited into the netlist by `candidates.py`: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
 
@@ -198,6 +201,18 @@ Worst corner of each row; a star marks a figure from a run that failed a check o
 | resized, 1 pF more | 73.0 (fs_hot) | 47.0 | 61.3* (fs_hot) | 87.6* (fs_hot) | 136.81 (sf_cold) to 137.93 (tt) | 6.21* (ss_cold) | 2.519 (tt) | 4.6* (fs_hot) |
 | slow | 71.3 (fs_hot) | 41.7, 22.3, 53.3 | 63.9 (fs_hot) | 87.6 (sf_cold) | 137.70 (sf_cold) to 138.03 (tt_low) | 0.267 (fs_hot) | 2.476 (ff_cold) | 6.1 (fs_hot) |
 | slow, 1 pF more | 63.8 (fs_hot) | 44.8 | 65.4* (fs_hot) | 88.7* (sf_cold) | 137.00 (sf_cold) to 138.04 (tt) | 5.58* (ss_cold) | 2.495 (tt) | 11.6* (ss_hot) |
+| degenerated | 64.5 (fs_hot) | 42.1, 20.2, 44.5 | 56.8* (fs_hot) | 85.4 (ss_cold) | 137.66 (fs_hot) to 138.03 (tt_low) | 0.381 (fs_hot) | 2.480 (fs_hot) | -21.1* (ss_hot) |
+| degenerated, 1 pF more | 59.5 (fs_hot) | 45.3 | 59.3* (fs_hot) | 87.5* (ss_cold) | 136.97* (sf_cold) to 138.06 (tt_low) | 2.680* (fs_hot) | 2.514 (fs_hot) | -16.3* (ss_hot) |
+| degenerated_low | 64.7 (fs_hot) | 41.8, 19.2, 45.4 | 62.0* (fs_hot) | 85.7 (sf_cold) | 137.69 (sf_cold) to 138.03 (tt_low) | 0.298 (fs_hot) | 2.477 (fs_hot) | -1.6* (fs_hot) |
+| degenerated_low, 1 pF more | 59.2 (fs_hot) | 44.7 | 63.8* (fs_hot) | 87.6* (sf_cold) | 136.98 (sf_cold) to 138.06 (tt_low) | 2.718* (sf_cold) | 2.512 (fs_hot) | 2.6* (ss_hot) |
+| degenerated_centred | 63.4 (fs_hot) | 41.5, 17.6, 44.6 | 65.2 (fs_hot) | 85.7 (sf_cold) | 137.67 (sf_cold) to 138.01 (tt_low) | 0.192 (fs_hot) | 2.453 (fs_hot) | 9.6 (sf_cold) |
+| degenerated_centred, 1 pF more | 57.9 (fs_hot) | 44.2 | 66.4* (fs_hot) | 87.6* (sf_cold) | 136.93 (sf_cold) to 138.04 (tt_low) | 4.384* (sf_cold) | 2.472 (fs_hot) | 9.5* (sf_cold) |
+| csboost | 68.3 (fs_hot) | 41.3, 17.4, 51.6 | 40.5* (ss_cold) | 76.6 (ss_hot) | 137.73 (ss_cold) to 138.05 (tt_low) | 0.196 (ff_hot) | 2.257 (ff_cold) | -135.0* (ss_cold) |
+| csboost, 1 pF more | 60.3 (ff_hot) | 44.4 | 61.6* (sf_cold) | 82.2* (ss_hot) | 137.09 (sf_cold) to 138.03 (tt_low) | 65.634* (ss_cold) | 2.289 (tt) | -60.5* (sf_cold) |
+| csboost_tail | 67.8 (fs_hot) | 41.0, 14.7, 51.9 | 44.1* (ss_cold) | 75.7 (tt) | 137.73 (ff_hot) to 138.05 (tt) | 0.226 (ff_hot) | 2.442 (ff_cold) | -115.4* (ss_cold) |
+| csboost_tail, 1 pF more | 59.5 (ff_hot) | 44.0 | 61.7* (sf_cold) | 81.7* (ss_hot) | 137.28 (sf_cold) to 137.99 (tt) | 67.302* (sf_cold) | 2.466 (tt) | -61.5* (sf_cold) |
+| csboost_small | 65.0 (fs_hot) | 41.0, 14.5, 48.3 | 39.0* (ss_cold) | 84.0 (ss_hot) | 137.77 (ff_hot) to 138.05 (tt) | 0.174 (ff_hot) | 2.442 (ff_cold) | -148.9* (ss_cold) |
+| csboost_small, 1 pF more | 57.8 (ff_hot) | 43.4 | 60.8* (sf_cold) | 86.5* (ss_hot) | 137.27 (sf_cold) to 137.99 (tt) | 61.921* (ff_cold) | 2.466 (tt) | -61.9* (sf_cold) |
 
 No candidate meets the noise row at fs_hot or the loop-gain row over the swing. The slow design has the least worst-corner miss: 63.9 dB of loop gain at fs_hot (6.1 dB under the row) and 71.3 fA/rtHz of noise there (3.1 dB over), against the boosted design's 108.4 fA/rtHz (6.7 dB over), the plain design's 50.5 dB of loop gain (19.5 dB under), the quiet design's 34.4 dB (35.6 dB under, with its outputs short of full scale) and the resized design's 60.9 dB (9.1 dB under, with an NMOS cascode 310 mV out of saturation at tt_low). It meets the noise row at the three cold corners (47.7 to 48.0 fA/rtHz) and every other row but the loop gain at fs_hot. It is adopted, with one addition: the slow boosters carry the last period across the reset (the gain bench's second +I period differs from the first by 776 uV at fs_hot), so a 1/0.15 um switch on `rst` now shorts the two boosters' outputs in reset, which took that to 253 uV at fs_hot in a run of the same netlist with the switch (signoff sim of 2026-12-25) and left the noise and loop gain unchanged. `cells/` holds that design; its sign-off figures are in the note on the benches. What the runs show:
 
@@ -208,12 +223,38 @@ No candidate meets the noise row at fs_hot or the loop-gain row over the swing. 
 - Counting the boosters' noise moves the sizer's choice over its earlier grid to a pair at L = 2 um and loads at gm/ID = 10 (resized). That design reads 85.8 fA/rtHz at fs_hot against the landed design's 108.4, with a longer lag (a reset part of 43.9), but at tt_low an NMOS cascode leaves saturation by 310 mV at negative full scale and the loop bench fails there, and its least loop gain at fs_hot is 60.9 dB.
 - 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there.
 - The kit's `nfet_01v8_lvt` is the noisy device: at fs and 125 C the tables give its drain noise as gamma = S_id/(4kT g_m) of 1.4 to 2.8 for gm/ID of 5 to 18, against 0.7 to 1.5 for `pfet_01v8_lvt` at gm/ID of 5 to 12 (L of 1 to 8 um, V_DS of 0.15 and 0.25 V). Any nfet that carries the pair's current therefore adds more noise than the pair unless its gm is well below the pair's, which at 1.2 V the swing does not leave room for.
+- Degenerating the sinks halves their white noise power, as 4kT[gamma g_m/(1 + g_m R)^2 + (1/R)(g_m R/(1 + g_m R))^2] predicts. At fs_hot, in the per-device `.noise` of the noise bench's integration-phase deck, the sinks and their resistors fall from 124 to 85 nV/rtHz at 300 kHz, and the aliased part from 53.3 to 44.6 fA/rtHz. At 10 kHz the boosters stay near 180 nV/rtHz and become 61 % of the noise power. `degenerated_centred` meets the row at five corners (49.4 at tt, 49.99 at tt_low, 43.6 to 44.6 cold) and reads 61.1, 59.7 and 63.4 fA/rtHz at ff_hot, ss_hot and fs_hot, with 65.2 dB of loop gain at fs_hot. Every run of it passes its bench's own checks but linearity at ss_cold, whose CMFB drift reads 1.406 mV against 1.4. The folding node already sits at 0.252 V at fs_hot, so a drop under the sinks must come out of their V_DS: 75 mV took the NMOS cascodes out of saturation at full scale, 50 mV is about what the sinks' margin at sf_cold allows, and the bias side's drop must sit 15 mV lower to keep the outputs' common mode. The resistors here are ideal; with the kit's `res_xhigh_po` the noise bench adds their thermal noise back (see the note on the benches).
+- A common-source booster holds the folding node at its own V_GS, which spreads wider over the corners than the node may move. At ss_cold, ff_cold and sf_cold the NMOS cascodes leave saturation at positive full scale (by 134, 25.5 and 13.6 mV with 16/4 um) and the loop gain at ss_cold falls to 39 to 44 dB, while at the hot corners it meets the row (72.6 dB at fs_hot with 8/2 um). Its gate on the folding node lowers the fold pole, and the closed loop's wider noise band takes back much of what the quieter booster gives: the cold corners read 50.0 to 50.3 fA/rtHz with 16/4 um against 47.7 to 48.0 for the adopted design. With 8/2 um and four more tail fingers the row reads 65.0 fA/rtHz at fs_hot, and the booster and its source carry 17 % of the noise power at 10 kHz there.
 
 ### Why the noise row is out of reach at fs_hot
 
 The pair's V_SG at its current density (0.137 uA/um, L = 1 um) is 0.135 V at fs_hot and 0.734 V at sf_cold, from the tables. With `vcmi` at 0.35 V the tail node is then at 0.485 V at fs_hot, so the pair's drains may sit at 0.270 V at most (4 U_T plus the overdrive below the tail node), and at 1.084 V at sf_cold, which leaves the tail 0.116 V at 1.2 V. Moving `vcmi` gives the drains room at fs_hot only by taking it from the tail at sf_cold. Whatever carries the pair's current away from its drains therefore has at most 0.27 V at fs_hot. For an `nfet_01v8_lvt` sink that means gm/ID of 12 or more, where its gamma is about 1.8, against the pair's gm/ID of 12.5 and gamma of about 0.75. At equal current the sink then adds at least 2.3 times the pair's noise power, so gamma_eff, the noise of every device over the pair's g_m, is at least 2.5.
 
-The noise bench's amplifier part follows 4kT gamma_eff T_s/(g_m tau) (C_F + C_IN + C_P)^2/(2(T - tau))^2 for a single-pole loop, with T_s the period and tau the lag. For the plain design at fs_hot (gamma_eff 3.85 from its per-device split, g_m 8.4 uS, tau 163 ns) this gives 46.3 fA/rtHz against the bench's 49.4 for its white part alone (50.4 with the flicker part). At best, the whole current budget less `ibias`, one bias branch and the references (2.3 uA) goes into the tail, which gives the pair 14.4 uS at fs_hot, and the lag at fs_hot grows to 15 % of T, beyond which the cap-high cold corners lose their gain (their g_m is 1.4 times larger, so their lag is 11 % of T). That leaves 22.6 fA/rtHz of amplifier noise, while the reset part grows with the lag from 40.9 to 44.2 fA/rtHz, for 49.6 fA/rtHz in all with no branch current, no load, no bias device and no flicker noise. Any folded cascode with this pair and `vcmi` therefore misses the row at fs_hot, and so does a second stage behind one. The row needs a change of the plan: a `vcmi` that follows the pair's V_SG over process and temperature, a higher lowest supply, or an input pair whose drains do not feed nfet devices.
+The noise bench's amplifier part follows 4kT gamma_eff T_s/(g_m tau) (C_F + C_IN + C_P)^2/(2(T - tau))^2 for a single-pole loop, with T_s the period and tau the lag. For the plain design at fs_hot (gamma_eff 3.85 from its per-device split, g_m 8.4 uS, tau 163 ns) this gives 46.3 fA/rtHz against the bench's 49.4 for its white part alone (50.4 with the flicker part). At best, the whole current budget less `ibias`, one bias branch and the references (2.3 uA) goes into the tail, which gives the pair 14.4 uS at fs_hot, and the lag at fs_hot grows to 15 % of T, beyond which the cap-high cold corners lose their gain (their g_m is 1.4 times larger, so their lag is 11 % of T). That leaves 22.6 fA/rtHz of amplifier noise, while the reset part grows with the lag from 40.9 to 44.2 fA/rtHz, for 49.6 fA/rtHz in all with no branch current, no load, no bias device and no flicker noise. Any folded cascode with this pair, this `vcmi` and transistor sinks therefore misses the row at fs_hot, and so does a second stage behind one.
+
+A resistor in the sink escapes that bound. A sink that is all resistor gives 4kT I/V, about 4.3 uS at 1.15 uA and 0.27 V against the pair's 14.4 uS, so gamma_eff falls from 2.5 to about 1.05 and the best case above to about 47 fA/rtHz. Such a sink leaves the folding node at the resistor's conductance, though, so the NMOS side's resistance falls to about g_m r_o R, the loop-gain row needs a booster, and the node's conductance turns the booster's input noise into signal current. In the degenerated runs the boosters became 61 % of the noise power at 10 kHz at fs_hot. Within the 50 mV of drop that the sinks' margin at sf_cold leaves, the best measured is 63.4 fA/rtHz at fs_hot (`degenerated_centred`, ideal resistors). The row therefore needs a change of the plan, or a booster whose noise does not reach the folding node's conductance: a `vcmi` that follows the pair's V_SG over process and temperature, a higher lowest supply, or an input pair whose drains do not feed nfet devices.
+
+### Quiet booster, calculated from the tables
+
+A quiet booster has one device per side in place of the present pair and mirrors. `doc/studies/booster/quiet_booster.py` reads the range that the folding node may take at each corner from the tables, with the landed design's sizes and currents and the sizer's operating point, and asks where each single-device booster puts the node (run of 2026-12-25 on this tree, `PYTHONPATH=. python3 doc/studies/booster/quiet_booster.py`, about 2 minutes). The node's floor is the sinks' saturation, its ceiling the pair's and, at the outputs' 0.4 V end, the NMOS cascode's. By the sizer's measure (4 U_T plus the overdrive) the range is empty at all three hot corners, so the working measure is the model's own V_DSAT:
+
+| Corner | Floor (V) | Ceiling, pair (V) | Ceiling, cascode (V) | Fold today (`vref`, V) | nfet CS, 32/8 um at 10 nA (V) |
+|---|---|---|---|---|---|
+| tt, tt_low | 0.118 | 0.731 | 0.318 | 0.170, 0.162 | 0.263, 0.260 |
+| ss_cold | 0.097 | 0.970 | 0.333 | 0.138 | 0.352 |
+| ff_hot | 0.148 | 0.441 | 0.296 | 0.195 | 0.135 |
+| ss_hot | 0.151 | 0.627 | 0.294 | 0.194 | 0.175 |
+| ff_cold | 0.095 | 0.784 | 0.335 | 0.148 | 0.315 |
+| sf_cold | 0.096 | 1.030 | 0.334 | 0.138 | 0.305 |
+| fs_hot | 0.150 | 0.374 | 0.295 | 0.197 | 0.184 |
+
+- An nfet common-source booster (gate on the folding node, source on `vss`, a pfet source from `vbp` as its load) holds the node at its own V_GS. Over widths of 0.42 to 32 um, lengths of 1 to 8 um and 10 to 100 nA, the best, 32/8 um at 10 nA, misses the cascode's ceiling by 19 mV at ss_cold and the sinks' floor by 13 mV at ff_hot. Its V_GS spreads 0.217 V between those corners, where the range leaves 0.185 V, and a lower current density lowers V_GS but widens the spread.
+- A pfet common-source booster from `vdd` puts the node at `vdd` less its V_SG, 0.43 to 1.29 V.
+- A pfet common-source booster whose source a replica holds one V_SG above `vref` keeps the node at `vref`, but its drain reaches only its source less V_DSAT, 0.27 to 0.36 V short of the NMOS cascode's gate at the hot corners.
+
+Where it fits, a common-source booster is quiet. At 2/4 um and 10 nA its input noise at 10 kHz is 0.23 to 0.42 uV/rtHz against the present booster's 0.86 to 1.51, and counted through the folding node's conductance without any band it gives 3 % to 10 % of the amplifier's noise power (10 % at fs_hot), against 32 % to 62 % for the present booster. The two sides draw 19 to 23 nA, and it needs no `vref`, which frees the 203 to 225 nA of today's boosters, replica and `vbn2` branch.
+
+Run through the benches as `csboost`, `csboost_tail` and `csboost_small` (Amplifier study, above), the common-source booster misses as the tables foretell: the NMOS cascodes leave saturation at positive full scale at the three cold corners, by up to 149 mV at ss_cold. The tables' 32/8 um device was not run through the benches, because its 0.85 pF of gate on each folding node read 53 to 60 degrees of phase margin in an `.ac` deck of the loop probe at an operating point with no input.
 
 ### Second stage, calculated from the tables
 

@@ -1,4 +1,4 @@
-Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of 2026-12-25); candidates boosted, plain, quiet, resized, slow.
+Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of 2026-12-25); candidates boosted, plain, quiet, resized, slow, degenerated, degenerated_low, degenerated_centred, csboost, csboost_tail, csboost_small.
 
 | Candidate | Noise, worst (fA/rtHz) | Reset, fixed, aliased at that corner | Loop gain, least (dB) | Phase margin (deg) | Gain (dB) | Nonlinearity (%) | Current (uA) | Saturation (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -12,6 +12,18 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh (sign
 | resized, 1 pF more | 73.0 (fs_hot) | 47.0 | 61.3* (fs_hot) | 87.6* (fs_hot) | 136.81 (sf_cold) to 137.93 (tt) | 6.205* (ss_cold) | 2.519 (tt) | 4.6* (fs_hot) |
 | slow | 71.3 (fs_hot) | 41.7, 22.3, 53.3 | 63.9 (fs_hot) | 87.6 (sf_cold) | 137.70 (sf_cold) to 138.03 (tt_low) | 0.267 (fs_hot) | 2.476 (ff_cold) | 6.1 (fs_hot) |
 | slow, 1 pF more | 63.8 (fs_hot) | 44.8 | 65.4* (fs_hot) | 88.7* (sf_cold) | 137.00 (sf_cold) to 138.04 (tt) | 5.582* (ss_cold) | 2.495 (tt) | 11.6* (ss_hot) |
+| degenerated | 64.5 (fs_hot) | 42.1, 20.2, 44.5 | 56.8* (fs_hot) | 85.4 (ss_cold) | 137.66 (fs_hot) to 138.03 (tt_low) | 0.381 (fs_hot) | 2.480 (fs_hot) | -21.1* (ss_hot) |
+| degenerated, 1 pF more | 59.5 (fs_hot) | 45.3 | 59.3* (fs_hot) | 87.5* (ss_cold) | 136.97* (sf_cold) to 138.06 (tt_low) | 2.680* (fs_hot) | 2.514 (fs_hot) | -16.3* (ss_hot) |
+| degenerated_low | 64.7 (fs_hot) | 41.8, 19.2, 45.4 | 62.0* (fs_hot) | 85.7 (sf_cold) | 137.69 (sf_cold) to 138.03 (tt_low) | 0.298 (fs_hot) | 2.477 (fs_hot) | -1.6* (fs_hot) |
+| degenerated_low, 1 pF more | 59.2 (fs_hot) | 44.7 | 63.8* (fs_hot) | 87.6* (sf_cold) | 136.98 (sf_cold) to 138.06 (tt_low) | 2.718* (sf_cold) | 2.512 (fs_hot) | 2.6* (ss_hot) |
+| degenerated_centred | 63.4 (fs_hot) | 41.5, 17.6, 44.6 | 65.2 (fs_hot) | 85.7 (sf_cold) | 137.67 (sf_cold) to 138.01 (tt_low) | 0.192 (fs_hot) | 2.453 (fs_hot) | 9.6 (sf_cold) |
+| degenerated_centred, 1 pF more | 57.9 (fs_hot) | 44.2 | 66.4* (fs_hot) | 87.6* (sf_cold) | 136.93 (sf_cold) to 138.04 (tt_low) | 4.384* (sf_cold) | 2.472 (fs_hot) | 9.5* (sf_cold) |
+| csboost | 68.3 (fs_hot) | 41.3, 17.4, 51.6 | 40.5* (ss_cold) | 76.6 (ss_hot) | 137.73 (ss_cold) to 138.05 (tt_low) | 0.196 (ff_hot) | 2.257 (ff_cold) | -135.0* (ss_cold) |
+| csboost, 1 pF more | 60.3 (ff_hot) | 44.4 | 61.6* (sf_cold) | 82.2* (ss_hot) | 137.09 (sf_cold) to 138.03 (tt_low) | 65.634* (ss_cold) | 2.289 (tt) | -60.5* (sf_cold) |
+| csboost_tail | 67.8 (fs_hot) | 41.0, 14.7, 51.9 | 44.1* (ss_cold) | 75.7 (tt) | 137.73 (ff_hot) to 138.05 (tt) | 0.226 (ff_hot) | 2.442 (ff_cold) | -115.4* (ss_cold) |
+| csboost_tail, 1 pF more | 59.5 (ff_hot) | 44.0 | 61.7* (sf_cold) | 81.7* (ss_hot) | 137.28 (sf_cold) to 137.99 (tt) | 67.302* (sf_cold) | 2.466 (tt) | -61.5* (sf_cold) |
+| csboost_small | 65.0 (fs_hot) | 41.0, 14.5, 48.3 | 39.0* (ss_cold) | 84.0 (ss_hot) | 137.77 (ff_hot) to 138.05 (tt) | 0.174 (ff_hot) | 2.442 (ff_cold) | -148.9* (ss_cold) |
+| csboost_small, 1 pF more | 57.8 (ff_hot) | 43.4 | 60.8* (sf_cold) | 86.5* (ss_hot) | 137.27 (sf_cold) to 137.99 (tt) | 61.921* (ff_cold) | 2.466 (tt) | -61.9* (sf_cold) |
 
 - boosted, 1 pF more, linearity at tt: Error: RHS "cmfb_drift_over_limit" invalid
 - boosted, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
@@ -102,3 +114,115 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh (sign
 - slow, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 389.96 mV, more than 4 mV from 400 mV
 - slow, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 373.93 mV, more than 4 mV from 400 mV
 - slow, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 382.91 mV, more than 4 mV from 400 mV
+- degenerated, gain at tt: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, gain at ff_hot: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, gain at sf_cold: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, linearity at tt: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, linearity at ss_cold: Error: RHS "cmfb_drift_over_limit" invalid
+- degenerated, linearity at ff_hot: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, linearity at ff_cold: Error: RHS "cmfb_drift_over_limit" invalid
+- degenerated, linearity at sf_cold: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, current at tt: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, loop at tt: loop: ngspice failed on /work/degen/runs/run_degenerated/build/signoff/tia.sim.loop/spec/loop/tt/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid', 'Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated, loop at ff_hot: loop: ngspice failed on /work/degen/runs/run_degenerated/build/signoff/tia.sim.loop/spec/loop/ff_hot/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid', 'Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated, loop at ss_hot: loop: pos: xmcascode_na_f0 is out of saturation by 21.1 mV
+- degenerated, loop at sf_cold: loop: ngspice failed on /work/degen/runs/run_degenerated/build/signoff/tia.sim.loop/spec/loop/sf_cold/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated, loop at fs_hot: loop: pos: xmcascode_na_f0 is out of saturation by 20.7 mV
+- degenerated, noise at tt: noise: ngspice failed on /work/degen/runs/run_degenerated/build/signoff/tia.sim.noise/spec/noise/tt/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid', 'Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated, noise at ff_hot: noise: ngspice failed on /work/degen/runs/run_degenerated/build/signoff/tia.sim.noise/spec/noise/ff_hot/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid', 'Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated, noise at sf_cold: noise: ngspice failed on /work/degen/runs/run_degenerated/build/signoff/tia.sim.noise/spec/noise/sf_cold/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated, 1 pF more, gain at sf_cold: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated, 1 pF more, linearity at sf_cold: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated, 1 pF more, current at sf_cold: Error: RHS "cmfb_ratio_outside_limit" invalid
+- degenerated, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 395.60 mV, more than 4 mV from 400 mV
+- degenerated, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 387.70 mV, more than 4 mV from 400 mV
+- degenerated, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 391.61 mV, more than 4 mV from 400 mV
+- degenerated, 1 pF more, loop at ss_hot: loop: the neg full-scale period ends at -395.87 mV, more than 4 mV from -400 mV
+- degenerated, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 391.37 mV, more than 4 mV from 400 mV
+- degenerated, 1 pF more, loop at sf_cold: loop: ngspice failed on /work/degen/runs/run_degenerated_1p/build/signoff/tia.sim.loop/spec/loop/sf_cold/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 381.21 mV, more than 4 mV from 400 mV
+- degenerated, 1 pF more, noise at sf_cold: noise: ngspice failed on /work/degen/runs/run_degenerated_1p/build/signoff/tia.sim.noise/spec/noise/sf_cold/state.sp: ['Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated_low, linearity at ss_cold: Error: RHS "cmfb_drift_over_limit" invalid
+- degenerated_low, loop at ss_hot: loop: pos: xmcascode_na_f0 is out of saturation by 1.5 mV
+- degenerated_low, loop at fs_hot: loop: pos: xmcascode_na_f0 is out of saturation by 1.6 mV
+- degenerated_low, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_low, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_low, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_low, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_low, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 395.31 mV, more than 4 mV from 400 mV
+- degenerated_low, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 385.83 mV, more than 4 mV from 400 mV
+- degenerated_low, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 392.40 mV, more than 4 mV from 400 mV
+- degenerated_low, 1 pF more, loop at ss_hot: loop: the neg full-scale period ends at -395.88 mV, more than 4 mV from -400 mV
+- degenerated_low, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 391.06 mV, more than 4 mV from 400 mV
+- degenerated_low, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 383.56 mV, more than 4 mV from 400 mV
+- degenerated_low, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 383.22 mV, more than 4 mV from 400 mV
+- degenerated_centred, linearity at ss_cold: Error: RHS "cmfb_drift_over_limit" invalid
+- degenerated_centred, 1 pF more, gain at ss_hot: Error: RHS "cmfb_ratio_undecided" invalid
+- degenerated_centred, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_centred, 1 pF more, linearity at ss_hot: Error: RHS "cmfb_ratio_undecided" invalid
+- degenerated_centred, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_centred, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_centred, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_centred, 1 pF more, loop at tt: loop: the neg full-scale period ends at -395.78 mV, more than 4 mV from -400 mV
+- degenerated_centred, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 394.02 mV, more than 4 mV from 400 mV
+- degenerated_centred, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 379.69 mV, more than 4 mV from 400 mV
+- degenerated_centred, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 392.50 mV, more than 4 mV from 400 mV
+- degenerated_centred, 1 pF more, loop at ss_hot: loop: ngspice failed on /work/degen/runs/run_degenerated_centred_1p/build/signoff/tia.sim.loop/spec/loop/ss_hot/state.sp: ['Error: RHS "cmfb_ratio_undecided" invalid', 'Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated_centred, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 387.31 mV, more than 4 mV from 400 mV
+- degenerated_centred, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 376.69 mV, more than 4 mV from 400 mV
+- degenerated_centred, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 384.34 mV, more than 4 mV from 400 mV
+- degenerated_centred, 1 pF more, noise at ss_hot: noise: ngspice failed on /work/degen/runs/run_degenerated_centred_1p/build/signoff/tia.sim.noise/spec/noise/ss_hot/state.sp: ['Error: RHS "cmfb_ratio_undecided" invalid', 'Error: RHS "cmfb_ratio_outside_limit" invalid']
+- csboost, loop at ss_cold: loop: pos: xmcascode_na_f0 is out of saturation by 134.0 mV
+- csboost, loop at ff_cold: loop: pos: xmcascode_na_f0 is out of saturation by 25.5 mV
+- csboost, loop at sf_cold: loop: pos: xmcascode_na_f0 is out of saturation by 13.6 mV
+- csboost, 1 pF more, linearity at tt_low: Error: RHS "span_under_800_mv" invalid
+- csboost, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- csboost, 1 pF more, linearity at ff_hot: Error: RHS "cmfb_drift_over_limit" invalid
+- csboost, 1 pF more, linearity at ss_hot: Error: RHS "cmfb_drift_over_limit" invalid
+- csboost, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- csboost, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- csboost, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- csboost, 1 pF more, loop at tt: loop: the pos full-scale period ends at 394.89 mV, more than 4 mV from 400 mV
+- csboost, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 389.69 mV, more than 4 mV from 400 mV
+- csboost, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at -76.45 mV, more than 4 mV from 400 mV
+- csboost, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 384.83 mV, more than 4 mV from 400 mV
+- csboost, 1 pF more, loop at ss_hot: loop: the pos full-scale period ends at 391.35 mV, more than 4 mV from 400 mV
+- csboost, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 219.65 mV, more than 4 mV from 400 mV
+- csboost, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at -81.38 mV, more than 4 mV from 400 mV
+- csboost, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 389.94 mV, more than 4 mV from 400 mV
+- csboost_tail, loop at ss_cold: loop: pos: xmcascode_na_f0 is out of saturation by 114.5 mV
+- csboost_tail, loop at ff_cold: loop: pos: xmcascode_na_f0 is out of saturation by 18.3 mV
+- csboost_tail, loop at sf_cold: loop: pos: xmcascode_na_f0 is out of saturation by 7.6 mV
+- csboost_tail, 1 pF more, linearity at tt_low: Error: RHS "span_under_800_mv" invalid
+- csboost_tail, 1 pF more, linearity at ss_cold: Error: argument out of range for log10
+- csboost_tail, 1 pF more, linearity at ff_hot: Error: RHS "cmfb_drift_over_limit" invalid
+- csboost_tail, 1 pF more, linearity at ss_hot: Error: RHS "cmfb_drift_over_limit" invalid
+- csboost_tail, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- csboost_tail, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- csboost_tail, 1 pF more, loop at tt: loop: the neg full-scale period ends at -395.99 mV, more than 4 mV from -400 mV
+- csboost_tail, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 392.14 mV, more than 4 mV from 400 mV
+- csboost_tail, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at -77.17 mV, more than 4 mV from 400 mV
+- csboost_tail, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 386.98 mV, more than 4 mV from 400 mV
+- csboost_tail, 1 pF more, loop at ss_hot: loop: the pos full-scale period ends at 393.34 mV, more than 4 mV from 400 mV
+- csboost_tail, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 317.83 mV, more than 4 mV from 400 mV
+- csboost_tail, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at -81.35 mV, more than 4 mV from 400 mV
+- csboost_tail, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 392.54 mV, more than 4 mV from 400 mV
+- csboost_small, loop at ss_cold: loop: pos: xmcascode_na_f0 is out of saturation by 148.7 mV
+- csboost_small, loop at ff_cold: loop: pos: xmcascode_na_f0 is out of saturation by 34.5 mV
+- csboost_small, loop at sf_cold: loop: pos: xmcascode_na_f0 is out of saturation by 21.5 mV
+- csboost_small, 1 pF more, linearity at tt_low: Error: RHS "span_under_800_mv" invalid
+- csboost_small, 1 pF more, linearity at ss_cold: Error: argument out of range for log10
+- csboost_small, 1 pF more, linearity at ff_hot: Error: RHS "cmfb_drift_over_limit" invalid
+- csboost_small, 1 pF more, linearity at ss_hot: Error: RHS "cmfb_drift_over_limit" invalid
+- csboost_small, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- csboost_small, 1 pF more, linearity at sf_cold: Error: argument out of range for log10
+- csboost_small, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 393.42 mV, more than 4 mV from 400 mV
+- csboost_small, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at -84.23 mV, more than 4 mV from 400 mV
+- csboost_small, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 391.26 mV, more than 4 mV from 400 mV
+- csboost_small, 1 pF more, loop at ss_hot: loop: the pos full-scale period ends at 395.36 mV, more than 4 mV from 400 mV
+- csboost_small, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 48.51 mV, more than 4 mV from 400 mV
+- csboost_small, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at -86.42 mV, more than 4 mV from 400 mV
+- csboost_small, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 392.81 mV, more than 4 mV from 400 mV
