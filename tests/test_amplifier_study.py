@@ -97,3 +97,41 @@ def test_run_that_failed_its_check_keeps_its_figures_and_is_listed(tmp_path):
     marked = collect.cell({"nonlinearity": ("ss_cold", 2.5)}, "nonlinearity", 3, failed)
     assert marked == "2.500* (ss_cold)"
     assert collect.cell({"nonlinearity": ("tt", 2.5)}, "nonlinearity", 3, failed) == "2.500 (tt)"
+
+
+# CANDIDATE NETLISTS
+CANDIDATES_SPEC = importlib.util.spec_from_file_location(
+    "candidates", Path(__file__).parents[1] / "doc" / "studies" / "amplifier" / "candidates.py")
+candidates = importlib.util.module_from_spec(CANDIDATES_SPEC)
+CANDIDATES_SPEC.loader.exec_module(candidates)
+
+
+def test_candidates_write_the_committed_netlists(tmp_path):
+    # resized needs the sizer's drawing of full_grid.toml and is left out
+    candidates.main(tmp_path)
+    committed = candidates.HERE / "netlists"
+    written = sorted(path.name for path in tmp_path.glob("*.spice"))
+    assert written and set(written) <= {path.name for path in committed.glob("*.spice")}
+    for name in written:
+        assert (tmp_path / name).read_text() == (committed / name).read_text(), name
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("XMsinka_f0 fa cmfb vss vss", "XMsinka_f0 fa cmfb vdd vss"),
+     "is not an nfet with its source on vss"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("XMreplica_sink_f")),
+     "has no group replica_sink"),
+    (lambda text: text.replace("XMbias_p_f0 vbp vbp vdd vdd", "XMbias_p_f0 vbp ibias vss vss").replace(
+        "XMbias_p_f0 vbp ibias vss vss sky130_fd_pr__pfet", "XMbias_p_f0 vbp ibias vss vss sky130_fd_pr__nfet"),
+     "nfets on ibias without degeneration: bias_p"),
+])
+def test_degeneration_refuses_a_netlist_it_cannot_read(edit, message):
+    cells = candidates.tree_cells(candidates.ADOPTED)
+    with pytest.raises(ValueError, match=message):
+        candidates.with_degeneration(edit(cells), 0.05, 0.035, 0.0)
+
+
+def test_common_source_boosters_refuse_an_amplifier_without_their_ports():
+    cells = candidates.tree_cells(candidates.ADOPTED).replace("cmfb ga gb", "cmfb ga", 1)
+    with pytest.raises(ValueError, match="has no .subckt ota"):
+        candidates.with_cs_boosters(cells, (2, 2, 4), (0.42, 8, 1), 32)
