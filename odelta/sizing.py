@@ -7,7 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from . import devices, noise, tables, topology
-from .cells import MIM_CA, MIM_DW, cf_bank, mim_capacitance
+from .cells import MIM_CA, MIM_DW, cf_bank, mim_capacitance, res_ohms, res_units
 
 K_B = noise.K_B
 Q_E = 1.602176634e-19
@@ -241,7 +241,21 @@ def choose(spec, devs, choice):
 
     for name in topo.groups:
         sized(name)
-    return {name: groups[name] for name in topo.groups}
+    out = {name: groups[name] for name in topo.groups}
+    for name, resistor in topo.resistors.items():
+        ohms = topology.value(resistor.value, names, {"vgs": vgs}, f"resistor {name}: value")
+        if not ohms > 0:
+            raise SizingError(f"topology {topo.name}: resistor {name} reads {ohms:g} ohm")
+        length, units = res_units(ohms)
+        out[name] = Group(name, RES_DEVICE, length, 0.35, units, groups[resistor.current].current, 0.0)
+    return out
+
+
+RES_DEVICE = "res_xhigh_po_0p35"
+
+
+def ohms_of(group):
+    return res_ohms(group.l, group.fingers)
 
 
 def longest(table):
@@ -358,6 +372,23 @@ def operating_point(spec, devs, groups, process, vdd, temp):
             if rule == "held":
                 volts[node] = volt(name)
                 continue
+            if rule == "resistor":
+                resistor = topo.resistors[name]
+                carried, bottom, ohms = resistor.current, volt(resistor.nets[0][1]), ohms_of(groups[name])
+                if topo.groups[carried].current == "mirror":
+                    # a mirror over its own resistor: solved on the spot, since passes of I R and I(V_GS)
+                    # alone swing about the answer when g_m R is near 1
+                    low, high = bottom, bottom + vdd / 2
+                    for _ in range(40):
+                        volts[node] = (low + high) / 2
+                        vgs, vds, vsb, _ = bias(carried)
+                        amps[carried] = devs.current(groups[carried], process, temp, vgs, vds, vsb)
+                        if volts[node] - bottom > amps[carried] * ohms:
+                            high = volts[node]
+                        else:
+                            low = volts[node]
+                volts[node] = bottom + amps[carried] * ohms
+                continue
             drain, gate, source, _ = topo.groups[name].nets[0]
             if rule == "diode":
                 # a diode's V_DS is its V_GS
@@ -383,6 +414,23 @@ def operating_point(spec, devs, groups, process, vdd, temp):
                       f"in {SETTLE_PASSES} passes")
 
 
+def degenerate(topo, groups, ops, temp):
+    """A device over a resistor on its source: its output conductance falls by 1 + g R, its drain noise
+    by (1 + g R)^2, and the resistor's 4kT/R reaches the drain as (g R/(1 + g R))^2 of itself, with g
+    its gm + gmb."""
+    for name, resistor in topo.resistors.items():
+        above = [group for group, terminal in topo.devices_on(resistor.nets[0][0]) if terminal == "source"]
+        if len(above) != 1:
+            raise SizingError(f"topology {topo.name}: resistor {name} is under {len(above)} groups, not one")
+        ohms, device = ohms_of(groups[name]), dict(ops[above[0]])
+        g = device["gm"] + device["gmb"]
+        k = 1 + g * ohms
+        device["gds"] = device["gds"] / (1 + (g + device["gds"]) * ohms)
+        device["sth"] = device["sth"] / k ** 2 + 4 * K_B * (temp + 273.15) * ohms * g ** 2 / k ** 2
+        device["sfl"] = device["sfl"] / k ** 2
+        ops[above[0]] = device
+
+
 def evaluate(spec, devs, groups, corner, temp=None):
     """Every figure of one corner (temp overrides the corner's for the 27 C trim search)."""
     topo = spec["topology"]
@@ -397,6 +445,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
         return devs.op(groups[name], process, temp, amps[name], vds, vsb)
 
     ops = {name: op(name) for name in topo.groups}
+    degenerate(topo, groups, ops, temp)
     gm_in = ops["input"]["gm"]
     out_node, fold = topo.output["nodes"][0], topo.output["fold"]
 
@@ -565,11 +614,11 @@ def rows_of(spec, devs, groups, corner):
     white_b, flicker_b = sum(p[0] for p in boosters), sum(p[1] for p in boosters)
     terms = noise.capacitive(cf, here["c_in"], here["c_p"], t_int, period, corner["temp"], here["white"] - white_b,
                              here["flicker"] - flicker_b, f_cl, 1e4, here["lag"])
-    f_b = here["f_boost"]
     if boosters:
         scale = (node / cf) ** 2 / noise.integration_gain(cf, t_int, here["lag"], 1e4) ** 2
-        terms["amplifier"] += (white_b + flicker_b) * here["boost_in_band"] * scale
-        terms["aliasing"] += white_b * (noise.aliasing(f_b * f_cl / (f_b + f_cl), period, 1e4) - 1) * scale
+        fixed, aliased = booster_noise(white_b, flicker_b, here["f_boost"], f_cl, period)
+        terms["amplifier"] += fixed * scale
+        terms["aliasing"] += aliased * scale
     noise_fa = math.sqrt(noise.total(terms)) * 1e15
     here["f_cl"] = f_cl
     # reset charge, the amplifier's density at 10 kHz (fixed), and its aliased white part, fA/rtHz
@@ -579,6 +628,16 @@ def rows_of(spec, devs, groups, corner):
     inl = nonlinearity(here["gains"], cf / node, spec["levels"])
     return code, {"gain": gain_db, "noise": noise_fa, "current": here["idd"] * 1e6, "loop_gain": loop_db,
                   "phase_margin": here["phase_margin"], "nonlinearity": inl}, here
+
+
+def booster_noise(white, flicker, f_boost, f_cl, period, freq=1e4):
+    """The boosters' input noise at freq as (fixed, aliased): their white and flicker parts through the
+    booster's own band, and what sampling once a period folds onto freq from the white part through
+    both poles, beyond that baseband."""
+    in_band = 1 / (1 + (freq / f_boost) ** 2)
+    f_both = f_boost * f_cl / (f_boost + f_cl)
+    return ((white + flicker) * in_band,
+            white * (noise.aliasing(f_both, period, freq) - 1 / (1 + (freq / f_both) ** 2)))
 
 
 def nonlinearity(gains, beta, levels):

@@ -8,7 +8,7 @@ FOLDER = Path(__file__).parent / "topologies"
 SIZE_RULES = {"gm_id": ("l", "gm_id", "current", "vds"), "diode": ("vgs", "current", "l"),
               "narrow_diode": ("vgs",), "given": ("w", "l", "current"), "copy": ("of",)}
 NOISE_ROLES = ("signal", "booster", "quiet")
-NODE_RULES = ("diode", "source", "gate", "held")
+NODE_RULES = ("diode", "source", "gate", "held", "resistor")
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 FUNCTIONS = ("vgs", "carries")  # V_GS of a sized group; current of the group being sized
 
@@ -29,6 +29,14 @@ class GroupSpec:
 
 
 @dataclass
+class ResistorSpec:
+    name: str
+    nets: list   # (top, bottom) of each side's resistor
+    value: str   # ohms, read at sizing
+    current: str  # the group whose current flows from top to bottom at a corner
+
+
+@dataclass
 class Topology:
     name: str
     ports: list
@@ -42,6 +50,7 @@ class Topology:
     groups: dict
     nodes: dict
     other_side: dict = field(default_factory=dict)
+    resistors: dict = field(default_factory=dict)
 
     def devices_on(self, node, side=0):
         """(group, terminal) of every device of one side with a terminal on node; terminal is
@@ -128,7 +137,8 @@ def build(name, data, where):
             raise TopologyError(f"{where}: '{key}' is missing or not a {kind.__name__}")
         return data[key]
 
-    known = {"ports", "search", "supply", "parameters", "held", "output", "booster", "capacitor", "group", "node"}
+    known = {"ports", "search", "supply", "parameters", "held", "output", "booster", "capacitor", "group", "node",
+             "resistor"}
     for key in data:
         if key not in known:
             raise TopologyError(f"{where}: unknown key '{key}'")
@@ -167,15 +177,27 @@ def build(name, data, where):
     if "input" not in groups:
         raise TopologyError(f"{where}: no group 'input', the pair")
 
+    resistors = {}
+    for resistor, body in data.get("resistor", {}).items():
+        at = f"{where}: resistor {resistor}"
+        nets = body.get("nets")
+        if set(body) != {"nets", "value", "current"} or not isinstance(nets, list) or len(nets) not in (1, 2) \
+                or not all(isinstance(n, list) and len(n) == 2 and all(isinstance(x, str) for x in n) for n in nets):
+            raise TopologyError(f"{at}: needs nets (top, bottom of each side), value and current")
+        parse(body["value"], f"{at}: value")
+        if body["current"] not in groups:
+            raise TopologyError(f"{at}: carries the current of '{body['current']}', which is no group")
+        resistors[resistor] = ResistorSpec(resistor, nets, body["value"], body["current"])
+
     # the second side's nets pair with the first's
     other = {}
-    for group in groups.values():
+    for group in [*groups.values(), *resistors.values()]:
         if len(group.nets) == 2:
             for a, b in zip(*group.nets):
                 if other.get(b, a) != a:
                     raise TopologyError(f"{where}: net {b} pairs with both {other[b]} and {a}")
                 other[b] = a
-    nets = {n for g in groups.values() for side in g.nets for n in side}
+    nets = {n for g in [*groups.values(), *resistors.values()] for side in g.nets for n in side}
 
     nodes = {}
     for node, body in data.get("node", {}).items():
@@ -186,6 +208,9 @@ def build(name, data, where):
         if rules[0] == "held":
             if target not in data.get("node", {}) and target not in data.get("held", {}):
                 raise TopologyError(f"{where}: node {node} is held at '{target}', which is no node")
+        elif rules[0] == "resistor":
+            if target not in resistors or resistors[target].nets[0][0] != node:
+                raise TopologyError(f"{where}: node {node} is not the top of a resistor '{target}'")
         elif target not in groups:
             raise TopologyError(f"{where}: node {node} names the group '{target}', which does not exist")
         if "guess" in body:
@@ -214,4 +239,5 @@ def build(name, data, where):
     for text in data.get("supply", []):
         parse(text, f"{where}: supply")
     return Topology(name, ports, list(data.get("search", [])), list(data.get("supply", [])),
-                    dict(data.get("parameters", {})), held, output, booster, capacitors, groups, nodes, other)
+                    dict(data.get("parameters", {})), held, output, booster, capacitors, groups, nodes, other,
+                    resistors)

@@ -98,6 +98,27 @@ def test_tia_ports_follow_the_block_table(sized):
                                          "trim[0]"]
 
 
+# BOOSTERS' NOISE
+def test_booster_noise_against_a_sum_over_the_aliases():
+    # the booster's white noise through its pole and the loop's, sampled once a period: the aliases
+    # summed one by one against the closed form, and the baseband at 10 kHz apart
+    f_boost, f_cl, period = 10e3, 1e6, 2e-6
+    fixed, aliased = sizing.booster_noise(1.0, 0.0, f_boost, f_cl, period)
+    f_both = f_boost * f_cl / (f_boost + f_cl)
+    by_sum = sum(1 / (1 + ((1e4 + k / period) / f_both) ** 2) for k in range(-200000, 200001) if k)
+    assert fixed == pytest.approx(0.5, rel=1e-12)
+    assert aliased == pytest.approx(by_sum, rel=1e-3)
+
+
+@pytest.mark.parametrize("f_boost", [7.7e3, 11.8e3])
+def test_slow_booster_hardly_aliases(f_boost):
+    # a booster band near 10 kHz passes almost nothing to alias, and its part is never less than its
+    # baseband
+    fixed, aliased = sizing.booster_noise(1.0, 0.5, f_boost, 1e6, 2e-6)
+    assert 0 <= aliased < 0.01 * fixed
+    assert fixed == pytest.approx(1.5 / (1 + (1e4 / f_boost) ** 2), rel=1e-12)
+
+
 # SECOND SIMULATION
 @pytest.fixture(scope="module")
 def sized_plain(tmp_path_factory):

@@ -3,12 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from odelta import netlist, sizing, topology
+from odelta import netlist, sizing, spice, topology
 from odelta.cli import main
-from odelta.cells import ota, tia
+from odelta.cells import RES_XHIGH, ota, res_ohms, tia
+from odelta.noise import K_B
 from odelta.topology import TopologyError
 
-from kit import tables_folder
+from kit import kit_deck, tables_folder
 
 ROOT = Path(__file__).parents[1]
 SPEC = ROOT / "specs" / "tia.toml"
@@ -79,7 +80,8 @@ def test_operating_point_obeys_its_own_currents(designs):
 def test_unknown_topology_names_the_known_ones(tmp_path, capsys):
     assert main(["size", str(spec_on(tmp_path, "nokit_amplifier")), "--out", str(tmp_path / "d.json")]) == 1
     err = capsys.readouterr().err
-    assert "no topology 'nokit_amplifier'" in err and "boosted_folded_cascode, folded_cascode" in err
+    assert "no topology 'nokit_amplifier'; topologies are boosted_folded_cascode, degenerated_folded_cascode, " \
+           "folded_cascode" in err
     assert not (tmp_path / "d.json").exists()
 
 
@@ -143,3 +145,69 @@ def test_parameters_of_another_topology_are_refused(tmp_path):
         'limits = "../../signoff/', f'limits = "{ROOT}/signoff/'))
     with pytest.raises(sizing.SizingError, match="unknown key 'boost' at the top level"):
         sizing.load_spec(spec)
+
+
+# DEGENERATION
+DEGENERATED = ROOT / "tests" / "cases" / "degenerated_folded_cascode.toml"
+DEGENERATED_TOPOLOGY = topology.FOLDER / "degenerated_folded_cascode.toml"
+
+
+def test_kit_resistor_against_ngspice(tmp_path):
+    lines = [f"XR{k} r{k} 0 0 {RES_XHIGH} l={length}\nv{k} r{k} 0 dc 0.05" for k, length in enumerate((7.0, 59.34))]
+    body = "\n".join([*lines, ".control", "set num_threads=1", "op", "let ohms0 = -0.05 / i(v0)",
+                      "let ohms1 = -0.05 / i(v1)", "print ohms0 ohms1", ".endc"])
+    log = spice.run(kit_deck("kit resistor", body), tmp_path)
+    readings = [spice.printed(log, "ohms0"), spice.printed(log, "ohms1")]
+    assert readings == pytest.approx([res_ohms(7.0), res_ohms(59.34)], rel=0.005)
+
+
+def test_degeneration_against_a_hand_calculation():
+    topo = topology.load("degenerated_folded_cascode")
+    groups = {name: sizing.Group(name, "res_xhigh_po_0p35", 13.59, 0.35, 1, 1e-6, 0.0) for name in topo.resistors}
+    ohms = sizing.ohms_of(groups["sink_r"])
+    ops = {name: {"gm": 9e-6, "gmb": 1e-6, "gds": 1e-7, "sth": 4e-25, "sfl": 2e-25} for name in topo.groups}
+    sizing.degenerate(topo, groups, ops, 27)
+    k = 1 + 10e-6 * ohms
+    assert ohms == pytest.approx(1e5, rel=0.001)
+    assert ops["sink"]["gds"] == pytest.approx(1e-7 / (1 + 10.1e-6 * ohms), rel=1e-9)
+    four_kt = 4 * K_B * 300.15
+    assert ops["sink"]["sth"] == pytest.approx(4e-25 / k ** 2 + four_kt * ohms * 1e-10 / k ** 2, rel=1e-9)
+    assert ops["sink"]["sfl"] == pytest.approx(2e-25 / k ** 2, rel=1e-9)
+    assert ops["input"]["gds"] == 1e-7
+
+
+def test_degenerated_description_draws_kit_resistors(tmp_path):
+    design, _ = sizing.run(DEGENERATED, tmp_path / "d.json", tables_folder())
+    amplifier = ota.describe(design)
+    text = netlist.subcircuit(amplifier)
+    assert not re.search(r"^R", text, re.M)
+    sinks = [d for d in amplifier.devices if d.name.startswith("Msinka_f")]
+    assert sinks and all(d.nets[2] == "sa" for d in sinks)
+    resistor = design["groups"]["sink_r"]
+    drawn = [d for d in amplifier.devices if d.name.startswith("Rsink_ra_u")]
+    assert len(drawn) == resistor["fingers"] and drawn[0].model == RES_XHIGH
+    ohms = res_ohms(resistor["l"], resistor["fingers"])
+    assert ohms == pytest.approx(0.05 / design["groups"]["sink"]["current"], rel=0.001)
+
+
+def test_resistor_under_two_groups_fails(tmp_path):
+    description = edited(tmp_path, 'nets = [["vbp", "ibias", "smirror", "vss"]]',
+                         'nets = [["vbp", "ibias", "sbias", "vss"]]', DEGENERATED_TOPOLOGY)
+    text = (tmp_path / "edited.toml").read_text()
+    (tmp_path / "edited.toml").write_text(text.replace('[resistor.mirror_r]\nnets = [["smirror", "vss"]]',
+                                                       '[resistor.mirror_r]\nnets = [["smirror", "sbias"]]'))
+    spec = spec_on(tmp_path, description).read_text().replace("[boost]", "[degeneration]\nsink_drop = 0.05\n"
+                                                                         "bias_drop = 0.035\n\n[boost]", 1)
+    (tmp_path / "tia.toml").write_text(spec)
+    with pytest.raises(sizing.SizingError, match="resistor bias_r is under 2 groups"):
+        sizing.run(tmp_path / "tia.toml", tmp_path / "d.json", tables_folder())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('[node.sa]\nresistor = "sink_r"', '[node.sa]\nresistor = "bias_r"', "node sa is not the top of a resistor"),
+    ('current = "sink"\n', 'current = "nosuch"\n', "carries the current of 'nosuch'"),
+    ('value = "spec.degeneration.sink_drop / sink.current"\n', '', "needs nets"),
+])
+def test_broken_resistor_fails(tmp_path, old, new, message):
+    with pytest.raises(TopologyError, match=message):
+        topology.load(edited(tmp_path, old, new, DEGENERATED_TOPOLOGY))

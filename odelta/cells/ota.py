@@ -3,11 +3,11 @@ from pathlib import Path
 
 import math
 
-from . import Cell, Device, MIM, MIM_CA, MIM_DW, NFET_LVT, PFET_LVT
+from . import Cell, Device, MIM, MIM_CA, MIM_DW, NFET_LVT, PFET_LVT, RES_XHIGH
 from .. import topology
 
 DESIGN = Path("build/tia/design.json")
-MODELS = {"nfet_01v8_lvt": NFET_LVT, "pfet_01v8_lvt": PFET_LVT}
+MODELS = {"nfet_01v8_lvt": NFET_LVT, "pfet_01v8_lvt": PFET_LVT, "res_xhigh_po_0p35": RES_XHIGH}
 
 # tia's own groups and capacitors, read from the same design
 SWITCH_GROUPS = ("reset_in", "reset_out", "cmfb")
@@ -43,7 +43,7 @@ def check(design, path):
         raise ValueError(f"{path}: {error}") from None
     groups = table(design.get("groups"), "groups")
     switches = [*SWITCH_GROUPS, "reset_boost"] if topo.booster.get("reset") else SWITCH_GROUPS
-    for name in (*topo.groups, *switches):
+    for name in (*topo.groups, *topo.resistors, *switches):
         group = table(groups.get(name), f"groups.{name}")
         if group.get("device") not in MODELS:
             raise ValueError(f"{path}: groups.{name}.device is missing or not one of {', '.join(MODELS)}")
@@ -75,6 +75,14 @@ def describe(design=None):
         sized = design["groups"][group]
         for index, nets in enumerate(spec.nets):
             cell.devices += fingers(f"M{group}{'ab'[index] if len(spec.nets) > 1 else ''}", sized, nets)
+    # resistors as equal units in series, bodies on vss
+    for name, spec in topo.resistors.items():
+        sized = design["groups"][name]
+        for index, (top, bottom) in enumerate(spec.nets):
+            suffix = "ab"[index] if len(spec.nets) > 1 else ""
+            nets = [top, *(f"{top}_r{k}" for k in range(1, sized["fingers"])), bottom]
+            cell.devices += [Device(f"R{name}{suffix}_u{k}", MODELS[sized["device"]], (nets[k], nets[k + 1], "vss"),
+                                    {"l": sized["l"]}) for k in range(sized["fingers"])]
     # capacitors in equal units of at most the topology's unit
     for name, spec in topo.capacitors.items():
         total = design["capacitors"][f"c_{name}"]

@@ -99,8 +99,9 @@ def with_slow_boosters(cells):
 # drop under the sinks and one under the bias side, so that the bias diode, the CMFB's reference, still
 # stands for the sinks' gate level at balance. A resistor under the vbn2 diode lifts vref, and with it the
 # folding nodes.
-# The resistors are ngspice R elements, a study stand-in for sky130_fd_pr__res_xhigh_po, to which ngspice
-# gives no thermal noise. They hold no process spread and no temperature coefficient.
+# In the first three the resistors are ngspice R elements, a study stand-in for sky130_fd_pr__res_xhigh_po,
+# to which ngspice gives no thermal noise; they hold no process spread and no temperature coefficient. The
+# kit candidates draw them as xhigh_po units, whose noise the noise bench adds back.
 ADOPTED = "21b7df8"  # cells/tia.spice of the adopted slow design with the booster reset switch
 SINKS = ("sinka", "sinkb")
 BIAS_SIDE = ("bias_n", "mirror_n", "mirror_n2", "replica_sink")
@@ -110,9 +111,41 @@ CURRENT = {"sinka": 0.330, "sinkb": 0.330, "bias_n": 0.080, "mirror_n": 0.085, "
            "replica_sink": 0.034, "bias_cn": 0.070}
 
 
-def with_degeneration(cells, drop, bias_drop, lift):
+def ideal_resistor(name, top, ohms):
+    return [f"R{name} {top} vss {ohms / 1e3:.4g}k"]
+
+
+# KIT RESISTORS
+# sky130_fd_pr__res_xhigh_po_0p35 at tt and 27 C reads 73.546 kOhm at l = 10 um and 442.343 kOhm at
+# l = 60 um in DC runs with the benches' header, so a unit is OHMS_PER_UM * l + OHMS_ENDS. The ends are
+# negative: the model's effective length is 0.059 um short of l, more than its two heads add back.
+# At the corners a unit follows the kit's sheet spread alone, 15 % up at the cold corners and 15 % down
+# at the hot ones: ngspice applies no temperature coefficient to the voltage-dependent body.
+XHIGH = "sky130_fd_pr__res_xhigh_po_0p35"
+OHMS_PER_UM = 7375.94
+OHMS_ENDS = -213.2
+UNIT_MAX = 60.0  # um
+GRID = 0.005  # um
+
+
+def unit_lengths(ohms):
+    """The fewest equal series units, each at most UNIT_MAX long, that read ohms at tt and 27 C."""
+    count = 1
+    while (ohms / count - OHMS_ENDS) / OHMS_PER_UM > UNIT_MAX:
+        count += 1
+    return count, round((ohms / count - OHMS_ENDS) / OHMS_PER_UM / GRID) * GRID
+
+
+def kit_resistor(name, top, ohms):
+    count, length = unit_lengths(ohms)
+    nodes = [top] + [f"{top}_{k}" for k in range(1, count)] + ["vss"]
+    names = [f"XR{name}"] if count == 1 else [f"XR{name}_{k}" for k in range(count)]
+    return [f"{names[k]} {nodes[k]} {nodes[k + 1]} vss {XHIGH} l={length:.3f}" for k in range(count)]
+
+
+def with_degeneration(cells, drop, bias_drop, lift, resistor=ideal_resistor):
     """drop, bias_drop: volts across each resistor under the sinks and under the bias side at its current;
-    lift: volts across a resistor under the bias_cn diode, none when 0."""
+    lift: volts across a resistor under the bias_cn diode, none when 0; resistor draws one of them."""
     volts = dict.fromkeys(SINKS, drop) | dict.fromkeys(BIAS_SIDE, bias_drop) | ({"bias_cn": lift} if lift else {})
     lines, found = [], set()
     for line in cells.splitlines():
@@ -124,7 +157,7 @@ def with_degeneration(cells, drop, bias_drop, lift):
                 raise ValueError(f"{words[0]} is not an nfet with its source on vss")
             node = f"degenerated_{group}_{finger}"
             words[3] = node
-            lines += [" ".join(words), f"R{group}_{finger} {node} vss {volts[group] / CURRENT[group] * 1e3:.4g}k"]
+            lines += [" ".join(words), *resistor(f"{group}_{finger}", node, volts[group] / CURRENT[group] * 1e6)]
             found.add(group)
         else:
             lines.append(line)
@@ -151,6 +184,19 @@ def with_degeneration(cells, drop, bias_drop, lift):
 # (sf_cold) on the bias side, and passed everywhere with 35 mV.
 DEGENERATION = {"degenerated": (0.075, 0.075, 0.018), "degenerated_low": (0.05, 0.05, 0.0),
                 "degenerated_centred": (0.05, 0.035, 0.0)}
+# The first takes the centred drops at tt. Its units read 15 % more at the cold corners, where the sinks'
+# drop, 57.5 mV, moved the linearity deck's control node 1.45 mV at ss_cold, past the 1.4 mV limit, and
+# left the sinks 2.2 mV of saturation margin at sf_cold. The second scales both drops by 0.85, so that
+# the cold corners read just under the centred drops; the control node still moved 1.42 mV at ss_cold.
+# That drift follows the bias side's drop, which sets the deck's CMFB start, and not smoothly: the
+# linearity deck alone at ss_cold, with the sinks at 42.5 mV, read 1.18 mV with 24.5 mV on the bias
+# side, 1.42 mV with 30 mV and 1.33 mV with 42.5 mV. The third takes 24.5 mV.
+# The loop deck's operating point in a held state failed once in each of the first and third at the base
+# load, at tt and at ff_cold. The units' voltage-dependent body sends Newton to a false point (outputs at
+# vdd) or overflows its square during gmin stepping; the same deck with R elements of the values the units
+# read at that corner converges at once to the held state.
+KIT_DEGENERATION = {"degenerated_kit": (0.05, 0.035, 0.0), "degenerated_kit_cold": (0.0425, 0.03, 0.0),
+                    "degenerated_kit_bias": (0.0425, 0.0245, 0.0)}
 
 
 # the adopted design with each booster replaced by one nfet common-source device, its gate on the folding
@@ -208,6 +254,8 @@ def candidates(cells, resized=None, adopted=None):
         named.append(("resized", resized))
     if adopted is not None:
         named += [(name, with_degeneration(adopted, *volts)) for name, volts in DEGENERATION.items()]
+        named += [(name, with_degeneration(adopted, *volts, resistor=kit_resistor))
+                  for name, volts in KIT_DEGENERATION.items()]
         named += [(name, with_cs_boosters(adopted, **sizes)) for name, sizes in CS_BOOSTERS.items()]
     out = {}
     for name, text in named:
@@ -224,7 +272,7 @@ def tree_cells(commit):
 def main(folder, resized=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    edited = (*DEGENERATION, *CS_BOOSTERS)
+    edited = (*DEGENERATION, *KIT_DEGENERATION, *CS_BOOSTERS)
     source = {"resized": str(resized)} | {name: f"cells/tia.spice of {ADOPTED}" for name in edited}
     for name, text in candidates(tree_cells(BASE), Path(resized).read_text() if resized else None,
                                  tree_cells(ADOPTED)).items():

@@ -10,14 +10,15 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 
 `tia` holds `ota`, `cf_bank` with both sides on one code, five trim inverters that make `trim_b*` from `trim[4:0]`, and the reset switches. Each input node is tied to `vcmi` and each output to `vcmo`, every switch a single `nfet_01v8_lvt` on `rst` with a half-width dummy on `rst_b`. One more switch on `rst` shorts the two boosters' outputs, which `ota` brings out as `ga` and `gb`, so that the slow boosters carry no difference from one period to the next. The SC-CMFB has per side a C_C of about 100 fF from the output to `cmfb` and a C_S of about 25 fF. C_S is charged between `vcmo` and the bias reference in `phi1`, and placed between the output and `cmfb` in `phi2`. No ideal element and no `m=` is used. Every finger is at least 0.42 um wide.
 
-The amplifier is a description, not code. `specs/tia.toml` names it (`topology = "boosted_folded_cascode"`), and `odelta/topologies/boosted_folded_cascode.toml` holds it: every group's device, the nets of each side's device, how the group is sized at tt and 27 C, its current at a corner, how its noise reaches the output, and the rule that solves each node. The sizer and the netlister read only the description, so another amplifier is another file. `odelta/topologies/folded_cascode.toml` is the unboosted folded cascode of the amplifier study (`plain`), and `tests/cases/folded_cascode.toml` sizes it with the same currents and search point. A description holds:
+The amplifier is a description, not code. `specs/tia.toml` names it (`topology = "boosted_folded_cascode"`), and `odelta/topologies/boosted_folded_cascode.toml` holds it: every group's device, the nets of each side's device, how the group is sized at tt and 27 C, its current at a corner, how its noise reaches the output, and the rule that solves each node. The sizer and the netlister read only the description, so another amplifier is another file. `odelta/topologies/folded_cascode.toml` is the unboosted folded cascode of the amplifier study (`plain`), and `tests/cases/folded_cascode.toml` sizes it with the same currents and search point. `odelta/topologies/degenerated_folded_cascode.toml` is the landed design with its sinks and the nfets on `ibias` over `res_xhigh_po_0p35` resistors (the study's `degenerated_kit` variants), sized by `tests/cases/degenerated_folded_cascode.toml`. A description holds:
 
 | Part | Contents |
 |---|---|
 | `ports` | the amplifier's ports, which `tia` wires to its nets of the same names |
 | `[held]` | nodes the bench holds: the inputs at `vcmi`, the outputs at `vcmo` |
 | `[group.NAME]` | device, nets (drain, gate, source, body) of each side, size rule, current at a corner, noise role, saturation check |
-| `[node.NAME]` | a diode's node at its V_GS, a follower's source one V_GS from its gate, a gate that a loop drives one V_GS above its source, or a node held at another |
+| `[node.NAME]` | a diode's node at its V_GS, a follower's source one V_GS from its gate, a gate that a loop drives one V_GS above its source, a resistor's top at I R above its bottom, or a node held at another |
+| `[resistor.NAME]` | nets of each side, its value at sizing (for example a drop over its group's design current) and the group whose current it carries; drawn as `res_xhigh_po_0p35` units in series, and the device above it degenerated in the sizer's gds and noise |
 | `[output]`, `[booster]`, `[capacitor.NAME]` | the output node and the fold node; the booster's input group, output node and compensation; capacitors in units |
 
 Size rules are `gm_id` (width from L, gm/ID, current and V_DS), `diode` (a diode at a given V_GS), `narrow_diode` (the longest 0.42 um diode at a V_GS), `given` (width and length from the specification) and `copy`. Currents at a corner are sums and ratios of other groups' currents, or `mirror`, the group's own current at its nets' voltages. Noise roles are `signal` (drain noise is signal current), `booster` (through the booster's input and band) and `quiet` (common mode, degenerated, or bias). Expressions read the specification (`spec.current.tail`), the search point (`search.pair.l`) and other groups, with `vgs()` of a sized group and `carries()`, the current of the group being sized.
@@ -92,7 +93,7 @@ Predicted rows:
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.87 | 137.90 | 137.90 | 137.93 | 137.85 | 137.95 |
-| noise (fA/rtHz) | at most 50 | 55.06 | 54.88 | 48.84 | 64.82 | 64.64 | 48.71 | 48.95 | 63.95 |
+| noise (fA/rtHz) | at most 50 | 55.86 | 55.98 | 49.51 | 67.01 | 66.17 | 49.22 | 49.52 | 67.82 |
 | current (uA) | at most 2.5 | 2.46 | 2.32 | 2.21 | 2.41 | 2.34 | 2.47 | 2.18 | 2.45 |
 | loop gain (dB) | at least 70 | 85.09 | 71.82 | 76.49 | 62.10 | 65.55 | 84.98 | 76.58 | 59.72 |
 | phase margin (deg) | at least 60 | 86.89 | 86.76 | 86.48 | 86.91 | 86.75 | 86.70 | 86.65 | 86.91 |
@@ -103,7 +104,7 @@ The current at tt, 1.8 V and 125 C is 2.48 uA.
 
 The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -109 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 89 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
 
-Misses: noise at five corners (worst 64.82 fA/rtHz at ff_hot, with the boosters' noise counted in their own band), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 59.72 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.97 dB (fs_hot) to 84.97 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 67.82 fA/rtHz at fs_hot, with the boosters' noise counted in their own band), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 59.72 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.97 dB (fs_hot) to 84.97 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
 
 - The boosters, slowed as they are, still carry about half of the noise at the hot corners (54 % of the power at 10 kHz at fs_hot by the noise bench's count, 38 % by the sizer's), and the `nfet_01v8_lvt` sinks most of the rest (28 %). The sinks' gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set their part.
 - 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
@@ -115,12 +116,12 @@ The sizer's rows against the benches at every corner, sizer first. The benches a
 
 | Row | Held to | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| noise (fA/rtHz) | 20 % | 55.06 / 54.25 | 54.88 / 54.34 | 48.84 / 47.79 | 64.82 / 67.39 | 64.64 / 65.53 | 48.71 / 47.66 | 48.95 / 47.98 | 63.95 / 71.28 |
+| noise (fA/rtHz) | 20 % | 55.86 / 54.25 | 55.98 / 54.34 | 49.51 / 47.79 | 67.01 / 67.39 | 66.17 / 65.53 | 49.22 / 47.66 | 49.52 / 47.98 | 67.82 / 71.28 |
 | gain (dB) | 0.3 dB | 138.00 / 138.02 | 138.03 / 138.03 | 137.87 / 137.72 | 137.90 / 137.84 | 137.90 / 137.89 | 137.93 / 137.79 | 137.85 / 137.70 | 137.95 / 137.74 |
 | current (uA) | 5 % | 2.46 / 2.47 | 2.32 / 2.32 | 2.21 / 2.22 | 2.41 / 2.43 | 2.34 / 2.36 | 2.47 / 2.48 | 2.18 / 2.21 | 2.45 / 2.45 |
 | loop gain (dB) | 3 dB | 85.09 / 84.57 | 71.82 / 78.72 | 76.49 / 81.27 | 62.10 / 71.41 | 65.55 / 72.67 | 84.98 / 84.97 | 76.58 / 80.90 | 59.72 / 63.97 |
 
-Noise, gain and current hold at every corner: the noise within -10.3 % (fs_hot) to +2.2 % (ff_cold), the gain within 0.21 dB and the current within 1.6 %. The sizer before the description took the tail's and the loads' currents at guessed V_DS and read the current within 2.4 %; solving every node moved its rows by at most 0.7 dB of loop gain, 0.4 fA/rtHz of noise and 0.04 uA of current. The boosters' noise counts through the folding node's conductance and, for the slow boosters, through their own band, the booster pair's gm over the 3 pF (7.7 kHz to 11.8 kHz): their density at 10 kHz falls by that band, and their white part aliases over the noise bandwidth of that pole and the loop's together. On the boosted design with 30 fF, before the boosters were counted, the sizer read 66.81 fA/rtHz at fs_hot against the bench's 108.4; counted without their band, 97.16.
+Noise, gain and current hold at every corner: the noise within -4.9 % (fs_hot) to +3.6 % (ss_cold), the gain within 0.21 dB and the current within 1.6 %. The sizer before the description took the tail's and the loads' currents at guessed V_DS and read the current within 2.4 %; solving every node moved its rows by at most 0.7 dB of loop gain, 0.4 fA/rtHz of noise and 0.04 uA of current. The boosters' aliased part used to be their white density times the aliasing gain of the two poles less one, which for a booster band near 10 kHz took back more than their baseband; it is now that gain less the baseband of the same poles, which lifted the sizer's noise by 0.5 to 3.9 fA/rtHz, most at fs_hot (`tests/test_sizing.py` sums the aliases one by one against it). The boosters' noise counts through the folding node's conductance and, for the slow boosters, through their own band, the booster pair's gm over the 3 pF (7.7 kHz to 11.8 kHz): their density at 10 kHz falls by that band, and what their white part aliases beyond that baseband comes through that pole and the loop's together. On the boosted design with 30 fF, before the boosters were counted, the sizer read 66.81 fA/rtHz at fs_hot against the bench's 108.4; counted without their band, 97.16.
 
 The loop gain misses at six corners, 4.3 dB (fs_hot, 4.8 dB at ss_cold) to 9.3 dB (ff_hot) under the probe (0.5 dB over it at tt), because the sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'. Taking that mean instead (tried on the boosted design with 30 fF) read 0.7 dB under to 11.2 dB over the probe, over at every hot corner, and would have shown the loop-gain row met at fs_hot where the probe reads 63.9 dB, so the least was kept. Each miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
 
@@ -130,7 +131,7 @@ At tt the noise splits as follows (sizer against the noise bench of the tests, w
 |---|---|---|
 | reset charge | 35.63 | 34.83 |
 | amplifier at 10 kHz, fixed | 20.70 | 17.75 |
-| aliased white part | 36.51 | 37.62 |
+| aliased white part | 37.72 | 37.62 |
 
 At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run) against the sizer's split, in percent of the amplifier's noise power:
 
@@ -166,7 +167,7 @@ The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA
 
 ## Amplifier study
 
-The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers and two families of variants of the adopted one have been run, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25, on the benches of 39aa97d for the first five and of 3acd40e for the degenerated and common-source booster variants, which `candidates.py` writes from `cells/tia.spice` of 21b7df8, the adopted design. The commands, from the repository's root:
+The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers and two families of variants of the adopted one have been run, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25, on the benches of 39aa97d for the first five, of 3acd40e for the degenerated and common-source booster variants, and of 7498243, whose noise bench adds back the kit resistors' thermal noise, for the `degenerated_kit` variants, which `candidates.py` writes from `cells/tia.spice` of 21b7df8, the adopted design. The commands, from the repository's root:
 
 ```
 odelta size doc/studies/amplifier/full_grid.toml --out build/study/design.json
@@ -174,7 +175,7 @@ odelta netlist --design build/study/design.json --out build/study tia
 python3 doc/studies/amplifier/candidates.py doc/studies/amplifier/netlists build/study/tia.spice
 doc/studies/amplifier/run.sh doc/studies/amplifier/netlists/NAME.spice RUNS/run_NAME    # each netlist
 python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow degenerated degenerated_low \
-    degenerated_centred csboost csboost_tail csboost_small
+    degenerated_centred degenerated_kit degenerated_kit_cold degenerated_kit_bias csboost csboost_tail csboost_small
 ```
 
 | Candidate | What it is |
@@ -183,6 +184,7 @@ python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow d
 | plain | the unboosted folded cascode that the sizer drew before the boosters (6fe96fb), its bias diodes at 19.99 um |
 | resized | the boosted design as the sizer sizes it over its earlier search grid once it counts the boosters' noise: pair at L = 2 um, loads at gm/ID = 10 |
 | degenerated, degenerated_low, degenerated_centred | the adopted design with every sink finger and every nfet on `ibias` (the CMFB's reference diode and its mirrors) over its own resistor to `vss`, sized from the device's current at tt for a drop of 75, 50 and 50 mV under the sinks and 75, 50 and 35 mV on the bias side; the first also lifts `vref` by 18 mV with a resistor under the `vbn2` diode. The resistors are ngspice's plain `R`, a study stand-in for `res_xhigh_po` with its thermal noise and without its process spread or temperature coefficient |
+| degenerated_kit, degenerated_kit_cold, degenerated_kit_bias | the same with `res_xhigh_po_0p35` units (at most 60 um, in series) in place of the ideal resistors, their lengths from the kit's 7376 ohm/um at tt; the drops are 50 and 35 mV, 42.5 and 30 mV, and 42.5 and 24.5 mV. The units read 15 % more at the cold corners and 15 % less at the hot ones, and ngspice applies no temperature coefficient to their body |
 | csboost, csboost_tail, csboost_small | the adopted design with each booster replaced by one nfet common-source device (gate on the folding node, drain on the cascode's gate) and a 0.42/8 um pfet source from `vbp`, about 10 nA; the replica and the `vbn2` branch go, and the 3 pF stay. The device is 16/4 um, 16/4 um with the freed current in four more tail fingers, and 8/2 um with that tail |
 | slow | the boosted design with 3 pF in place of 30 fF on each booster's output, as two 1.5 pF units, which slows the boosters from about 1 MHz to about 10 kHz of unity gain (7.7 kHz to 11.8 kHz over the corners, the booster pair's gm over the capacitance, by the sizer) |
 | quiet | plain resized for noise, with sizes chosen from the tables and edited into the netlist by `candidates.py`: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
@@ -207,6 +209,12 @@ Worst corner of each row; a star marks a figure from a run that failed a check o
 | degenerated_low, 1 pF more | 59.2 (fs_hot) | 44.7 | 63.8* (fs_hot) | 87.6* (sf_cold) | 136.98 (sf_cold) to 138.06 (tt_low) | 2.718* (sf_cold) | 2.512 (fs_hot) | 2.6* (ss_hot) |
 | degenerated_centred | 63.4 (fs_hot) | 41.5, 17.6, 44.6 | 65.2 (fs_hot) | 85.7 (sf_cold) | 137.67 (sf_cold) to 138.01 (tt_low) | 0.192 (fs_hot) | 2.453 (fs_hot) | 9.6 (sf_cold) |
 | degenerated_centred, 1 pF more | 57.9 (fs_hot) | 44.2 | 66.4* (fs_hot) | 87.6* (sf_cold) | 136.93 (sf_cold) to 138.04 (tt_low) | 4.384* (sf_cold) | 2.472 (fs_hot) | 9.5* (sf_cold) |
+| degenerated_kit | 64.1 (fs_hot) | 41.5, 17.9, 45.4 | 65.1 (fs_hot) | 85.5 (sf_cold) | 137.64 (sf_cold) to 138.01 (tt_low) | 0.201 (fs_hot) | 2.454 (fs_hot) | 2.2 (sf_cold) |
+| degenerated_kit, 1 pF more | 58.4 (fs_hot) | 44.3 | 66.3* (fs_hot) | 87.5* (sf_cold) | 136.89 (sf_cold) to 138.04 (tt_low) | 4.792* (sf_cold) | 2.475 (fs_hot) | 2.1* (sf_cold) |
+| degenerated_kit_cold | 64.7 (fs_hot) | 41.5, 18.4, 46.1 | 65.0 (fs_hot) | 85.8 (sf_cold) | 137.67 (sf_cold) to 138.02 (tt_low) | 0.208 (fs_hot) | 2.455 (fs_hot) | 10.7 (sf_cold) |
+| degenerated_kit_cold, 1 pF more | 58.9 (fs_hot) | 44.3 | 7.5* (tt) | 87.7* (sf_cold) | 136.94 (sf_cold) to 138.05 (tt_low) | 4.314* (sf_cold) | 2.477 (fs_hot) | -600.8* (tt) |
+| degenerated_kit_bias | 64.4 (fs_hot) | 41.5, 17.8, 45.9 | 65.6 (fs_hot) | 85.8 (sf_cold) | 137.66 (sf_cold) to 138.02 (tt_low) | 0.181 (fs_hot) | 2.447 (fs_hot) | 10.9 (sf_cold) |
+| degenerated_kit_bias, 1 pF more | 58.5 (fs_hot) | 44.2 | 66.8* (fs_hot) | 87.7* (sf_cold) | 136.92 (sf_cold) to 138.05 (tt_low) | 5.361* (sf_cold) | 2.463 (fs_hot) | 10.8* (sf_cold) |
 | csboost | 68.3 (fs_hot) | 41.3, 17.4, 51.6 | 40.5* (ss_cold) | 76.6 (ss_hot) | 137.73 (ss_cold) to 138.05 (tt_low) | 0.196 (ff_hot) | 2.257 (ff_cold) | -135.0* (ss_cold) |
 | csboost, 1 pF more | 60.3 (ff_hot) | 44.4 | 61.6* (sf_cold) | 82.2* (ss_hot) | 137.09 (sf_cold) to 138.03 (tt_low) | 65.634* (ss_cold) | 2.289 (tt) | -60.5* (sf_cold) |
 | csboost_tail | 67.8 (fs_hot) | 41.0, 14.7, 51.9 | 44.1* (ss_cold) | 75.7 (tt) | 137.73 (ff_hot) to 138.05 (tt) | 0.226 (ff_hot) | 2.442 (ff_cold) | -115.4* (ss_cold) |
@@ -224,6 +232,7 @@ No candidate meets the noise row at fs_hot or the loop-gain row over the swing. 
 - 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there.
 - The kit's `nfet_01v8_lvt` is the noisy device: at fs and 125 C the tables give its drain noise as gamma = S_id/(4kT g_m) of 1.4 to 2.8 for gm/ID of 5 to 18, against 0.7 to 1.5 for `pfet_01v8_lvt` at gm/ID of 5 to 12 (L of 1 to 8 um, V_DS of 0.15 and 0.25 V). Any nfet that carries the pair's current therefore adds more noise than the pair unless its gm is well below the pair's, which at 1.2 V the swing does not leave room for.
 - Degenerating the sinks halves their white noise power, as 4kT[gamma g_m/(1 + g_m R)^2 + (1/R)(g_m R/(1 + g_m R))^2] predicts. At fs_hot, in the per-device `.noise` of the noise bench's integration-phase deck, the sinks and their resistors fall from 124 to 85 nV/rtHz at 300 kHz, and the aliased part from 53.3 to 44.6 fA/rtHz. At 10 kHz the boosters stay near 180 nV/rtHz and become 61 % of the noise power. `degenerated_centred` meets the row at five corners (49.4 at tt, 49.99 at tt_low, 43.6 to 44.6 cold) and reads 61.1, 59.7 and 63.4 fA/rtHz at ff_hot, ss_hot and fs_hot, with 65.2 dB of loop gain at fs_hot. Every run of it passes its bench's own checks but linearity at ss_cold, whose CMFB drift reads 1.406 mV against 1.4. The folding node already sits at 0.252 V at fs_hot, so a drop under the sinks must come out of their V_DS: 75 mV took the NMOS cascodes out of saturation at full scale, 50 mV is about what the sinks' margin at sf_cold allows, and the bias side's drop must sit 15 mV lower to keep the outputs' common mode. The resistors here are ideal; with the kit's `res_xhigh_po` the noise bench adds their thermal noise back (see the note on the benches).
+- With the kit's `res_xhigh_po_0p35` in place of the ideal resistors, and their noise added back by the noise bench (in the fs_hot run of `degenerated_kit_bias` the add-back carries 4.9 % of the amplifier's input noise power at 10 kHz), the degenerated design holds: `degenerated_kit_bias` reads 49.73 (tt), 50.20 (tt_low), 43.60 to 44.69 (cold), 61.76 (ff_hot), 60.56 (ss_hot) and 64.35 fA/rtHz (fs_hot), with 65.6 dB of loop gain at fs_hot. No kit attempt passes every check of its benches at the base load. The linearity deck's CMFB drift at ss_cold follows the bias side's drop, not smoothly (1.18 mV with 24.5 mV on the bias side, 1.42 mV with 30 mV, 1.33 mV with 42.5 mV, against 1.4 mV), and the loop deck's operating point in a held state failed at tt in `degenerated_kit` and at ff_cold in `degenerated_kit_bias`: the units' voltage-dependent body sends Newton to a false point or overflows during gmin stepping, where plain resistors of the values the units read converge at once. The adopted design stays the slow one, whose runs pass every check; the degenerated design is the lead, and it needs an operating point that its loop deck reaches and a drift that clears at ss_cold before it can be adopted.
 - A common-source booster holds the folding node at its own V_GS, which spreads wider over the corners than the node may move. At ss_cold, ff_cold and sf_cold the NMOS cascodes leave saturation at positive full scale (by 134, 25.5 and 13.6 mV with 16/4 um) and the loop gain at ss_cold falls to 39 to 44 dB, while at the hot corners it meets the row (72.6 dB at fs_hot with 8/2 um). Its gate on the folding node lowers the fold pole, and the closed loop's wider noise band takes back much of what the quieter booster gives: the cold corners read 50.0 to 50.3 fA/rtHz with 16/4 um against 47.7 to 48.0 for the adopted design. With 8/2 um and four more tail fingers the row reads 65.0 fA/rtHz at fs_hot, and the booster and its source carry 17 % of the noise power at 10 kHz there.
 
 ### Why the noise row is out of reach at fs_hot

@@ -1,4 +1,4 @@
-Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of 2026-12-25); candidates boosted, plain, quiet, resized, slow, degenerated, degenerated_low, degenerated_centred, csboost, csboost_tail, csboost_small.
+Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of 2026-12-25); candidates boosted, plain, quiet, resized, slow, degenerated, degenerated_low, degenerated_centred, degenerated_kit, degenerated_kit_cold, degenerated_kit_bias, csboost, csboost_tail, csboost_small.
 
 | Candidate | Noise, worst (fA/rtHz) | Reset, fixed, aliased at that corner | Loop gain, least (dB) | Phase margin (deg) | Gain (dB) | Nonlinearity (%) | Current (uA) | Saturation (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -18,6 +18,12 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh (sign
 | degenerated_low, 1 pF more | 59.2 (fs_hot) | 44.7 | 63.8* (fs_hot) | 87.6* (sf_cold) | 136.98 (sf_cold) to 138.06 (tt_low) | 2.718* (sf_cold) | 2.512 (fs_hot) | 2.6* (ss_hot) |
 | degenerated_centred | 63.4 (fs_hot) | 41.5, 17.6, 44.6 | 65.2 (fs_hot) | 85.7 (sf_cold) | 137.67 (sf_cold) to 138.01 (tt_low) | 0.192 (fs_hot) | 2.453 (fs_hot) | 9.6 (sf_cold) |
 | degenerated_centred, 1 pF more | 57.9 (fs_hot) | 44.2 | 66.4* (fs_hot) | 87.6* (sf_cold) | 136.93 (sf_cold) to 138.04 (tt_low) | 4.384* (sf_cold) | 2.472 (fs_hot) | 9.5* (sf_cold) |
+| degenerated_kit | 64.1 (fs_hot) | 41.5, 17.9, 45.4 | 65.1 (fs_hot) | 85.5 (sf_cold) | 137.64 (sf_cold) to 138.01 (tt_low) | 0.201 (fs_hot) | 2.454 (fs_hot) | 2.2 (sf_cold) |
+| degenerated_kit, 1 pF more | 58.4 (fs_hot) | 44.3 | 66.3* (fs_hot) | 87.5* (sf_cold) | 136.89 (sf_cold) to 138.04 (tt_low) | 4.792* (sf_cold) | 2.475 (fs_hot) | 2.1* (sf_cold) |
+| degenerated_kit_cold | 64.7 (fs_hot) | 41.5, 18.4, 46.1 | 65.0 (fs_hot) | 85.8 (sf_cold) | 137.67 (sf_cold) to 138.02 (tt_low) | 0.208 (fs_hot) | 2.455 (fs_hot) | 10.7 (sf_cold) |
+| degenerated_kit_cold, 1 pF more | 58.9 (fs_hot) | 44.3 | 7.5* (tt) | 87.7* (sf_cold) | 136.94 (sf_cold) to 138.05 (tt_low) | 4.314* (sf_cold) | 2.477 (fs_hot) | -600.8* (tt) |
+| degenerated_kit_bias | 64.4 (fs_hot) | 41.5, 17.8, 45.9 | 65.6 (fs_hot) | 85.8 (sf_cold) | 137.66 (sf_cold) to 138.02 (tt_low) | 0.181 (fs_hot) | 2.447 (fs_hot) | 10.9 (sf_cold) |
+| degenerated_kit_bias, 1 pF more | 58.5 (fs_hot) | 44.2 | 66.8* (fs_hot) | 87.7* (sf_cold) | 136.92 (sf_cold) to 138.05 (tt_low) | 5.361* (sf_cold) | 2.463 (fs_hot) | 10.8* (sf_cold) |
 | csboost | 68.3 (fs_hot) | 41.3, 17.4, 51.6 | 40.5* (ss_cold) | 76.6 (ss_hot) | 137.73 (ss_cold) to 138.05 (tt_low) | 0.196 (ff_hot) | 2.257 (ff_cold) | -135.0* (ss_cold) |
 | csboost, 1 pF more | 60.3 (ff_hot) | 44.4 | 61.6* (sf_cold) | 82.2* (ss_hot) | 137.09 (sf_cold) to 138.03 (tt_low) | 65.634* (ss_cold) | 2.289 (tt) | -60.5* (sf_cold) |
 | csboost_tail | 67.8 (fs_hot) | 41.0, 14.7, 51.9 | 44.1* (ss_cold) | 75.7 (tt) | 137.73 (ff_hot) to 138.05 (tt) | 0.226 (ff_hot) | 2.442 (ff_cold) | -115.4* (ss_cold) |
@@ -175,6 +181,49 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh (sign
 - degenerated_centred, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 376.69 mV, more than 4 mV from 400 mV
 - degenerated_centred, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 384.34 mV, more than 4 mV from 400 mV
 - degenerated_centred, 1 pF more, noise at ss_hot: noise: ngspice failed on /work/degen/runs/run_degenerated_centred_1p/build/signoff/tia.sim.noise/spec/noise/ss_hot/state.sp: ['Error: RHS "cmfb_ratio_undecided" invalid', 'Error: RHS "cmfb_ratio_outside_limit" invalid']
+- degenerated_kit, linearity at ss_cold: Error: RHS "cmfb_drift_over_limit" invalid
+- degenerated_kit, loop at tt: loop: the loop gain never falls through unity in the sweep
+- degenerated_kit, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit, 1 pF more, loop at tt: loop: the neg full-scale period ends at -395.77 mV, more than 4 mV from -400 mV
+- degenerated_kit, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 393.99 mV, more than 4 mV from 400 mV
+- degenerated_kit, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 378.75 mV, more than 4 mV from 400 mV
+- degenerated_kit, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 392.55 mV, more than 4 mV from 400 mV
+- degenerated_kit, 1 pF more, loop at ss_hot: loop: the neg full-scale period ends at -395.72 mV, more than 4 mV from -400 mV
+- degenerated_kit, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 385.68 mV, more than 4 mV from 400 mV
+- degenerated_kit, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 375.00 mV, more than 4 mV from 400 mV
+- degenerated_kit, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 384.06 mV, more than 4 mV from 400 mV
+- degenerated_kit_cold, linearity at ss_cold: Error: RHS "cmfb_drift_over_limit" invalid
+- degenerated_kit_cold, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_cold, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_cold, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_cold, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_cold, 1 pF more, loop at tt: loop: the neg full-scale period ends at -395.98 mV, more than 4 mV from -400 mV
+- degenerated_kit_cold, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 394.17 mV, more than 4 mV from 400 mV
+- degenerated_kit_cold, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 379.87 mV, more than 4 mV from 400 mV
+- degenerated_kit_cold, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 392.45 mV, more than 4 mV from 400 mV
+- degenerated_kit_cold, 1 pF more, loop at ss_hot: loop: the neg full-scale period ends at -395.76 mV, more than 4 mV from -400 mV
+- degenerated_kit_cold, 1 pF more, loop at ff_cold: loop: ngspice failed on /work/degenkit/runs/run_degenerated_kit_cold_1p/build/signoff/tia.sim.loop/spec/loop/ff_cold/ac_pos.sp: ['Error: 7.13802e+211, 2 out of range for ^', 'Error: 7.13802e+211, 2 out of range for ^']
+- degenerated_kit_cold, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 376.97 mV, more than 4 mV from 400 mV
+- degenerated_kit_cold, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 383.74 mV, more than 4 mV from 400 mV
+- degenerated_kit_bias, loop at ff_cold: loop: ngspice failed on /work/degenkit/runs/run_degenerated_kit_bias/build/signoff/tia.sim.loop/spec/loop/ff_cold/ac_pos.sp: ['Error: 7.45779e+230, 2 out of range for ^', 'Error: 7.45779e+230, 2 out of range for ^']
+- degenerated_kit_bias, 1 pF more, gain at tt: Error: argument out of range for log10
+- degenerated_kit_bias, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_bias, 1 pF more, linearity at ff_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_bias, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_bias, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_bias, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_kit_bias, 1 pF more, loop at tt: loop: the full-scale current is -253.47 nA: the gain at the code is not positive
+- degenerated_kit_bias, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 393.32 mV, more than 4 mV from 400 mV
+- degenerated_kit_bias, 1 pF more, loop at ss_cold: loop: the pos full-scale period ends at 375.83 mV, more than 4 mV from 400 mV
+- degenerated_kit_bias, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 392.47 mV, more than 4 mV from 400 mV
+- degenerated_kit_bias, 1 pF more, loop at ss_hot: loop: the pos full-scale period ends at 395.94 mV, more than 4 mV from 400 mV
+- degenerated_kit_bias, 1 pF more, loop at ff_cold: loop: ngspice failed on /work/degenkit/runs/run_degenerated_kit_bias_1p/build/signoff/tia.sim.loop/spec/loop/ff_cold/ac_neg.sp: ['Error: 5.28902e+294, 2 out of range for ^', 'Error: 5.28902e+294, 2 out of range for ^']
+- degenerated_kit_bias, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 372.76 mV, more than 4 mV from 400 mV
+- degenerated_kit_bias, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 384.16 mV, more than 4 mV from 400 mV
+- degenerated_kit_bias, 1 pF more, noise at tt: noise: ngspice failed on /work/degenkit/runs/run_degenerated_kit_bias_1p/build/signoff/tia.sim.noise/spec/noise/tt/state.sp: ['Error: argument out of range for log10', 'Error: Can\'t evaluate "20 * log10((out2 - out4) / (2 * iin))"']
 - csboost, loop at ss_cold: loop: pos: xmcascode_na_f0 is out of saturation by 134.0 mV
 - csboost, loop at ff_cold: loop: pos: xmcascode_na_f0 is out of saturation by 25.5 mV
 - csboost, loop at sf_cold: loop: pos: xmcascode_na_f0 is out of saturation by 13.6 mV
