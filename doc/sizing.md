@@ -10,6 +10,17 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 
 `tia` holds `ota`, `cf_bank` with both sides on one code, five trim inverters that make `trim_b*` from `trim[4:0]`, and the reset switches. Each input node is tied to `vcmi` and each output to `vcmo`, every switch a single `nfet_01v8_lvt` on `rst` with a half-width dummy on `rst_b`. One more switch on `rst` shorts the two boosters' outputs, which `ota` brings out as `ga` and `gb`, so that the slow boosters carry no difference from one period to the next. The SC-CMFB has per side a C_C of about 100 fF from the output to `cmfb` and a C_S of about 25 fF. C_S is charged between `vcmo` and the bias reference in `phi1`, and placed between the output and `cmfb` in `phi2`. No ideal element and no `m=` is used. Every finger is at least 0.42 um wide.
 
+| Port | Function |
+|---|---|
+| vdd, vss | supply and ground |
+| inp, inn | inputs, virtual ground at `vcmi`; current into `inp` makes `outp - outn` positive |
+| outp, outn | outputs |
+| vcmi, vcmo | input and output reset levels |
+| ibias | bias current, sunk |
+| rst, rst_b | reset and its complement for the dummies |
+| phi1, phi2 | CMFB phases |
+| trim[4] to trim[0] | C_F trim code |
+
 The amplifier is a description, not code. `specs/tia.toml` names it (`topology = "boosted_folded_cascode"`), and `odelta/topologies/boosted_folded_cascode.toml` holds it: every group's device, the nets of each side's device, how the group is sized at tt and 27 C, its current at a corner, how its noise reaches the output, and the rule that solves each node. The sizer and the netlister read only the description, so another amplifier is another file. `odelta/topologies/folded_cascode.toml` is the unboosted folded cascode of the amplifier study (`plain`), and `tests/cases/folded_cascode.toml` sizes it with the same currents and search point. `odelta/topologies/degenerated_folded_cascode.toml` is the landed design with its sinks and the nfets on `ibias` over `res_xhigh_po_0p35` resistors (the study's `degenerated_kit` variants), sized by `tests/cases/degenerated_folded_cascode.toml`. A description holds:
 
 | Part | Contents |
@@ -22,17 +33,6 @@ The amplifier is a description, not code. `specs/tia.toml` names it (`topology =
 | `[output]`, `[booster]`, `[capacitor.NAME]` | the output node and the fold node; the booster's input group, output node and compensation; capacitors in units |
 
 Size rules are `gm_id` (width from L, gm/ID, current and V_DS), `diode` (a diode at a given V_GS), `narrow_diode` (the longest 0.42 um diode at a V_GS), `given` (width and length from the specification) and `copy`. Currents at a corner are sums and ratios of other groups' currents, or `mirror`, the group's own current at its nets' voltages. Noise roles are `signal` (drain noise is signal current), `booster` (through the booster's input and band) and `quiet` (common mode, degenerated, or bias). Expressions read the specification (`spec.current.tail`), the search point (`search.pair.l`) and other groups, with `vgs()` of a sized group and `carries()`, the current of the group being sized.
-
-| Port | Function |
-|---|---|
-| vdd, vss | supply and ground |
-| inp, inn | inputs, virtual ground at `vcmi`; current into `inp` makes `outp - outn` positive |
-| outp, outn | outputs |
-| vcmi, vcmo | input and output reset levels |
-| ibias | bias current, sunk |
-| rst, rst_b | reset and its complement for the dummies |
-| phi1, phi2 | CMFB phases |
-| trim[4] to trim[0] | C_F trim code |
 
 ## How each group is chosen
 
