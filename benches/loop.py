@@ -61,6 +61,22 @@ def probed(text, pins=("outp", "outn"), names=("lp_ap", "lp_an")):
     return edited, lines[0].split()[0].lower(), devices
 
 
+def amplifier_nets(text):
+    """ngspice's names of the nets inside the amplifier and of the nets inside tia that its instance
+    ties to. Only subcircuit instances are read, as the cells hold no other elements."""
+    ports, body = subckt(text, "ota")
+    outer, tia = subckt(text, "tia")
+    ports, outer = {port.lower() for port in ports}, {port.lower() for port in outer}
+    # probed() has checked that tia holds one instance of ota
+    words = next(words for words in (line.lower().split() for line in tia.splitlines()) if words and words[-1] == "ota")
+    found = [f"xdut.{net}" for net in words[1:-1] if net not in outer]
+    for line in body.splitlines():
+        names = [word.lower() for word in line.split() if "=" not in word]
+        if len(names) > 2 and names[0][0] == "x":
+            found += [f"xdut.{words[0]}.{net}" for net in names[1:-1] if net not in ports and net != "0"]
+    return list(dict.fromkeys(found))
+
+
 # DECKS
 def gain_parts():
     text = GAIN_DECK.read_text()
@@ -73,13 +89,13 @@ def gain_parts():
     return netlist, search, measure, levels
 
 
-def state_deck(header, cells):
+def state_deck(header, cells, nodes=STATE):
     netlist, search, measure, _ = gain_parts()
-    reads = [f"{name}{k}" for name in RUNS.values() for k in range(len(STATE))]
+    reads = [f"{name}{k}" for name in RUNS.values() for k in range(len(nodes))]
     kept = ["gain_db", "fs_scale", *reads]
-    zero = "".join(f"meas tran m{k} find v({node}) at = $&ts2\nlet zs{k} = m{k}\n" for k, node in enumerate(STATE))
+    zero = "".join(f"meas tran m{k} find v({node}) at = $&ts2\nlet zs{k} = m{k}\n" for k, node in enumerate(nodes))
     full = "".join(f"meas tran m{k} find v({node}) at = $&ts3\nlet ps{k} = m{k}\n"
-                   f"meas tran n{k} find v({node}) at = $&ts5\nlet ns{k} = n{k}\n" for k, node in enumerate(STATE))
+                   f"meas tran n{k} find v({node}) at = $&ts5\nlet ns{k} = n{k}\n" for k, node in enumerate(nodes))
     return f"""* loop: trim code and the states at the end of a period with no input and at full scale
 .include {header}
 .include {cells}
@@ -115,12 +131,12 @@ print trim_code gain_db fs_na fs_pos_mv fs_neg_mv {" ".join(reads)}
 """
 
 
-def states(log):
+def states(log, nodes=STATE):
     """The trim code, the full-scale current and the three states from the state deck's log."""
     current = printed(log, "fs_na")
     if current <= 0:
         raise LoopError(f"the full-scale current is {current:g} nA: the gain at the code is not positive")
-    found = {run: {node: printed(log, f"{name}{k}") for k, node in enumerate(STATE)} for run, name in RUNS.items()}
+    found = {run: {node: printed(log, f"{name}{k}") for k, node in enumerate(nodes)} for run, name in RUNS.items()}
     return round(printed(log, "trim_code")), current, found
 
 
@@ -163,11 +179,11 @@ def feedback(levels):
 
 def servo(state):
     """A DC-only servo that holds the outputs' common mode at its transient value, and a nodeset
-    at the transient state."""
+    of every node that state holds."""
     out_cm = (state["outp"] + state["outn"]) / 2
     return (f"bsv sv 0 v = {state['xdut.cmfb']:.6f} + {SERVO_GAIN:g} * ((v(outp) + v(outn)) / 2 - {out_cm:.6f})\n"
             f"lsv sv xdut.cmfb {SERVO_INDUCTOR:g}\n"
-            f".nodeset {' '.join(f'v({node})={state[node]:.6f}' for node in STATE)}\n")
+            f".nodeset {' '.join(f'v({node})={value:.6f}' for node, value in state.items())}\n")
 
 
 def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.lp_ap", "xdut.lp_an", "outp", "outn"),
@@ -467,8 +483,12 @@ def main():
         _, _, _, levels = gain_parts()
 
         # TRIM CODE AND STATES
-        log = ngspice(state_deck(header, netlist), folder, "state")
-        code, current_na, found = states(log)
+        # The nodeset takes every net of the amplifier from the transient state. With only the five
+        # STATE nodes set, Newton threw the nodes between series kit poly resistors out to 1e15 V,
+        # where their voltage-dependent body no longer holds them, and settled there.
+        nodes = (*STATE, *(net for net in amplifier_nets(text) if net not in STATE))
+        log = ngspice(state_deck(header, netlist, nodes), folder, "state")
+        code, current_na, found = states(log, nodes)
         span = {"pos": printed(log, "fs_pos_mv"), "neg": printed(log, "fs_neg_mv")}
         print(f"trim_code = {code}")
         print(f"gain_db = {printed(log, 'gain_db'):.4f}")

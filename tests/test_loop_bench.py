@@ -165,13 +165,15 @@ TOY = (".subckt ota vdd outn vss outp inp inn ibias cmfb\nXM1 outp inp vss vss n
        ".subckt tia vdd vss inp inn outp outn\nXB vdd outn vss outp inp inn ib cm ota\n.ends tia\n")
 TRANSIENT = {"zero": (0.563, 0.563, 0.3136, 0.3136), "pos": (0.764, 0.364, 0.3331, 0.2962),
              "neg": (0.366, 0.766, 0.2980, 0.3350)}
+# cmfb, then the toy's nets xdut.ib and xdut.cm
+INNER = (0.5414, 0.62, 0.5414)
 
 
 def state_log(pos_mv=399.6, neg_mv=-399.6):
     lines = ["tran1.trim_code = 1.2e+01", "const.gain_db = 1.3799e+02", "tran1.fs_na = 5.04e+01",
              f"tran1.fs_pos_mv = {pos_mv:e}", f"tran1.fs_neg_mv = {neg_mv:e}"]
     for run, name in loop.RUNS.items():
-        lines += [f"const.{name}{k} = {value:e}" for k, value in enumerate(TRANSIENT[run] + (0.5414,))]
+        lines += [f"const.{name}{k} = {value:e}" for k, value in enumerate(TRANSIENT[run] + INNER)]
     return "\n".join(lines) + "\n"
 
 
@@ -238,6 +240,23 @@ def test_short_full_scale_fails_the_run(faked, capsys):
     assert faked({}, state_log(neg_mv=-404.1)) == 1
 
 
+def test_amplifier_nets_are_its_own_and_those_it_ties_to_inside_tia():
+    text = (".subckt ota vdd outn vss outp inp inn ibias cmfb\nXM1 outp inp tail vss nfet_test w=1 l=1\n"
+            "XM2 tail ibias 0 vss nfet_test w=1 l=1\nXC1 outp Mid mim_test w=1 l=1\n.ends ota\n"
+            ".subckt tia vdd vss inp inn outp outn ibias\nXB vdd outn vss outp inp inn ibias cm ota\n"
+            "XS cm vdd vss sw\n.ends tia\n")
+    assert loop.amplifier_nets(text) == ["xdut.cm", "xdut.xb.tail", "xdut.xb.mid"]
+
+
+def test_nodeset_holds_every_node_of_the_state_with_the_inputs_at_their_common_mode():
+    state = {"outp": 0.764, "outn": 0.364, "inp": 0.3331, "inn": 0.2962, "xdut.cmfb": 0.54, "xdut.xa.vref": 0.19}
+    deck = loop.ac_deck("header.spice", "cells.spice", 12, state, {"vcmi": 0.35, "vcmo": 0.6}, "xa", [])
+    nodeset = dict(re.findall(r"v\((\S+?)\)=(\S+)", re.search(r"^\.nodeset (.*)$", deck, re.M).group(1)))
+    assert set(nodeset) == set(state)
+    assert float(nodeset["inp"]) == float(nodeset["inn"]) == pytest.approx(0.31465, abs=1e-6)
+    assert float(nodeset["xdut.xa.vref"]) == 0.19
+
+
 def test_held_outputs_stand_above_the_input_common_mode():
     state = {"outp": 0.764, "outn": 0.364, "inp": 0.3331, "inn": 0.2962, "xdut.cmfb": 0.54}
     sources = dict(re.findall(r"^(vdf[ab]) \S+ \S+ dc (\S+)$", loop.held(state), re.M))
@@ -284,6 +303,10 @@ def test_state_log_is_read_with_its_plot_names():
     code, current, found = loop.states(state_log())
     assert code == 12 and current == pytest.approx(50.4)
     assert found["pos"]["outp"] == 0.764 and found["neg"]["inn"] == 0.335 and found["zero"]["xdut.cmfb"] == 0.5414
+    _, _, found = loop.states(state_log(), (*loop.STATE, "xdut.ib", "xdut.cm"))
+    assert found["pos"]["xdut.ib"] == 0.62
+    with pytest.raises(loop.LoopError, match="zs7"):
+        loop.states(state_log(), (*loop.STATE, "xdut.ib", "xdut.cm", "xdut.extra"))
     with pytest.raises(loop.LoopError, match="not positive"):
         loop.states(state_log().replace("fs_na = 5.04e+01", "fs_na = -5.04e+01"))
 
