@@ -97,7 +97,7 @@ Over the eight corners `vcmo` delivers 21.6 nA (ff_cold) to 47.0 nA (ss_hot), an
 - the gain deck's periods at 0, +I, +I, -I and -I with I = 40 nA, which give the gain at the code;
 - the same periods with the current scaled from that gain, so that a full-scale period ends at 0.4 V of differential output (each output 0.2 V from the common mode), read at the end of the second +I and of the second -I period.
 
-Each reading takes `outp`, `outn`, `inp`, `inn` and `cmfb`, and the three readings are the probe's states `zero`, `pos` and `neg`. The script then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and from each state it runs a deck in the integration phase (`rst` low, `phi2` high) at the same code.
+Each reading takes `outp`, `outn`, `inp`, `inn`, `cmfb` and every other net of the amplifier (its own nets, and `ga` and `gb` of `tia`), and the three readings are the probe's states `zero`, `pos` and `neg`. The script then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and from each state it runs a deck in the integration phase (`rst` low, `phi2` high) at the same code.
 
 | Element | Where | Purpose |
 |---|---|---|
@@ -105,9 +105,11 @@ Each reading takes `outp`, `outn`, `inp`, `inn` and `cmfb`, and the three readin
 | current source, AC 1 in the current runs | into each amplifier output | Tian probe, current injection |
 | source and 1e15 H in series | across each C_F | DC-only path: the output sits at its transient value above the inputs' common mode |
 | B-source and 1e18 H | into `cmfb` | DC-only servo: the output common mode goes to its transient value |
-| `.nodeset` | the five nodes above | outputs and `cmfb` at their transient values, both inputs at their common mode |
+| `.nodeset` | the five nodes above and the amplifier's other nets | outputs, `cmfb` and the other nets at their transient values, both inputs at their common mode |
 
 The DC-only paths are inductors, not the very large resistors of the plan. The open switches on the input and control nodes have an off resistance near 1 Gohm at ff_hot (the sizer's 26 pA of leakage over U_T), and a resistor that outweighed them would put its pole at hundreds of hertz with the nodes' capacitance. An inductor is a short at DC and resonates with C_F near 7 mHz and with the control node near 0.2 mHz, below the sweep's 0.1 Hz. Without the `.nodeset`, ss_cold and sf_cold settled at an operating point with the control node at -0.83 V (probe of 2026-12-25).
+
+The nodeset used to hold the five nodes alone, which failed on the amplifier study's candidates with `res_xhigh_po_0p35` units in the sinks and the bias. In the `pos` run of degenerated_kit at tt the first Newton solve ran out of its 1000 iterations, and gmin stepping then settled with both outputs at 1.8 V, `cmfb` at 12.8 V and `vref` at -0.03 V. The two nets between the three series units under the replica sink stood at +1.4e15 V and -1.4e15 V there. The kit draws each unit's body as a resistance that falls with the voltage across it, reaches zero at a few hundred volts (468 V for a 46.55 um unit) and turns negative beyond, where its current levels off near 1.2 mA. A net between series units has nothing else on it, so once a step throws it past that point nothing pulls it back, and ngspice's relative tolerance accepts the point. In degenerated_kit_bias at ff_cold the same run reached the held state, but only through true gmin stepping, which overflowed the body's expression on the way and left an error in the log. The same decks converge at once when `vref` alone is added to the nodeset, and not when only the nets between the units are added. Each state now holds every net of the amplifier, and both runs converge at the first Newton solve. On this tree's design the change moves `dc_db` by at most 0.004 dB, each run's plateau by at most 0.006 dB and `pm_deg` by at most 0.023 degrees at tt, ss_cold and fs_hot. Those shifts are Newton's tolerance: with `reltol=1e-6` the `zero` runs reach the same operating point and figures from either start.
 
 At full scale the transient inputs stand apart by the ramp's dynamic error, the differential input that the amplifier needs to move its outputs at I/C_F. It is 37 mV at tt and 47 mV at fs_hot. No operating point keeps it, because the DC loop pulls the inputs together, so each C_F path is set to put its output at the transient value above the inputs' common mode. Holding each C_F at its transient voltage instead pushes both outputs further out than the transient state (19 mV at tt, 24 mV at fs_hot), and at fs_hot the probe then reads 54.2 dB with a cascode 37.6 mV out of saturation (probe of 2026-12-25, not kept). At ss_cold the full-scale operating points did not converge with the inputs nodeset at their transient values, nor with ngspice's default of 100 DC iterations, so the deck sets `itl1=1000`.
 
