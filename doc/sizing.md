@@ -232,7 +232,7 @@ No candidate meets the noise row at fs_hot or the loop-gain row over the swing. 
 - 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there.
 - The kit's `nfet_01v8_lvt` is the noisy device: at fs and 125 C the tables give its drain noise as gamma = S_id/(4kT g_m) of 1.4 to 2.8 for gm/ID of 5 to 18, against 0.7 to 1.5 for `pfet_01v8_lvt` at gm/ID of 5 to 12 (L of 1 to 8 um, V_DS of 0.15 and 0.25 V). Any nfet that carries the pair's current therefore adds more noise than the pair unless its gm is well below the pair's, which at 1.2 V the swing does not leave room for.
 - Degenerating the sinks halves their white noise power, as 4kT[gamma g_m/(1 + g_m R)^2 + (1/R)(g_m R/(1 + g_m R))^2] predicts. At fs_hot, in the per-device `.noise` of the noise bench's integration-phase deck, the sinks and their resistors fall from 124 to 85 nV/rtHz at 300 kHz, and the aliased part from 53.3 to 44.6 fA/rtHz. At 10 kHz the boosters stay near 180 nV/rtHz and become 61 % of the noise power. `degenerated_centred` meets the row at five corners (49.4 at tt, 49.99 at tt_low, 43.6 to 44.6 cold) and reads 61.1, 59.7 and 63.4 fA/rtHz at ff_hot, ss_hot and fs_hot, with 65.2 dB of loop gain at fs_hot. Every run of it passes its bench's own checks but linearity at ss_cold, whose CMFB drift reads 1.406 mV against 1.4. The folding node already sits at 0.252 V at fs_hot, so a drop under the sinks must come out of their V_DS: 75 mV took the NMOS cascodes out of saturation at full scale, 50 mV is about what the sinks' margin at sf_cold allows, and the bias side's drop must sit 15 mV lower to keep the outputs' common mode. The resistors here are ideal; with the kit's `res_xhigh_po` the noise bench adds their thermal noise back (see the note on the benches).
-- With the kit's `res_xhigh_po_0p35` in place of the ideal resistors, and their noise added back by the noise bench (in the fs_hot run of `degenerated_kit_bias` the add-back carries 4.9 % of the amplifier's input noise power at 10 kHz), the degenerated design holds: `degenerated_kit_bias` reads 49.73 (tt), 50.20 (tt_low), 43.60 to 44.69 (cold), 61.76 (ff_hot), 60.56 (ss_hot) and 64.35 fA/rtHz (fs_hot), with 65.6 dB of loop gain at fs_hot. No kit attempt passes every check of its benches at the base load. The linearity deck's CMFB drift at ss_cold follows the bias side's drop, not smoothly (1.18 mV with 24.5 mV on the bias side, 1.42 mV with 30 mV, 1.33 mV with 42.5 mV, against 1.4 mV), and the loop deck's operating point in a held state failed at tt in `degenerated_kit` and at ff_cold in `degenerated_kit_bias`: the units' voltage-dependent body sends Newton to a false point or overflows during gmin stepping, where plain resistors of the values the units read converge at once. The adopted design stays the slow one, whose runs pass every check; the degenerated design is the lead, and it needs an operating point that its loop deck reaches and a drift that clears at ss_cold before it can be adopted.
+- With the kit's `res_xhigh_po_0p35` in place of the ideal resistors, and their noise added back by the noise bench (in the fs_hot run of `degenerated_kit_bias` the add-back carries 4.9 % of the amplifier's input noise power at 10 kHz), the degenerated design holds: `degenerated_kit_bias` reads 49.73 (tt), 50.20 (tt_low), 43.60 to 44.69 (cold), 61.76 (ff_hot), 60.56 (ss_hot) and 64.35 fA/rtHz (fs_hot), with 65.6 dB of loop gain at fs_hot. No kit attempt passes every check of its benches at the base load. The linearity deck's CMFB drift at ss_cold follows the bias side's drop, not smoothly (1.18 mV with 24.5 mV on the bias side, 1.42 mV with 30 mV, 1.33 mV with 42.5 mV, against 1.4 mV), and the loop deck's operating point in a held state failed at tt in `degenerated_kit` and at ff_cold in `degenerated_kit_bias`: the units' voltage-dependent body sends Newton to a false point or overflows during gmin stepping, where plain resistors of the values the units read converge at once. The loop deck now holds every net of the amplifier in its nodeset (note on the benches), and with it both failing runs converge, at 84.11 dB (tt) and 83.84 dB (ff_cold) of loop gain (signoff sim runs of 2026-12-25); the kit variants were not rerun at the other corners with it. The adopted design stays the slow one, whose runs pass every check, until a full run of `degenerated_kit_bias` does too; the degenerated design is the lead.
 - A common-source booster holds the folding node at its own V_GS, which spreads wider over the corners than the node may move. At ss_cold, ff_cold and sf_cold the NMOS cascodes leave saturation at positive full scale (by 134, 25.5 and 13.6 mV with 16/4 um) and the loop gain at ss_cold falls to 39 to 44 dB, while at the hot corners it meets the row (72.6 dB at fs_hot with 8/2 um). Its gate on the folding node lowers the fold pole, and the closed loop's wider noise band takes back much of what the quieter booster gives: the cold corners read 50.0 to 50.3 fA/rtHz with 16/4 um against 47.7 to 48.0 for the adopted design. With 8/2 um and four more tail fingers the row reads 65.0 fA/rtHz at fs_hot, and the booster and its source carry 17 % of the noise power at 10 kHz there.
 
 ### Why the noise row is out of reach at fs_hot
