@@ -535,7 +535,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
                 raw[name] = (ops[name]["gm"], ops[name]["sth"] * to_signal, ops[name]["sfl"] * to_signal)
         # the booster follows the folding node only up to its own unity gain, gm over its
         # compensation, so its devices' share at 10 kHz falls by that band
-        boost_in_band = 1 / (1 + (1e4 / f_boost) ** 2)
+        boost_in_band = pole_power(1e4, f_boost)
     parts, _ = noise.refer(raw)
     white = sum(p[0] for p in parts.values())
     flicker = sum(p[1] for p in parts.values())
@@ -634,10 +634,13 @@ def booster_noise(white, flicker, f_boost, f_cl, period, freq=1e4):
     """The boosters' input noise at freq as (fixed, aliased): their white and flicker parts through the
     booster's own band, and what sampling once a period folds onto freq from the white part through
     both poles, beyond that baseband."""
-    in_band = 1 / (1 + (freq / f_boost) ** 2)
     f_both = f_boost * f_cl / (f_boost + f_cl)
-    return ((white + flicker) * in_band,
-            white * (noise.aliasing(f_both, period, freq) - 1 / (1 + (freq / f_both) ** 2)))
+    return ((white + flicker) * pole_power(freq, f_boost),
+            white * (noise.aliasing(f_both, period, freq) - pole_power(freq, f_both)))
+
+
+def pole_power(freq, pole):
+    return 1 / (1 + (freq / pole) ** 2)
 
 
 def nonlinearity(gains, beta, levels):
