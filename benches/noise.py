@@ -98,14 +98,21 @@ def poly_ohms(header, text, folder):
 
 
 # DECKS
-def state_deck(header, cells):
+def state_nodes(text):
+    """The nodes that the state deck reads and the later decks' nodeset holds: as in the loop probe, every
+    net of the amplifier. With the five state nodes alone, the amplifier deck's operating point failed at
+    tt_low on a design with series kit resistor units."""
+    return (*loop.STATE, *(net for net in loop.amplifier_nets(text) if net not in loop.STATE))
+
+
+def state_deck(header, cells, nodes=loop.STATE):
     """The gain deck whole, with the nodes read at the end of its first period, which has no input."""
     title, rest = loop.GAIN_DECK.read_text().split("\n", 1)
-    reads = "".join(f"meas tran st{k} find v({node}) at = $&ts1\n" for k, node in enumerate(loop.STATE))
+    reads = "".join(f"meas tran st{k} find v({node}) at = $&ts1\n" for k, node in enumerate(nodes))
     marker = "print trim_code gain_db"
     if marker not in rest:
         raise NoiseError(f"{loop.GAIN_DECK} prints no '{marker}'")
-    rest = rest.replace(marker, reads + f"print {' '.join(f'st{k}' for k in range(len(loop.STATE)))}\n{marker}", 1)
+    rest = rest.replace(marker, reads + f"print {' '.join(f'st{k}' for k in range(len(nodes)))}\n{marker}", 1)
     return f"* noise: trim code, gain and state\n.include {header}\n.include {cells}\n{rest}"
 
 
@@ -415,10 +422,11 @@ def failures(error_mv, tran, tran_error, total):
 def measure(header, netlist, folder, temp):
     text = netlist.read_text()
     _, _, _, levels = loop.gain_parts()
-    log = log_state = loop.ngspice(state_deck(header, netlist), folder, "state")
+    nodes = state_nodes(text)
+    log = log_state = loop.ngspice(state_deck(header, netlist, nodes), folder, "state")
     code = round(loop.printed(log, "trim_code"))
     gain = 10 ** (loop.printed(log, "gain_db") / 20)
-    state = {node: loop.printed(log, f"st{k}") for k, node in enumerate(loop.STATE)}
+    state = {node: loop.printed(log, f"st{k}") for k, node in enumerate(nodes)}
 
     log = loop.ngspice(cf_deck(header, netlist, code), folder, "cf")
     c_f = (loop.printed(log, "cfa") + loop.printed(log, "cfb")) / 2

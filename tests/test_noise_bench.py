@@ -290,6 +290,23 @@ def test_reset_switches_are_found_or_refused():
         bench.reset_probed(text.replace("XMRinn_f0 inn rst vcmi", "XMRinn_f0 inn rst vcmo"))
 
 
+# STATE AND NODESET
+def test_state_deck_reads_and_the_amplifier_deck_holds_every_net_of_the_amplifier():
+    text = (".subckt ota vdd outn vss outp inp inn ibias cmfb\nXM1 outp inp tail vss nfet_test w=1 l=1\n"
+            "XR1 tail deg vss res_test l=10\nXR2 deg 0 vss res_test l=10\n.ends ota\n"
+            ".subckt tia vdd vss inp inn outp outn ibias\nXB vdd outn vss outp inp inn ibias cm ota\n"
+            "XS cm vdd vss sw\n.ends tia\n")
+    nodes = bench.state_nodes(text)
+    assert nodes == (*bench.loop.STATE, "xdut.cm", "xdut.xb.tail", "xdut.xb.deg")
+    deck = bench.state_deck("header.spice", "cells.spice", nodes)
+    assert [int(k) for k in re.findall(r"^meas tran st(\d+) find v\(xdut\.xb\.\w+\) at = \$&ts1$", deck, re.M)] \
+        == [len(nodes) - 2, len(nodes) - 1]
+    state = dict(zip(nodes, (0.6, 0.6, 0.35, 0.35, 0.55, 0.5, 0.2, 0.1)))
+    deck = bench.amp_deck("header.spice", "cells.spice", 12, state, {"vcmi": 0.35, "vcmo": 0.6})
+    nodeset = dict(re.findall(r"v\((\S+?)\)=(\S+)", re.search(r"^\.nodeset (.*)$", deck, re.M).group(1)))
+    assert set(nodeset) == set(nodes) and float(nodeset["xdut.xb.deg"]) == 0.1
+
+
 # THE SIZED SCHEMATIC AT TT
 @pytest.fixture(scope="module")
 def at_tt(tmp_path_factory):
@@ -462,9 +479,10 @@ def split_main():
     10 kHz in place of the sweep; prints the summary."""
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     folder, loop = Path(os.environ["SIGNOFF_DIR"]), bench.loop
-    log = loop.ngspice(bench.state_deck(header, netlist), folder, "state")
+    nodes = bench.state_nodes(netlist.read_text())
+    log = loop.ngspice(bench.state_deck(header, netlist, nodes), folder, "state")
     code = round(loop.printed(log, "trim_code"))
-    state = {node: loop.printed(log, f"st{k}") for k, node in enumerate(loop.STATE)}
+    state = {node: loop.printed(log, f"st{k}") for k, node in enumerate(nodes)}
     cells = folder / "cells_amp.spice"
     cells.write_text(loop.probed(netlist.read_text(), pins=("inp", "inn"), names=("nz_ip", "nz_in"))[0])
     deck = bench.amp_deck(header, cells, code, state, loop.gain_parts()[3])
