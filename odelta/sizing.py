@@ -417,7 +417,8 @@ def operating_point(spec, devs, groups, process, vdd, temp):
 def degenerate(topo, groups, ops, temp):
     """A device over a resistor on its source: its output conductance falls by 1 + g R, its drain noise
     by (1 + g R)^2, and the resistor's 4kT/R reaches the drain as (g R/(1 + g R))^2 of itself, with g
-    its gm + gmb."""
+    its gm + gmb. Returns {resistor: (the group above it, the resistor's noise at that group's drain)}."""
+    drain_noise = {}
     for name, resistor in topo.resistors.items():
         above = [group for group, terminal in topo.devices_on(resistor.nets[0][0]) if terminal == "source"]
         if len(above) != 1:
@@ -426,9 +427,11 @@ def degenerate(topo, groups, ops, temp):
         g = device["gm"] + device["gmb"]
         k = 1 + g * ohms
         device["gds"] = device["gds"] / (1 + (g + device["gds"]) * ohms)
-        device["sth"] = device["sth"] / k ** 2 + 4 * K_B * (temp + 273.15) * ohms * g ** 2 / k ** 2
+        device["sth"] = device["sth"] / k ** 2
         device["sfl"] = device["sfl"] / k ** 2
         ops[above[0]] = device
+        drain_noise[name] = (above[0], 4 * K_B * (temp + 273.15) * ohms * g ** 2 / k ** 2)
+    return drain_noise
 
 
 def evaluate(spec, devs, groups, corner, temp=None):
@@ -445,7 +448,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
         return devs.op(groups[name], process, temp, amps[name], vds, vsb)
 
     ops = {name: op(name) for name in topo.groups}
-    degenerate(topo, groups, ops, temp)
+    resistor_noise = degenerate(topo, groups, ops, temp)
     gm_in = ops["input"]["gm"]
     out_node, fold = topo.output["nodes"][0], topo.output["fold"]
 
@@ -523,6 +526,8 @@ def evaluate(spec, devs, groups, corner, temp=None):
     roles = {name: group.noise for name, group in topo.groups.items()}
     raw = {name: (ops[name]["gm"], ops[name]["sth"], ops[name]["sfl"]) for name in topo.groups
            if roles[name] == "signal"}
+    # a resistor's noise reaches the signal as its group's does, and is counted apart
+    raw |= {name: (0.0, drain, 0.0) for name, (above, drain) in resistor_noise.items() if roles[above] == "signal"}
     boost_in_band = 1.0
     if booster:
         # Each booster device reaches the booster's output one to one, so it adds its drain noise over
@@ -539,7 +544,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
     parts, _ = noise.refer(raw)
     white = sum(p[0] for p in parts.values())
     flicker = sum(p[1] for p in parts.values())
-    in_band = {name: boost_in_band if roles[name] == "booster" else 1.0 for name in parts}
+    in_band = {name: boost_in_band if roles.get(name) == "booster" else 1.0 for name in parts}
     at_10k = sum((w + f) * in_band[name] for name, (w, f) in parts.items())
     split = {name: (w + f) * in_band[name] / at_10k for name, (w, f) in parts.items()}
 
@@ -552,7 +557,7 @@ def evaluate(spec, devs, groups, corner, temp=None):
             "c_out_ota": c_out_ota, "beta": beta, "c_in": c_in, "c_p": c_p,
             "f_u": f_u, "f_p2": f_p2, "phase_margin": pm, "lag": lag, "white": white, "flicker": flicker,
             "f_boost": f_boost, "boost_in_band": boost_in_band,
-            "booster_groups": [name for name in parts if roles[name] == "booster"],
+            "booster_groups": [name for name in parts if roles.get(name) == "booster"],
             "parts": parts, "noise_split": split, "sat_margin": min(margins.values()), "margins": margins,
             "gains": gains, "currents": {**amps, "ibias": cur["ibias"]}, "idd": idd,
             "a_boost_db": 20 * math.log10(a_boost) if booster else None, "nodes": dict(volts)}

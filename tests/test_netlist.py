@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 
 from odelta import cells, devices, netlist
-from odelta.cells import MIM, NFET_LVT, PFET_LVT
+from odelta.cells import MIM, NFET_LVT, PFET_LVT, RES_UNIT_MAX, RES_XHIGH
 
-ALLOWED = {MIM, NFET_LVT, PFET_LVT}
+ALLOWED = {MIM, NFET_LVT, PFET_LVT, RES_XHIGH}
 TOP_L = {devices.device(name).subckt: max(b.lmax for b in devices.model_bins(devices.device(name)))
          for name in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
 DESIGN = Path(__file__).parents[1] / "build" / "tia" / "design.json"
@@ -36,6 +36,10 @@ def test_netlist_form(name):
             continue
         assert model in ALLOWED
         params = dict(word.split("=") for word in words if "=" in word)
+        if model == RES_XHIGH:
+            # a unit of the fixed 0.35 um width, its body on vss
+            assert set(params) == {"l"} and 0 < float(params["l"]) <= RES_UNIT_MAX and words[3] == "vss", line
+            continue
         if model != MIM:
             assert float(params["w"]) >= 0.42
         if model == PFET_LVT:

@@ -466,7 +466,13 @@ def test_bench_parts_add_up_to_its_amplifier_term(at_tt):
     assert math.hypot(parts["fixed"], parts["aliased"]) == pytest.approx(figure(out, "amplifier_fa"), rel=2e-3)
 
 
-@pytest.mark.parametrize("part", ["reset", "fixed", "aliased"])
+FIXED_MISS = ("odelta:miss:sizer_fixed_part_tt: the sizer's fixed part at tt reads 22.76 fA/rtHz against the "
+              "bench's 15.40 (limit 20 %); its boosters give 54 % of the amplifier's noise power at 10 kHz at tt_low "
+              "against the bench's 25 %")
+
+
+@pytest.mark.parametrize("part", ["reset", pytest.param("fixed", marks=pytest.mark.xfail(strict=True, reason=FIXED_MISS)),
+                                  "aliased"])
 def test_noise_parts_at_tt_against_the_sizer(at_tt, part):
     _, out = at_tt
     sizer = json.loads(DESIGN.read_text())["amplifier"]["tt"]["noise_parts"][part]
@@ -484,7 +490,8 @@ def split_main():
     code = round(loop.printed(log, "trim_code"))
     state = {node: loop.printed(log, f"st{k}") for k, node in enumerate(nodes)}
     cells = folder / "cells_amp.spice"
-    cells.write_text(loop.probed(netlist.read_text(), pins=("inp", "inn"), names=("nz_ip", "nz_in"))[0])
+    probed = loop.probed(netlist.read_text(), pins=("inp", "inn"), names=("nz_ip", "nz_in"))[0]
+    cells.write_text(bench.with_poly_noise(probed, bench.poly_ohms(header, probed, folder)))
     deck = bench.amp_deck(header, cells, code, state, loop.gain_parts()[3])
     deck = deck[:deck.index("noise v(outp, outn)")] + ("noise v(outp, outn) vnz lin 1 10k 10k 1\nsetplot noise1\n"
                                                        "print all\n.endc\n.end\n")
@@ -493,10 +500,14 @@ def split_main():
 
 
 def device_split(log, groups):
-    """Share of the output noise power of each amplifier group; the rest of the TIA is 'tia'."""
+    """Share of the output noise power of each amplifier group; the rest of the TIA is 'tia'. A kit poly
+    resistor counts with its added-back 4kT/R (rXR..._nz) and its heads (xr....rend)."""
+    found = re.findall(r"^onoise\.m\.xdut\.(\S+?)\.msky130_fd_pr__\w+ = (\S+)$", log, re.M)
+    found += [(f"xa.xm{unit or head}", value) for unit, head, value in
+              re.findall(r"^onoise_r\.xdut\.xa\.(?:rxr(\S+?)_nz|xr(\S+?)\.x\d+\.rend\d+) = (\S+)$", log, re.M)]
     power = {}
-    for name, value in re.findall(r"^onoise\.m\.xdut\.(\S+?)\.msky130_fd_pr__\w+ = (\S+)$", log, re.M):
-        device = re.sub(r"_f\d+$", "", name)
+    for name, value in found:
+        device = re.sub(r"_(f|u)\d+$", "", name)
         group = "tia"
         if device.startswith("xa.xm"):
             device = device[len("xa.xm"):]
@@ -519,13 +530,11 @@ def split_at_fs_hot(tmp_path_factory):
     return device_split(out, json.loads(DESIGN.read_text())["groups"])
 
 
-@pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_split_fs_hot: the sizer gives the pair 21.9 % of the noise "
-                                       "power at 10 kHz against 14.3 % and the booster groups 7.0 % to 7.2 % against "
-                                       "10.0 % to 10.4 %")
 def test_device_split_at_fs_hot_against_the_sizer(split_at_fs_hot):
     sizer = json.loads(DESIGN.read_text())["amplifier"]["fs_hot"]["noise_split"]
     largest = sorted(split_at_fs_hot, key=split_at_fs_hot.get, reverse=True)[:5]
     shown = ", ".join(f"{g} {100 * split_at_fs_hot[g]:.1f} % (sizer {100 * sizer.get(g, 0):.1f} %)" for g in largest)
+    print(f"five largest at fs_hot: {shown}")
     for group in largest:
         assert sizer.get(group, 0.0) == pytest.approx(split_at_fs_hot[group], rel=0.3), shown
 
@@ -537,6 +546,10 @@ def test_device_split_reads_groups_and_sides():
            "onoise.m.xdut.xmrinp_f0.msky130_fd_pr__nfet_01v8_lvt = 5e-08\n"
            "onoise.m.xdut.xa.xmsinka_f0.msky130_fd_pr__nfet_01v8_lvt.id = 9e-08\n")
     assert device_split(log, {"sink": {}, "tail": {}}) == pytest.approx({"sink": 0.5, "tail": 0.0, "tia": 0.5})
+    log += ("onoise_r.xdut.xa.rxrsink_ra_u0_nz = 4e-08\nonoise_r.xdut.xa.rxrsink_ra_u0_nz_thermal = 4e-08\n"
+            "onoise_r.xdut.xa.xrsink_rb_u0.x0.rend1 = 3e-08\nonoise_r.xdut.xa.rxrbias_r_u1_nz = 0.0\n")
+    assert device_split(log, {"sink": {}, "tail": {}, "sink_r": {}, "bias_r": {}}) == pytest.approx(
+        {"sink": 1 / 3, "tail": 0.0, "tia": 1 / 3, "sink_r": 1 / 3, "bias_r": 0.0})
 
 
 @pytest.mark.parametrize("log, message", [

@@ -14,13 +14,15 @@ from kit import kit_deck, tables_folder
 ROOT = Path(__file__).parents[1]
 SPEC = ROOT / "specs" / "tia.toml"
 PLAIN = ROOT / "tests" / "cases" / "folded_cascode.toml"
+BOOSTED_SPEC = ROOT / "tests" / "cases" / "boosted_folded_cascode.toml"
 BOOSTED = topology.FOLDER / "boosted_folded_cascode.toml"
 
 
 @pytest.fixture(scope="module")
 def designs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("designs")
-    return {"boosted": sizing.run(SPEC, folder / "boosted.json", tables_folder())[0],
+    return {"adopted": sizing.run(SPEC, folder / "adopted.json", tables_folder())[0],
+            "boosted": sizing.run(BOOSTED_SPEC, folder / "boosted.json", tables_folder())[0],
             "plain": sizing.run(PLAIN, folder / "plain.json", tables_folder())[0]}
 
 
@@ -33,17 +35,18 @@ def edited(tmp_path, old, new, source=BOOSTED):
 
 
 def spec_on(tmp_path, description):
-    spec = SPEC.read_text().replace('topology = "boosted_folded_cascode"', f'topology = "{description}"')
-    spec = spec.replace('limits = "../signoff/', f'limits = "{ROOT}/signoff/')
+    spec = BOOSTED_SPEC.read_text().replace('topology = "boosted_folded_cascode"', f'topology = "{description}"')
+    spec = spec.replace('limits = "../../signoff/', f'limits = "{ROOT}/signoff/')
     path = tmp_path / "tia.toml"
     path.write_text(spec)
     return path
 
 
 # DESCRIPTIONS
-def test_boosted_description_draws_the_committed_amplifier(designs):
+def test_adopted_description_draws_the_committed_amplifier(designs):
+    assert designs["adopted"]["topology"] == "degenerated_folded_cascode"
     for name, describe in (("ota", ota.describe), ("tia", tia.describe)):
-        drawn = netlist.subcircuit(describe(designs["boosted"]))
+        drawn = netlist.subcircuit(describe(designs["adopted"]))
         committed = (ROOT / "cells" / f"{name}.spice").read_text()
         assert drawn in committed
 
@@ -122,12 +125,12 @@ def test_node_read_before_it_is_solved_fails(tmp_path):
 
 @pytest.mark.parametrize("passes, settles", [(10, False), (11, True)])
 def test_operating_point_settles_within_its_passes(tmp_path, monkeypatch, passes, settles):
-    # the landed design needs 11 passes, at ss_cold (run of 2026-12-25)
+    # the adopted design needs 11 passes, at tt_low (run of 2026-12-25)
     monkeypatch.setattr(sizing, "SETTLE_PASSES", passes)
     if settles:
         sizing.run(SPEC, tmp_path / "d.json", tables_folder())
     else:
-        with pytest.raises(sizing.SizingError, match=rf"at ss, 1.2 V, -40 C did not settle in {passes} passes"):
+        with pytest.raises(sizing.SizingError, match=rf"at tt, 1.2 V, 27 C did not settle in {passes} passes"):
             sizing.run(SPEC, tmp_path / "d.json", tables_folder())
 
 
@@ -166,12 +169,13 @@ def test_degeneration_against_a_hand_calculation():
     groups = {name: sizing.Group(name, "res_xhigh_po_0p35", 13.59, 0.35, 1, 1e-6, 0.0) for name in topo.resistors}
     ohms = sizing.ohms_of(groups["sink_r"])
     ops = {name: {"gm": 9e-6, "gmb": 1e-6, "gds": 1e-7, "sth": 4e-25, "sfl": 2e-25} for name in topo.groups}
-    sizing.degenerate(topo, groups, ops, 27)
+    resistors = sizing.degenerate(topo, groups, ops, 27)
     k = 1 + 10e-6 * ohms
     assert ohms == pytest.approx(1e5, rel=0.001)
     assert ops["sink"]["gds"] == pytest.approx(1e-7 / (1 + 10.1e-6 * ohms), rel=1e-9)
     four_kt = 4 * K_B * 300.15
-    assert ops["sink"]["sth"] == pytest.approx(4e-25 / k ** 2 + four_kt * ohms * 1e-10 / k ** 2, rel=1e-9)
+    assert ops["sink"]["sth"] == pytest.approx(4e-25 / k ** 2, rel=1e-9)
+    assert resistors["sink_r"] == ("sink", pytest.approx(four_kt * ohms * 1e-10 / k ** 2, rel=1e-9))
     assert ops["sink"]["sfl"] == pytest.approx(2e-25 / k ** 2, rel=1e-9)
     assert ops["input"]["gds"] == 1e-7
 

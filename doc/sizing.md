@@ -4,11 +4,11 @@
 
 ## Topology
 
-`ota` is a folded cascode with gain-boosted NMOS cascodes. A `pfet_01v8_lvt` pair with its body on its own source, below a pfet tail, folds into `nfet_01v8_lvt` sinks. NMOS cascodes lead to the outputs, and PMOS cascodes and loads sit above them. The sinks' gates are the common-mode control node `cmfb`. `ibias` is sunk by an nfet diode whose V_GS is the sinks' design V_GS, which is also the CMFB capacitors' reference. It is mirrored into a pfet diode that biases the tail and the loads. A narrow, long diode sets the PMOS cascodes' gate.
+`ota` is a folded cascode with gain-boosted NMOS cascodes and degenerated sinks. A `pfet_01v8_lvt` pair with its body on its own source, below a pfet tail, folds into `nfet_01v8_lvt` sinks. Each side's three sink fingers share one `res_xhigh_po_0p35` resistor to `vss` (43.6 kOhm, 5.94 um), which drops 42.5 mV at their design current and halves their white noise power. NMOS cascodes lead to the outputs, and PMOS cascodes and loads sit above them. The sinks' gates are the common-mode control node `cmfb`. `ibias` is sunk by an nfet diode whose V_GS is the sinks' design V_GS, which is also the CMFB capacitors' reference. It is mirrored into a pfet diode that biases the tail and the loads. A narrow, long diode sets the PMOS cascodes' gate. Every nfet on `ibias` (the diode, its two mirrors and the replica's sink) sits over its own resistor, of 24.5 mV at its design current, so that the diode still stands for the sinks; the bias side takes less than the sinks because the linearity deck's CMFB drift at ss_cold follows that drop (Amplifier study).
 
 Each NMOS cascode's gate is driven by a booster that holds its folding node at `vref`. The booster is a pfet pair (one gate on the folding node, one on `vref`) with its tail from `vbp`, nfet diodes under both halves, an nfet mirror that sinks from the output and an nfet-to-pfet mirror that sources into it, and 3 pF of `cap_mim_m3_1` from the output to `vss`, as two units of 1.5 pF. The capacitor slows the booster to about 10 kHz of unity gain, so that its white noise stays out of the loop's band while it still holds the loop gain at low frequencies (Amplifier study, below). A pfet pair takes the folding node's 0.14 V to 0.2 V as its input, and the double mirror lets the output reach the cascode's gate, about 0.7 V. `vref` is the source of an nfet follower (`replica`) whose gate `vbn2` is a narrow, long diode at the follower's V_GS plus the V_DS wanted across the sinks.
 
-`tia` holds `ota`, `cf_bank` with both sides on one code, five trim inverters that make `trim_b*` from `trim[4:0]`, and the reset switches. Each input node is tied to `vcmi` and each output to `vcmo`, every switch a single `nfet_01v8_lvt` on `rst` with a half-width dummy on `rst_b`. One more switch on `rst` shorts the two boosters' outputs, which `ota` brings out as `ga` and `gb`, so that the slow boosters carry no difference from one period to the next. The SC-CMFB has per side a C_C of about 100 fF from the output to `cmfb` and a C_S of about 25 fF. C_S is charged between `vcmo` and the bias reference in `phi1`, and placed between the output and `cmfb` in `phi2`. No ideal element and no `m=` is used. Every finger is at least 0.42 um wide.
+`tia` holds `ota`, `cf_bank` with both sides on one code, five trim inverters that make `trim_b*` from `trim[4:0]`, and the reset switches. Each input node is tied to `vcmi` and each output to `vcmo`, every switch a single `nfet_01v8_lvt` on `rst` with a half-width dummy on `rst_b`. One more switch on `rst` shorts the two boosters' outputs, which `ota` brings out as `ga` and `gb`, so that the slow boosters carry no difference from one period to the next. The SC-CMFB has per side a C_C of about 100 fF from the output to `cmfb` and a C_S of about 25 fF. C_S is charged between `vcmo` and the bias reference in `phi1`, and placed between the output and `cmfb` in `phi2`. No ideal element and no `m=` is used. Every finger is at least 0.42 um wide, and every resistor is a string of `res_xhigh_po_0p35` units of at most 60 um with their bodies on `vss`.
 
 | Port | Function |
 |---|---|
@@ -21,7 +21,7 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 | phi1, phi2 | CMFB phases |
 | trim[4] to trim[0] | C_F trim code |
 
-The amplifier is a description, not code. `specs/tia.toml` names it (`topology = "boosted_folded_cascode"`), and `odelta/topologies/boosted_folded_cascode.toml` holds it: every group's device, the nets of each side's device, how the group is sized at tt and 27 C, its current at a corner, how its noise reaches the output, and the rule that solves each node. The sizer and the netlister read only the description, so another amplifier is another file. `odelta/topologies/folded_cascode.toml` is the unboosted folded cascode of the amplifier study (`plain`), and `tests/cases/folded_cascode.toml` sizes it with the same currents and search point. `odelta/topologies/degenerated_folded_cascode.toml` is the landed design with its sinks and the nfets on `ibias` over `res_xhigh_po_0p35` resistors (the study's `degenerated_kit` variants), sized by `tests/cases/degenerated_folded_cascode.toml`. A description holds:
+The amplifier is a description, not code. `specs/tia.toml` names it (`topology = "degenerated_folded_cascode"`), and `odelta/topologies/degenerated_folded_cascode.toml` holds it: every group's device, the nets of each side's device, how the group is sized at tt and 27 C, its current at a corner, how its noise reaches the output, the rule that solves each node, and the resistors with the drops that `[degeneration]` of `specs/tia.toml` gives them. The sizer and the netlister read only the description, so another amplifier is another file. `odelta/topologies/boosted_folded_cascode.toml` is the design adopted before, without the resistors, and `tests/cases/boosted_folded_cascode.toml` sizes it; `odelta/topologies/folded_cascode.toml` is the unboosted folded cascode of the amplifier study (`plain`), sized by `tests/cases/folded_cascode.toml` with the same currents and search point; `tests/cases/degenerated_folded_cascode.toml` sizes the adopted description with the study's first kit drops (50 and 35 mV). A description holds:
 
 | Part | Contents |
 |---|---|
@@ -36,9 +36,9 @@ Size rules are `gm_id` (width from L, gm/ID, current and V_DS), `diode` (a diode
 
 ## How each group is chosen
 
-The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. The description's node rules and currents are solved pass after pass from the tables until no node moves by more than 0.1 uV and no current by more than 1e-7 of itself; the landed design settles in 11 passes at ss_cold, and 80 passes are allowed before the sizer stops with a message. Every device's operating point is then read at its own V_DS and V_SB. The supply current is the current of every device with its drain or source on `vdd`, on both sides, plus `ibias`.
+The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. The description's node rules and currents are solved pass after pass from the tables until no node moves by more than 0.1 uV and no current by more than 1e-7 of itself; the adopted design settles in 11 passes at tt_low, and 80 passes are allowed before the sizer stops with a message. Every device's operating point is then read at its own V_DS and V_SB. The supply current is the current of every device with its drain or source on `vdd`, on both sides, plus `ibias`.
 
-A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below and, for their 3 pF, by the amplifier study, not by the search.
+A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below and, for their 3 pF, by the amplifier study, not by the search. Each resistor's value is its drop over its group's design current, drawn as the fewest equal units of at most 60 um at the kit's 7376 ohm/um less 213 ohm of ends (tt, 27 C, from DC runs of lone units). Its group's output conductance falls by 1 + g R and its drain noise by (1 + g R)^2, and the resistor's 4kT/R reaches the drain as (g R/(1 + g R))^2 of itself, with g the group's gm + gmb; the sizer counts that part apart (`sink_r` in its split).
 
 Per corner the sizer computes:
 
@@ -58,24 +58,28 @@ The sizer prints the boosters' gain (30.6 dB to 31.8 dB over the corners in the 
 
 ## The sized design
 
-From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (the sizes are those of the earlier sizer, which wrote the committed `cells/`; the description redraws them exactly) (tables of the characterisation run of 2026-12-25, in sign-off's mode):
+From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the characterisation run of 2026-12-25, in sign-off's mode). The transistors are those of the boosted design before it; the resistors are new:
 
-| Group | Device | W (um) | L (um) | Fingers | I_D (uA) | gm/ID at tt, 27 C |
+| Group | Device | W (um) | L (um) | Fingers or units | I_D (uA) | gm/ID at tt, 27 C |
 |---|---|---|---|---|---|---|
 | input | `pfet_01v8_lvt` | 4.92 | 1 | 3 | 0.675 | 15 |
 | tail | `pfet_01v8_lvt` | 57.4 | 8 | 28 | 1.35 | 14 |
 | sink | `nfet_01v8_lvt` | 4.74 | 8 | 3 | 0.975 | 14 |
+| sink_r, one a side | `res_xhigh_po_0p35` | 0.35 | 5.94 | 1 | 0.975 | |
 | cascode_n | `nfet_01v8_lvt` | 0.63 | 1 | 1 | 0.3 | 20 |
 | cascode_p | `pfet_01v8_lvt` | 8.5 | 4 | 5 | 0.3 | 15 |
 | load | `pfet_01v8_lvt` | 14.14 | 8 | 7 | 0.3 | 14 |
 | bias_n, mirror_n | `nfet_01v8_lvt` | 0.57 | 12.71 | 1 | 0.08 | 13.9 |
+| bias_r, mirror_r | `res_xhigh_po_0p35` | 0.35 | 41.55 | 1 | 0.08 | |
 | bias_p | `pfet_01v8_lvt` | 3.6 | 8 | 2 | 0.08 | 14.2 |
 | bias_cn | `nfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.061 | 11.7 |
 | mirror_p | `pfet_01v8_lvt` | 2.74 | 8 | 2 | 0.061 | 14.2 |
 | bias_cp | `pfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.024 | 8.1 |
 | mirror_n2 | `nfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.024 | 13.8 |
+| mirror2_r | `res_xhigh_po_0p35` | 0.35 | 45.7 | 3 | 0.024 | |
 | replica | `nfet_01v8_lvt` | 2 | 4 | 1 | 0.036 | |
 | replica_sink | `nfet_01v8_lvt` | 0.42 | 20 | 1 | 0.036 | |
+| replica_r | `res_xhigh_po_0p35` | 0.35 | 45.57 | 2 | 0.036 | |
 | boost_tail, each booster | `pfet_01v8_lvt` | 1.26 | 8 | 1 | 0.027 | |
 | boost_ref, boost_in | `pfet_01v8_lvt` | 0.42 | 8 | 1 | 0.013 | |
 | boost nfet diodes and mirrors (4 a side) | `nfet_01v8_lvt` | 4 | 2 | 2 | 0.013 | |
@@ -86,29 +90,29 @@ From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (the sizes are
 | CMFB switches | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
 | booster reset | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
 
-The input reset switch is 2/0.25 um. An earlier sizing run of the same day with a 5/0.15 um switch predicted 369 pA of leakage at ff_hot, more than the 50 pA that is 0.1 % of full scale.
+The resistors take their drops at the design currents: the sizer puts 24 nA in `mirror_n2`, where ngspice's operating point of the boosted design read 37 nA, so its resistor is 1.01 MOhm against the study's 662 kOhm, and at 32 to 37 nA it drops about 35 mV rather than 24.5. The input reset switch is 2/0.25 um. An earlier sizing run of 2026-12-24 with a 5/0.15 um switch predicted 369 pA of leakage at ff_hot, more than the 50 pA that is 0.1 % of full scale.
 
 Predicted rows:
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 137 to 139 | 138.00 | 138.03 | 137.87 | 137.90 | 137.90 | 137.93 | 137.85 | 137.95 |
-| noise (fA/rtHz) | at most 50 | 55.86 | 55.98 | 49.51 | 67.01 | 66.17 | 49.22 | 49.52 | 67.82 |
-| current (uA) | at most 2.5 | 2.46 | 2.32 | 2.21 | 2.41 | 2.34 | 2.47 | 2.18 | 2.45 |
-| loop gain (dB) | at least 70 | 85.09 | 71.82 | 76.49 | 62.10 | 65.55 | 84.98 | 76.58 | 59.72 |
-| phase margin (deg) | at least 60 | 86.89 | 86.76 | 86.48 | 86.91 | 86.75 | 86.70 | 86.65 | 86.91 |
+| gain (dB) | 137 to 139 | 138.03 | 137.99 | 137.83 | 137.92 | 137.92 | 137.88 | 137.82 | 137.91 |
+| noise (fA/rtHz) | at most 50 | 52.04 | 53.01 | 46.86 | 62.47 | 61.71 | 46.06 | 46.45 | 64.36 |
+| current (uA) | at most 2.5 | 2.29 | 2.19 | 2.09 | 2.28 | 2.22 | 2.28 | 2.06 | 2.32 |
+| loop gain (dB) | at least 70 | 81.53 | 71.49 | 74.71 | 63.70 | 66.46 | 81.15 | 74.95 | 61.56 |
+| phase margin (deg) | at least 60 | 85.34 | 85.28 | 84.94 | 85.55 | 85.38 | 85.06 | 85.15 | 85.55 |
 | nonlinearity (%) | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| trim code | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
+| trim code | | 12 | 12 | 0 | 30 | 30 | 0 | 0 | 30 |
 
-The current at tt, 1.8 V and 125 C is 2.48 uA.
+The current at tt, 1.8 V and 125 C is 2.33 uA. The boosters give 30.7 to 31.9 dB, and their band (the booster pair's gm over the 3 pF) runs from 7.4 kHz (fs_hot) to 11.2 kHz (sf_cold).
 
-The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The tables now end one grid step below the edge (20.195 um), so the longest diodes moved from 20 um to 19.99 um, in the same bin; the rows moved by 0.01 at most. The least saturation margin is -109 mV, at fs_hot, where the boosters' input pair has the least V_DS by the sizer's measure (4 U_T plus the overdrive); the loop bench reads 15 mV for the same devices by ngspice's own V_DSAT. The sinks miss the sizer's margin by up to 89 mV at every hot corner, and the pfet cascodes miss it at the top of the swing there. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 26 pA at ff_hot.
+The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The least saturation margin is -131 mV, in the sinks at fs_hot by the sizer's measure (4 U_T plus the overdrive): the resistor's drop comes out of their V_DS, and the sizer puts `vref` at 0.167 V at tt where ngspice's operating point of the open-loop test reads 0.193 V (the narrow diodes on `ibias` and `vbn2` read 19 and 32 mV higher in ngspice than in the W = 2 um tables), so it sees the sinks at 0.126 V of V_DS against ngspice's 0.167 V. The loop bench reads 10.1 mV of margin at sf_cold as the least over the runs by ngspice's own V_DSAT. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 23 pA at ff_hot.
 
-Misses: noise at five corners (worst 67.82 fA/rtHz at fs_hot, with the boosters' noise counted in their own band), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 59.72 dB at fs_hot), and saturation at every corner, worst at the hot ones. The loop gain is held at the ends of the swing here, where the sinks and the PMOS cascodes leave saturation at 125 C; the loop bench measures it from the states at the end of a period with no input and at both full scales, and reads 63.97 dB (fs_hot) to 84.97 dB as the least of the three (sign-off run of 2026-12-25; see the note on the benches). The hot corners also run the trim to its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 64.36 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 61.56 dB at fs_hot), and saturation at every corner. The loop gain is held at the ends of the swing here; the loop bench measures it from the states at the end of a period with no input and at both full scales. The hot corners also run the trim near its top code. The causes, in the order to mend them:
 
-- The boosters, slowed as they are, still carry about half of the noise at the hot corners (54 % of the power at 10 kHz at fs_hot by the noise bench's count, 38 % by the sizer's), and the `nfet_01v8_lvt` sinks most of the rest (28 %). The sinks' gamma near 1.75 (see the device tables' note) and their gm of about 14 uS against the pair's 10 uS set their part.
-- 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
-- The current has 24 nA left at ff_cold on the schematic (2.476 uA by the current bench in the sign-off run of 2026-12-25, with the references' current counted), so a larger pair for noise needs current taken elsewhere.
+- By the sizer's count the boosters carry 64 % of the amplifier's noise power at 10 kHz at fs_hot, the pair 17 % and the sinks with their resistors 15 % (the bench's split is below).
+- 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin, and the resistor's drop comes out of the sinks' share. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
+- The pair's V_SG, with `vcmi` at 0.35 V, leaves the folding node at most 0.27 V at fs_hot (Why the noise row is out of reach at fs_hot).
 
 ## The sizer against the benches
 
