@@ -7,6 +7,12 @@
 * before the next period; a period's output is read as rst rises at its end
 .param per=2u trst=10n tpre=100n edge=0.1n
 .param iin=40n ibias=80n
+* NUMERICS
+* 1e15 ohm from every node to ground: in a mismatch sample at tt (seed 14) a time step left the degenerated
+* sinks' source at 6e8 V, where the body of the kit's res_xhigh_po reads a large negative resistance and
+* carries almost no current, and the run went on from there (sign-off run of 2026-12-25). The shunt puts
+* 0.35 fA on each input node at vcmi.
+.option rshunt=1e15
 .csparam per={per}
 .csparam tpre={tpre}
 .csparam iin={iin}

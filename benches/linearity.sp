@@ -9,6 +9,12 @@
 .param iin=40n ibias=80n
 * a quarter of the current whose ideal output at 138.02 dB is 0.4 V
 .param iq={0.1/7.962e6}
+* NUMERICS
+* 1e15 ohm from every node to ground: in a mismatch sample at tt (seed 14) a time step left the degenerated
+* sinks' source at 6e8 V, where the body of the kit's res_xhigh_po reads a large negative resistance and
+* carries almost no current, and the run went on from there (sign-off run of 2026-12-25). The shunt puts
+* 0.35 fA on each input node at vcmi.
+.option rshunt=1e15
 .csparam per={per}
 .csparam tpre={tpre}
 .csparam iin={iin}

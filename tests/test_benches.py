@@ -130,6 +130,14 @@ def test_cmfb_block_is_the_same_in_every_deck():
     assert all(block(text) == block(texts[0]) for text in texts)
 
 
+def test_every_deck_of_the_tia_shunts_its_nodes_before_its_control():
+    # the loop probe's and the noise bench's transients take the gain deck's netlist part
+    for name in ("gain", "linearity", "current", "reset"):
+        text = deck_text(name)
+        assert re.findall(r"^\.option rshunt=(\S+)$", text, re.M) == ["1e15"], name
+        assert text.index(".option rshunt") < text.index(".control")
+
+
 # CHECKS OF THE DECKS, lifted out and run on given values
 DECKS = ("gain", "linearity", "current", "reset")
 NAN = "ln(0) - ln(0)"

@@ -103,6 +103,7 @@ def with_slow_boosters(cells):
 # to which ngspice gives no thermal noise; they hold no process spread and no temperature coefficient. The
 # kit candidates draw them as xhigh_po units, whose noise the noise bench adds back.
 ADOPTED = "21b7df8"  # cells/tia.spice of the adopted slow design with the booster reset switch
+SIZED = "288ea11"  # cells/tia.spice of the degenerated design as the sizer draws it, adopted
 SINKS = ("sinka", "sinkb")
 BIAS_SIDE = ("bias_n", "mirror_n", "mirror_n2", "replica_sink")
 # current per finger (uA) of each group in the adopted design, from an ngspice operating point at tt with
@@ -244,10 +245,10 @@ def with_cs_boosters(cells, booster, source, tail):
     return with_ota(cells, "\n".join(body))
 
 
-def candidates(cells, resized=None, adopted=None):
+def candidates(cells, resized=None, adopted=None, sized=None):
     """Each candidate as it stands and with the extra load; resized is the TIA that the sizer draws over
     the full search grid (full_grid.toml), adopted the cells/tia.spice that the degenerated and the
-    common-source booster candidates edit."""
+    common-source booster candidates edit, sized the degenerated design as the sizer draws it."""
     named = [("boosted", cells), ("plain", with_ota(cells, ota(PLAIN))), ("quiet", with_ota(cells, ota(QUIET))),
              ("slow", with_slow_boosters(cells))]
     if resized is not None:
@@ -257,6 +258,8 @@ def candidates(cells, resized=None, adopted=None):
         named += [(name, with_degeneration(adopted, *volts, resistor=kit_resistor))
                   for name, volts in KIT_DEGENERATION.items()]
         named += [(name, with_cs_boosters(adopted, **sizes)) for name, sizes in CS_BOOSTERS.items()]
+    if sized is not None:
+        named.append(("degenerated_sized", sized))
     out = {}
     for name, text in named:
         out[name] = text
@@ -273,9 +276,10 @@ def main(folder, resized=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     edited = (*DEGENERATION, *KIT_DEGENERATION, *CS_BOOSTERS)
-    source = {"resized": str(resized)} | {name: f"cells/tia.spice of {ADOPTED}" for name in edited}
+    source = ({"resized": str(resized)} | {name: f"cells/tia.spice of {ADOPTED}" for name in edited}
+              | {"degenerated_sized": f"cells/tia.spice of {SIZED}"})
     for name, text in candidates(tree_cells(BASE), Path(resized).read_text() if resized else None,
-                                 tree_cells(ADOPTED)).items():
+                                 tree_cells(ADOPTED), tree_cells(SIZED)).items():
         header = (f"* written by doc/studies/amplifier/candidates.py from "
                   f"{source.get(name.removesuffix('_1p'), f'cells/tia.spice of {BASE}')}; candidate {name}\n")
         (folder / f"{name}.spice").write_text(header + text)

@@ -116,38 +116,40 @@ Misses: noise at five corners (worst 64.36 fA/rtHz at fs_hot), the loop gain at 
 
 ## The sizer against the benches
 
-The sizer's rows against the benches at every corner, sizer first. The benches are from `signoff run signoff/tia.toml` of 2026-12-25 on this tree; the sizer is `odelta size specs/tia.toml` on the same tree. The sizer counts no current of `vcmo` and `vcmi`; the bench does.
+The sizer's rows against the benches at every corner, sizer first. The benches are the `signoff sim` runs of `degenerated_sized` of 2026-12-25 (Amplifier study), on the netlist that `cells/` holds, and the sign-off run of the same tree reads the same (note on the benches); the sizer is `odelta size specs/tia.toml` on this tree. The sizer counts no current of `vcmo` and `vcmi`; the bench does.
 
 | Row | Held to | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| noise (fA/rtHz) | 20 % | 55.86 / 54.25 | 55.98 / 54.34 | 49.51 / 47.79 | 67.01 / 67.39 | 66.17 / 65.53 | 49.22 / 47.66 | 49.52 / 47.98 | 67.82 / 71.28 |
-| gain (dB) | 0.3 dB | 138.00 / 138.02 | 138.03 / 138.03 | 137.87 / 137.72 | 137.90 / 137.84 | 137.90 / 137.89 | 137.93 / 137.79 | 137.85 / 137.70 | 137.95 / 137.74 |
-| current (uA) | 5 % | 2.46 / 2.47 | 2.32 / 2.32 | 2.21 / 2.22 | 2.41 / 2.43 | 2.34 / 2.36 | 2.47 / 2.48 | 2.18 / 2.21 | 2.45 / 2.45 |
-| loop gain (dB) | 3 dB | 85.09 / 84.57 | 71.82 / 78.72 | 76.49 / 81.27 | 62.10 / 71.41 | 65.55 / 72.67 | 84.98 / 84.97 | 76.58 / 80.90 | 59.72 / 63.97 |
+| noise (fA/rtHz) | 20 % | 52.04 / 49.77 | 53.01 / 50.27 | 46.86 / 44.01 | 62.47 / 61.82 | 61.71 / 60.60 | 46.06 / 43.65 | 46.45 / 44.77 | 64.36 / 64.41 |
+| gain (dB) | 0.3 dB | 138.03 / 137.99 | 137.99 / 138.00 | 137.83 / 137.68 | 137.92 / 137.88 | 137.92 / 137.88 | 137.88 / 137.75 | 137.82 / 137.64 | 137.91 / 137.77 |
+| current (uA) | 5 % | 2.29 / 2.40 | 2.19 / 2.29 | 2.09 / 2.20 | 2.28 / 2.38 | 2.22 / 2.33 | 2.28 / 2.38 | 2.06 / 2.18 | 2.32 / 2.41 |
+| loop gain (dB) | 3 dB | 81.53 / 83.53 | 71.49 / 76.83 | 74.71 / 79.01 | 63.70 / 70.59 | 66.46 / 72.92 | 81.15 / 82.48 | 74.95 / 77.86 | 61.56 / 65.88 |
 
-Noise, gain and current hold at every corner: the noise within -4.9 % (fs_hot) to +3.6 % (ss_cold), the gain within 0.21 dB and the current within 1.6 %. The sizer before the description took the tail's and the loads' currents at guessed V_DS and read the current within 2.4 %; solving every node moved its rows by at most 0.7 dB of loop gain, 0.4 fA/rtHz of noise and 0.04 uA of current. The boosters' aliased part used to be their white density times the aliasing gain of the two poles less one, which for a booster band near 10 kHz took back more than their baseband; it is now that gain less the baseband of the same poles, which lifted the sizer's noise by 0.5 to 3.9 fA/rtHz, most at fs_hot (`tests/test_sizing.py` sums the aliases one by one against it). The boosters' noise counts through the folding node's conductance and, for the slow boosters, through their own band, the booster pair's gm over the 3 pF (7.7 kHz to 11.8 kHz): their density at 10 kHz falls by that band, and what their white part aliases beyond that baseband comes through that pole and the loop's together. On the boosted design with 30 fF, before the boosters were counted, the sizer read 66.81 fA/rtHz at fs_hot against the bench's 108.4; counted without their band, 97.16.
+The noise holds at every corner, within -0.1 % (fs_hot) to +6.5 % (ss_cold), and the gain within 0.18 dB. The current lies 3.9 % to 5.8 % under the bench and misses at sf_cold (`odelta:miss:sizer_current_sf_cold`); on the slow design it lay within 1.6 %. The bench's part from `vcmo` is 3 nA (ff_cold) to 37 nA (ss_hot), 17 nA at sf_cold; the rest is not yet traced (the sizer's mirror that biases the tail carries 79.2 nA at tt with degeneration against 85.0 nA without, and ngspice's bias diodes read 19 to 32 mV above the tables, see the sized design). The sizer before the description took the tail's and the loads' currents at guessed V_DS; solving every node moved its rows by at most 0.7 dB of loop gain, 0.4 fA/rtHz of noise and 0.04 uA of current. The boosters' aliased part is the aliasing gain of the booster's and the loop's poles less the baseband of the same poles (`tests/test_sizing.py` sums the aliases one by one against it). The boosters' noise counts through the folding node's conductance and through their own band, the booster pair's gm over the 3 pF (7.4 kHz to 11.2 kHz).
 
-The loop gain misses at six corners, 4.3 dB (fs_hot, 4.8 dB at ss_cold) to 9.3 dB (ff_hot) under the probe (0.5 dB over it at tt), because the sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'. Taking that mean instead (tried on the boosted design with 30 fF) read 0.7 dB under to 11.2 dB over the probe, over at every hot corner, and would have shown the loop-gain row met at fs_hot where the probe reads 63.9 dB, so the least was kept. Each miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
+The loop gain misses at five corners, 4.3 dB (fs_hot, ss_cold) to 6.9 dB (ff_hot) under the probe, and holds at tt, ff_cold and sf_cold (1.3 to 2.9 dB under). The sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'; on the slow design taking the mean instead read 0.7 dB under to 11.2 dB over the probe and would have shown the row met at fs_hot, so the least was kept. On this design the sizer also puts `vref` 26 mV under ngspice's, which leaves its sinks at 0.126 V of V_DS against 0.167 V and their g_ds three times ngspice's at tt; the open-loop test reads A_0 at 83.6 dB against ngspice's 85.8 dB (`odelta:miss:open_loop_a0_degenerated`). Each loop-gain miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
 
-At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain); each part holds within 20 %:
+At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain):
 
 | Part | Sizer (fA/rtHz) | Bench (fA/rtHz) |
 |---|---|---|
-| reset charge | 35.63 | 34.83 |
-| amplifier at 10 kHz, fixed | 20.70 | 17.75 |
-| aliased white part | 37.72 | 37.62 |
+| reset charge | 35.66 | 34.92 |
+| amplifier at 10 kHz, fixed | 22.76 | 15.40 |
+| aliased white part | 30.29 | 31.95 |
 
-At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run) against the sizer's split, in percent of the amplifier's noise power:
+The reset and aliased parts hold within 20 %; the fixed part lies 48 % over (`odelta:miss:sizer_fixed_part_tt`). The bench's fit of white plus 1/f over 100 Hz to 100 kHz takes the boosters' band, flat below about 10 kHz and falling above, partly as 1/f; its fixed part is its fit at 10 kHz, and its raw `.noise` density there reads 10 % above the fit (tt_low, 139.6 against 126.4 nV/rtHz). The per-device `.noise` of the bench's deck at tt_low gives the boosters 25 % of the amplifier's noise power at 10 kHz, where the sizer gives them 54 %: at tt_low the sizer's folding node carries the sinks' inflated g_ds, which turns more of the boosters' input noise into signal current. Neither cause was checked by a run that removes it.
+
+At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run, which adds back the kit resistors' noise) against the sizer's split, in percent of the amplifier's noise power, each within 30 %:
 
 | Group | Bench | Sizer |
 |---|---|---|
-| sink | 27.9 | 35.7 |
-| input | 14.3 | 21.8 |
-| boost_sink | 10.4 | 7.2 |
-| boost_diode_ref | 10.3 | 7.0 |
-| boost_diode_in | 10.0 | 7.0 |
+| input | 18.7 | 17.5 |
+| sink | 14.9 | 11.0 |
+| boost_sink | 11.0 | 12.2 |
+| boost_diode_ref | 10.8 | 11.8 |
+| boost_diode_in | 10.4 | 11.8 |
 
-The boosters together carry 53.5 % by the bench and 38 % by the sizer. The pair and three booster groups lie more than 30 % off (`odelta:miss:sizer_split_fs_hot`). Counted without their band, the booster groups read 11.4 % to 11.9 % and lie within 30 %, but the total would then be 97 fA/rtHz against the bench's 71.3, so the band stays. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.997 MHz against the probe's 0.89 MHz.
+The boosters together carry 56.2 % by the bench and 64.0 % by the sizer, and the sinks' resistors 4.9 % and 3.9 %. On the slow design the pair and three booster groups lay more than 30 % off; there the sizer gave the sinks 35.7 % against 27.9 %. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.955 MHz against the probe's 0.904 MHz.
 
 ## Loop gain: what was tried
 
@@ -171,7 +173,7 @@ The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA
 
 ## Amplifier study
 
-The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers and two families of variants of the adopted one have been run, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25, on the benches of 39aa97d for the first five, of 3acd40e for the degenerated and common-source booster variants, and of 7498243, whose noise bench adds back the kit resistors' thermal noise, for the `degenerated_kit` variants, which `candidates.py` writes from `cells/tia.spice` of 21b7df8, the adopted design. The commands, from the repository's root:
+The plan asks for the amplifier to be chosen by a measured study at all eight corners. Five amplifiers and two families of variants of the slow design have been run, each through the gain, linearity, current, loop and noise benches at every corner, and each again with 1 pF of `cap_mim_m3_1` more on each output inside `tia`, so that the fixed and the aliased parts of its noise come apart. `doc/studies/amplifier/candidates.py` writes the netlists beside itself from `cells/tia.spice` and, for `resized`, from the TIA that `odelta size doc/studies/amplifier/full_grid.toml` and `odelta netlist` draw, `run.sh` runs the benches on one netlist in a copy of the repository (`signoff sim signoff/tia.toml BENCH --schematic --samples 0`), and `collect.py` reads the run logs into the table below and into `results.md`, which also names every run that failed a check of its own bench. The runs are `signoff sim` runs of 2026-12-25, on the benches of 39aa97d for the first five, of 3acd40e for the degenerated and common-source booster variants, and of 7498243, whose noise bench adds back the kit resistors' thermal noise, for the `degenerated_kit` variants, which `candidates.py` writes from `cells/tia.spice` of 21b7df8, the slow design. `degenerated_kit_bias` at the base load was run again on the benches of 7209036, whose loop probe holds every net of the amplifier in its nodeset, and `degenerated_sized`, the adopted design as the sizer draws it (`cells/tia.spice` of 288ea11), on those of 6eeb4d3, whose noise bench does the same. The commands, from the repository's root:
 
 ```
 odelta size doc/studies/amplifier/full_grid.toml --out build/study/design.json
@@ -179,7 +181,8 @@ odelta netlist --design build/study/design.json --out build/study tia
 python3 doc/studies/amplifier/candidates.py doc/studies/amplifier/netlists build/study/tia.spice
 doc/studies/amplifier/run.sh doc/studies/amplifier/netlists/NAME.spice RUNS/run_NAME    # each netlist
 python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow degenerated degenerated_low \
-    degenerated_centred degenerated_kit degenerated_kit_cold degenerated_kit_bias csboost csboost_tail csboost_small
+    degenerated_centred degenerated_kit degenerated_kit_cold degenerated_kit_bias degenerated_sized csboost \
+    csboost_tail csboost_small
 ```
 
 | Candidate | What it is |
@@ -187,9 +190,10 @@ python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow d
 | boosted | the landed design, from `odelta size` |
 | plain | the unboosted folded cascode that the sizer drew before the boosters (6fe96fb), its bias diodes at 19.99 um |
 | resized | the boosted design as the sizer sizes it over its earlier search grid once it counts the boosters' noise: pair at L = 2 um, loads at gm/ID = 10 |
-| degenerated, degenerated_low, degenerated_centred | the adopted design with every sink finger and every nfet on `ibias` (the CMFB's reference diode and its mirrors) over its own resistor to `vss`, sized from the device's current at tt for a drop of 75, 50 and 50 mV under the sinks and 75, 50 and 35 mV on the bias side; the first also lifts `vref` by 18 mV with a resistor under the `vbn2` diode. The resistors are ngspice's plain `R`, a study stand-in for `res_xhigh_po` with its thermal noise and without its process spread or temperature coefficient |
+| degenerated, degenerated_low, degenerated_centred | the slow design with every sink finger and every nfet on `ibias` (the CMFB's reference diode and its mirrors) over its own resistor to `vss`, sized from the device's current at tt for a drop of 75, 50 and 50 mV under the sinks and 75, 50 and 35 mV on the bias side; the first also lifts `vref` by 18 mV with a resistor under the `vbn2` diode. The resistors are ngspice's plain `R`, a study stand-in for `res_xhigh_po` with its thermal noise and without its process spread or temperature coefficient |
 | degenerated_kit, degenerated_kit_cold, degenerated_kit_bias | the same with `res_xhigh_po_0p35` units (at most 60 um, in series) in place of the ideal resistors, their lengths from the kit's 7376 ohm/um at tt; the drops are 50 and 35 mV, 42.5 and 30 mV, and 42.5 and 24.5 mV. The units read 15 % more at the cold corners and 15 % less at the hot ones, and ngspice applies no temperature coefficient to their body |
-| csboost, csboost_tail, csboost_small | the adopted design with each booster replaced by one nfet common-source device (gate on the folding node, drain on the cascode's gate) and a 0.42/8 um pfet source from `vbp`, about 10 nA; the replica and the `vbn2` branch go, and the 3 pF stay. The device is 16/4 um, 16/4 um with the freed current in four more tail fingers, and 8/2 um with that tail |
+| degenerated_sized | `degenerated_kit_bias` as `odelta size` and `odelta netlist` draw it from `odelta/topologies/degenerated_folded_cascode.toml`: one resistor a side under the three sink fingers, and each bias resistor from the sizer's design current rather than ngspice's (1.01 MOhm under `mirror_n2` against 662 kOhm); adopted |
+| csboost, csboost_tail, csboost_small | the slow design with each booster replaced by one nfet common-source device (gate on the folding node, drain on the cascode's gate) and a 0.42/8 um pfet source from `vbp`, about 10 nA; the replica and the `vbn2` branch go, and the 3 pF stay. The device is 16/4 um, 16/4 um with the freed current in four more tail fingers, and 8/2 um with that tail |
 | slow | the boosted design with 3 pF in place of 30 fF on each booster's output, as two 1.5 pF units, which slows the boosters from about 1 MHz to about 10 kHz of unity gain (7.7 kHz to 11.8 kHz over the corners, the booster pair's gm over the capacitance, by the sizer) |
 | quiet | plain resized for noise, with sizes chosen from the tables and edited into the netlist by `candidates.py`: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
 
@@ -219,6 +223,8 @@ Worst corner of each row; a star marks a figure from a run that failed a check o
 | degenerated_kit_cold, 1 pF more | 58.9 (fs_hot) | 44.3 | 7.5* (tt) | 87.7* (sf_cold) | 136.94 (sf_cold) to 138.05 (tt_low) | 4.314* (sf_cold) | 2.477 (fs_hot) | -600.8* (tt) |
 | degenerated_kit_bias | 64.4 (fs_hot) | 41.5, 17.8, 45.9 | 65.6 (fs_hot) | 85.8 (sf_cold) | 137.66 (sf_cold) to 138.02 (tt_low) | 0.181 (fs_hot) | 2.447 (fs_hot) | 10.9 (sf_cold) |
 | degenerated_kit_bias, 1 pF more | 58.5 (fs_hot) | 44.2 | 66.8* (fs_hot) | 87.7* (sf_cold) | 136.92 (sf_cold) to 138.05 (tt_low) | 5.361* (sf_cold) | 2.463 (fs_hot) | 10.8* (sf_cold) |
+| degenerated_sized | 64.4 (fs_hot) | 41.5, 18.3, 45.7 | 65.9 (fs_hot) | 85.7 (sf_cold) | 137.64 (sf_cold) to 138.00 (tt_low) | 0.196 (fs_hot) | 2.414 (fs_hot) | 10.1 (sf_cold) |
+| degenerated_sized, 1 pF more | 58.7 (fs_hot) | 44.4 | 67.1* (fs_hot) | 87.9* (ff_cold) | 136.87 (sf_cold) to 138.01 (tt_low) | 6.819* (sf_cold) | 2.432 (fs_hot) | -300.3* (tt_low) |
 | csboost | 68.3 (fs_hot) | 41.3, 17.4, 51.6 | 40.5* (ss_cold) | 76.6 (ss_hot) | 137.73 (ss_cold) to 138.05 (tt_low) | 0.196 (ff_hot) | 2.257 (ff_cold) | -135.0* (ss_cold) |
 | csboost, 1 pF more | 60.3 (ff_hot) | 44.4 | 61.6* (sf_cold) | 82.2* (ss_hot) | 137.09 (sf_cold) to 138.03 (tt_low) | 65.634* (ss_cold) | 2.289 (tt) | -60.5* (sf_cold) |
 | csboost_tail | 67.8 (fs_hot) | 41.0, 14.7, 51.9 | 44.1* (ss_cold) | 75.7 (tt) | 137.73 (ff_hot) to 138.05 (tt) | 0.226 (ff_hot) | 2.442 (ff_cold) | -115.4* (ss_cold) |
@@ -226,17 +232,17 @@ Worst corner of each row; a star marks a figure from a run that failed a check o
 | csboost_small | 65.0 (fs_hot) | 41.0, 14.5, 48.3 | 39.0* (ss_cold) | 84.0 (ss_hot) | 137.77 (ff_hot) to 138.05 (tt) | 0.174 (ff_hot) | 2.442 (ff_cold) | -148.9* (ss_cold) |
 | csboost_small, 1 pF more | 57.8 (ff_hot) | 43.4 | 60.8* (sf_cold) | 86.5* (ss_hot) | 137.27 (sf_cold) to 137.99 (tt) | 61.921* (ff_cold) | 2.466 (tt) | -61.9* (sf_cold) |
 
-No candidate meets the noise row at fs_hot or the loop-gain row over the swing. The slow design has the least worst-corner miss: 63.9 dB of loop gain at fs_hot (6.1 dB under the row) and 71.3 fA/rtHz of noise there (3.1 dB over), against the boosted design's 108.4 fA/rtHz (6.7 dB over), the plain design's 50.5 dB of loop gain (19.5 dB under), the quiet design's 34.4 dB (35.6 dB under, with its outputs short of full scale) and the resized design's 60.9 dB (9.1 dB under, with an NMOS cascode 310 mV out of saturation at tt_low). It meets the noise row at the three cold corners (47.7 to 48.0 fA/rtHz) and every other row but the loop gain at fs_hot. It is adopted, with one addition: the slow boosters carry the last period across the reset (the gain bench's second +I period differs from the first by 776 uV at fs_hot), so a 1/0.15 um switch on `rst` now shorts the two boosters' outputs in reset, which took that to 253 uV at fs_hot in a run of the same netlist with the switch (signoff sim of 2026-12-25) and left the noise and loop gain unchanged. `cells/` holds that design; its sign-off figures are in the note on the benches. What the runs show:
+No candidate meets the noise row at fs_hot or the loop-gain row over the swing. Among the candidates whose runs at the base load pass every check of their benches, the degenerated design has the least worst-corner miss: `degenerated_sized` reads 64.4 fA/rtHz at fs_hot (2.2 dB over the row) and 65.9 dB of loop gain there (4.1 dB under), against the slow design's 71.3 fA/rtHz (3.1 dB over) and 63.9 dB (6.1 dB under). It meets the noise row at tt (49.77 fA/rtHz) and the three cold corners (43.7 to 44.8), misses it by 0.27 at tt_low (50.27), and meets the loop-gain row at every corner but fs_hot (70.6 dB at ff_hot, 72.9 at ss_hot); every other row holds, with the current at most 2.414 uA (fs_hot) and the nonlinearity at most 0.196 % (fs_hot). The full rerun of `degenerated_kit_bias` reads the same within 0.06 fA/rtHz and 0.3 dB, and its linearity deck's CMFB drift at ss_cold is 1.179 mV in both (limit 1.4 mV). It is adopted as the sizer draws it, and `cells/` holds it. The slow design was adopted before it, with one addition that the degenerated design keeps: the slow boosters carry the last period across the reset (the gain bench's second +I period differed from the first by 776 uV at fs_hot), so a 1/0.15 um switch on `rst` shorts the two boosters' outputs in reset, which took that to 253 uV at fs_hot (signoff sim of 2026-12-25) and left the noise and loop gain unchanged. The adopted design's sign-off figures are in the note on the benches. What the runs show:
 
 - The boosted amplifier's noise is mostly aliased (98.7 of 108.4 fA/rtHz at fs_hot). Per device, the `.noise` of the noise bench's integration-phase deck at fs_hot, with a summary per device, puts 72 % of the output noise power at 10 kHz in the boosters, 54 % in their four nfet diode and mirror groups alone, then 17 % in the sinks, 9 % in the pair and 2 % in the loads. At 300 kHz the boosters' share is 79 %, so their noise is white and aliases in full. We read it as reaching the output through the folding node's conductance, which the booster's input noise drives; this was not checked by a separate run.
 - Without boosters the aliased part halves (47.3 fA/rtHz) and the sinks carry 59 % of the noise power at fs_hot, the pair 32 % and the loads 9 %. The loop gain at fs_hot falls to 61.4 dB at zero input and 50.5 dB at the end of a full-scale period.
 - Giving the sinks a lower gm/ID takes the NMOS side's headroom. In the quiet candidate the outputs no longer reach full scale (the loop bench's negative full-scale period ends at -349 mV at fs_hot), a cascode leaves saturation by 56 mV at ss_hot, and the loop gain at the swing end falls to 34.4 dB. Its noise gains little (63.2 fA/rtHz) because the gain at fs_hot falls to 136.78 dB, which raises the referred reset part to 46.9 fA/rtHz.
 - Slowing the boosters takes their noise out of the loop's band: the aliased part at fs_hot falls from 98.7 to 53.3 fA/rtHz, and the row from 108.4 to 71.3. The boosted loop gain stays (63.9 dB at fs_hot), because the boosters still hold the low frequencies, and the phase margin rises to 87.6 degrees at least. The cost is the carry-over above and a nonlinearity of up to 0.267 % at fs_hot (0.082 % before), inside the 0.5 % row. 1 pF more per output takes the slow design to 63.8 fA/rtHz at fs_hot, and costs the cold corners their gain and full scale as in the other candidates.
 - Counting the boosters' noise moves the sizer's choice over its earlier grid to a pair at L = 2 um and loads at gm/ID = 10 (resized). That design reads 85.8 fA/rtHz at fs_hot against the landed design's 108.4, with a longer lag (a reset part of 43.9), but at tt_low an NMOS cascode leaves saturation by 310 mV at negative full scale and the loop bench fails there, and its least loop gain at fs_hot is 60.9 dB.
-- 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there.
+- 1 pF more per output lowers only the aliased part (plain 65.2 to 58.8 fA/rtHz) and costs the cap-high cold corners their gain (plain 137.00 dB at sf_cold at code 0). With it the linearity deck's end points span less than 800 mV at the cold corners in every candidate, and that deck fails there. With `degenerated_sized` the loop deck's full-scale periods end 4.5 to 21.5 mV short of 400 mV at five corners, and at tt, ss_cold and sf_cold one of the three runs finds no unity crossing in its sweep; neither was looked into further, since the extra load serves only to split the noise.
 - The kit's `nfet_01v8_lvt` is the noisy device: at fs and 125 C the tables give its drain noise as gamma = S_id/(4kT g_m) of 1.4 to 2.8 for gm/ID of 5 to 18, against 0.7 to 1.5 for `pfet_01v8_lvt` at gm/ID of 5 to 12 (L of 1 to 8 um, V_DS of 0.15 and 0.25 V). Any nfet that carries the pair's current therefore adds more noise than the pair unless its gm is well below the pair's, which at 1.2 V the swing does not leave room for.
 - Degenerating the sinks halves their white noise power, as 4kT[gamma g_m/(1 + g_m R)^2 + (1/R)(g_m R/(1 + g_m R))^2] predicts. At fs_hot, in the per-device `.noise` of the noise bench's integration-phase deck, the sinks and their resistors fall from 124 to 85 nV/rtHz at 300 kHz, and the aliased part from 53.3 to 44.6 fA/rtHz. At 10 kHz the boosters stay near 180 nV/rtHz and become 61 % of the noise power. `degenerated_centred` meets the row at five corners (49.4 at tt, 49.99 at tt_low, 43.6 to 44.6 cold) and reads 61.1, 59.7 and 63.4 fA/rtHz at ff_hot, ss_hot and fs_hot, with 65.2 dB of loop gain at fs_hot. Every run of it passes its bench's own checks but linearity at ss_cold, whose CMFB drift reads 1.406 mV against 1.4. The folding node already sits at 0.252 V at fs_hot, so a drop under the sinks must come out of their V_DS: 75 mV took the NMOS cascodes out of saturation at full scale, 50 mV is about what the sinks' margin at sf_cold allows, and the bias side's drop must sit 15 mV lower to keep the outputs' common mode. The resistors here are ideal; with the kit's `res_xhigh_po` the noise bench adds their thermal noise back (see the note on the benches).
-- With the kit's `res_xhigh_po_0p35` in place of the ideal resistors, and their noise added back by the noise bench (in the fs_hot run of `degenerated_kit_bias` the add-back carries 4.9 % of the amplifier's input noise power at 10 kHz), the degenerated design holds: `degenerated_kit_bias` reads 49.73 (tt), 50.20 (tt_low), 43.60 to 44.69 (cold), 61.76 (ff_hot), 60.56 (ss_hot) and 64.35 fA/rtHz (fs_hot), with 65.6 dB of loop gain at fs_hot. No kit attempt passes every check of its benches at the base load. The linearity deck's CMFB drift at ss_cold follows the bias side's drop, not smoothly (1.18 mV with 24.5 mV on the bias side, 1.42 mV with 30 mV, 1.33 mV with 42.5 mV, against 1.4 mV), and the loop deck's operating point in a held state failed at tt in `degenerated_kit` and at ff_cold in `degenerated_kit_bias`: the units' voltage-dependent body sends Newton to a false point or overflows during gmin stepping, where plain resistors of the values the units read converge at once. The loop deck now holds every net of the amplifier in its nodeset (note on the benches), and with it both failing runs converge, at 84.11 dB (tt) and 83.84 dB (ff_cold) of loop gain (signoff sim runs of 2026-12-25); the kit variants were not rerun at the other corners with it. The adopted design stays the slow one, whose runs pass every check, until a full run of `degenerated_kit_bias` does too; the degenerated design is the lead.
+- With the kit's `res_xhigh_po_0p35` in place of the ideal resistors, and their noise added back by the noise bench (in the fs_hot run of `degenerated_kit_bias` the add-back carries 4.9 % of the amplifier's input noise power at 10 kHz), the degenerated design holds: `degenerated_kit_bias` reads 49.73 (tt), 50.20 (tt_low), 43.60 to 44.69 (cold), 61.76 (ff_hot), 60.56 (ss_hot) and 64.35 fA/rtHz (fs_hot), with 65.6 dB of loop gain at fs_hot. The linearity deck's CMFB drift at ss_cold follows the bias side's drop, not smoothly (1.18 mV with 24.5 mV on the bias side, 1.42 mV with 30 mV, 1.33 mV with 42.5 mV, against 1.4 mV). The loop deck's operating point in a held state failed at tt in `degenerated_kit` and at ff_cold in the first run of `degenerated_kit_bias`, and the noise bench's amplifier deck at tt_low in the first run of `degenerated_sized`: the units' voltage-dependent body sends Newton to a false point or overflows during gmin stepping, where plain resistors of the values the units read converge at once. Both benches now hold every net of the amplifier in their nodeset (note on the benches), and with it every run of `degenerated_kit_bias` and `degenerated_sized` at the base load passes its bench's checks; `degenerated_sized` read 50.27 fA/rtHz at tt_low once its noise bench held every net. The kit variants other than these two were not rerun with the new nodesets.
 - A common-source booster holds the folding node at its own V_GS, which spreads wider over the corners than the node may move. At ss_cold, ff_cold and sf_cold the NMOS cascodes leave saturation at positive full scale (by 134, 25.5 and 13.6 mV with 16/4 um) and the loop gain at ss_cold falls to 39 to 44 dB, while at the hot corners it meets the row (72.6 dB at fs_hot with 8/2 um). Its gate on the folding node lowers the fold pole, and the closed loop's wider noise band takes back much of what the quieter booster gives: the cold corners read 50.0 to 50.3 fA/rtHz with 16/4 um against 47.7 to 48.0 for the adopted design. With 8/2 um and four more tail fingers the row reads 65.0 fA/rtHz at fs_hot, and the booster and its source carry 17 % of the noise power at 10 kHz there.
 
 ### Why the noise row is out of reach at fs_hot
@@ -245,7 +251,7 @@ The pair's V_SG at its current density (0.137 uA/um, L = 1 um) is 0.135 V at fs_
 
 The noise bench's amplifier part follows 4kT gamma_eff T_s/(g_m tau) (C_F + C_IN + C_P)^2/(2(T - tau))^2 for a single-pole loop, with T_s the period and tau the lag. For the plain design at fs_hot (gamma_eff 3.85 from its per-device split, g_m 8.4 uS, tau 163 ns) this gives 46.3 fA/rtHz against the bench's 49.4 for its white part alone (50.4 with the flicker part). At best, the whole current budget less `ibias`, one bias branch and the references (2.3 uA) goes into the tail, which gives the pair 14.4 uS at fs_hot, and the lag at fs_hot grows to 15 % of T, beyond which the cap-high cold corners lose their gain (their g_m is 1.4 times larger, so their lag is 11 % of T). That leaves 22.6 fA/rtHz of amplifier noise, while the reset part grows with the lag from 40.9 to 44.2 fA/rtHz, for 49.6 fA/rtHz in all with no branch current, no load, no bias device and no flicker noise. Any folded cascode with this pair, this `vcmi` and transistor sinks therefore misses the row at fs_hot, and so does a second stage behind one.
 
-A resistor in the sink escapes that bound. A sink that is all resistor gives 4kT I/V, about 4.3 uS at 1.15 uA and 0.27 V against the pair's 14.4 uS, so gamma_eff falls from 2.5 to about 1.05 and the best case above to about 47 fA/rtHz. Such a sink leaves the folding node at the resistor's conductance, though, so the NMOS side's resistance falls to about g_m r_o R, the loop-gain row needs a booster, and the node's conductance turns the booster's input noise into signal current. In the degenerated runs the boosters became 61 % of the noise power at 10 kHz at fs_hot. Within the 50 mV of drop that the sinks' margin at sf_cold leaves, the best measured is 63.4 fA/rtHz at fs_hot (`degenerated_centred`, ideal resistors). The row therefore needs a change of the plan, or a booster whose noise does not reach the folding node's conductance: a `vcmi` that follows the pair's V_SG over process and temperature, a higher lowest supply, or an input pair whose drains do not feed nfet devices.
+A resistor in the sink escapes that bound. A sink that is all resistor gives 4kT I/V, about 4.3 uS at 1.15 uA and 0.27 V against the pair's 14.4 uS, so gamma_eff falls from 2.5 to about 1.05 and the best case above to about 47 fA/rtHz. Such a sink leaves the folding node at the resistor's conductance, though, so the NMOS side's resistance falls to about g_m r_o R, the loop-gain row needs a booster, and the node's conductance turns the booster's input noise into signal current. In the degenerated runs the boosters became 61 % of the noise power at 10 kHz at fs_hot. Within the 50 mV of drop that the sinks' margin at sf_cold leaves, the best measured is 63.4 fA/rtHz at fs_hot (`degenerated_centred`, ideal resistors), and 64.4 with the kit's resistors (`degenerated_sized`, adopted). The row therefore needs a change of the plan, or a booster whose noise does not reach the folding node's conductance: a `vcmi` that follows the pair's V_SG over process and temperature, a higher lowest supply, or an input pair whose drains do not feed nfet devices.
 
 ### Quiet booster, calculated from the tables
 
@@ -275,6 +281,6 @@ The two-stage candidate (a folded cascode, a class-A stage per side and Miller c
 
 ## Check against ngspice
 
-`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. The test runs it on both descriptions. On the boosted design it reads 87.5 dB of A_0 against the sizer's 87.1 dB at the centre of the swing, 1.51 MHz of unity-gain frequency against 1.63 MHz and 14.1 fF of input capacitance against 14.0 fF; on the unboosted description it reads 69.5 dB against 68.9 dB and 1.45 MHz against 1.63 MHz (runs of 2026-12-25 with the sizer of this tree). The tail, load and sink currents agree within 2.6 % on both (tolerances 20 % and 10 %).
+`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. The test runs it on the adopted and on the unboosted description. On the adopted design it reads 85.8 dB of A_0 against the sizer's 83.6 dB at the centre of the swing, a listed miss (`odelta:miss:open_loop_a0_degenerated`, cause in the sized design above), 1.47 MHz of unity-gain frequency against 1.54 MHz and 14.0 fF of input capacitance against 13.8 fF; on the unboosted description it reads 69.5 dB against 68.9 dB and 1.45 MHz against 1.63 MHz (runs of 2026-12-25 with the sizer of this tree). The tail, load and sink currents agree within 10 % on both. The boosted design before it read 87.5 dB against the sizer's 87.1 dB.
 
 The transient benches of the whole TIA, and how their gain, codes, nonlinearity and current compare with these predictions, are in the note on the benches.

@@ -1,4 +1,4 @@
-Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of 2026-12-25); candidates boosted, plain, quiet, resized, slow, degenerated, degenerated_low, degenerated_centred, degenerated_kit, degenerated_kit_cold, degenerated_kit_bias, csboost, csboost_tail, csboost_small.
+Written by doc/studies/amplifier/collect.py from the run folders of run.sh (signoff sim runs of 2026-12-25); candidates boosted, plain, quiet, resized, slow, degenerated, degenerated_low, degenerated_centred, degenerated_kit, degenerated_kit_cold, degenerated_kit_bias, degenerated_sized, csboost, csboost_tail, csboost_small.
 
 | Candidate | Noise, worst (fA/rtHz) | Reset, fixed, aliased at that corner | Loop gain, least (dB) | Phase margin (deg) | Gain (dB) | Nonlinearity (%) | Current (uA) | Saturation (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -24,6 +24,8 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh (sign
 | degenerated_kit_cold, 1 pF more | 58.9 (fs_hot) | 44.3 | 7.5* (tt) | 87.7* (sf_cold) | 136.94 (sf_cold) to 138.05 (tt_low) | 4.314* (sf_cold) | 2.477 (fs_hot) | -600.8* (tt) |
 | degenerated_kit_bias | 64.4 (fs_hot) | 41.5, 17.8, 45.9 | 65.6 (fs_hot) | 85.8 (sf_cold) | 137.66 (sf_cold) to 138.02 (tt_low) | 0.181 (fs_hot) | 2.447 (fs_hot) | 10.9 (sf_cold) |
 | degenerated_kit_bias, 1 pF more | 58.5 (fs_hot) | 44.2 | 66.8* (fs_hot) | 87.7* (sf_cold) | 136.92 (sf_cold) to 138.05 (tt_low) | 5.361* (sf_cold) | 2.463 (fs_hot) | 10.8* (sf_cold) |
+| degenerated_sized | 64.4 (fs_hot) | 41.5, 18.3, 45.7 | 65.9 (fs_hot) | 85.7 (sf_cold) | 137.64 (sf_cold) to 138.00 (tt_low) | 0.196 (fs_hot) | 2.414 (fs_hot) | 10.1 (sf_cold) |
+| degenerated_sized, 1 pF more | 58.7 (fs_hot) | 44.4 | 67.1* (fs_hot) | 87.9* (ff_cold) | 136.87 (sf_cold) to 138.01 (tt_low) | 6.819* (sf_cold) | 2.432 (fs_hot) | -300.3* (tt_low) |
 | csboost | 68.3 (fs_hot) | 41.3, 17.4, 51.6 | 40.5* (ss_cold) | 76.6 (ss_hot) | 137.73 (ss_cold) to 138.05 (tt_low) | 0.196 (ff_hot) | 2.257 (ff_cold) | -135.0* (ss_cold) |
 | csboost, 1 pF more | 60.3 (ff_hot) | 44.4 | 61.6* (sf_cold) | 82.2* (ss_hot) | 137.09 (sf_cold) to 138.03 (tt_low) | 65.634* (ss_cold) | 2.289 (tt) | -60.5* (sf_cold) |
 | csboost_tail | 67.8 (fs_hot) | 41.0, 14.7, 51.9 | 44.1* (ss_cold) | 75.7 (tt) | 137.73 (ff_hot) to 138.05 (tt) | 0.226 (ff_hot) | 2.442 (ff_cold) | -115.4* (ss_cold) |
@@ -208,7 +210,6 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh (sign
 - degenerated_kit_cold, 1 pF more, loop at ff_cold: loop: ngspice failed on /work/degenkit/runs/run_degenerated_kit_cold_1p/build/signoff/tia.sim.loop/spec/loop/ff_cold/ac_pos.sp: ['Error: 7.13802e+211, 2 out of range for ^', 'Error: 7.13802e+211, 2 out of range for ^']
 - degenerated_kit_cold, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 376.97 mV, more than 4 mV from 400 mV
 - degenerated_kit_cold, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 383.74 mV, more than 4 mV from 400 mV
-- degenerated_kit_bias, loop at ff_cold: loop: ngspice failed on /work/degenkit/runs/run_degenerated_kit_bias/build/signoff/tia.sim.loop/spec/loop/ff_cold/ac_pos.sp: ['Error: 7.45779e+230, 2 out of range for ^', 'Error: 7.45779e+230, 2 out of range for ^']
 - degenerated_kit_bias, 1 pF more, gain at tt: Error: argument out of range for log10
 - degenerated_kit_bias, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
 - degenerated_kit_bias, 1 pF more, linearity at ff_hot: Error: RHS "span_under_800_mv" invalid
@@ -224,6 +225,20 @@ Written by doc/studies/amplifier/collect.py from the run folders of run.sh (sign
 - degenerated_kit_bias, 1 pF more, loop at sf_cold: loop: the pos full-scale period ends at 372.76 mV, more than 4 mV from 400 mV
 - degenerated_kit_bias, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 384.16 mV, more than 4 mV from 400 mV
 - degenerated_kit_bias, 1 pF more, noise at tt: noise: ngspice failed on /work/degenkit/runs/run_degenerated_kit_bias_1p/build/signoff/tia.sim.noise/spec/noise/tt/state.sp: ['Error: argument out of range for log10', 'Error: Can\'t evaluate "20 * log10((out2 - out4) / (2 * iin))"']
+- degenerated_sized, 1 pF more, linearity at tt_low: Error: RHS "span_under_800_mv" invalid
+- degenerated_sized, 1 pF more, linearity at ss_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_sized, 1 pF more, linearity at ff_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_sized, 1 pF more, linearity at ff_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_sized, 1 pF more, linearity at sf_cold: Error: RHS "span_under_800_mv" invalid
+- degenerated_sized, 1 pF more, linearity at fs_hot: Error: RHS "span_under_800_mv" invalid
+- degenerated_sized, 1 pF more, loop at tt: loop: the loop gain never falls through unity in the sweep
+- degenerated_sized, 1 pF more, loop at tt_low: loop: the pos full-scale period ends at 390.94 mV, more than 4 mV from 400 mV
+- degenerated_sized, 1 pF more, loop at ss_cold: loop: the loop gain never falls through unity in the sweep
+- degenerated_sized, 1 pF more, loop at ff_hot: loop: the pos full-scale period ends at 391.47 mV, more than 4 mV from 400 mV
+- degenerated_sized, 1 pF more, loop at ss_hot: loop: the pos full-scale period ends at 395.54 mV, more than 4 mV from 400 mV
+- degenerated_sized, 1 pF more, loop at ff_cold: loop: the pos full-scale period ends at 378.48 mV, more than 4 mV from 400 mV
+- degenerated_sized, 1 pF more, loop at sf_cold: loop: the loop gain never falls through unity in the sweep
+- degenerated_sized, 1 pF more, loop at fs_hot: loop: the pos full-scale period ends at 382.43 mV, more than 4 mV from 400 mV
 - csboost, loop at ss_cold: loop: pos: xmcascode_na_f0 is out of saturation by 134.0 mV
 - csboost, loop at ff_cold: loop: pos: xmcascode_na_f0 is out of saturation by 25.5 mV
 - csboost, loop at sf_cold: loop: pos: xmcascode_na_f0 is out of saturation by 13.6 mV
