@@ -28,6 +28,8 @@ Every deck also prints the control node's steady state (`cmfb_mv`), how fast it 
 
 The output of a period is `v(outp) - v(outn)` as `rst` begins to rise at its end. Transients run with a 10 ns step. At tt a 2 ns step moved the gain by less than 0.0001 dB and `repeat_uv` by 0.6 uV (probe of 2026-12-25, not kept). A 100 ns power-up precedes the first period, with `rst` high and the control node `cmfb` held by a bench switch. The switch opens 20 ns before the first period.
 
+Every transient deck of the TIA (gain, linearity, current and reset, and through them the state decks of the loop and noise benches) sets `.option rshunt=1e15`. It puts 1e15 ohm from each node to ground, which is 0.35 fA on each input node at `vcmi`. In the first sign-off run of the degenerated folded cascode (on 288ea11), one mismatch sample of the gain deck (tt, seed 14) and one of the linearity deck (seed 10) left the source node of the degenerated sinks at 5.6e8 V to 6.3e8 V. There the body of the kit's `res_xhigh_po` reads a large negative resistance and carries almost no current, and both decks failed. With the shunt every sample converges. Against signoff sim runs of the same netlist without it, the figures moved by at most 0.0004 dB of gain, 0.0016 % of nonlinearity, 0.0022 fA/rtHz of noise and 0.0001 dB of loop gain.
+
 ## Common-mode feedback state
 
 The SC-CMFB has no DC path, so a transient starts with `cmfb` wherever it is put, and it then takes several periods to settle. An earlier version of the decks released it at the bias reference `v(ibias)`. The output common mode then crept up over the nine periods of the linearity deck, by 11 mV at tt and 32 mV at ss_hot, and the nonlinearity at fs_hot read 0.49 %, most of it from that drift (sign-off run of 2026-12-25, before the change).
@@ -36,7 +38,7 @@ Every deck therefore estimates the steady state first and releases each later ru
 
 The first period after the release moves the node by a different amount from the rest, so it is left out. The previous estimate read the starts of periods 0, 1 and 2. It gave 1.60 at ff_cold, and -2.17 to 1.94 over 20 mismatch samples there (signoff sim of 2026-12-25 on the previous decks), and at tt it released the node 4.4 mV from its steady state. Runs of 30 and 40 periods from `v(ibias)` show why (ngspice runs of the gain deck's netlist at the chosen codes, 2026-12-25). At tt the first two steps were -2.09 mV and -0.80 mV, and from period 2 on each step was 0.84 to 0.88 of the one before, until the steps fell below 20 uV. At ff_cold the first two steps were -0.09 mV and -0.14 mV, which gave the ratio of 1.60, and from period 2 on the ratio was again 0.77 to 0.88, so the node settled 1.0 mV below its start. ff_hot and fs_hot behave in the same way. The loop settles by about 0.86 a period at every corner, not between -0.89 and 0.73 as this note read before.
 
-With the present estimate, `cmfb_rho` reads 0.850 to 0.885 in the four decks at the eight corners (sign-off run of the results below), and 0.856 to 0.861 over the 20 gain samples at tt (ngspice runs of sign-off's tt deck with mismatch on, seeds 1 to 20, 2026-12-25).
+With the present estimate, `cmfb_rho` reads 0.852 to 0.888 in the four decks at the eight corners, and 0.855 to 0.866 over the 20 gain samples at tt (sign-off run of 2026-12-25 on 75e57c9).
 
 Each deck checks the start after every estimate and the node after the measurement. A failed check reads a vector that does not exist, which is an ngspice error, so sign-off voids the run. Each check reads its inputs first, because ngspice skips an `if` on a missing vector without an error.
 
@@ -46,14 +48,14 @@ Each deck checks the start after every estimate and the node after the measureme
 | step | `cmfb_step_uv`, the move from period 2 to period 5, is below 10 uV, twice the scatter of one reading, so the ratio is undecided |
 | drift | `cmfb_drift_mv`, the move from the release to the start of the period after the last measured one, exceeds the deck's limit |
 
-Each drift limit holds the error that the drift causes in the deck's own figure to a fiftieth of its row or goal. The errors were measured by releasing the node 5 mV and 15 mV above and below its steady state (ngspice runs of the decks of 2026-12-25). The nonlinearity suffers more from a start above the steady state than from one below. The drifts in the last column are from the sign-off run of the results below.
+Each drift limit holds the error that the drift causes in the deck's own figure to a fiftieth of its row or goal. The errors were measured by releasing the node 5 mV and 15 mV above and below its steady state (ngspice runs of the decks of 2026-12-25). The nonlinearity suffers more from a start above the steady state than from one below. The drifts in the last column are from the sign-off run of 2026-12-25 on 75e57c9.
 
 | Deck | Error measured | Limit | Drift over the eight corners |
 |---|---|---|---|
-| gain | 0.021 dB for 9.0 mV at fs_hot | 10 mV, the largest drift that the runs covered | -1.02 mV to -0.08 mV |
-| linearity | 0.031 % for 4.3 mV at fs_hot | 1.4 mV | -1.01 mV to -0.25 mV |
-| current | 58 nA for 6.0 mV at tt | 5 mV | -1.36 mV to 0.43 mV |
-| reset | 0.0058 % for 9.8 mV at ss_cold | 3 mV | -2.27 mV to -0.51 mV |
+| gain | 0.021 dB for 9.0 mV at fs_hot | 10 mV, the largest drift that the runs covered | -1.69 mV to 0.60 mV |
+| linearity | 0.031 % for 4.3 mV at fs_hot | 1.4 mV | -1.18 mV to 0.10 mV |
+| current | 58 nA for 6.0 mV at tt | 5 mV | -1.77 mV to 1.17 mV |
+| reset | 0.0058 % for 9.8 mV at ss_cold | 3 mV | -2.02 mV to -0.10 mV |
 
 The drift is largest at ss_cold in every deck. Before this estimate the gain deck's node moved by 0.3 mV to 4.6 mV in the measured periods, which this note put down to the signal. Most of it was the start.
 
@@ -70,7 +72,7 @@ The gain and linearity decks choose the trim code as a die would be trimmed: at 
 
 ## Reference currents
 
-At each reset `vcmo` returns both outputs from their common mode at the end of integration to its own level. The outputs end below `vcmo` at every corner, so `vcmo` sources current. Per side the reset charges the load C_L, C_F in series with the input node's C_IN + C_P (which follows the output in common mode through C_F), and C_C. The control node follows each output through C_C by a part, so counting C_C whole reads a little high. C_S takes no net charge in the steady state, because it leaves `phi1` at `vcmo - v(ibias)` and, with `cmfb` settled, comes back from `phi2` with the same voltage. At tt, code 16 (bench figures from signoff sim of 2026-12-25):
+At each reset `vcmo` returns both outputs from their common mode at the end of integration to its own level. The outputs end below `vcmo` at every corner, so `vcmo` sources current. Per side the reset charges the load C_L, C_F in series with the input node's C_IN + C_P (which follows the output in common mode through C_F), and C_C. The control node follows each output through C_C by a part, so counting C_C whole reads a little high. C_S takes no net charge in the steady state, because it leaves `phi1` at `vcmo - v(ibias)` and, with `cmfb` settled, comes back from `phi2` with the same voltage. At tt, code 16, on the design with 30 fF on the boosters (bench figures from signoff sim of 2026-12-25):
 
 | Quantity | Value |
 |---|---|
@@ -87,7 +89,7 @@ At each reset `vcmo` returns both outputs from their common mode at the end of i
 
 The bench reads 2.8 % below the hand figure. `vcmi` sinks 0.22 nA. A test runs the current deck at tt and holds `ivcmo_ua` within 10 % of the same calculation.
 
-Over the eight corners `vcmo` delivers 21.6 nA (ff_cold) to 47.0 nA (ss_hot), and 30.9 nA at tt (signoff sim of 2026-12-25, on the design with 30 fF on the boosters; 22.3 nA to 48.7 nA and 31.9 nA at tt in the sign-off run of this tree). With the previous start, which released the control node 4.4 mV above its steady state at tt, the review of the sized TIA read 43.6 nA there (design review, finding 19). Released 5 mV above, the present deck reads 45.3 nA (ngspice run of 2026-12-25), so the difference is the start. The current row at tt reads 2.472 uA, 28 nA under the limit, and at ff_cold 2.478 uA, 22 nA under it.
+Over the eight corners `vcmo` delivers 2.7 nA (ff_cold) to 37.0 nA (ss_hot), and 15.6 nA at tt, where the outputs end 14.6 mV below it (sign-off run of 2026-12-25 on 75e57c9). The current row reads at most 2.414 uA (fs_hot), 86 nA under the limit, and 2.401 uA at tt. The slow boosted design drew 22.3 nA to 48.7 nA from `vcmo`, and 31.9 nA at tt, in its sign-off run, and the design with 30 fF on the boosters 21.6 nA to 47.0 nA, and 30.9 nA at tt (signoff sim of 2026-12-25). On the latter, with the previous start, which released the control node 4.4 mV above its steady state at tt, the review of the sized TIA read 43.6 nA there (design review, finding 19). Released 5 mV above, the present deck reads 45.3 nA on that design (ngspice run of 2026-12-25), so the difference is the start.
 
 ## Loop probe
 
@@ -109,13 +111,15 @@ Each reading takes `outp`, `outn`, `inp`, `inn`, `cmfb` and every other net of t
 
 The DC-only paths are inductors, not the very large resistors of the plan. The open switches on the input and control nodes have an off resistance near 1 Gohm at ff_hot (the sizer's 26 pA of leakage over U_T), and a resistor that outweighed them would put its pole at hundreds of hertz with the nodes' capacitance. An inductor is a short at DC and resonates with C_F near 7 mHz and with the control node near 0.2 mHz, below the sweep's 0.1 Hz. Without the `.nodeset`, ss_cold and sf_cold settled at an operating point with the control node at -0.83 V (probe of 2026-12-25).
 
-The nodeset used to hold the five nodes alone, which failed on the amplifier study's candidates with `res_xhigh_po_0p35` units in the sinks and the bias. In the `pos` run of degenerated_kit at tt the first Newton solve ran out of its 1000 iterations, and gmin stepping then settled with both outputs at 1.8 V, `cmfb` at 12.8 V and `vref` at -0.03 V. The two nets between the three series units under the replica sink stood at +1.4e15 V and -1.4e15 V there. The kit draws each unit's body as a resistance that falls with the voltage across it, reaches zero at a few hundred volts (468 V for a 46.55 um unit) and turns negative beyond, where its current levels off near 1.2 mA. A net between series units has nothing else on it, so once a step throws it past that point nothing pulls it back, and ngspice's relative tolerance accepts the point. In degenerated_kit_bias at ff_cold the same run reached the held state, but only through true gmin stepping, which overflowed the body's expression on the way and left an error in the log. The same decks converge at once when `vref` alone is added to the nodeset, and not when only the nets between the units are added. Each state now holds every net of the amplifier, and both runs converge at the first Newton solve. On this tree's design the change moves `dc_db` by at most 0.004 dB, each run's plateau by at most 0.006 dB and `pm_deg` by at most 0.023 degrees at tt, ss_cold and fs_hot. Those shifts are Newton's tolerance: with `reltol=1e-6` the `zero` runs reach the same operating point and figures from either start.
+The nodeset used to hold the five nodes alone, which failed on the amplifier study's candidates with `res_xhigh_po_0p35` units in the sinks and the bias. In the `pos` run of degenerated_kit at tt the first Newton solve ran out of its 1000 iterations, and gmin stepping then settled with both outputs at 1.8 V, `cmfb` at 12.8 V and `vref` at -0.03 V. The two nets between the three series units under the replica sink stood at +1.4e15 V and -1.4e15 V there. The kit draws each unit's body as a resistance that falls with the voltage across it, reaches zero at a few hundred volts (468 V for a 46.55 um unit) and turns negative beyond, where its current levels off near 1.2 mA. A net between series units has nothing else on it, so once a step throws it past that point nothing pulls it back, and ngspice's relative tolerance accepts the point. In degenerated_kit_bias at ff_cold the same run reached the held state, but only through true gmin stepping, which overflowed the body's expression on the way and left an error in the log. The same decks converge at once when `vref` alone is added to the nodeset, and not when only the nets between the units are added. Each state now holds every net of the amplifier, and both runs converge at the first Newton solve. On the slow boosted design the change moved `dc_db` by at most 0.004 dB, each run's plateau by at most 0.006 dB and `pm_deg` by at most 0.023 degrees at tt, ss_cold and fs_hot. Those shifts are Newton's tolerance, since with `reltol=1e-6` the `zero` runs reach the same operating point and figures from either start.
 
-At full scale the transient inputs stand apart by the ramp's dynamic error, the differential input that the amplifier needs to move its outputs at I/C_F. It is 37 mV at tt and 47 mV at fs_hot. No operating point keeps it, because the DC loop pulls the inputs together, so each C_F path is set to put its output at the transient value above the inputs' common mode. Holding each C_F at its transient voltage instead pushes both outputs further out than the transient state (19 mV at tt, 24 mV at fs_hot), and at fs_hot the probe then reads 54.2 dB with a cascode 37.6 mV out of saturation (probe of 2026-12-25, not kept). At ss_cold the full-scale operating points did not converge with the inputs nodeset at their transient values, nor with ngspice's default of 100 DC iterations, so the deck sets `itl1=1000`.
+The noise bench now does the same. Its state deck reads every net of the amplifier, and the nodeset of its later decks holds them all, because on the degenerated folded cascode its amplifier deck failed its operating point at tt_low with the five state nodes alone. Where both versions converged, the noise figures agree within 0.003 fA/rtHz.
+
+At full scale the transient inputs stand apart by the ramp's dynamic error, the differential input that the amplifier needs to move its outputs at I/C_F. It is 40 mV at tt and 55 mV at fs_hot (sign-off run of 2026-12-25 on 75e57c9). No operating point keeps it, because the DC loop pulls the inputs together, so each C_F path is set to put its output at the transient value above the inputs' common mode. On the slow boosted design, holding each C_F at its transient voltage instead pushed both outputs further out than the transient state (19 mV at tt, 24 mV at fs_hot), and at fs_hot the probe then read 54.2 dB with a cascode 37.6 mV out of saturation (probe of 2026-12-25, not kept). At ss_cold the full-scale operating points did not converge with the inputs nodeset at their transient values, nor with ngspice's default of 100 DC iterations, so the deck sets `itl1=1000`.
 
 The differential runs inject in antiphase and the common-mode runs in phase. From each pair of runs the script forms T_v = -v_a/v_b and T_i = -i_driver/i_load on difference or sum quantities and combines them as Middlebrook's double injection, T = (T_v T_i - 1)/(T_v + T_i + 2), which is exact for one injection point. The phase margin is taken at every downward unity crossing and the least is kept. A response that never falls through unity fails the run.
 
-The loop gain's low-frequency value is read as the top of the plateau between 1 Hz and 10 kHz (`dc_db`, at `dc_hz`). Below it the open switches' leakage lets the feedback fall away, and with boosting the amplifier's dominant pole, the unity-gain frequency over the plateau, lies near 60 Hz at tt and 140 Hz at fs_hot, so the two corners overlap and no single frequency lies on a flat plateau. The top reads the plateau low, never high. At tt it is 86.0 dB in the `zero` run, where the voltage-injection ratio, which leaves out the load capacitance, reads 87.0 dB. On the unboosted design the plateau was flat from 30 Hz to 100 Hz and the figure was read at 100 Hz.
+The loop gain's low-frequency value is read as the top of the plateau between 1 Hz and 10 kHz (`dc_db`, at `dc_hz`). Below it the open switches' leakage lets the feedback fall away, and with boosting the amplifier's dominant pole, the unity-gain frequency over the plateau, lies near 68 Hz at tt and 135 Hz at fs_hot, so the two corners overlap and no single frequency lies on a flat plateau. The top reads the plateau low, never high. At tt it is 84.40 dB in the `zero` run, at 17.8 Hz (sign-off run of 2026-12-25 on 75e57c9). On the slow boosted design it was 86.0 dB there, where the voltage-injection ratio, which leaves out the load capacitance, read 87.0 dB. On the unboosted design the plateau was flat from 30 Hz to 100 Hz and the figure was read at 100 Hz.
 
 ### Figures and judging
 
@@ -136,72 +140,72 @@ A last line names the run that gives each least figure and the device with the l
 
 A run's operating-point error is the largest distance of `outp`, `outn` and the inputs' common mode from its transient state. The bench fails when the error of any run exceeds 10 mV, when any amplifier transistor in any run has |V_DS| below its |V_DSAT| as ngspice reports it, or when a full-scale period ends more than 4 mV from 400 mV (the nonlinearity row's 0.5 % of the 0.8 V span). A failed check does not hide the figures. The script prints every figure first and then exits non-zero, so sign-off takes no value from the run and the two rows read "not measured" at that corner, while the command's log keeps the figures for the pending rows. A device out of saturation at full scale is a fault of the design, and the loop gain of that state is the figure that its pending row must quote.
 
-From `signoff run signoff/tia.toml` of 2026-12-25 on this tree, each corner's command log:
+From the sign-off run of 2026-12-25 on 75e57c9, each corner's command log:
 
 | Corner | code | zero (dB) | pos (dB) | neg (dB) | pm_deg | sat_margin_mv | op_error_mv | exit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12 | 86.04 | 84.76 | 84.76 | 84.46 | 75.21 (neg, `xmreplica_sink_f0`) | 0.47 | 0 |
-| tt_low | 11 | 83.11 | 78.65 | 78.67 | 83.71 | 66.70 (neg, `xmreplica_sink_f0`) | 0.48 | 0 |
-| ss_cold | 0 | 83.61 | 81.24 | 81.26 | 84.37 | 71.61 (neg, `xmsinkb_f0`) | 0.36 | 0 |
-| ff_hot | 30 | 79.45 | 70.67 | 70.61 | 80.52 | 18.59 (neg, `xmcascode_nb_f0`) | 0.57 | 0 |
-| ss_hot | 30 | 83.27 | 72.78 | 72.75 | 83.64 | 8.89 (neg, `xmcascode_nb_f0`) | 0.51 | 0 |
-| ff_cold | 0 | 85.36 | 85.00 | 85.00 | 84.28 | 65.16 (neg, `xmreplica_sink_f0`) | 0.46 | 0 |
-| sf_cold | 0 | 83.03 | 80.90 | 80.91 | 82.96 | 55.60 (neg, `xmreplica_sink_f0`) | 0.48 | 0 |
-| fs_hot | 29 | 76.59 | 63.94 | 63.89 | 78.43 | 6.10 (neg, `xmcascode_nb_f0`) | 0.53 | 0 |
+| tt | 11 | 84.40 | 83.53 | 83.54 | 86.89 | 48.66 (zero, `xmreplica_sink_f0`) | 0.62 | 0 |
+| tt_low | 10 | 81.22 | 76.87 | 76.83 | 86.39 | 30.80 (pos, `xmsinka_f0`) | 0.62 | 0 |
+| ss_cold | 0 | 81.38 | 79.03 | 79.01 | 86.00 | 24.32 (pos, `xmsinka_f0`) | 0.49 | 0 |
+| ff_hot | 28 | 78.65 | 70.64 | 70.59 | 86.89 | 40.56 (zero, `xmreplica_sink_f0`) | 0.81 | 0 |
+| ss_hot | 29 | 82.32 | 72.92 | 72.93 | 86.99 | 23.22 (pos, `xmcascode_na_f0`) | 0.67 | 0 |
+| ff_cold | 0 | 82.76 | 82.48 | 82.48 | 86.14 | 31.87 (pos, `xmsinka_f0`) | 0.59 | 0 |
+| sf_cold | 0 | 79.83 | 77.88 | 77.86 | 85.75 | 10.05 (pos, `xmsinka_f0`) | 0.63 | 0 |
+| fs_hot | 28 | 76.53 | 65.88 | 65.91 | 87.84 | 14.13 (zero, `xmboost_refa_f0`) | 0.68 | 0 |
 
-The least phase margin lies in the `zero` run at every corner. Where the three runs tie on the saturation margin, the script names the last. At the hot corners the full-scale runs lose 8.8 dB to 12.7 dB against the `zero` run, and the NMOS cascodes come within 6 mV to 19 mV of leaving saturation. The row misses at fs_hot only.
+The logs do not print the exit status. Every run's figures pass the script's checks, and sign-off, which takes no value from a non-zero exit, took them at every corner. The least phase margin lies in the `zero` run at every corner but ff_cold, where the `neg` run reads 86.144 degrees against 86.146 in the `zero` run. Where two runs print the same figure, the script names the one that is less before rounding. At the hot corners the full-scale runs lose 8.0 dB to 10.6 dB against the `zero` run. The sink `xmsinka_f0` comes nearest to leaving saturation at tt_low and the three cold corners, by 10.05 mV at sf_cold, and the booster's reference `xmboost_refa_f0` at fs_hot, by 14.13 mV. The NMOS cascode `xmcascode_na_f0` keeps 23.22 mV at ss_hot. The row misses at fs_hot only, by 4.1 dB, and holds at ff_hot with 0.59 dB to spare.
 
-With the gain deck's previous CMFB start, from which this bench takes its states, the output common mode at the end of a period sat 18 mV lower at fs_hot (0.546 V against 0.564 V). From those states the bench read 60.35 dB at fs_hot and 69.99 dB at ss_hot, with `xmcascode_na_f0` 9.97 mV and 14.71 mV out of saturation, and exited 1 at both (signoff sim of 2026-12-25). The previous gain deck run on this tree's netlists gives the same at fs_hot, 60.36 dB with 9.92 mV out of saturation, and this tree's gain deck on the previous netlists gives this tree's 63.89 dB (signoff sim of each at fs_hot, 2026-12-25), so the change is the start's and not the netlists'. A device out of saturation at full scale is the fault that finding 15 of the design review describes, and the bench fails on it.
+On the slow boosted design, with the gain deck's previous CMFB start, from which this bench takes its states, the output common mode at the end of a period sat 18 mV lower at fs_hot (0.546 V against 0.564 V). From those states the bench read 60.35 dB at fs_hot and 69.99 dB at ss_hot, with `xmcascode_na_f0` 9.97 mV and 14.71 mV out of saturation, and exited 1 at both (signoff sim of 2026-12-25). The previous gain deck run on that design's netlists gave the same at fs_hot, 60.36 dB with 9.92 mV out of saturation, and that design's gain deck on the previous netlists gave its 63.89 dB (signoff sim of each at fs_hot, 2026-12-25), so the change was the start's and not the netlists'. A device out of saturation at full scale is the fault that finding 15 of the design review describes, and the bench fails on it.
 
 ## Results on the schematic
 
-From `signoff run signoff/tia.toml` of 2026-12-25 on this tree (the boosted design with its boosters slowed by 3 pF and shorted in reset): the rows from its table, the rest from each bench's command log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` on the same tree and tables.
+The figures below are from the sign-off run of 2026-12-25 on 75e57c9 (`signoff run signoff/tia.toml`) of the degenerated folded cascode. It is the boosted design with its boosters slowed by 3 pF and shorted in reset, with `res_xhigh_po_0p35` resistors under the sinks (42.5 mV at design current) and under each nfet on `ibias` (24.5 mV). The rows are from the run's table and the rest from each bench's log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` with this tree's tables.
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 137 to 139 | 138.02 | 138.03 | 137.72 | 137.84 | 137.89 | 137.79 | 137.70 | 137.74 |
-| sizer | | 138.00 | 138.03 | 137.88 | 137.90 | 137.90 | 137.93 | 137.88 | 137.94 |
-| trim code |  | 11 | 10 | 0 | 29 | 29 | 0 | 0 | 28 |
-| sizer | | 13 | 12 | 0 | 31 | 31 | 0 | 0 | 30 |
-| nonlinearity (%) | at most 0.5 | 0.066 | 0.087 | 0.101 | 0.109 | 0.091 | 0.070 | 0.115 | 0.264 |
+| gain (dB) | 137 to 139 | 137.99 | 138.00 | 137.68 | 137.88 | 137.88 | 137.75 | 137.64 | 137.77 |
+| sizer | | 138.03 | 137.99 | 137.83 | 137.92 | 137.92 | 137.88 | 137.82 | 137.91 |
+| trim code |  | 11 | 10 | 0 | 28 | 29 | 0 | 0 | 28 |
+| sizer | | 12 | 12 | 0 | 30 | 30 | 0 | 0 | 30 |
+| nonlinearity (%) | at most 0.5 | 0.071 | 0.096 | 0.115 | 0.110 | 0.094 | 0.079 | 0.144 | 0.195 |
 | sizer | | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| span of the end points (mV) | at least 800 | 801.9 | 801.8 | 802.0 | 801.7 | 801.8 | 801.9 | 801.7 | 802.6 |
-| current (uA) | at most 2.5 | 2.470 | 2.324 | 2.219 | 2.427 | 2.361 | 2.476 | 2.209 | 2.453 |
-| of which `vcmo` (nA) |  | 31.9 | 36.3 | 36.4 | 36.0 | 48.7 | 22.3 | 33.0 | 40.4 |
-| sizer | | 2.44 | 2.31 | 2.24 | 2.37 | 2.32 | 2.47 | 2.23 | 2.41 |
-| loop gain, least of three runs (dB) | at least 70 | 84.57 | 78.72 | 81.27 | 71.41 | 72.67 | 84.97 | 80.90 | 63.97 |
-| loop gain, `zero` run (dB) |  | 85.86 | 83.19 | 83.60 | 79.76 | 83.22 | 85.34 | 83.01 | 76.55 |
-| sizer, at the swing ends | | 85.32 | 72.13 | 76.71 | 62.75 | 66.03 | 85.13 | 76.92 | 60.33 |
-| phase margin (deg) | at least 60 | 88.2 | 87.9 | 87.9 | 88.0 | 88.0 | 88.1 | 87.6 | 88.6 |
-| sizer | | 86.8 | 86.7 | 86.4 | 86.9 | 86.7 | 86.7 | 86.5 | 86.9 |
-| unity gain (MHz) |  | 1.17 | 1.09 | 1.15 | 1.00 | 1.04 | 1.25 | 1.13 | 0.89 |
-| common-mode margin, least of three (deg) |  | 88.3 | 88.3 | 88.3 | 88.4 | 88.5 | 88.1 | 88.3 | 88.3 |
-| operating point error, greatest of three (mV) | at most 10 | 0.48 | 0.49 | 0.38 | 0.63 | 0.53 | 0.46 | 0.49 | 0.54 |
-| least saturation margin of three (mV) | above 0 | 75.2 | 66.7 | 71.6 | 42.8 | 8.5 | 65.2 | 55.6 | 6.7 |
-| reset residue (%) | at most 0.1 | 0.024 | 0.024 | 0.019 | 0.029 | 0.037 | 0.016 | 0.017 | 0.032 |
-| noise (fA/rtHz) | at most 50 | 54.3 | 54.3 | 47.8 | 67.4 | 65.5 | 47.7 | 48.0 | 71.3 |
-| sizer, boosters counted in their band |  | 54.98 | 54.81 | 48.66 | 64.77 | 64.55 | 48.66 | 48.58 | 63.84 |
-| noise, 256-period transient |  | 56.1 | 50.3 | 45.4 | 61.8 | 63.4 | 47.4 | 46.0 | 65.0 |
-| repeat (uV) |  | 11 | 4 | 98 | 14 | 44 | 2 | -18 | 253 |
-| CMFB ratio, gain deck | -0.95 to 0.95 | 0.847 | 0.849 | 0.855 | 0.859 | 0.852 | 0.842 | 0.847 | 0.855 |
-| CMFB drift, gain deck (mV) | at most 10 | 0.18 | 0.19 | -0.52 | 0.62 | 0.12 | 0.22 | 0.16 | 0.23 |
+| span of the end points (mV) | at least 800 | 802.0 | 802.0 | 802.0 | 801.9 | 801.9 | 802.2 | 801.9 | 802.3 |
+| current (uA) | at most 2.5 | 2.401 | 2.290 | 2.199 | 2.384 | 2.333 | 2.379 | 2.182 | 2.414 |
+| of which `vcmo` (nA) |  | 15.6 | 21.9 | 18.7 | 23.0 | 37.0 | 2.7 | 17.3 | 26.6 |
+| sizer | | 2.29 | 2.19 | 2.09 | 2.28 | 2.22 | 2.28 | 2.06 | 2.32 |
+| loop gain, least of three runs (dB) | at least 70 | 83.53 | 76.83 | 79.01 | 70.59 | 72.92 | 82.48 | 77.86 | 65.88 |
+| loop gain, `zero` run (dB) |  | 84.40 | 81.22 | 81.38 | 78.65 | 82.32 | 82.76 | 79.83 | 76.53 |
+| sizer, at the swing ends | | 81.53 | 71.49 | 74.71 | 63.70 | 66.46 | 81.15 | 74.95 | 61.56 |
+| phase margin (deg) | at least 60 | 86.9 | 86.4 | 86.0 | 86.9 | 87.0 | 86.1 | 85.7 | 87.8 |
+| sizer | | 85.3 | 85.3 | 84.9 | 85.5 | 85.4 | 85.1 | 85.2 | 85.6 |
+| unity gain (MHz) |  | 1.14 | 1.06 | 1.11 | 0.98 | 1.03 | 1.19 | 1.06 | 0.90 |
+| common-mode margin, least of three (deg) |  | 88.1 | 88.1 | 88.0 | 88.2 | 88.3 | 87.8 | 88.1 | 88.2 |
+| operating point error, greatest of three (mV) | at most 10 | 0.62 | 0.62 | 0.49 | 0.81 | 0.67 | 0.59 | 0.63 | 0.68 |
+| least saturation margin of three (mV) | above 0 | 48.7 | 30.8 | 24.3 | 40.6 | 23.2 | 31.9 | 10.1 | 14.1 |
+| reset residue (%) | at most 0.1 | 0.022 | 0.023 | 0.019 | 0.027 | 0.035 | 0.016 | 0.016 | 0.034 |
+| noise (fA/rtHz) | at most 50 | 49.8 | 50.3 | 44.0 | 61.8 | 60.6 | 43.7 | 44.8 | 64.4 |
+| sizer |  | 52.04 | 53.01 | 46.86 | 62.47 | 61.71 | 46.06 | 46.45 | 64.36 |
+| noise, 256-period transient |  | 49.6 | 46.5 | 41.6 | 56.3 | 58.9 | 43.4 | 43.1 | 58.9 |
+| repeat (uV) |  | 45.4 | 38.9 | 104.5 | 52.3 | 72.9 | 40.7 | -2.5 | 218.9 |
+| CMFB ratio, gain deck | -0.95 to 0.95 | 0.864 | 0.868 | 0.888 | 0.852 | 0.861 | 0.857 | 0.873 | 0.871 |
+| CMFB drift, gain deck (mV) | at most 10 | -0.32 | -0.27 | -1.69 | 0.60 | 0.11 | -0.64 | -0.54 | 0.06 |
 
-Under mismatch at tt, the sign-off run's 20 samples of the gain read 137.98 dB to 138.06 dB at codes 10 to 12, and its 10 samples of the nonlinearity 0.056 % to 0.094 %. On the design with 30 fF boosters, ngspice runs of sign-off's tt decks with mismatch on (seeds 1 to 20 and 1 to 10, 2026-12-25) chose codes 10 to 12, gave spans of 801.9 mV to 802.0 mV, and passed the CMFB checks with drifts of -0.98 mV to 0.36 mV. Every row that these benches measure holds on the schematic at every corner except noise, which misses at five corners and meets it at ss_cold, ff_cold and sf_cold (see the noise note), and loop gain, which misses at fs_hot.
+Under mismatch at tt, the run's 20 samples of the gain read 137.98 dB to 138.06 dB at codes 10 and 11, and its 10 samples of the nonlinearity 0.063 % to 0.106 % at the same codes, with spans of 802.0 mV to 802.1 mV. Every sample passed the CMFB checks, with drifts of -0.66 mV to 0.01 mV. Every row that these benches measure holds on the schematic at every corner except two. Noise misses at tt_low, ff_hot, ss_hot and fs_hot and meets the row at tt, ss_cold, ff_cold and sf_cold (see the noise note), and loop gain misses at fs_hot.
 
 Notes on these figures:
 
-- The cap-high corners (ss_cold, ff_cold, sf_cold) stop at code 0 and read 137.70 dB to 137.79 dB. Code 0 is already more C_F than they need at 27 C, so they cannot reach 138.02 dB. The row still holds with 0.70 dB to spare, inside the 138 +/- 0.7 dB that needs no re-centring of the bank.
-- The lag behind the ideal ramp, from the gain and the sizer's C_F at the chosen code, is 170 ns (ff_cold) to 252 ns (fs_hot), 8.6 % to 12.7 % of T; with 30 fF on the boosters it was 161 ns to 213 ns. The sizer's formula gives 141 ns to 186 ns and counts no booster, so its codes run one step high. Its gain agrees within 0.18 dB at every corner.
-- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.066 % to 0.264 %, worst at fs_hot, where the slow boosters cost most (0.082 % with 30 fF).
-- The sizer holds the loop gain at the ends of the swing, where the sinks and the PMOS cascodes leave saturation at 125 C, so it reads 60 dB to 66 dB at the hot corners. The probe, also run from both full-scale states, reads 63.97 dB to 72.67 dB there, and misses at fs_hot.
-- The least saturation margin of the probe's three operating points, 6.7 mV at fs_hot, belongs to `xmcascode_na_f0` at positive full scale. In the `zero` run it is 15.3 mV.
-- The reset leaves at most 0.037 % (ss_hot). What differs between two +I periods (`repeat_uv`) is at most 253 uV (fs_hot, 0.08 % of the output), which the slow boosters carry over although their outputs are shorted in reset; with 30 fF it was at most 85 uV, and without the short 776 uV (amplifier study).
+- The cap-high corners (ss_cold, ff_cold, sf_cold) stop at code 0 and read 137.64 dB to 137.75 dB. Code 0 is already more C_F than they need at 27 C, so they cannot reach 138.02 dB. The row still holds with 0.64 dB to spare, inside the 138 +/- 0.7 dB that needs no re-centring of the bank.
+- The lag behind the ideal ramp, from the gain and the sizer's C_F at the chosen code, is 179 ns (ff_cold) to 245 ns (fs_hot), 9.0 % to 12.3 % of T. On the slow boosted design it was 170 ns to 252 ns. The sizer's formula gives 151 ns to 192 ns and counts no booster, so its codes run one or two steps high. Its gain agrees within 0.19 dB at every corner.
+- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.071 % to 0.195 %, worst at fs_hot as on the slow boosted design (0.264 %).
+- The sizer holds the loop gain at the ends of the swing, where by its model the sinks leave saturation at every corner and the PMOS cascodes at 125 C, so it reads 61.6 dB to 66.5 dB at the hot corners. The probe, also run from both full-scale states, reads 65.88 dB to 72.92 dB there, and misses at fs_hot.
+- The least saturation margin of the probe's three operating points, 10.05 mV at sf_cold, belongs to `xmsinka_f0` at positive full scale. In the `zero` run there it is 10.11 mV. At fs_hot the least is 14.13 mV, in `xmboost_refa_f0` in the `zero` run.
+- The reset leaves at most 0.035 % (ss_hot). What differs between two +I periods (`repeat_uv`) is at most 219 uV (fs_hot, 0.07 % of the output). On the slow boosted design, whose slow boosters carry it over although their outputs are shorted in reset, it was at most 253 uV, and without the short 776 uV (amplifier study).
 
-Before gain boosting, the same run read 137.70 dB to 138.02 dB of gain, 0.066 % to 0.287 % of nonlinearity, 2.114 uA to 2.358 uA, 59.9 dB to 69.0 dB of loop gain and 85.7 to 86.7 degrees of phase margin.
+The design before this one, the slow boosted design without resistors, read 47.7 to 71.3 fA/rtHz of noise, at least 63.97 dB of loop gain (fs_hot), at most 2.476 uA (ff_cold) and at most 0.264 % of nonlinearity (fs_hot) in its sign-off run. Before gain boosting, the sign-off run read 137.70 dB to 138.02 dB of gain, 0.066 % to 0.287 % of nonlinearity, 2.114 uA to 2.358 uA, 59.9 dB to 69.0 dB of loop gain and 85.7 to 86.7 degrees of phase margin.
 
 ## Run time
 
-A whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of this machine, with the loop bench's three runs (215 s in the spec check, 139 s in the faults check; the run of the results above). Before those, with the noise bench and its fault, it took 5 min 4 s (183 s and 121 s; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
+The sign-off run of 2026-12-25 on 75e57c9 spent 230 s in the spec check and 122 s in the faults check. Neither its console output nor its report gives the time of the whole run. On the slow boosted design a whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of this machine, with the loop bench's three runs (215 s in the spec check, 139 s in the faults check). Before those, with the noise bench and its fault, it took 5 min 4 s (183 s and 121 s; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
 
 ## Tests
 
@@ -222,6 +226,7 @@ A whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of thi
 | linear stand-in | `inl_pct` below 0.001 %, `span_mv` 802 mV within 0.2 mV, full scale 0.401 V over 2T/C_F within 0.2 % |
 | 1.5 uA drawn from `vdd` | 1.58 uA within 1 % |
 | 2.5 kohm in series with `outp`, then with `outn` | the exp(-9.85 ns / 2.5 ns) residue within 2 % |
+| every transient deck of the TIA | `.option rshunt=1e15` once, ahead of its control section |
 | sized schematic at tt, gain deck | the lag that the gain implies, T - gain x C_F/2, within 25 % of the sizer's; no lag, twice the lag on either side and a code ten steps off each fail the comparison |
 | sized schematic at tt, current deck | within 10 % of the sizer's, the sum of its parts, and `ivcmo_ua` within 10 % of the charge of each reset (Reference currents) |
 
