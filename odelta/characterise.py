@@ -339,9 +339,10 @@ def write_table(path, dev, lengths, corners, temps, bins, models, results):
 def characterise(out="build/tables", names=None, corners=None, temps=None, jobs=None):
     corners = tuple(corners or devices.CORNERS)
     temps = tuple(temps or devices.TEMPS)
+    low, high = devices.TEMP_RANGE
     for temp in temps:
-        if temp not in devices.TEMPS:
-            raise devices.KitError(f"no temperature {temp} C; temperatures are {devices.TEMPS}")
+        if not low <= temp <= high:
+            raise devices.KitError(f"no temperature {temp:g} C: the kit's models hold {low} C to {high} C")
     if jobs is not None and jobs < 1:
         raise devices.KitError(f"--jobs must be 1 or more, not {jobs}")
     chosen = [devices.device(n) for n in (names or devices.DEVICES)]

@@ -40,7 +40,26 @@ def run_characterise(args):
 def run_size(args):
     from . import sizing
     design, table = sizing.run(args.spec, args.out)
+    point = design["point"]
+    print(f"point: C_F {point['c_f'] * 1e15:g} fF, gain target {point['target_db']:.2f} dB, C_IN "
+          f"{point['c_in'] * 1e15:g} fF, leakage {point['leakage'] * 1e12:g} pA, budget {point['budget_ua']:g} uA")
     print(table)
+    split = design["split"]
+    print(f"split: tail {split['tail'] * 1e6:.3f} uA, each branch {split['branch'] * 1e6:.3f} uA "
+          f"({split['scale']:g} of the specification's, tail share moved {split['tail_share_moved']:+g}), "
+          f"greatest current {split['current_ua']:.2f} uA")
+    bank = design["capacitors"]
+    extra = bank["extra_unit"]
+    print(f"C_F bank: {bank['c_f_fixed_units']} fixed units of {bank['c_f_unit_side_um']:g} um, trim LSB "
+          f"{bank['trim_lsb'] * 1e15:g} fF; one unit more reads {extra['gain_db']:.2f} dB at code 0 at "
+          f"{extra['corner']}, {abs(extra['margin_db']):.2f} dB {'below' if extra['margin_db'] < 0 else 'above'} the "
+          f"gain row's lower limit")
+    cost = split.get("cost")
+    if cost:
+        noise, loop = cost["noise_fa"], cost["loop_gain_db"]
+        print(f"budget cost: worst noise {noise['chosen'][1]:.2f} fA/rtHz at {noise['chosen'][0]} against "
+              f"{noise['free'][1]:.2f} at {noise['free'][0]} at the specification's split; least loop gain "
+              f"{loop['chosen'][1]:.2f} dB at {loop['chosen'][0]} against {loop['free'][1]:.2f} at {loop['free'][0]}")
     if design["gain_boosting"]["used"]:
         boost = design["gain_boosting"]["a_boost_db"]
         print(f"gain boosting: {min(boost.values()):.1f} to {max(boost.values()):.1f} dB")

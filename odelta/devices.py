@@ -9,6 +9,7 @@ W_REF = 2.0
 GRID = 0.005  # um, the kit's manufacturing grid
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
+TEMP_RANGE = (-40, 125)  # C, of the kit's models; other temperatures are characterised on demand
 
 
 class KitError(ValueError):

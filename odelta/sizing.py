@@ -6,12 +6,12 @@ from dataclasses import asdict, dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from . import devices, noise, tables, topology
+from . import characterise, devices, noise, tables, topology
 from .cells import MIM_CA, MIM_DW, cf_bank, mim_capacitance, res_ohms, res_units
 
 K_B = noise.K_B
 Q_E = 1.602176634e-19
-TARGET_DB = 20 * math.log10(7.96e6)
+NOMINAL_DB = 20 * math.log10(7.96e6)  # the plan's 2T/C_F, the centre of the limits file's gain row
 ROWS = ("gain", "noise", "current", "loop_gain", "phase_margin", "nonlinearity")
 # kit cap corners: ca (F/um^2) and dw (um) of cap_mim_m3_1
 MIM_CORNERS = {"nom": (MIM_CA, MIM_DW), "high": (MIM_CA + 2.3e-16, MIM_DW + 0.095),
@@ -19,6 +19,10 @@ MIM_CORNERS = {"nom": (MIM_CA, MIM_DW), "high": (MIM_CA + 2.3e-16, MIM_DW + 0.09
 
 
 class SizingError(ValueError):
+    pass
+
+
+class SettleError(SizingError):
     pass
 
 
@@ -57,6 +61,7 @@ def load_spec(path):
     keys["search"] = topo.search
     if topo.booster.get("reset"):
         keys["switch"].append("boost_w")
+    keys["point"] = list(POINT_KEYS)
     for key, value in spec.items():
         if key in ("limits", "topology"):
             if not isinstance(value, str) or not value:
@@ -76,6 +81,8 @@ def load_spec(path):
     for section, inner in keys.items():
         for key in inner:
             value = spec.get(section, {}).get(key)
+            if section == "point":
+                continue
             if section == "search":
                 if not isinstance(value, list) or not value or not all(
                         isinstance(point, list) and len(point) == 2 and all(number(x) and x > 0 for x in point)
@@ -86,9 +93,76 @@ def load_spec(path):
                 raise SizingError(f"{path}: [{section}] {key} is missing or not a finite number of 0 or more")
     if "limits" not in spec:
         raise SizingError(f"{path}: no 'limits' file named")
+    spec["point"] = load_point(path, spec.get("point"), number)
     spec["limits"] = str(Path(path).parent / spec["limits"])
     spec["topology"] = topo
     return spec
+
+
+# the sensor team's point: (required, least value, whether the least is allowed)
+POINT_KEYS = {"c_f": (True, 0.0, False), "c_in": (True, 0.0, True), "leakage": (False, 0.0, True),
+              "budget": (False, 0.0, False), "corner": (False, None, None)}
+CORNER_KEYS = ("name", "process", "vdd", "temp", "cap", "res")  # res is read by the benches, not by the sizer
+
+
+def load_point(path, point, number):
+    """[point]: C_F (F), the sensor's C_IN (F) and leakage (A) on each input, the current budget (A)
+    and, as [[point.corner]], corners of the team's own in place of the limits file's."""
+    if not isinstance(point, dict):
+        raise SizingError(f"{path}: no [point] (c_f, c_in and optionally leakage, budget and [[point.corner]])")
+    for key, (required, least, equal) in POINT_KEYS.items():
+        if key == "corner" or (key not in point and not required):
+            continue
+        value = point.get(key)
+        if not number(value) or value < least or (value == least and not equal):
+            bound = f"{'at least' if equal else 'more than'} {least:g}"
+            raise SizingError(f"{path}: [point] {key} is missing or not a finite number {bound}")
+    point = {"leakage": 0.0, **point}
+    corners = point.get("corner")
+    if corners is None:
+        return point
+    if not isinstance(corners, list) or not corners:
+        raise SizingError(f"{path}: [[point.corner]] must list one corner or more")
+    names = set()
+    for corner in corners:
+        where = f"{path}: [[point.corner]] {corner.get('name', '?') if isinstance(corner, dict) else corner}"
+        if not isinstance(corner, dict):
+            raise SizingError(f"{where} is not a table")
+        unknown = [key for key in corner if key not in CORNER_KEYS]
+        if unknown:
+            raise SizingError(f"{where}: unknown key '{unknown[0]}'")
+        if not isinstance(corner.get("name"), str) or not corner["name"] or corner["name"] in names:
+            raise SizingError(f"{where}: 'name' is missing or repeated")
+        names.add(corner["name"])
+        if corner.get("process") not in devices.CORNERS:
+            raise SizingError(f"{where}: no process '{corner.get('process')}' in the kit; processes are "
+                              f"{', '.join(devices.CORNERS)}")
+        if not number(corner.get("vdd")) or corner["vdd"] <= 0:
+            raise SizingError(f"{where}: 'vdd' is missing or not a positive number")
+        low, high = devices.TEMP_RANGE
+        if not number(corner.get("temp")) or not low <= corner["temp"] <= high:
+            raise SizingError(f"{where}: 'temp' is missing or outside the kit's {low} C to {high} C")
+        for key in ("cap", "res"):
+            if corner.setdefault(key, "nom") not in MIM_CORNERS:
+                raise SizingError(f"{where}: '{key}' must be one of {', '.join(MIM_CORNERS)}")
+    return point
+
+
+def target_db(spec):
+    """The gain that the point asks for, 2T/C_F in dB ohm."""
+    return 20 * math.log10(2 * spec["timing"]["t_int"] / spec["point"]["c_f"])
+
+
+def point_of(spec, corners, rows):
+    """The corners and rows of the point: its own corners if it gives them, the gain row moved with
+    2T/C_F, and the current row's limit at the budget if it gives one."""
+    point = spec["point"]
+    shift = target_db(spec) - NOMINAL_DB
+    low, high = rows["gain"]
+    rows = dict(rows, gain=(low + shift if low is not None else None, high + shift if high is not None else None))
+    if "budget" in point:
+        rows["current"] = (rows["current"][0], point["budget"] * 1e6)
+    return [dict(c) for c in point.get("corner", corners)], rows
 
 
 def load_limits(path):
@@ -134,13 +208,25 @@ class Group:
 
 
 class Devices:
-    """Each group evaluated at a corner from the tables at its current and V_DS."""
+    """Each group evaluated at a corner from the tables at its current and V_DS. A temperature that the
+    tables do not hold is characterised once, for the processes named, into where/temp/TC."""
 
-    def __init__(self, where):
+    def __init__(self, where, processes=None):
+        self.where = Path(where)
         self.tables = {name: tables.load(name, where) for name in devices.DEVICES}
+        self.processes = tuple(processes or devices.CORNERS)
+        self.extra = {}
+
+    def table(self, device, temp):
+        main = self.tables[device]
+        if any(math.isclose(t, temp, abs_tol=1e-9) for t in main.temps):
+            return main
+        if (device, temp) not in self.extra:
+            self.extra[(device, temp)] = at_temperature(device, temp, self.processes, self.where)
+        return self.extra[(device, temp)]
 
     def op(self, group, process, temp, current, vds, vsb=0.0, freq=1e4):
-        table = self.tables[group.device]
+        table = self.table(group.device, temp)
         scale = group.w / table.w
         point = {"corner": process, "temp": temp, "l": group.l, "vds": vds, "vsb": vsb}
         vgs = table.vgs_for_current(current / scale, **point)
@@ -154,13 +240,30 @@ class Devices:
         return out
 
     def vgs(self, group, process, temp, current, vds, vsb=0.0):
-        table = self.tables[group.device]
+        table = self.table(group.device, temp)
         return table.vgs_for_current(current * table.w / group.w, corner=process, temp=temp, l=group.l, vds=vds,
                                      vsb=vsb)
 
     def current(self, group, process, temp, vgs, vds, vsb=0.0):
-        table = self.tables[group.device]
+        table = self.table(group.device, temp)
         return table.lookup("id", corner=process, temp=temp, l=group.l, vds=vds, vsb=vsb, vgs=vgs) * group.w / table.w
+
+
+def at_temperature(device, temp, processes, where):
+    """The table of device at temp, characterised on demand into where/temp/TC and read from there
+    afterwards; characterised again, for the union of processes, when it lacks one."""
+    folder = Path(where) / "temp" / f"{temp:g}C"
+    wanted = set(processes)
+    if (folder / f"{device}.npz").exists():
+        table = tables.load(device, folder)
+        if wanted <= set(table.corners) and any(math.isclose(t, temp, abs_tol=1e-9) for t in table.temps):
+            return table
+        wanted |= set(table.corners)
+    chosen = [c for c in devices.CORNERS if c in wanted]
+    print(f"odelta: the tables hold no {temp:g} C; characterising {device} at {temp:g} C ({', '.join(chosen)}) "
+          f"into {folder}", flush=True)
+    characterise.characterise(folder, [device], chosen, [temp])
+    return tables.load(device, folder)
 
 
 def width_for(table, l, gm_id, current, vds, vsb=0.0):
@@ -309,11 +412,54 @@ def fixed_units():
     return sum(1 for d in cf_bank.describe().devices if d.name.startswith("CU") and d.nets[0] == "ina")
 
 
-def c_f(code, cap):
+def c_f(code, cap, bank=None):
+    """One side's C_F at a trim code and cap setting; bank is (fixed units, trim LSB in F), the drawn
+    cf_bank's by default."""
+    units, lsb = bank or (fixed_units(), cf_bank.TRIM_LSB)
     ca, dw = MIM_CORNERS[cap]
     unit = mim_capacitance(cf_bank.CF_UNIT_SIDE, cf_bank.CF_UNIT_SIDE, ca, dw)
-    trims = [mim_capacitance(cf_bank.trim_side(b), cf_bank.trim_side(b), ca, dw) for b in range(cf_bank.TRIM_BITS)]
-    return fixed_units() * unit + sum(t for b, t in enumerate(trims) if code >> b & 1)
+    sides = [cf_bank.trim_side(b, lsb) for b in range(cf_bank.TRIM_BITS)]
+    return units * unit + sum(mim_capacitance(side, side, ca, dw) for b, side in enumerate(sides) if code >> b & 1)
+
+
+# BANK PLAN
+LSB_GRID = 1e-15  # F, the trim LSB is rounded up to this
+BANK_PASSES = 6
+
+
+def plan_bank(spec, rows, corners, lags, lags27):
+    """The C_F bank for the point: the most fixed units that leave the target within reach at every
+    corner of nominal capacitance (code 0 at or under the C_F that its 27 C lag needs) and keep code 0
+    inside the gain row, less the sizer's margin, at the capacitance corners with their own lag; and the
+    least LSB, on a whole-fF grid, whose code 31 reaches the target at every corner with its 27 C lag. Also what one fixed unit more reads at
+    code 0 (the extra-unit fault) at the corner where it reads lowest, where the row catches it first."""
+    t_int, target = spec["timing"]["t_int"], 10 ** (target_db(spec) / 20)
+    low = rows["gain"][0] + spec["margin"]["gain"]
+
+    def unit(cap):
+        ca, dw = MIM_CORNERS[cap]
+        return mim_capacitance(cf_bank.CF_UNIT_SIDE, cf_bank.CF_UNIT_SIDE, ca, dw)
+
+    def most(c):
+        if cap_setting(c) == "nom":
+            return 2 * (t_int - lags27[c["name"]]) / target / unit("nom")
+        return 2 * (t_int - lags[c["name"]]) / 10 ** (low / 20) / unit(cap_setting(c))
+
+    units = min(math.floor(most(c) + 1e-9) for c in corners)
+    if units < 1:
+        raise SizingError(f"no fixed C_F unit fits: one unit of {unit('nom') * 1e15:.1f} fF at code 0 puts the "
+                          f"gain below {low:.2f} dB")
+    # trim capacitance that code 31 must add, at nominal, to reach the target at each corner
+    need = max((2 * (t_int - lags27[c["name"]]) / target - units * unit(cap_setting(c)))
+               * unit("nom") / unit(cap_setting(c)) for c in corners)
+    steps = 2 ** cf_bank.TRIM_BITS - 1
+    lsb = max(math.ceil(max(need, 0.0) / steps / LSB_GRID - 1e-9), 1) * LSB_GRID
+    # code 0 is the least C_F, so a corner where one unit more puts code 0 under the row catches it
+    fault = min(((20 * math.log10(2 * (t_int - lags[c["name"]]) / ((units + 1) * unit(cap_setting(c)))), c["name"])
+                 for c in corners))
+    return {"fixed_units": units, "trim_lsb": lsb, "trim_sides_um": [cf_bank.trim_side(b, lsb)
+                                                                     for b in range(cf_bank.TRIM_BITS)],
+            "extra_unit_db": fault[0], "extra_unit_corner": fault[1], "extra_unit_margin_db": fault[0] - rows["gain"][0]}
 
 
 # OPERATING POINT
@@ -410,7 +556,7 @@ def operating_point(spec, devs, groups, process, vdd, temp):
         if (max(abs(volts[n] - before_v.get(n, math.inf)) for n in volts) < SETTLE_V
                 and max(abs(amps[n] - before_i[n]) / max(abs(before_i[n]), 1e-18) for n in amps) < SETTLE_I):
             return volts, amps, bias
-    raise SizingError(f"topology {topo.name}: the operating point at {process}, {vdd} V, {temp} C did not settle "
+    raise SettleError(f"topology {topo.name}: the operating point at {process}, {vdd} V, {temp} C did not settle "
                       f"in {SETTLE_PASSES} passes")
 
 
@@ -505,8 +651,8 @@ def evaluate(spec, devs, groups, corner, temp=None):
     # capacitances
     c_in = ops["input"]["cgg"]
     c_sw = switch_caps(devs, groups, process, temp, lv)
-    c_p = spec["load"]["c_wiring"] + BANK_INPUT_LOAD + c_sw
-    cf0 = c_f(0, cap_setting(corner))
+    c_p = spec["load"]["c_wiring"] + spec["point"]["c_in"] + BANK_INPUT_LOAD + c_sw
+    cf0 = c_f(0, cap_setting(corner), spec.get("bank"))
     beta = cf0 / (cf0 + c_in + c_p)
     c_cmfb = spec["cmfb"]["c_c"] + spec["cmfb"]["c_s"]
     c_out_ota = sum(ops[name]["cdd"] + ops[name]["cjd"] for name in cascodes)
@@ -569,7 +715,7 @@ BANK_INPUT_LOAD = 27.1e-15
 
 def switch_caps(devs, g, process, temp, lv):
     """Junction and gate overlap of the off input reset switch and its half-width dummy."""
-    table = devs.tables["nfet_01v8_lvt"]
+    table = devs.table("nfet_01v8_lvt", temp)
     group = g["reset_in"]
     point = {"corner": process, "temp": temp, "l": group.l, "vds": 0.05, "vsb": lv["vcmi"], "vgs": 0.0}
     switch = (table.lookup("cjd", **point) + table.lookup("cgd", **point)) * group.w / table.w
@@ -580,8 +726,8 @@ def switch_caps(devs, g, process, temp, lv):
 def switch_figures(spec, devs, g, corner, clock=1.8):
     """Reset residue (% of the previous swing after the reset time) and the input switch's off
     leakage (A), from the tables at the corner."""
-    table = devs.tables["nfet_01v8_lvt"]
     process, temp, lv = corner["process"], corner["temp"], spec["levels"]
+    table = devs.table("nfet_01v8_lvt", temp)
 
     def on_resistance(group, level):
         point = {"corner": process, "temp": temp, "l": group.l, "vds": 0.05, "vsb": level, "vgs": clock - level}
@@ -589,9 +735,10 @@ def switch_figures(spec, devs, g, corner, clock=1.8):
 
     r_out = on_resistance(g["reset_out"], lv["vcmo"])
     r_in = on_resistance(g["reset_in"], lv["vcmi"])
-    cf = c_f(2 ** cf_bank.TRIM_BITS - 1, cap_setting(corner))
+    cf = c_f(2 ** cf_bank.TRIM_BITS - 1, cap_setting(corner), spec.get("bank"))
     c_out = spec["load"]["c_l"] + spec["cmfb"]["c_c"] + spec["cmfb"]["c_s"]
-    tau = r_out * c_out + (r_in + r_out) * cf + r_in * (BANK_INPUT_LOAD + spec["load"]["c_wiring"])
+    tau = r_out * c_out + (r_in + r_out) * cf + r_in * (BANK_INPUT_LOAD + spec["load"]["c_wiring"]
+                                                         + spec["point"]["c_in"])
     residue = 100 * math.exp(-spec["timing"]["reset"] / tau)
     point = {"corner": process, "temp": temp, "l": g["reset_in"].l, "vds": 0.05, "vsb": lv["vcmi"], "vgs": 0.0}
     leakage = table.lookup("id", **point) * g["reset_in"].w / table.w
@@ -605,8 +752,10 @@ def rows_of(spec, devs, groups, corner):
     t_int, period = spec["timing"]["t_int"], spec["timing"]["period"]
     cap = cap_setting(corner)
     code = min(range(2 ** cf_bank.TRIM_BITS),
-               key=lambda c: abs(20 * math.log10(2 * (t_int - at27["lag"]) / c_f(c, cap)) - TARGET_DB))
-    cf = c_f(code, cap)
+               key=lambda c: abs(20 * math.log10(2 * (t_int - at27["lag"]) / c_f(c, cap, spec.get("bank")))
+                                 - target_db(spec)))
+    here["lag27"] = at27["lag"]
+    cf = c_f(code, cap, spec.get("bank"))
     gain_db = 20 * math.log10(2 * (t_int - here["lag"]) / cf)
     node = cf + here["c_in"] + here["c_p"]
     # closed-loop bandwidth at the code, into the load, the amplifier's outputs and the CMFB capacitors
@@ -624,6 +773,8 @@ def rows_of(spec, devs, groups, corner):
         fixed, aliased = booster_noise(white_b, flicker_b, here["f_boost"], f_cl, period)
         terms["amplifier"] += fixed * scale
         terms["aliasing"] += aliased * scale
+    # the sensor's leakage on each input: shot noise 2qI a side, each referred at half its size
+    terms["leakage"] = Q_E * spec["point"]["leakage"]
     noise_fa = math.sqrt(noise.total(terms)) * 1e15
     here["f_cl"] = f_cl
     # reset charge, the amplifier's density at 10 kHz (fixed), and its aliased white part, fA/rtHz
@@ -679,6 +830,13 @@ def worst(values, limit):
 
 # SEARCH
 SEARCH_CORNERS = ("tt_low", "ss_cold", "ff_hot", "fs_hot")
+SPLIT_SCALES = tuple(round(1.0 - 0.05 * k, 2) for k in range(15))  # of the specification's split, 1.0 to 0.3
+TAIL_SHARES = (0.0, -0.1, 0.1)  # moved share of the tail in tail + both branches, at a scale below 1
+
+
+def search_corners(corners):
+    """The limits file's four search corners where the point uses them, else every corner of the point."""
+    return [c for c in corners if c["name"] in SEARCH_CORNERS] or corners
 
 
 def score(spec, rows, figures, sat):
@@ -694,13 +852,11 @@ def score(spec, rows, figures, sat):
     return least
 
 
-def predict(spec, rows, corners, devs, groups, search=False):
+def predict(spec, rows, corners, devs, groups):
     figures = {row: {} for row in ROWS}
     codes, details = {}, {}
     sat = math.inf
     for corner in corners:
-        if search and corner["name"] not in SEARCH_CORNERS:
-            continue
         code, values, here = rows_of(spec, devs, groups, corner)
         codes[corner["name"]] = code
         details[corner["name"]] = here
@@ -711,6 +867,8 @@ def predict(spec, rows, corners, devs, groups, search=False):
 
 
 def size(spec, corners, rows, devs):
+    """The best candidate of the search grid at the specification's split, or None when no candidate
+    could be evaluated (a table without the point, or an operating point that does not settle)."""
     best = None
     names = spec["topology"].search
     grids = [[tuple(point) for point in spec["search"][key]] for key in names]
@@ -719,15 +877,72 @@ def size(spec, corners, rows, devs):
         try:
             groups = choose(spec, devs, choice)
             groups.update(switches(spec))
-            figures, _, _, sat = predict(spec, rows, corners, devs, groups, search=True)
-        except tables.TableError:
+            figures, _, _, sat = predict(spec, rows, search_corners(corners), devs, groups)
+        except (tables.TableError, SettleError) as error:
+            spec.setdefault("unsized", []).append(str(error))
             continue
         value = score(spec, rows, figures, sat)
         if best is None or value > best[0]:
             best = (value, choice, groups)
-    if best is None:
-        raise SizingError("no candidate of the search could be evaluated from the tables")
     return best
+
+
+def with_split(spec, scale, share):
+    """The specification with its tail and branch currents scaled by scale, and the tail's share of
+    tail + both branches moved by share."""
+    cur = spec["current"]
+    total = scale * (cur["tail"] + 2 * cur["branch"])
+    tail_share = cur["tail"] / (cur["tail"] + 2 * cur["branch"]) + share
+    return dict(spec, current=dict(cur, tail=total * tail_share, branch=total * (1 - tail_share) / 2))
+
+
+def hot_corner(corners):
+    """tt at the highest supply and temperature of the point, where the plan holds the current row."""
+    return {"name": "tt_hot", "process": "tt", "vdd": max(c["vdd"] for c in corners),
+            "temp": max(max(c["temp"] for c in corners), 27)}
+
+
+def greatest_current(spec, devs, groups, corners):
+    """The supply current at the point's worst corner or at the hot corner, uA."""
+    return max(evaluate(spec, devs, groups, c)["idd"] for c in [*corners, hot_corner(corners)]) * 1e6
+
+
+def steer(spec, corners, rows, devs):
+    """The split that the budget allows: the specification's own while its current fits under the
+    budget less the sizer's margin, else the largest scale of it that fits, with the tail's share moved
+    where that scores better. Returns (spec, best, split), or None when nothing could be sized."""
+    budget = rows["current"][1] - spec["margin"]["current"]
+
+    def trial(scale, share):
+        trial_spec = with_split(spec, scale, share)
+        best = size(trial_spec, corners, rows, devs)
+        if best is None:
+            return None
+        return trial_spec, best, {"scale": scale, "tail_share_moved": share,
+                                  "current_ua": greatest_current(trial_spec, devs, best[2], corners)}
+
+    first = trial(1.0, 0.0)
+    if first is not None and first[2]["current_ua"] <= budget:
+        return first
+    # the largest scale that fits, by bisection over the steps; current falls with the scale
+    tried = {1.0: first}
+    low, high = 0, len(SPLIT_SCALES) - 1
+    if high not in tried:
+        tried[SPLIT_SCALES[high]] = trial(SPLIT_SCALES[high], 0.0)
+    last = tried[SPLIT_SCALES[high]]
+    if last is None or last[2]["current_ua"] > budget:
+        return last or first
+    while high - low > 1:
+        mid = (low + high) // 2
+        tried[SPLIT_SCALES[mid]] = result = trial(SPLIT_SCALES[mid], 0.0)
+        if result is not None and result[2]["current_ua"] <= budget:
+            high = mid
+        else:
+            low = mid
+    scale = SPLIT_SCALES[high]
+    fitting = [t for t in [tried[scale], *(trial(scale, share) for share in TAIL_SHARES[1:])]
+               if t is not None and t[2]["current_ua"] <= budget]
+    return max(fitting, key=lambda t: t[1][0])
 
 
 # DESIGN
@@ -740,54 +955,114 @@ def margins_of(figures, rows):
     return out
 
 
+def worst_of(figures, pick):
+    """(corner, value) of the greatest ('max') or least ('min') figure."""
+    name = (max if pick == "max" else min)(figures, key=figures.get)
+    return name, figures[name]
+
+
+def budget_cost(spec, corners, rows, devs, chosen):
+    """What the budget costs when it is tight: the worst noise and loop gain of the design at the
+    specification's split against those of the split that fits the budget."""
+    free = size(spec, corners, rows, devs)
+    if free is None:
+        return None
+    figures = predict(spec, rows, corners, devs, free[2])[0]
+    return {"noise_fa": {"free": worst_of(figures["noise"], "max"), "chosen": worst_of(chosen["noise"], "max")},
+            "loop_gain_db": {"free": worst_of(figures["loop_gain"], "min"),
+                             "chosen": worst_of(chosen["loop_gain"], "min")}}
+
+
+def failed(spec_path, out_path, reason):
+    """A design marked as failed, written whole, and the error that ends the run."""
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(json.dumps({"generated": f"odelta size {spec_path}", "status": "failed",
+                                    "reason": reason}, indent=1) + "\n")
+    return SizingError(f"{spec_path}: the point cannot be sized: {reason}; {out_path} is marked as failed")
+
+
 def run(spec_path, out_path, where=None):
     spec = load_spec(spec_path)
-    corners, rows = load_limits(spec["limits"])
-    devs = Devices(where or tables.folder())
-    value, choice, groups = size(spec, corners, rows, devs)
+    corners, rows = point_of(spec, *load_limits(spec["limits"]))
+    devs = Devices(where or tables.folder(), sorted({c["process"] for c in corners}))
+    spec["unsized"] = []
+    steered = steer(spec, corners, rows, devs)
+    if steered is None:
+        raise failed(spec_path, out_path, f"no candidate of the search could be evaluated at any split within "
+                                          f"the budget; the last: {spec['unsized'][-1]}")
+    spec, (value, choice, groups), split = steered
     figures, codes, details, sat = predict(spec, rows, corners, devs, groups)
+    # the C_F bank for the point, planned from the lags of the bank before it until it stays; the lag
+    # grows with C_F
+    used = (fixed_units(), cf_bank.TRIM_LSB)
+    for _ in range(BANK_PASSES):
+        bank = plan_bank(spec, rows, corners, {c: d["lag"] for c, d in details.items()},
+                         {c: d["lag27"] for c, d in details.items()})
+        if (bank["fixed_units"], bank["trim_lsb"]) == used:
+            break
+        used = (bank["fixed_units"], bank["trim_lsb"])
+        spec = dict(spec, bank=used)
+        figures, codes, details, sat = predict(spec, rows, corners, devs, groups)
+    else:
+        raise failed(spec_path, out_path, f"the C_F bank did not settle in {BANK_PASSES} passes")
     margins = margins_of(figures, rows)
-    switch = {c["name"]: switch_figures(spec, devs, groups, c) for c in corners
-              if c["name"] in ("ss_cold", "sf_cold", "ff_hot")}
-    hot = {"name": "tt_1v8_hot", "process": "tt", "vdd": 1.8, "temp": 125}
+    switch = {c["name"]: switch_figures(spec, devs, groups, c) for c in corners}
+    hot = hot_corner(corners)
     current_hot = evaluate(spec, devs, groups, hot)["idd"] * 1e6
     misses = [f"{row} at {c}: {figures[row][c]:.2f} (limit {fmt_limit(rows[row])})"
               for row in ROWS for c in figures[row] if margins[row][c] < 0]
     if current_hot > rows["current"][1]:
-        misses.append(f"current at tt, 1.8 V, 125 C: {current_hot:.2f} uA (limit {fmt_limit(rows['current'])})")
-    for name in ("ss_cold", "sf_cold"):
-        if switch[name]["reset_residue_pct"] > 0.1:
-            misses.append(f"reset residue at {name}: {switch[name]['reset_residue_pct']:.3g} % (goal 0.1 %)")
+        misses.append(f"current at tt, {hot['vdd']:g} V, {hot['temp']:g} C: {current_hot:.2f} uA "
+                      f"(limit {fmt_limit(rows['current'])})")
+    residue = worst_of({c: v["reset_residue_pct"] for c, v in switch.items()}, "max")
+    if residue[1] > 0.1:
+        misses.append(f"reset residue at {residue[0]}: {residue[1]:.3g} % (goal 0.1 %)")
     # full scale 0.4 V of each output over 2T/C_F; the input switch may leak 0.1 % of it
-    full_scale = 2 * spec["levels"]["swing"] / 7.96e6
-    if switch["ff_hot"]["leakage_a"] > 1e-3 * full_scale:
-        misses.append(f"input reset switch leakage at ff_hot: {switch['ff_hot']['leakage_a'] * 1e12:.1f} pA "
+    full_scale = 2 * spec["levels"]["swing"] / 10 ** (target_db(spec) / 20)
+    leakage = worst_of({c: v["leakage_a"] for c, v in switch.items()}, "max")
+    if leakage[1] > 1e-3 * full_scale:
+        misses.append(f"input reset switch leakage at {leakage[0]}: {leakage[1] * 1e12:.1f} pA "
                       f"(0.1 % of full scale is {1e-3 * full_scale * 1e12:.1f} pA)")
     if sat < 0:
         misses.append(f"saturation: least margin {sat * 1e3:.0f} mV over the swing and corners")
+    if bank["extra_unit_margin_db"] >= 0:
+        misses.append(f"extra C_F unit: one fixed unit more reads {bank['extra_unit_db']:.2f} dB at code 0 at "
+                      f"{bank['extra_unit_corner']}, inside the gain row, which therefore cannot catch it")
+    if split["scale"] < 1.0:
+        split["cost"] = budget_cost(load_spec(spec_path), corners, rows, devs, figures)
     topo = spec["topology"]
     boosting = {"used": bool(topo.booster), "a_boost_db": {c: details[c]["a_boost_db"] for c in details}}
     capacitors = {f"c_{name}": topology.value(body["value"], spec_names(spec),
                                               where=f"capacitor {name}")
                   for name, body in topo.capacitors.items()}
+    design_point = {"name": "tt_27", "process": "tt", "vdd": hot["vdd"], "temp": 27}
     design = {
         "generated": f"odelta size {spec_path}",
+        "status": "sized",
         "topology": topo.name,
+        "point": {"c_f": spec["point"]["c_f"], "c_in": spec["point"]["c_in"], "leakage": spec["point"]["leakage"],
+                  "target_db": target_db(spec), "corners": [c["name"] for c in corners],
+                  "budget_ua": rows["current"][1]},
+        "split": {**split, "tail": spec["current"]["tail"], "branch": spec["current"]["branch"]},
         "choice": {f"{name}_{field}": value for name, point in choice.items()
                    for field, value in zip(("l", "gm_id"), point)},
         "score": value,
         "groups": {name: asdict(g) for name, g in groups.items()},
-        "capacitors": {"c_f_fixed_units": 4, "c_f_unit_side_um": cf_bank.CF_UNIT_SIDE,
-                       "trim_sides_um": [cf_bank.trim_side(b) for b in range(cf_bank.TRIM_BITS)],
+        "capacitors": {"c_f_fixed_units": bank["fixed_units"], "c_f_unit_side_um": cf_bank.CF_UNIT_SIDE,
+                       "trim_lsb": bank["trim_lsb"], "trim_sides_um": bank["trim_sides_um"],
+                       "extra_unit": {"gain_db": bank["extra_unit_db"], "corner": bank["extra_unit_corner"],
+                                      "margin_db": bank["extra_unit_margin_db"]},
                        "c_s": spec["cmfb"]["c_s"], "c_c": spec["cmfb"]["c_c"], "c_l": spec["load"]["c_l"],
                        **capacitors},
         "levels": spec["levels"],
-        "currents_tt": details["tt"]["currents"],
+        "currents_tt": evaluate(spec, devs, groups, design_point)["currents"],
         "trim_codes": codes,
         "rows": {row: {c: {"value": figures[row][c], "margin": margins[row][c]} for c in figures[row]}
                  for row in ROWS},
+        "limits": {row: list(rows[row]) for row in ROWS},
         "worst": {row: dict(zip(("corner", "margin"), worst(figures[row], rows[row]))) for row in ROWS},
-        "current_tt_1v8_125c_ua": current_hot,
+        "current_hot_ua": current_hot,
         "amplifier": {c: {k: details[c][k] for k in ("gm_in", "a_0_db", "a_0_mid_db", "beta", "c_in", "c_p",
                                                       "c_out_ota", "f_u", "f_p2", "f_cl", "f_boost", "lag", "sat_margin",
                                                       "margins", "nodes", "noise_parts", "noise_split")}
@@ -799,7 +1074,7 @@ def run(spec_path, out_path, where=None):
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(json.dumps(design, indent=1, default=float) + "\n")
-    return design, table_text(figures, corners, rows)
+    return design, table_text(figures, corners, rows, margins)
 
 
 def fmt_limit(limit):
@@ -809,10 +1084,13 @@ def fmt_limit(limit):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def table_text(figures, corners, rows):
+def table_text(figures, corners, rows, margins):
+    """Each row at each corner, and below it its margin (positive when met)."""
     names = [c["name"] for c in corners]
     lines = [f"{'row':<14}{'limit':>16}" + "".join(f"{n:>10}" for n in names)]
     for row in ROWS:
         cells = "".join(f"{figures[row][n]:10.2f}" for n in names)
         lines.append(f"{row:<14}{fmt_limit(rows[row]):>16}{cells}")
+        cells = "".join(f"{margins[row][n]:10.2f}" for n in names)
+        lines.append(f"{'  margin':<14}{'':>16}{cells}")
     return "\n".join(lines)

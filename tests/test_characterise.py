@@ -56,7 +56,8 @@ def test_other_kit_fails(tmp_path, capsys):
 @pytest.mark.parametrize("option, message", [
     (["--device", "nfet_nodevice"], "no device 'nfet_nodevice'"),
     (["--corner", "xx"], "no corner 'xx'"),
-    (["--temp", "85"], "no temperature 85 C"),
+    (["--temp", "126"], "no temperature 126 C: the kit's models hold -40 C to 125 C"),
+    (["--temp", "-41"], "no temperature -41 C"),
     (["--jobs", "0"], "--jobs must be 1 or more"),
 ])
 def test_bad_options_fail(tmp_path, capsys, option, message):

@@ -18,9 +18,9 @@ SWITCH_W = 0.42  # um, the narrowest the kit models
 SWITCH_L = 0.15
 
 
-def trim_side(bit):
+def trim_side(bit, lsb=TRIM_LSB):
     """Side of the square capm whose model value is 2**bit LSB, on a 0.01 um grid."""
-    area = (2 ** bit) * TRIM_LSB / MIM_CA
+    area = (2 ** bit) * lsb / MIM_CA
     return round(area ** 0.5 - MIM_DW, 2)
 
 

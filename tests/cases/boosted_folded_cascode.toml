@@ -3,6 +3,10 @@
 limits = "../../signoff/tia.limits.toml"
 topology = "boosted_folded_cascode"   # odelta/topologies/
 
+[point]
+c_f = 0.5e-12        # F
+c_in = 0.0           # F
+
 [timing]
 t_int = 1.99e-6      # s, integration
 period = 2.0e-6      # s

@@ -34,6 +34,64 @@ The amplifier is a description, not code. `specs/tia.toml` names it (`topology =
 
 Size rules are `gm_id` (width from L, gm/ID, current and V_DS), `diode` (a diode at a given V_GS), `narrow_diode` (the longest 0.42 um diode at a V_GS), `given` (width and length from the specification) and `copy`. Currents at a corner are sums and ratios of other groups' currents, or `mirror`, the group's own current at its nets' voltages. Noise roles are `signal` (drain noise is signal current), `booster` (through the booster's input and band) and `quiet` (common mode, degenerated, or bias). Expressions read the specification (`spec.current.tail`), the search point (`search.pair.l`) and other groups, with `vgs()` of a sized group and `carries()`, the current of the group being sized.
 
+## A sensor team's point
+
+`[point]` of the specification is the point that a sensor team sizes for. The gain target is 2T/C_F with T the integration time, the 27 C trim search aims at it, and the gain row moves with it (the limits file's window of 137 to 139 dB is centred on 138.02 dB, 2T/C_F of the plan). The sensor's capacitance adds to C_P on each input node, and its leakage adds shot noise, 2qI on each input, which reaches the input-referred density as q I. `specs/tia.toml` holds the specification's own point (0.5 pF, no sensor, the limits file's corners and budget), and it sizes to exactly the design before `[point]` existed: the committed `cells/` are redrawn byte for byte.
+
+| Key | Meaning |
+|---|---|
+| `c_f` | F, sets the gain target 2T/C_F |
+| `c_in` | F, the sensor's capacitance on each input |
+| `leakage` | A, the sensor's leakage into each input; 0 by default |
+| `budget` | A, the current row's limit; the limits file's by default |
+| `[[point.corner]]` | `name`, `process` (one of the kit's five), `vdd`, `temp` (-40 to 125 C), `cap` and `res` (`nom`, `high` or `low`); the limits file's corners by default |
+
+A corner's temperature that the tables do not hold is characterised on demand, for that corner's processes and only for the devices that the sizer reads there, into `build/tables/temp/TC/`, and read from there afterwards. The sizer prints a line each time it does so. A process that the kit lacks, a temperature outside -40 to 125 C, or a missing or negative value stops it with a message before anything is written. The sizer does not use `res`: it draws its resistors from the kit's value at tt.
+
+The budget steers the current split. While the specification's split, its tail and both branches, keeps the greatest current over the corners and at tt at the highest supply and temperature under the budget less the sizer's current margin, that split stands. Otherwise the sizer bisects for the largest scale of it, in steps of 0.05 down to 0.3, that fits, tries the tail's share of tail and branches 0.1 higher and lower at that scale, and keeps the best score that fits. It then prints what the budget costs: the worst noise and the least loop gain of that design against those of the specification's split. If even 0.3 of the split does not fit, the design at 0.3 is written and the current row is listed as a miss.
+
+The C_F bank follows the point. Its unit stays the drawn 7.01 um square. The fixed part is the most units that leave the target within reach at every corner of nominal capacitance (code 0 at or below the C_F that the corner's 27 C lag needs) and keep code 0 inside the gain row, less the sizer's margin, at the capacitance corners with their own lag. The trim LSB is the least whole femtofarad whose code 31 reaches the target at every corner. The lag grows with C_F, so the plan is repeated with the lags of the bank before it until it stays (at most six passes). The sizer prints what one fixed unit more reads at code 0 where it reads lowest. If that still lies inside the gain row, the row cannot catch the extra-unit fault, and the sizer lists it as a miss. On the specification's point the plan is the drawn bank, 4 units and a 4 fF LSB, and the extra unit reads 135.88 dB at sf_cold, 1.12 dB below the row. The netlister and the tiler draw only that bank, and `odelta netlist` refuses a design whose bank differs. A point that cannot be sized at all, where no candidate of the search can be evaluated at any split (a device outside the tables, or an operating point that does not settle), ends with a message and a design file that holds only `"status": "failed"` and the reason, which the netlister refuses too.
+
+### Three points of our own
+
+Each is a case in `tests/cases/`, sized by `odelta size tests/cases/NAME.toml` on this tree (runs of 2026-12-25), and `tests/test_point.py` sizes each one. The rows below are the sizer's, with the limits file's rows moved as above; none has been run through the benches.
+
+`point_large_cf_cold`: C_F of 1 pF, a 0.5 pF sensor with 1 pA of leakage, at 1.2 V and -40 C over the five processes. The gain target is 132.00 dB.
+
+| Row | Limit | cold_tt | cold_ss | cold_sf | cold_ff | cold_fs |
+|---|---|---|---|---|---|---|
+| gain (dB) | 130.98 to 132.98 | 132.13 | 132.17 | 132.15 | 132.15 | 132.20 |
+| noise (fA/rtHz) | at most 50 | 99.69 | 99.36 | 97.89 | 99.75 | 102.06 |
+| current (uA) | at most 2.5 | 2.12 | 2.09 | 2.06 | 2.16 | 2.17 |
+| loop gain (dB) | at least 70 | 70.83 | 71.19 | 71.42 | 70.36 | 69.76 |
+| phase margin (deg) | at least 60 | 87.41 | 87.29 | 87.41 | 87.57 | 87.54 |
+
+The bank takes 7 fixed units and an 8 fF LSB. One unit more reads 131.09 dB at cold_sf, inside the row, so at 1 pF a 7.01 um unit is too small for the row to catch the fault. The same point without the sensor reads 77.90 to 81.64 fA/rtHz and 73.70 to 75.38 dB of loop gain, so the sensor's 0.5 pF, half again the input node, raises the noise by about a quarter and takes about 4 dB of loop gain through the feedback factor.
+
+`point_short_period`: a 1 us period (T of 0.99 us) at 1.8 V over five processes at the tables' three temperatures. The gain target is 131.95 dB.
+
+| Row | Limit | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| gain (dB) | 130.94 to 132.94 | 131.98 | 131.19 | 131.20 | 131.76 | 131.74 |
+| noise (fA/rtHz) | at most 50 | 77.20 | 71.96 | 71.09 | 92.65 | 96.80 |
+| current (uA) | at most 2.5 | 2.18 | 2.12 | 2.11 | 2.25 | 2.29 |
+| loop gain (dB) | at least 70 | 83.74 | 83.37 | 83.55 | 81.73 | 79.89 |
+| phase margin (deg) | at least 60 | 82.56 | 81.87 | 82.02 | 83.05 | 83.08 |
+
+At 1.8 V the specification's split reads 2.40 uA at worst, just over the budget less the sizer's 0.1 uA margin, so the sizer scales it to 0.95 with 0.1 more of it in the tail (1.468 uA in the tail, 0.192 uA in each branch). The bank keeps 4 units with a 3 fF LSB. The lag is a larger part of the shorter T, so the cap-high corners sit 0.76 dB under the target at code 0.
+
+`point_tight_budget_hot`: a 1.8 uA budget at 125 C, tt at 1.8 V and the other four processes at 1.2 V.
+
+| Row | Limit | tt_hot | ff_hot | ss_hot | fs_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| gain (dB) | 137 to 139 | 137.84 | 137.86 | 137.86 | 137.91 | 137.87 |
+| noise (fA/rtHz) | at most 50 | 60.26 | 61.03 | 60.43 | 62.30 | 59.98 |
+| current (uA) | at most 1.8 | 1.64 | 1.60 | 1.56 | 1.63 | 1.56 |
+| loop gain (dB) | at least 70 | 83.09 | 68.03 | 70.74 | 65.88 | 71.79 |
+| phase margin (deg) | at least 60 | 84.84 | 84.92 | 84.75 | 84.92 | 84.82 |
+
+The sizer scales the split to 0.65 with 0.1 more in the tail (1.004 uA and 0.132 uA), 1.64 uA at worst. By its own model that design reads 62.30 fA/rtHz and 65.88 dB at fs_hot against 64.36 fA/rtHz and 61.56 dB for the specification's split, so here the budget costs nothing: the lower branch currents lower the sinks' noise and their g_ds on the folding node, which carries the boosters' noise into the signal. The same holds at the specification's own point by the sizer's model: 0.1 more of the split in the tail reads 61.20 fA/rtHz and 65.85 dB at worst against 64.36 fA/rtHz and 61.56 dB, at 2.30 uA. We have not run such a split through the benches, and the sizer's fixed part of the noise and its loop gain are the parts it reads least well (see The sizer against the benches), so this is a lead for the noise row and not a result.
+
 ## How each group is chosen
 
 The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. The description's node rules and currents are solved pass after pass from the tables until no node moves by more than 0.1 uV and no current by more than 1e-7 of itself; the adopted design settles in 11 passes at tt_low, and 80 passes are allowed before the sizer stops with a message. Every device's operating point is then read at its own V_DS and V_SB. The supply current is the current of every device with its drain or source on `vdd`, on both sides, plus `ibias`.
