@@ -13,7 +13,7 @@ TABLES = build/tables/.done
 
 DESIGN = build/tia/design.json
 
-.PHONY: all setup tables bench-tables size netlist cells layout test signoff check clean
+.PHONY: all setup tables bench-tables size netlist cells predict layout test signoff check clean
 
 all: netlist layout signoff
 
@@ -46,6 +46,10 @@ netlist: setup $(DESIGN)
 
 cells: setup $(DESIGN)
 	$(ODELTA) netlist --out cells
+
+# sized points against the benches
+predict: setup $(TABLES)
+	$(call stage,predict,$(ODELTA) predict tests/cases/points.toml --out build/predict)
 
 layout: setup
 	$(call stage,layout,$(ODELTA) layout --out build/gds)

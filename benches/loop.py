@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-GAIN_DECK = ROOT / "benches" / "gain.sp"
+# odelta predict points this at a copy of the gain deck with its own period, current and target
+GAIN_DECK = Path(os.environ.get("ODELTA_GAIN_DECK", ROOT / "benches" / "gain.sp"))
 PLATEAU_HZ = (1.0, 1e4)  # band searched for the top of the plateau
 ANCHOR_HZ = 100.0        # the phase lies in (-180, 180] here
 OP_LIMIT_MV = 10.0

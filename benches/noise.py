@@ -405,10 +405,13 @@ def op_error_mv(op, state):
 
 
 def failures(error_mv, tran, tran_error, total):
-    """Reasons for failing the run; a value that is not a finite number fails rather than passes."""
+    """Reasons for failing the run; a value that is not a finite number fails rather than passes. tran
+    is None when the transient was not run."""
     failed = []
     if not error_mv <= loop.OP_LIMIT_MV:
         failed.append(f"the operating point lies {error_mv:.1f} mV from the transient state")
+    if tran is None:
+        return failed
     if not (math.isfinite(tran) and math.isfinite(total) and tran_error > 0 and math.isfinite(tran_error)):
         failed.append(f"the transient gives {tran:g} A/rtHz with a standard error of {tran_error:g}, "
                       f"against {total:g}")
@@ -477,13 +480,15 @@ def main():
     try:
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
         folder, temp = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"])
-        seed = SEEDS[os.environ["SIGNOFF_CORNER"]]
+        # odelta predict names its own points, gives their seeds, and runs the transient at one of them
+        seed = int(os.environ["NOISE_SEED"]) if "NOISE_SEED" in os.environ else SEEDS[os.environ["SIGNOFF_CORNER"]]
+        transient = os.environ.get("NOISE_TRANSIENT", "1") != "0"
     except (KeyError, ValueError) as missing:
         print(f"noise: {missing} is not set, not a number or not a corner with a seed", file=sys.stderr)
         return 2
     try:
         m = measure(header, netlist, folder, temp)
-        tran, tran_error = cross_check(header, netlist, folder, temp, seed, m)
+        tran, tran_error = cross_check(header, netlist, folder, temp, seed, m) if transient else (None, None)
     except (NoiseError, loop.LoopError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -500,9 +505,10 @@ def main():
     print(f"node_ff = {m['node'] * 1e15:.2f}")
     print(f"gain_db = {20 * math.log10(m['gain']):.4f}")
     total = math.sqrt(m["amplifier"] + m["reset"])
-    print(f"in_10k_tran_fa = {tran * fa:.4f}")
-    print(f"in_10k_tran_se_fa = {tran_error * fa:.4f}")
-    print(f"seed = {seed}")
+    if transient:
+        print(f"in_10k_tran_fa = {tran * fa:.4f}")
+        print(f"in_10k_tran_se_fa = {tran_error * fa:.4f}")
+        print(f"seed = {seed}")
     error_mv = op_error_mv(m["op"], m["state"])
     print(f"op_error_mv = {error_mv:.3f}")
     failed = failures(error_mv, tran, tran_error, total)

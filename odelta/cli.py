@@ -68,6 +68,18 @@ def run_size(args):
     print(f"design: {args.out}")
 
 
+def run_predict(args):
+    from . import predict
+    results, (landed, failed) = predict.run(args.points, args.out, args.point or None, args.jobs,
+                                            transient=not args.no_transient)
+    print(predict.table(results))
+    print(f"landed: {landed} of {len(results)} within {predict.LAND:.0%}")
+    for reason in failed:
+        print(f"predict: {reason}", file=sys.stderr)
+    if failed:
+        raise predict.PredictError(f"{len(failed)} reason(s) above; outputs in {args.out}")
+
+
 NOISE_OPTIONS = (  # flag, default, allowed range, help
     ("--freq", 1e4, "positive", "frequency (Hz)"),
     ("--temp", 27.0, "above 0 K", "temperature (C)"),
@@ -164,6 +176,14 @@ def main(argv=None):
     step.add_argument("spec")
     step.add_argument("--out", default="build/tia/design.json")
     step.set_defaults(run=run_size)
+
+    step = commands.add_parser("predict", help="size points and compare with the benches")
+    step.add_argument("points")
+    step.add_argument("--out", default="build/predict")
+    step.add_argument("--point", action="append", help="one point by name (repeat for more); all by default")
+    step.add_argument("--jobs", type=int, help="points simulated at once; the usable cores by default")
+    step.add_argument("--no-transient", action="store_true", help="leave out the 256-period transient")
+    step.set_defaults(run=run_predict)
 
     step = commands.add_parser("noise", help="input-referred noise of the three TIA styles")
     for flag, default, _, text in NOISE_OPTIONS:

@@ -766,7 +766,11 @@ def rows_of(spec, devs, groups, corner):
     # falls by that band, and it aliases over the two poles' noise bandwidth
     boosters = [here["parts"][name] for name in here["booster_groups"]]
     white_b, flicker_b = sum(p[0] for p in boosters), sum(p[1] for p in boosters)
-    terms = noise.capacitive(cf, here["c_in"], here["c_p"], t_int, period, corner["temp"], here["white"] - white_b,
+    # the sensor's capacitance enters the equation beside the pair's gates as C_IN, the capacitance
+    # that the input brings; C_P keeps the wiring, the bank's load and the switch
+    sensor = spec["point"]["c_in"]
+    terms = noise.capacitive(cf, here["c_in"] + sensor, here["c_p"] - sensor, t_int, period, corner["temp"],
+                             here["white"] - white_b,
                              here["flicker"] - flicker_b, f_cl, 1e4, here["lag"])
     if boosters:
         scale = (node / cf) ** 2 / noise.integration_gain(cf, t_int, here["lag"], 1e4) ** 2

@@ -6,6 +6,8 @@ from pathlib import Path
 import pytest
 
 from odelta import sizing
+from odelta.cells import cf_bank, tia
+from odelta.layout import draw
 from odelta.cli import main
 from odelta.noise import K_B, integration_gain
 
@@ -209,13 +211,16 @@ def test_bank_lsb_reaches_the_target_at_code_31():
         - 137.0, abs=1e-9)
 
 
-def test_netlister_refuses_a_bank_it_does_not_draw(tmp_path, capsys):
+def test_another_bank_is_netlisted_but_not_laid_out(tmp_path):
     design = json.loads((ROOT / "build" / "tia" / "design.json").read_text())
-    design["capacitors"]["c_f_fixed_units"] = 7
-    path = tmp_path / "d.json"
-    path.write_text(json.dumps(design))
-    assert main(["netlist", "--design", str(path), "--out", str(tmp_path / "cells"), "ota"]) == 1
-    assert "is not the drawn cf_bank (4 units, 4 fF)" in capsys.readouterr().err
+    design["capacitors"].update(c_f_fixed_units=7, trim_lsb=8e-15)
+    bank = tia.describe(design).children[1]
+    units = [d for d in bank.devices if d.name.startswith("CU")]
+    assert len(units) == 14 and {d.nets for d in units} == {("ina", "outa"), ("inb", "outb")}
+    trims = [d for d in bank.devices if d.name.startswith("CTa")]
+    assert trims[1].params["w"] == cf_bank.trim_side(1, 8e-15)
+    with pytest.raises(ValueError, match="cf_bank is drawn for pattern ABBA/BAAB only"):
+        draw.layout_of(bank)
 
 
 # OWN POINTS

@@ -37,12 +37,12 @@ def ports():
     return names + ["vcmi", "vss"]
 
 
-def trim_devices(side):
+def trim_devices(side, lsb=TRIM_LSB):
     """One side's trim: per bit a capacitor to the output, a series and a return switch."""
     devices = []
     switch = {"w": SWITCH_W, "l": SWITCH_L}
     for bit in range(TRIM_BITS):
-        s = trim_side(bit)
+        s = trim_side(bit, lsb)
         plate = f"p{side}{bit}"
         devices += [
             Device(f"CT{side}{bit}", MIM, (plate, f"out{side}"), {"w": s, "l": s}),
@@ -52,7 +52,14 @@ def trim_devices(side):
     return devices
 
 
-def describe():
+DRAWN_UNITS = 4  # a side, in the pattern above
+
+
+def describe(units=DRAWN_UNITS, lsb=TRIM_LSB):
+    """The bank of units fixed units and a trim of LSB lsb a side. Only the drawn bank has a pattern and a
+    layout; another is a schematic for the benches, its units in no array and without dummies."""
+    if (units, lsb) != (DRAWN_UNITS, TRIM_LSB):
+        return schematic_only(units, lsb)
     rows = parse_pattern(CF_PATTERN, list(CF_SIDES))
     check_centroids(rows)
     cell = Cell("cf_bank", ports(), pattern=rows)
@@ -71,4 +78,17 @@ def describe():
         "unit_f": mim_capacitance(w, w),
         "trim_f": [mim_capacitance(trim_side(b), trim_side(b)) for b in range(TRIM_BITS)],
     }
+    return cell
+
+
+def schematic_only(units, lsb):
+    cell = Cell("cf_bank", ports())
+    w = CF_UNIT_SIDE
+    for side in CF_SIDES.values():
+        cell.devices += [Device(f"CU{side}{k}", MIM, (f"in{side}", f"out{side}"), {"w": w, "l": w})
+                         for k in range(units)]
+    for side in CF_SIDES.values():
+        cell.devices += trim_devices(side, lsb)
+    cell.about = {"unit_f": mim_capacitance(w, w),
+                  "trim_f": [mim_capacitance(trim_side(b, lsb), trim_side(b, lsb)) for b in range(TRIM_BITS)]}
     return cell

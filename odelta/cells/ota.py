@@ -41,12 +41,10 @@ def check(design, path):
         raise ValueError(f"{path}: the point could not be sized ({design.get('reason', 'no reason given')}); "
                          f"there is nothing to draw")
     capacitors = table(design.get("capacitors"), "capacitors")
-    drawn = (4, cf_bank.TRIM_LSB)
-    bank = (capacitors.get("c_f_fixed_units", drawn[0]), capacitors.get("trim_lsb", drawn[1]))
-    if bank[0] != drawn[0] or not math.isclose(bank[1], drawn[1], rel_tol=1e-9):
-        raise ValueError(f"{path}: the point's C_F bank ({bank[0]} fixed units, {bank[1] * 1e15:g} fF LSB) is not "
-                         f"the drawn cf_bank ({drawn[0]} units, {drawn[1] * 1e15:g} fF), the only one the "
-                         f"netlister and the tiler draw")
+    units = capacitors.get("c_f_fixed_units", cf_bank.DRAWN_UNITS)
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise ValueError(f"{path}: capacitors.c_f_fixed_units is not a whole number of 1 or more")
+    number(capacitors.get("trim_lsb", cf_bank.TRIM_LSB), "capacitors.trim_lsb")
     try:
         topo = topology.load(design.get("topology") or "")
     except topology.TopologyError as error:

@@ -24,7 +24,8 @@ def describe(design=None):
     topo = ota.check(design, "the design")
     cell = Cell("tia", list(PORTS))
     amplifier = ota.describe(design)
-    cell.children = [amplifier, cf_bank.describe()]
+    cell.children = [amplifier, cf_bank.describe(caps.get("c_f_fixed_units", cf_bank.DRAWN_UNITS),
+                                                 caps.get("trim_lsb", cf_bank.TRIM_LSB))]
     # the amplifier's ports are tia's nets of the same names
     cell.devices.append(Device("A", "ota", tuple(amplifier.ports), {}))
 

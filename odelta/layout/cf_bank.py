@@ -73,7 +73,7 @@ def stack(draw, x, y, bottom, top):
 class Bank:
     def __init__(self, cell):
         self.canvas = Canvas()
-        if ["".join(row) for row in cell.pattern] != PATTERN:
+        if not cell.pattern or ["".join(row) for row in cell.pattern] != PATTERN:
             raise ValueError(f"cf_bank is drawn for pattern {'/'.join(PATTERN)} only")
         units = [device for device in cell.devices if device.slot is not None]
         self.units = {device.slot: device for device in units}
