@@ -181,7 +181,7 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from the rev
    * - 21
      - The sizer sized only its own specification: a limits file with one corner crashed it, 85 C was refused, C_F and the sensor's C_IN could not be set, and the current budget judged a design without changing its currents.
      - ``tests/test_point.py``: a one-corner point; a point at 85 C characterised once and read again; an unknown process named in the error; the gain target against 2T/C_F by hand at two points; a budget just below and just above the least current the split reaches; a 0.3 pF sensor's reset part against kT (C_F + C_IN + C_P) at the sizer's lag; the bank's fixed units at a lag just inside and just past their limit; a point that cannot be sized marked as failed.
-     - Fixed. ``[point]`` of the specification holds C_F, the sensor's C_IN and leakage, the budget and corners of the team's own (``doc/sizing.md``, A sensor team's point); the specification's point sizes to the committed ``cells/`` byte for byte. The netlister and the tiler still draw only the 4-unit bank, so a point whose bank differs is sized but not drawn.
+     - Fixed. ``[point]`` of the specification holds C_F, the sensor's C_IN and leakage, the budget and corners of the team's own (``doc/sizing.md``, A sensor team's point); the specification's point sizes to the committed ``cells/`` byte for byte. A point whose bank differs from the drawn 4-unit bank is netlisted as a schematic for the benches and not laid out.
    * - 24
      - A second stage carries the last period across the reset through its Miller capacitor.
      - The outputs 100 ns after the reset's release after a period at each full scale; not run.

@@ -36,7 +36,7 @@ Size rules are `gm_id` (width from L, gm/ID, current and V_DS), `diode` (a diode
 
 ## A sensor team's point
 
-`[point]` of the specification is the point that a sensor team sizes for. The gain target is 2T/C_F with T the integration time, the 27 C trim search aims at it, and the gain row moves with it (the limits file's window of 137 to 139 dB is centred on 138.02 dB, 2T/C_F of the plan). The sensor's capacitance adds to C_P on each input node, and its leakage adds shot noise, 2qI on each input, which reaches the input-referred density as q I. `specs/tia.toml` holds the specification's own point (0.5 pF, no sensor, the limits file's corners and budget), and it sizes to exactly the design before `[point]` existed: the committed `cells/` are redrawn byte for byte.
+`[point]` of the specification is the point that a sensor team sizes for. The gain target is 2T/C_F with T the integration time, the 27 C trim search aims at it, and the gain row moves with it (the limits file's window of 137 to 139 dB is centred on 138.02 dB, 2T/C_F of the plan). The sensor's capacitance adds to each input node, and the capacitive noise equation counts it with the pair's gates as C_IN, the capacitance that the input brings. Its leakage adds shot noise, 2qI on each input, which reaches the input-referred density as q I. `specs/tia.toml` holds the specification's own point (0.5 pF, no sensor, the limits file's corners and budget), and it sizes to exactly the design before `[point]` existed: the committed `cells/` are redrawn byte for byte.
 
 | Key | Meaning |
 |---|---|
@@ -50,7 +50,7 @@ A corner's temperature that the tables do not hold is characterised on demand, f
 
 The budget steers the current split. While the specification's split, its tail and both branches, keeps the greatest current over the corners and at tt at the highest supply and temperature under the budget less the sizer's current margin, that split stands. Otherwise the sizer bisects for the largest scale of it, in steps of 0.05 down to 0.3, that fits, tries the tail's share of tail and branches 0.1 higher and lower at that scale, and keeps the best score that fits. It then prints what the budget costs: the worst noise and the least loop gain of that design against those of the specification's split. If even 0.3 of the split does not fit, the design at 0.3 is written and the current row is listed as a miss.
 
-The C_F bank follows the point. Its unit stays the drawn 7.01 um square. The fixed part is the most units that leave the target within reach at every corner of nominal capacitance (code 0 at or below the C_F that the corner's 27 C lag needs) and keep code 0 inside the gain row, less the sizer's margin, at the capacitance corners with their own lag. The trim LSB is the least whole femtofarad whose code 31 reaches the target at every corner. The lag grows with C_F, so the plan is repeated with the lags of the bank before it until it stays (at most six passes). The sizer prints what one fixed unit more reads at code 0 where it reads lowest. If that still lies inside the gain row, the row cannot catch the extra-unit fault, and the sizer lists it as a miss. On the specification's point the plan is the drawn bank, 4 units and a 4 fF LSB, and the extra unit reads 135.88 dB at sf_cold, 1.12 dB below the row. The netlister and the tiler draw only that bank, and `odelta netlist` refuses a design whose bank differs. A point that cannot be sized at all, where no candidate of the search can be evaluated at any split (a device outside the tables, or an operating point that does not settle), ends with a message and a design file that holds only `"status": "failed"` and the reason, which the netlister refuses too.
+The C_F bank follows the point. Its unit stays the drawn 7.01 um square. The fixed part is the most units that leave the target within reach at every corner of nominal capacitance (code 0 at or below the C_F that the corner's 27 C lag needs) and keep code 0 inside the gain row, less the sizer's margin, at the capacitance corners with their own lag. The trim LSB is the least whole femtofarad whose code 31 reaches the target at every corner. The lag grows with C_F, so the plan is repeated with the lags of the bank before it until it stays (at most six passes). The sizer prints what one fixed unit more reads at code 0 where it reads lowest. If that still lies inside the gain row, the row cannot catch the extra-unit fault, and the sizer lists it as a miss. On the specification's point the plan is the drawn bank, 4 units and a 4 fF LSB, and the extra unit reads 135.88 dB at sf_cold, 1.12 dB below the row. The tiler draws only that bank, and `odelta netlist` draws a design whose bank differs as a schematic only, its units in no array, for the benches of the tool against ngspice (note on predictions). A point that cannot be sized at all, where no candidate of the search can be evaluated at any split (a device outside the tables, or an operating point that does not settle), ends with a message and a design file that holds only `"status": "failed"` and the reason, which the netlister refuses too.
 
 ### Three points of our own
 
