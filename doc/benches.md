@@ -28,7 +28,7 @@ Every deck also prints the control node's steady state (`cmfb_mv`), how fast it 
 
 The output of a period is `v(outp) - v(outn)` as `rst` begins to rise at its end. Transients run with a 10 ns step. At tt a 2 ns step moved the gain by less than 0.0001 dB and `repeat_uv` by 0.6 uV (probe of 2026-12-25, not kept). A 100 ns power-up precedes the first period, with `rst` high and the control node `cmfb` held by a bench switch. The switch opens 20 ns before the first period.
 
-Every transient deck of the TIA (gain, linearity, current and reset, and through them the state decks of the loop and noise benches) sets `.option rshunt=1e15`. It puts 1e15 ohm from each node to ground, which is 0.35 fA on each input node at `vcmi`. In the first sign-off run of the degenerated folded cascode (on 288ea11), one mismatch sample of the gain deck (tt, seed 14) and one of the linearity deck (seed 10) left the source node of the degenerated sinks at 5.6e8 V to 6.3e8 V. There the body of the kit's `res_xhigh_po` reads a large negative resistance and carries almost no current, and both decks failed. With the shunt every sample converges. Against signoff sim runs of the same netlist without it, the figures moved by at most 0.0004 dB of gain, 0.0016 % of nonlinearity, 0.0022 fA/rtHz of noise and 0.0001 dB of loop gain.
+Every transient deck of the TIA (gain, linearity, current and reset, and through them the state decks of the loop and noise benches) sets `.option rshunt=1e15`. It puts 1e15 ohm from each node to ground, which is 0.35 fA on each input node at `vcmi`. In the first sign-off run of the degenerated folded cascode (on 288ea11), one mismatch sample of the gain deck (tt, seed 14) and one of the linearity deck (seed 10) left the source node of the degenerated sinks at 5.6e8 V to 6.3e8 V. There the body of the kit's `res_xhigh_po` reads a large negative resistance and carries almost no current, and both decks failed. With the shunt every sample converges. Against signoff sim runs of the same netlist without it, the figures moved by at most 0.0004 dB of gain, 0.0016 % of nonlinearity, 0.0022 fA/rtHz of noise and 0.0001 dB of loop gain. The shunt does not cure the false state in general. At the `small_cf_sensor` point of the tool against ngspice the gain deck still lands in it, and with 1e12 ohm that point passes but a current deck at another point lands in it instead (note on predictions).
 
 ## Common-mode feedback state
 
