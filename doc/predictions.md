@@ -24,7 +24,7 @@ From `odelta predict tests/cases/points.toml --no-transient`, run of 2026-12-25 
 Eight of ten land, and the check fails, because two points fail to simulate:
 
 - `small_cf_sensor` (0.25 pF with a 0.15 pF sensor at 1.5 V): in the gain deck's trim search at code 10 a time step leaves the degenerated sinks' source at 5.9e8 V, where the body of the kit's `res_xhigh_po` reads a large negative resistance and carries almost no current. The run ends with both outputs near 1.1 V, where the differential output has the wrong sign and the deck cannot take its logarithm. Codes 8, 9, 12 and 16 read 143.8 to 144.1 dB against the target of 144.04 dB. This is the false state that the decks' 1e15 ohm shunt cured in two mismatch samples (note on the benches). With the shunt at 1e12 ohm the point lands, at 1.00, 0.95 and 1.08 of the bench, but the current deck of `large_cf_cold` then lands in the same state, with the sinks' source at 1.9e8 V (`odelta predict` run of 2026-12-25 with the decks so edited). The shunt stays at 1e15 ohm, and the false state is not cured. At 1e12 ohm the decks' figures at the eight corners moved by at most 0.001 dB of gain, 0.0004 uA and 0.003 % against no shunt.
-- `budget_ss_low` (a 1.2 uA budget, 0.35 pF, a 1.5 us period at ss and 1.2 V): the noise bench's operating point lies 15.9 mV from its transient state, past its own 10 mV limit. The gain deck of the same run read 133.66 dB against the sizer's 138.61 dB (a ratio of 1.77 in ohms) and the current deck 1.070 uA against 1.001 uA, so the point would not have landed either. The sizer scaled its split to 0.35 of the specification's. In an earlier run of the same point the current deck's CMFB check failed instead, with a drift of 7.15 mV against 5 mV. Not looked into further.
+- `budget_ss_low` (a 1.2 uA budget, 0.35 pF, a 1.5 us period at ss and 1.2 V): the noise bench's operating point lies 15.9 mV from its transient state, past its own 10 mV limit. The gain deck of the same run read 133.66 dB against the sizer's 138.61 dB (a ratio of 1.77 in ohms) and the current deck 1.070 uA against 1.001 uA, so the point would not have landed either. The sizer scaled its split to 0.35 of the specification's, which leaves the pair 3.7 uS, planned one fixed C_F unit with a 1 fF LSB, and put the lag at 1.01 us of the 1.49 us integration, 68 %; the gain deck's search stops at code 0 there. In an earlier run of the same point the current deck's CMFB check failed instead, with a drift of 7.15 mV against 5 mV. Not looked into further.
 
 Both are listed on `signoff/pending`. `budget_hot` lands closest to the edge: the sizer's gain is 18 % over and its current 14 % under. The sizer scaled that split to 0.55 of the specification's, with 0.1 more of it in the tail; why its gain reads high there was not looked into.
 
