@@ -180,7 +180,7 @@ Findings 13 and 14 came from the review's lever study, and 23 to 27 from the rev
      - Open. The adopted degenerated design reads 137.68, 137.75 and 137.64 dB at code 0 at ss_cold, ff_cold and sf_cold (``signoff sim`` runs of ``degenerated_sized``, 2026-12-25), against 137.72, 137.79 and 137.70 dB for the slow design before it, whose lag was 185, 170 and 189 ns (from the gain and the sizer's C_F at code 0, 8.6 % to 9.5 % of T), inside the 11 % that code 0 allows. With 30 fF on the boosters it read 137.77, 137.83 and 137.76 dB. The other candidates read 137.60 dB to 137.89 dB there with the bench's 1 pF, and 135.75 dB (quiet at sf_cold) to 137.28 dB with 1 pF more. The degenerated design reads 0.04 to 0.06 dB less at code 0 there, so its lag is a little longer, and code 0 still meets the row with 0.64 dB to spare; the bank's fixed part and range stay.
    * - 21
      - The sizer sized only its own specification: a limits file with one corner crashed it, 85 C was refused, C_F and the sensor's C_IN could not be set, and the current budget judged a design without changing its currents.
-     - ``tests/test_point.py``: a one-corner point; a point at 85 C characterised once and read again; an unknown process named in the error; the gain target against 2T/C_F by hand at two points; a budget just below and just above the least current the split reaches; a 0.3 pF sensor's reset part against kT (C_F + C_IN + C_P) at the sizer's lag; the bank's fixed units at a lag just inside and just past their limit; a point that cannot be sized marked as failed.
+     - ``tests/test_point.py``: a one-corner point; a point at 85 C characterised once and read again; an unknown process named in the error; the gain target against 2T/C_F as the test computes it, at two points; a budget just below and just above the least current the split reaches; a 0.3 pF sensor's reset part against kT (C_F + C_IN + C_P) at the sizer's lag; the bank's fixed units at a lag just inside and just past their limit; a point that cannot be sized marked as failed.
      - Fixed. ``[point]`` of the specification holds C_F, the sensor's C_IN and leakage, the budget and corners of the team's own (``doc/sizing.md``, A sensor team's point); the specification's point sizes to the committed ``cells/`` byte for byte. A point whose bank differs from the drawn 4-unit bank is netlisted as a schematic for the benches and not laid out.
    * - 24
      - A second stage carries the last period across the reset through its Miller capacitor.

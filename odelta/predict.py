@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,12 +27,7 @@ class PredictError(ValueError):
 def load_points(path):
     """The points file: the specification that every point starts from, and its [[point]] tables."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise PredictError(f"no points file {path}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PredictError(f"{path} is not a readable points file: {error}") from None
+    data = sizing._toml(path, "points file")
     points = data.get("point")
     if not isinstance(data.get("spec"), str) or not isinstance(points, list) or not points:
         raise PredictError(f"{path}: needs 'spec' and at least one [[point]]")

@@ -16,16 +16,10 @@ def kit_deck(title, body, corner="tt", temp=27):
 
 def corner_header(process, temp, vdd, rescap):
     """A header with the kit's combined models at a process and res/cap setting, as sign-off writes one."""
-    root = devices.kit_root() / "libs.tech" / "combined"
-    params = [f".param {name}={value}" for name, value in (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
-                                                           ("process_mc_factor", 1), ("mismatch_factor", 1))]
+    from odelta import predict
     res, cap = rescap
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-             f"continuous/parameters_cap_{cap}.spice"]
-    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"]
-    return "\n".join(params + [f".include {root / name}" for name in files] + [f".temp {temp}", f".param vdd={vdd}"]) + "\n"
+    return predict.header({"name": f"{process} {temp} C", "process": process, "temp": temp, "vdd": vdd,
+                           "res": res, "cap": cap})
 
 
 def run_bench_script(main, folder, design, corner="tt", temp=27, name=None, header=None):
