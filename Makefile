@@ -51,10 +51,11 @@ cells: setup $(DESIGN)
 predict: setup $(TABLES)
 	$(call stage,predict,$(ODELTA) predict tests/cases/points.toml --out build/predict)
 
+# the drawn C_F bank as sign-off extracts it, which the loop probe simulates in place of the schematic bank
 layout: setup
-	$(call stage,layout,$(ODELTA) layout --out build/gds)
+	$(call stage,layout,$(ODELTA) layout --out build/gds && signoff extract signoff/tia.toml cf_bank)
 
-test: setup $(TABLES) $(DESIGN)
+test: setup $(TABLES) $(DESIGN) layout
 	$(call stage,test,$(PYTHON) -m pytest -q)
 
 signoff: netlist layout

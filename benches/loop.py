@@ -4,11 +4,15 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 # odelta predict points this at a copy of the gain deck with its own period, current and target
 GAIN_DECK = Path(os.environ.get("ODELTA_GAIN_DECK", ROOT / "benches" / "gain.sp"))
+SPEC = ROOT / "specs" / "tia.toml"
+# written by signoff extract in make layout
+CF_BANK = Path(os.environ.get("ODELTA_CF_BANK", ROOT / "build" / "extracted" / "cf_bank.spice"))
 PLATEAU_HZ = (1.0, 1e4)  # band searched for the top of the plateau
 ANCHOR_HZ = 100.0        # the phase lies in (-180, 180] here
 OP_LIMIT_MV = 10.0
@@ -19,6 +23,10 @@ STATE = ("outp", "outn", "inp", "inn", "xdut.cmfb")
 FULL_SCALE_V = 0.4       # differential period output at full scale
 SWING_LIMIT_MV = 4.0     # the nonlinearity row's 0.5 % of the 0.8 V span
 RUNS = {"zero": "zs", "pos": "ps", "neg": "ns"}  # end-of-period states and their names in the state deck
+ZERO_PERIODS = 100       # periods with no input before the zero state
+FULL_PERIODS = 3         # periods at each sign of full scale after it
+SETTLE_PERIODS = 10      # the output common mode is compared over this many periods before the zero state
+SETTLE_LIMIT_UV = 100.0
 
 
 class LoopError(Exception):
@@ -90,24 +98,30 @@ def gain_parts():
     return netlist, search, measure, levels
 
 
-def state_deck(header, cells, nodes=STATE):
+def state_deck(header, cells, c_wiring, nodes=STATE):
     netlist, search, measure, _ = gain_parts()
     reads = [f"{name}{k}" for name in RUNS.values() for k in range(len(nodes))]
-    kept = ["gain_db", "fs_scale", *reads]
-    zero = "".join(f"meas tran m{k} find v({node}) at = $&ts2\nlet zs{k} = m{k}\n" for k, node in enumerate(nodes))
-    full = "".join(f"meas tran m{k} find v({node}) at = $&ts3\nlet ps{k} = m{k}\n"
-                   f"meas tran n{k} find v({node}) at = $&ts5\nlet ns{k} = n{k}\n" for k, node in enumerate(nodes))
-    return f"""* loop: trim code and the states at the end of a period with no input and at full scale
+    kept = ["gain_db", "fs_scale", "settle_uv", *reads]
+    first = ZERO_PERIODS
+    ends = {"zero": first, "pos": first + FULL_PERIODS, "neg": first + 2 * FULL_PERIODS}
+    times = "".join(f"let tl_{run} = tpre + {end} * per{chr(10)}" for run, end in ends.items())
+    states = "".join(f"meas tran m{name}{k} find v({node}) at = $&tl_{run}\nlet {name}{k} = m{name}{k}\n"
+                     for run, name in RUNS.items() for k, node in enumerate(nodes))
+    return f"""* loop: trim code and the settled states at the end of a period with no input and at full scale
 .include {header}
 .include {cells}
-{netlist}.control
+{netlist}
+* INPUT OF THE SETTLED RUN: no input for {first} periods, then {FULL_PERIODS} at +I and {FULL_PERIODS} at -I
+vsl sl 0 pwl(0 0 {{tpre+{first}*per+5n}} 0 {{tpre+{first}*per+6n}} 1 {{tpre+{ends['pos']}*per+5n}} 1 {{tpre+{ends['pos']}*per+6n}} -1)
+vkl kl 0 dc 0
+bilp 0 inp i = {{iin}} * v(sl) * v(kl)
+biln inn 0 i = {{iin}} * v(sl) * v(kl)
+
+{wiring(c_wiring)}
+.control
 {search}{measure}
 * Vectors that outlive a destroyed plot must be made before its run.
 {"".join(f"let {name} = 0{chr(10)}" for name in kept)}
-* NO INPUT
-tran $&step $&tend2
-{zero}destroy
-
 * GAIN AT THE CODE: periods at 0, +I, +I, -I, -I as in the gain deck
 alter vkm dc = 1
 tran $&step $&tend5
@@ -119,17 +133,57 @@ let gain_db = 20 * log10(abs((gpp - gpn) - (gnp - gnn)) / (2 * iin))
 let fs_scale = {2 * FULL_SCALE_V:g} / ((gpp - gpn) - (gnp - gnn))
 destroy
 
-* FULL SCALE: the same periods with the current scaled to {FULL_SCALE_V:g} V of period output
-alter vkm dc = $&fs_scale
-tran $&step $&tend5
-{full}let trim_code = code
+* SETTLED STATE
+* One run from the CMFB start: the output common mode has stopped moving by the end of period {first},
+* and the full-scale periods follow, with the current scaled to {FULL_SCALE_V:g} V of period output.
+alter vkm dc = 0
+alter vkl dc = $&fs_scale
+{times}let tl_settle = tpre + {first - SETTLE_PERIODS} * per
+let tl_end = tl_neg + 20n
+tran $&step $&tl_end
+meas tran scp find v(outp) at = $&tl_settle
+meas tran scn find v(outn) at = $&tl_settle
+{states}let settle_uv = 1e6 * ((zs0 + zs1) / 2 - (scp + scn) / 2)
+let trim_code = code
 let fs_na = 1e9 * fs_scale * iin
 let fs_pos_mv = 1e3 * (ps0 - ps1)
 let fs_neg_mv = 1e3 * (ns0 - ns1)
-print trim_code gain_db fs_na fs_pos_mv fs_neg_mv {" ".join(reads)}
+print trim_code gain_db fs_na fs_pos_mv fs_neg_mv settle_uv {" ".join(reads)}
 .endc
 .end
 """
+
+
+def wiring(c_wiring):
+    """The specification's wiring capacitance on each input node."""
+    if not (math.isfinite(c_wiring) and c_wiring >= 0):
+        raise LoopError(f"the wiring capacitance {c_wiring!r} is not a capacitance")
+    return f"* WIRING of each input node\ncwirep inp 0 {c_wiring:g}\ncwiren inn 0 {c_wiring:g}\n"
+
+
+def spec_wiring(path=SPEC):
+    try:
+        value = tomllib.loads(Path(path).read_text())["load"]["c_wiring"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise LoopError(f"{path}: no [load] c_wiring ({error})") from None
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise LoopError(f"{path}: c_wiring is {value!r}, not a number")
+    return float(value)
+
+
+def with_bank(text, path=None):
+    """The netlist with its schematic cf_bank replaced by sign-off's extraction of the drawn bank."""
+    path = Path(path or CF_BANK)
+    if not path.is_file():
+        raise LoopError(f"no extracted C_F bank {path}: make layout writes it with signoff extract")
+    bank = path.read_text()
+    ports, _ = subckt(text, "cf_bank")
+    drawn, _ = subckt(bank, "cf_bank")
+    if [port.lower() for port in drawn] != [port.lower() for port in ports]:
+        raise LoopError(f"{path}: the extracted cf_bank has the ports {' '.join(drawn)}, the netlist's has {' '.join(ports)}")
+    pattern = r"^\.subckt\s+cf_bank\s.*?^\.ends\b[^\n]*\n?"
+    block = re.search(pattern, bank, re.M | re.S | re.I).group(0)
+    return re.sub(pattern, lambda _: block.rstrip("\n") + "\n", text, count=1, flags=re.M | re.S | re.I)
 
 
 def states(log, nodes=STATE):
@@ -187,8 +241,8 @@ def servo(state):
             f".nodeset {' '.join(f'v({node})={value:.6f}' for node, value in state.items())}\n")
 
 
-def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.lp_ap", "xdut.lp_an", "outp", "outn"),
-            prefix=""):
+def ac_deck(header, cells, code, state, levels, instance, devices, c_wiring,
+            probe=("xdut.lp_ap", "xdut.lp_an", "outp", "outn"), prefix=""):
     """The integration phase with DC-only paths that hold state, an operating point, and the probe's
     four runs, written to files that start with prefix. The probe runs from the driving side a to the
     driven side b of each half of the loop."""
@@ -214,7 +268,7 @@ def ac_deck(header, cells, code, state, levels, instance, devices, probe=("xdut.
 .include {cells}
 
 * DUT IN THE INTEGRATION PHASE
-{dut(levels, INTEGRATION, bits)}
+{dut(levels, INTEGRATION, bits)}{wiring(c_wiring)}
 * PROBE: series source from the driving side a to the driven side b, current into a
 vlpp {b_p} {a_p} dc 0 ac 0
 vlpn {b_n} {a_n} dc 0 ac 0
@@ -403,9 +457,17 @@ def least(runs, key):
     return name, value
 
 
-def judged(runs, span):
+def settle_failures(settle_uv):
+    """Why the zero state is not the settled periodic state; empty when it is."""
+    if not abs(settle_uv) <= SETTLE_LIMIT_UV:
+        return [f"the output common mode moved {settle_uv:.1f} uV over the {SETTLE_PERIODS} periods before the zero "
+                f"state (limit {SETTLE_LIMIT_UV:g} uV), so it has not settled"]
+    return []
+
+
+def judged(runs, span, settle_uv):
     """Every reason to fail the bench; empty when it passes."""
-    reasons = swing_failures(span)
+    reasons = settle_failures(settle_uv) + swing_failures(span)
     for run, result in runs.items():
         reasons += [f"{run}: {reason}" for reason in failures(result["op_error_mv"], result["sat_margin_mv"], result["device"])]
     return reasons
@@ -425,9 +487,10 @@ def ngspice(deck, folder, name):
     return log
 
 
-def probe(header, cells, folder, code, state, levels, instance, devices, run):
+def probe(header, cells, folder, code, state, levels, instance, devices, c_wiring, run):
     """One probe from a transient state: its loop figures and its operating point."""
-    log = ngspice(ac_deck(header, cells, code, state, levels, instance, devices, prefix=f"{run}_"), folder, f"ac_{run}")
+    log = ngspice(ac_deck(header, cells, code, state, levels, instance, devices, c_wiring, prefix=f"{run}_"),
+                  folder, f"ac_{run}")
     op = {node: printed(log, f"v({node})") for node in STATE}
     margins = []
     for name, model in devices:
@@ -477,20 +540,26 @@ def main():
         print(f"loop: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        text = netlist.read_text()
+        text = with_bank(netlist.read_text())
+        banked = folder / "cells_bank.spice"
+        banked.write_text(text)
         edited, instance, devices = probed(text)
         cells = folder / "cells_probed.spice"
         cells.write_text(edited)
         _, _, _, levels = gain_parts()
+        c_wiring = spec_wiring()
 
         # TRIM CODE AND STATES
         # The nodeset takes every net of the amplifier from the transient state. With only the five
         # STATE nodes set, Newton threw the nodes between series kit poly resistors out to 1e15 V,
         # where their voltage-dependent body no longer holds them, and settled there.
         nodes = (*STATE, *(net for net in amplifier_nets(text) if net not in STATE))
-        log = ngspice(state_deck(header, netlist, nodes), folder, "state")
+        log = ngspice(state_deck(header, banked, c_wiring, nodes), folder, "state")
         code, current_na, found = states(log, nodes)
         span = {"pos": printed(log, "fs_pos_mv"), "neg": printed(log, "fs_neg_mv")}
+        settle_uv = printed(log, "settle_uv")
+        print(f"c_wiring_ff = {c_wiring * 1e15:.2f}")
+        print(f"settle_uv = {settle_uv:.2f}")
         print(f"trim_code = {code}")
         print(f"gain_db = {printed(log, 'gain_db'):.4f}")
         print(f"fs_na = {current_na:.3f}")
@@ -500,7 +569,7 @@ def main():
         # ONE PROBE A STATE
         runs = {}
         for run in RUNS:
-            runs[run] = probe(header, cells, folder, code, found[run], levels, instance, devices, run)
+            runs[run] = probe(header, cells, folder, code, found[run], levels, instance, devices, c_wiring, run)
             report(run, runs[run])
 
         # THE LEAST OF THE THREE
@@ -521,7 +590,7 @@ def main():
 
     # A failed check exits non-zero after every figure is printed: sign-off then takes no value
     # from the run, so no row can pass on it, and its pending row can still quote the figures.
-    failed = judged(runs, span)
+    failed = judged(runs, span, settle_uv)
     for reason in failed:
         print(f"loop: {reason}", file=sys.stderr)
     return 1 if failed else 0

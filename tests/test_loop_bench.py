@@ -141,7 +141,9 @@ def test_script_fails_without_its_environment(monkeypatch, capsys):
 
 
 def test_script_fails_on_a_netlist_without_the_amplifier(tmp_path, monkeypatch, capsys):
-    (tmp_path / "cells.spice").write_text(".subckt tia a b\nr1 a b 1k\n.ends tia\n")
+    (tmp_path / "cells.spice").write_text(".subckt tia a b\nr1 a b 1k\n.ends tia\n" + BANK)
+    (tmp_path / "bank.spice").write_text(EXTRACTED)
+    monkeypatch.setattr(loop, "CF_BANK", tmp_path / "bank.spice")
     (tmp_path / "header.spice").write_text("* header\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -160,18 +162,95 @@ def test_probe_follows_the_port_order():
         loop.probed(text.replace("XB vdd on", "XC vdd on vss op ip in ib cm ota\nXB vdd on"))
 
 
+# THE EXTRACTED C_F BANK
+BANK = ".subckt cf_bank ina outa inb outb vss\nXC1 outa ina mim_test w=1 l=1\nXC2 outb inb mim_test w=1 l=1\n.ends cf_bank\n"
+EXTRACTED = ("* cf_bank, extracted by Magic\n.subckt cf_bank ina outa inb outb vss\nX0 outa ina mim_test l=1 w=1\n"
+             "X1 outb inb mim_test l=1 w=1\nCw0 ina vss 1e-15\n.ends cf_bank\n")
+
+
+def test_extracted_bank_takes_the_place_of_the_schematic_bank(tmp_path):
+    (tmp_path / "bank.spice").write_text(EXTRACTED)
+    text = ".subckt ota a b\nr1 a b 1k\n.ends ota\n" + BANK + ".subckt tia a b\nXB a b ota\n.ends tia\n"
+    banked = loop.with_bank(text, tmp_path / "bank.spice")
+    assert "Cw0 ina vss 1e-15" in banked and "XC1" not in banked and "extracted by Magic" not in banked
+    assert banked.count(".subckt cf_bank") == 1 and banked.index(".subckt cf_bank") < banked.index(".subckt tia")
+    assert "r1 a b 1k" in banked and "XB a b ota" in banked
+
+
+def test_extracted_bank_missing_or_unlike_the_schematic_fails(tmp_path):
+    text = BANK + ".subckt tia a b\n.ends tia\n"
+    with pytest.raises(loop.LoopError, match="no extracted C_F bank"):
+        loop.with_bank(text, tmp_path / "absent.spice")
+    (tmp_path / "swapped.spice").write_text(EXTRACTED.replace("ina outa inb outb", "outa ina inb outb"))
+    with pytest.raises(loop.LoopError, match="ports"):
+        loop.with_bank(text, tmp_path / "swapped.spice")
+    (tmp_path / "bank.spice").write_text(EXTRACTED)
+    with pytest.raises(loop.LoopError, match="no subcircuit cf_bank"):
+        loop.with_bank(".subckt tia a b\n.ends tia\n", tmp_path / "bank.spice")
+    (tmp_path / "other.spice").write_text(EXTRACTED.replace("cf_bank", "input_pair"))
+    with pytest.raises(loop.LoopError, match="no subcircuit cf_bank"):
+        loop.with_bank(text, tmp_path / "other.spice")
+
+
+# WIRING AND THE SETTLED STATE
+def test_wiring_is_the_specifications_on_each_input_node(tmp_path):
+    assert loop.spec_wiring() == pytest.approx(10e-15)
+    assert set(re.findall(r"^cwire[pn] (\S+) 0 1e-14$", loop.wiring(10e-15), re.M)) == {"inp", "inn"}
+    for bad in (-1e-15, math.nan, math.inf):
+        with pytest.raises(loop.LoopError, match="not a capacitance"):
+            loop.wiring(bad)
+    cases = {"absent": None, "missing": "[load]\nc_l = 1e-12\n", "garbled": "[load\nc_wiring = 1e-14\n",
+             "text": "[load]\nc_wiring = \"10f\"\n"}
+    for name, text in cases.items():
+        if text is not None:
+            (tmp_path / name).write_text(text)
+        with pytest.raises(loop.LoopError, match="c_wiring"):
+            loop.spec_wiring(tmp_path / name)
+
+
+def test_state_deck_reads_the_settled_states_after_its_long_run():
+    deck = loop.state_deck("header.spice", "cells.spice", 10e-15, (*loop.STATE, "xdut.xa.vref"))
+    times = dict(re.findall(r"^let tl_(\w+) = tpre \+ (\d+) \* per$", deck, re.M))
+    assert times == {"zero": "100", "pos": "103", "neg": "106", "settle": "90"}
+    # the input steps to +I and to -I 5 ns into the resets that start periods 100 and 103
+    assert "{tpre+100*per+5n} 0 {tpre+100*per+6n} 1 {tpre+103*per+5n} 1 {tpre+103*per+6n} -1" in deck
+    # every state is read from the one long run, which is the last
+    last = deck.rindex("tran $&step")
+    assert deck.index("tran $&step $&tl_end") == last and deck.index("meas tran mzs0") > last
+    for run, name in loop.RUNS.items():
+        assert f"meas tran m{name}5 find v(xdut.xa.vref) at = $&tl_{run}" in deck
+    assert set(re.findall(r"^cwire[pn] (\S+) 0 1e-14$", deck, re.M)) == {"inp", "inn"}
+    assert deck.index("cwirep") < deck.index(".control")
+
+
+@pytest.mark.parametrize("settle_uv, passes", [(99.9, True), (-99.9, True), (100.1, False), (-100.1, False)])
+def test_zero_state_must_have_settled(faked, capsys, settle_uv, passes):
+    assert loop.settle_failures(settle_uv) == [] if passes else loop.settle_failures(settle_uv)
+    assert (faked({}, state_log(settle_uv=settle_uv)) == 0) == passes
+    err = capsys.readouterr().err
+    assert passes or "has not settled" in err
+
+
+def test_unsettled_figure_missing_or_garbled_fails(faked, capsys):
+    assert loop.settle_failures(math.nan)
+    for garbled in ("tran1.settle_uv = nan", "tran1.settle_uv = 2.0e+00x", ""):
+        log = re.sub(r"^tran1\.settle_uv = .*$", garbled, state_log(), flags=re.M)
+        assert faked({}, log) == 1
+        assert "settle_uv" in capsys.readouterr().err
+
+
 # JUDGING
 TOY = (".subckt ota vdd outn vss outp inp inn ibias cmfb\nXM1 outp inp vss vss nfet_test w=1 l=1\n.ends ota\n"
-       ".subckt tia vdd vss inp inn outp outn\nXB vdd outn vss outp inp inn ib cm ota\n.ends tia\n")
+       + BANK + ".subckt tia vdd vss inp inn outp outn\nXB vdd outn vss outp inp inn ib cm ota\n.ends tia\n")
 TRANSIENT = {"zero": (0.563, 0.563, 0.3136, 0.3136), "pos": (0.764, 0.364, 0.3331, 0.2962),
              "neg": (0.366, 0.766, 0.2980, 0.3350)}
 # cmfb, then the toy's nets xdut.ib and xdut.cm
 INNER = (0.5414, 0.62, 0.5414)
 
 
-def state_log(pos_mv=399.6, neg_mv=-399.6):
+def state_log(pos_mv=399.6, neg_mv=-399.6, settle_uv=-3.0):
     lines = ["tran1.trim_code = 1.2e+01", "const.gain_db = 1.3799e+02", "tran1.fs_na = 5.04e+01",
-             f"tran1.fs_pos_mv = {pos_mv:e}", f"tran1.fs_neg_mv = {neg_mv:e}"]
+             f"tran1.fs_pos_mv = {pos_mv:e}", f"tran1.fs_neg_mv = {neg_mv:e}", f"tran1.settle_uv = {settle_uv:e}"]
     for run, name in loop.RUNS.items():
         lines += [f"const.{name}{k} = {value:e}" for k, value in enumerate(TRANSIENT[run] + INNER)]
     return "\n".join(lines) + "\n"
@@ -188,6 +267,8 @@ def result(state, dc_db=80.0, pm_deg=80.0, error_mv=0.5, margin_mv=20.0):
 def faked(tmp_path, monkeypatch):
     """main() on a toy netlist, with the state deck's log and each probe's figures given."""
     (tmp_path / "cells.spice").write_text(TOY)
+    (tmp_path / "bank.spice").write_text(EXTRACTED)
+    monkeypatch.setattr(loop, "CF_BANK", tmp_path / "bank.spice")
     (tmp_path / "header.spice").write_text("* header\n")
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", "")):
         monkeypatch.setenv(name, str(tmp_path / value))
@@ -250,7 +331,8 @@ def test_amplifier_nets_are_its_own_and_those_it_ties_to_inside_tia():
 
 def test_nodeset_holds_every_node_of_the_state_with_the_inputs_at_their_common_mode():
     state = {"outp": 0.764, "outn": 0.364, "inp": 0.3331, "inn": 0.2962, "xdut.cmfb": 0.54, "xdut.xa.vref": 0.19}
-    deck = loop.ac_deck("header.spice", "cells.spice", 12, state, {"vcmi": 0.35, "vcmo": 0.6}, "xa", [])
+    deck = loop.ac_deck("header.spice", "cells.spice", 12, state, {"vcmi": 0.35, "vcmo": 0.6}, "xa", [], 10e-15)
+    assert set(re.findall(r"^cwire[pn] (\S+) 0 1e-14$", deck, re.M)) == {"inp", "inn"}
     nodeset = dict(re.findall(r"v\((\S+?)\)=(\S+)", re.search(r"^\.nodeset (.*)$", deck, re.M).group(1)))
     assert set(nodeset) == set(state)
     assert float(nodeset["inp"]) == float(nodeset["inn"]) == pytest.approx(0.31465, abs=1e-6)
@@ -330,7 +412,12 @@ def figure(text, name):
 
 
 def test_three_runs_at_tt(at_tt):
-    _, out = at_tt
+    folder, out = at_tt
+    # the drawn bank, as sign-off extracts it, and the specification's wiring
+    bank = re.search(r"^\.subckt cf_bank .*?^\.ends[^\n]*", loop.CF_BANK.read_text(), re.M | re.S).group(0)
+    assert bank in (folder / "cells_bank.spice").read_text() and bank in (folder / "cells_probed.spice").read_text()
+    assert figure(out, "c_wiring_ff") == pytest.approx(10)
+    assert abs(figure(out, "settle_uv")) <= loop.SETTLE_LIMIT_UV
     for run in loop.RUNS:
         assert figure(out, f"{run}_op_error_mv") < 10
         assert figure(out, f"{run}_sat_margin_mv") > 0
@@ -341,6 +428,8 @@ def test_three_runs_at_tt(at_tt):
         assert figure(out, name) == pytest.approx(min(figure(out, f"{run}_{name}") for run in loop.RUNS), abs=1e-3)
 
 
+@pytest.mark.xfail(strict=True, reason="odelta:miss:loop_dc_against_open_loop_tt: with the extracted bank and the "
+                                       "wiring the probe's plateau reads 0.85 dB under A_0 times the sizer's beta")
 def test_dc_loop_gain_against_open_loop_gain_times_feedback_factor(tmp_path, at_tt, design):
     _, out = at_tt
     vdd, vcmi, vcmo = 1.8, design["levels"]["vcmi"], design["levels"]["vcmo"]
@@ -363,14 +452,14 @@ def test_phase_margin_against_a_break_at_the_amplifier_inputs(at_tt, design):
     # Middlebrook's double injection again, at the other end of the loop: from the feedback node to
     # the pair's gates
     folder, out = at_tt
-    text = (folder / "cells.spice").read_text()
+    text = (folder / "cells_bank.spice").read_text()
     edited, instance, devices = loop.probed(text, pins=("inp", "inn"), names=("lp_ip", "lp_in"))
     cells_in = folder / "cells_inputs.spice"
     cells_in.write_text(edited)
     state = {node: figure(out, f"zero_tran_{node.replace('xdut.', '')}_v") for node in loop.STATE}
     _, _, _, levels = loop.gain_parts()
     deck = loop.ac_deck(folder / "header.spice", cells_in, round(figure(out, "trim_code")), state, levels,
-                        instance, devices, probe=("inp", "inn", "xdut.lp_ip", "xdut.lp_in"))
+                        instance, devices, loop.spec_wiring(), probe=("inp", "inn", "xdut.lp_ip", "xdut.lp_in"))
     (folder / "inputs").mkdir()
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     try:

@@ -93,13 +93,12 @@ Over the eight corners `vcmo` delivers 2.7 nA (ff_cold) to 37.0 nA (ss_hot), and
 
 ## Loop probe
 
-`loop.py` is run by sign-off once per corner with the corner's header and netlist. Its first deck runs the gain deck's control section up to its measurement (the 27 C trim search, then the CMFB steady state at the corner's temperature) and then three transients at the chosen code:
+`loop.py` is run by sign-off once per corner with the corner's header and netlist. It first puts in the netlist's place of the schematic `cf_bank` the drawn bank as sign-off extracts it (`build/extracted/cf_bank.spice`, which `make layout` writes with `signoff extract signoff/tia.toml cf_bank`), and it refuses to run without it or with other ports. Every deck of the script also hangs the specification's wiring capacitance (`c_wiring` of `specs/tia.toml`, 10 fF) from each input node to ground. Its first deck runs the gain deck's control section up to its measurement (the 27 C trim search, then the CMFB steady state at the corner's temperature) and then two transients at the chosen code:
 
-- two periods with no input, read at the end of the second;
 - the gain deck's periods at 0, +I, +I, -I and -I with I = 40 nA, which give the gain at the code;
-- the same periods with the current scaled from that gain, so that a full-scale period ends at 0.4 V of differential output (each output 0.2 V from the common mode), read at the end of the second +I and of the second -I period.
+- one run of 100 periods with no input, then three periods at +full scale and three at -full scale, with the current scaled from that gain so that a full-scale period ends at 0.4 V of differential output (each output 0.2 V from the common mode). It is read at the end of periods 100, 103 and 106, the last of each group.
 
-Each reading takes `outp`, `outn`, `inp`, `inn`, `cmfb` and every other net of the amplifier (its own nets, and `ga` and `gb` of `tia`), and the three readings are the probe's states `zero`, `pos` and `neg`. The script then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and from each state it runs a deck in the integration phase (`rst` low, `phi2` high) at the same code.
+Each reading takes `outp`, `outn`, `inp`, `inn`, `cmfb` and every other net of the amplifier (its own nets, and `ga` and `gb` of `tia`), and the three readings are the probe's states `zero`, `pos` and `neg`. The 100 periods bring the loop to its periodic steady state. The CMFB start alone, the Aitken estimate of the gain deck, leaves the control node about 1 mV off it at ff_hot, and each mV there moves the outputs' common mode at the end of a period by about 10 mV. `settle_uv` is how far that common mode moved over the ten periods before the `zero` reading. The script then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and from each state it runs a deck in the integration phase (`rst` low, `phi2` high) at the same code.
 
 | Element | Where | Purpose |
 |---|---|---|
@@ -108,6 +107,7 @@ Each reading takes `outp`, `outn`, `inp`, `inn`, `cmfb` and every other net of t
 | source and 1e15 H in series | across each C_F | DC-only path: the output sits at its transient value above the inputs' common mode |
 | B-source and 1e18 H | into `cmfb` | DC-only servo: the output common mode goes to its transient value |
 | `.nodeset` | the five nodes above and the amplifier's other nets | outputs, `cmfb` and the other nets at their transient values, both inputs at their common mode |
+| 10 fF | from each input node to ground | the specification's wiring, as in the state deck |
 
 The DC-only paths are inductors, not the very large resistors of the plan. The open switches on the input and control nodes have an off resistance near 1 Gohm at ff_hot (the sizer's 26 pA of leakage over U_T), and a resistor that outweighed them would put its pole at hundreds of hertz with the nodes' capacitance. An inductor is a short at DC and resonates with C_F near 7 mHz and with the control node near 0.2 mHz, below the sweep's 0.1 Hz. Without the `.nodeset`, ss_cold and sf_cold settled at an operating point with the control node at -0.83 V (probe of 2026-12-25).
 
@@ -125,6 +125,8 @@ The loop gain's low-frequency value is read as the top of the plateau between 1 
 
 | Figure | Meaning |
 |---|---|
+| `c_wiring_ff` | wiring capacitance on each input node |
+| `settle_uv` | move of the outputs' common mode over the ten periods before the `zero` reading |
 | `trim_code`, `gain_db` | code of the 27 C search, and the gain there at the corner's temperature |
 | `fs_na`, `fs_pos_mv`, `fs_neg_mv` | full-scale current and the outputs of the two full-scale periods |
 | `RUN_dc_db`, `RUN_dc_hz` | top of the plateau and its frequency, for RUN = `zero`, `pos`, `neg` |
@@ -138,7 +140,7 @@ The loop gain's low-frequency value is read as the top of the plateau between 1 
 
 A last line names the run that gives each least figure and the device with the least saturation margin.
 
-A run's operating-point error is the largest distance of `outp`, `outn` and the inputs' common mode from its transient state. The bench fails when the error of any run exceeds 10 mV, when any amplifier transistor in any run has |V_DS| below its |V_DSAT| as ngspice reports it, or when a full-scale period ends more than 4 mV from 400 mV (the nonlinearity row's 0.5 % of the 0.8 V span). A failed check does not hide the figures. The script prints every figure first and then exits non-zero, so sign-off takes no value from the run and the two rows read "not measured" at that corner, while the command's log keeps the figures for the pending rows. A device out of saturation at full scale is a fault of the design, and the loop gain of that state is the figure that its pending row must quote.
+The bench fails when `settle_uv` exceeds 100 uV either way. The loop settles by about 0.86 a period, so a move of 100 uV over ten periods leaves at most about 30 uV to come, which is 0.003 dB of loop gain at the steepest corner. A run's operating-point error is the largest distance of `outp`, `outn` and the inputs' common mode from its transient state. The bench fails when the error of any run exceeds 10 mV, when any amplifier transistor in any run has |V_DS| below its |V_DSAT| as ngspice reports it, or when a full-scale period ends more than 4 mV from 400 mV (the nonlinearity row's 0.5 % of the 0.8 V span). A failed check does not hide the figures. The script prints every figure first and then exits non-zero, so sign-off takes no value from the run and the two rows read "not measured" at that corner, while the command's log keeps the figures for the pending rows. A device out of saturation at full scale is a fault of the design, and the loop gain of that state is the figure that its pending row must quote.
 
 From the sign-off run of 2026-12-25 on 75e57c9, each corner's command log:
 
