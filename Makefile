@@ -37,7 +37,8 @@ bench-tables: setup
 # sized TIA, from the tables and specs/tia.toml
 size: $(DESIGN)
 
-$(DESIGN): $(TABLES) specs/tia.toml signoff/tia.limits.toml odelta/sizing.py odelta/noise.py odelta/tables.py
+$(DESIGN): $(TABLES) specs/tia.toml signoff/tia.limits.toml odelta/sizing.py odelta/noise.py odelta/tables.py \
+		odelta/topology.py odelta/topologies/*.toml
 	$(call stage,size,$(ODELTA) size specs/tia.toml --out $@)
 
 # fresh netlists for the rebuilt check; `make cells` refreshes the committed ones

@@ -15,6 +15,14 @@
 * carries almost no current, and the run went on from there (sign-off run of 2026-12-25). The shunt puts
 * 0.35 fA on each input node at vcmi.
 .option rshunt=1e15
+* Newton starts the sinks' sources, the folding nodes, the tail and the boosters' outputs near their working
+* point. With the PMOS cascodes at 8 um, four of the 30 mismatch runs at tt (gain seeds 1 and 10, linearity
+* seeds 1 and 5) found the sinks' sources at 5.6e8 to 6.1e8 V in that false state despite the shunt, and seed 1
+* stayed there through the transient, also with the sources alone in the nodeset. An .ic of the sources cured
+* them too, but it moved the transient's start and the CMFB drift at ss_cold past its limit (ngspice runs of
+* 2026-12-26).
+.nodeset v(xdut.xa.sa)=0.04 v(xdut.xa.sb)=0.04 v(xdut.xa.fa)=0.22 v(xdut.xa.fb)=0.22 v(xdut.xa.tail)=0.8
++ v(xdut.ga)=0.9 v(xdut.gb)=0.9
 .csparam per={per}
 .csparam tpre={tpre}
 .csparam iin={iin}

@@ -136,6 +136,11 @@ def test_every_deck_of_the_tia_shunts_its_nodes_before_its_control():
         text = deck_text(name)
         assert re.findall(r"^\.option rshunt=(\S+)$", text, re.M) == ["1e15"], name
         assert text.index(".option rshunt") < text.index(".control")
+        # and start Newton with both sinks' sources out of the kit resistor's false state
+        nodeset = re.search(r"^\.nodeset (.*(?:\n\+.*)*)", text, re.M)
+        assert nodeset and text.index(".nodeset") < text.index(".control"), name
+        held = dict(re.findall(r"v\((\S+?)\)=(\S+)", nodeset.group(1)))
+        assert held["xdut.xa.sa"] == held["xdut.xa.sb"] == "0.04", name
 
 
 # CHECKS OF THE DECKS, lifted out and run on given values

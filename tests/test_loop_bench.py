@@ -483,8 +483,6 @@ def at_fs_hot(tmp_path_factory):
     return folder, out
 
 
-@pytest.mark.xfail(strict=True, reason="odelta:miss:sizer_loop_gain_fs_hot: the sizer reads the gain at the "
-                                       "swing's ends 4.3 dB under the probe (61.56 against 65.88 dB)")
 def test_loop_gain_at_fs_hot_against_the_sizer(at_fs_hot, design):
     _, out = at_fs_hot
     assert figure(out, "dc_db") == pytest.approx(design["rows"]["loop_gain"]["fs_hot"]["value"], abs=3.0)

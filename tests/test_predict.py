@@ -124,8 +124,6 @@ def test_sensor_sits_on_both_inputs_inside_tia():
 
 # THE TEN POINTS AGAINST NGSPICE
 MISSES = {
-    "small_cf_sensor": "odelta:miss:predict_small_cf_sensor: in the gain deck's trim search at code 10 the "
-                       "degenerated sinks' source lands at 5.9e8 V, in a false state of the kit resistor's body",
     "budget_ss_low": "odelta:miss:predict_budget_ss_low: the noise bench's operating point lies 15.9 mV from its "
                      "transient state (limit 10 mV), and the gain deck reads 133.66 dB against the sizer's 138.61",
 }

@@ -123,14 +123,14 @@ def test_node_read_before_it_is_solved_fails(tmp_path):
         sizing.run(spec_on(tmp_path, description), tmp_path / "d.json", tables_folder())
 
 
-@pytest.mark.parametrize("passes, settles", [(10, False), (11, True)])
+@pytest.mark.parametrize("passes, settles", [(11, False), (12, True)])
 def test_operating_point_settles_within_its_passes(tmp_path, monkeypatch, passes, settles):
-    # the adopted design needs 11 passes, at tt_low (run of 2026-12-25)
+    # the adopted design needs 12 passes, at ss_cold (run of 2026-12-26)
     monkeypatch.setattr(sizing, "SETTLE_PASSES", passes)
     if settles:
         sizing.run(SPEC, tmp_path / "d.json", tables_folder())
     else:
-        with pytest.raises(sizing.SizingError, match=rf"at tt, 1.2 V, 27 C did not settle in {passes} passes"):
+        with pytest.raises(sizing.SizingError, match=rf"at ss, 1.2 V, -40 C did not settle in {passes} passes"):
             sizing.run(SPEC, tmp_path / "d.json", tables_folder())
 
 

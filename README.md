@@ -11,7 +11,7 @@ On a fresh machine, from the repository's root:
 | `make` | sets up `.venv`, builds the gm/ID tables, sizes the TIA, writes every netlist and layout from source, then runs `signoff run signoff/tia.toml` |
 | `make check` | sets up `.venv`, builds the gm/ID tables, sizes the TIA, runs the tests, then everything that `make` runs |
 
-Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description. `make tables` builds the 45 gm/ID tables into `build/tables` (`odelta characterise`, notes in `doc/characterisation.md`), and `make bench-tables` rebuilds them elsewhere and prints the wall time and core count. `make size` (`odelta size specs/tia.toml`) sizes the TIA into `build/tia/design.json` and prints its rows and margins at every corner with each miss (notes in `doc/sizing.md`); `[point]` of a specification sets C_F, the sensor's capacitance and leakage, the current budget and the corners, and `tests/cases/point_*.toml` are examples. `make predict` (`odelta predict tests/cases/points.toml`) sizes ten points of our own, runs each through the gain, current and noise benches at its corner, and prints the predictions against the simulations (notes in `doc/predictions.md`); the tests run it too. `odelta noise` prints the input-referred noise of the three TIA styles for values given on its command line (notes in `doc/noise.md`).
+Both need the tools below on PATH and the sky130A kit under `$PDK_ROOT`. `make cells` rewrites the committed netlists in `cells/` after a change of a cell's description. `make layout` draws the tiler's cells into `build/gds` and has `signoff extract` write the drawn C_F bank into `build/extracted`, which the loop probe simulates in place of the schematic bank. `make tables` builds the 45 gm/ID tables into `build/tables` (`odelta characterise`, notes in `doc/characterisation.md`), and `make bench-tables` rebuilds them elsewhere and prints the wall time and core count. `make size` (`odelta size specs/tia.toml`) sizes the TIA into `build/tia/design.json` and prints its rows and margins at every corner with each miss (notes in `doc/sizing.md`); `[point]` of a specification sets C_F, the sensor's capacitance and leakage, the current budget and the corners, and `tests/cases/point_*.toml` are examples. `make predict` (`odelta predict tests/cases/points.toml`) sizes ten points of our own, runs each through the gain, current and noise benches at its corner, and prints the predictions against the simulations (notes in `doc/predictions.md`); the tests run it too. `odelta noise` prints the input-referred noise of the three TIA styles for values given on its command line (notes in `doc/noise.md`).
 
 ## Tools
 
