@@ -218,3 +218,7 @@ Found while drawing
      - The return switches of the two sides sit on opposite sides of the array, and both outputs leave across a dummy row in met2, so no met1 or met2 path inside the guard ring joins the two ``vcmi`` pieces. Two pieces of one port fail lvs as an open port.
      - Sign-off's lvs item on ``cf_bank``.
      - Fixed. A met5 wire over the bottom dummy row joins both ``vcmi`` buses and carries the port's label.
+   * - 3
+     - The loop probe read ff_hot at 70.59 dB: short of the periodic steady state, on the schematic bank, without wiring.
+     - ``benches/loop.py`` and ``tests/test_loop_bench.py``: 100 settling periods, ``settle_uv``, extracted bank, 10 fF.
+     - Fixed; 8 um PMOS cascodes: 71.98 dB.

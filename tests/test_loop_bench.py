@@ -429,7 +429,7 @@ def test_three_runs_at_tt(at_tt):
 
 
 @pytest.mark.xfail(strict=True, reason="odelta:miss:loop_dc_against_open_loop_tt: with the extracted bank and the "
-                                       "wiring the probe's plateau reads 0.85 dB under A_0 times the sizer's beta")
+                                       "wiring the probe's plateau reads 1.07 dB under A_0 times the sizer's beta")
 def test_dc_loop_gain_against_open_loop_gain_times_feedback_factor(tmp_path, at_tt, design):
     _, out = at_tt
     vdd, vcmi, vcmo = 1.8, design["levels"]["vcmi"], design["levels"]["vcmo"]

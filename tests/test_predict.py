@@ -124,8 +124,8 @@ def test_sensor_sits_on_both_inputs_inside_tia():
 
 # THE TEN POINTS AGAINST NGSPICE
 MISSES = {
-    "budget_ss_low": "odelta:miss:predict_budget_ss_low: the noise bench's operating point lies 15.9 mV from its "
-                     "transient state (limit 10 mV), and the gain deck reads 133.66 dB against the sizer's 138.61",
+    "budget_ss_low": "odelta:miss:predict_budget_ss_low: the noise bench's operating point lies 15.8 mV from its "
+                     "transient state (limit 10 mV), and the gain deck reads 133.63 dB against the sizer's 138.61",
 }
 
 
@@ -145,7 +145,7 @@ def test_point_lands(ten, name):
     assert predict.lands(result["ratios"]), result["ratios"]
 
 
-@pytest.mark.xfail(strict=True, reason="odelta:miss:predict_check: eight of ten points land, but two fail to "
+@pytest.mark.xfail(strict=True, reason="odelta:miss:predict_check: nine of ten points land, but one fails to "
                                        "simulate, and a simulation that fails fails the check")
 def test_the_check_passes(ten):
     landed, reasons = ten[1]

@@ -127,8 +127,8 @@ def sized_plain(tmp_path_factory):
     return design
 
 
-OPEN_LOOP_MISS = ("odelta:miss:open_loop_a0_degenerated: the sizer's A_0 at the centre of the swing reads 83.6 dB "
-                  "against ngspice's 85.8 dB (limit 20 %, 1.6 dB): the narrow bias diodes' V_GS from the W = 2 um "
+OPEN_LOOP_MISS = ("odelta:miss:open_loop_a0_degenerated: the sizer's A_0 at the centre of the swing reads 84.9 dB "
+                  "against ngspice's 87.7 dB (limit 20 %, 1.6 dB): the narrow bias diodes' V_GS from the W = 2 um "
                   "tables puts vref 26 mV under ngspice's, the sinks' V_DS at 0.126 V against 0.167 V and their g_ds "
                   "three times up")
 

@@ -28,7 +28,7 @@ Every deck also prints the control node's steady state (`cmfb_mv`), how fast it 
 
 The output of a period is `v(outp) - v(outn)` as `rst` begins to rise at its end. Transients run with a 10 ns step. At tt a 2 ns step moved the gain by less than 0.0001 dB and `repeat_uv` by 0.6 uV (probe of 2026-12-25, not kept). A 100 ns power-up precedes the first period, with `rst` high and the control node `cmfb` held by a bench switch. The switch opens 20 ns before the first period.
 
-Every transient deck of the TIA (gain, linearity, current and reset, and through them the state decks of the loop and noise benches) sets `.option rshunt=1e15`. It puts 1e15 ohm from each node to ground, which is 0.35 fA on each input node at `vcmi`. In the first sign-off run of the degenerated folded cascode (on 288ea11), one mismatch sample of the gain deck (tt, seed 14) and one of the linearity deck (seed 10) left the source node of the degenerated sinks at 5.6e8 V to 6.3e8 V. There the body of the kit's `res_xhigh_po` reads a large negative resistance and carries almost no current, and both decks failed. With the shunt every sample converges. Against signoff sim runs of the same netlist without it, the figures moved by at most 0.0004 dB of gain, 0.0016 % of nonlinearity, 0.0022 fA/rtHz of noise and 0.0001 dB of loop gain. The shunt does not cure the false state in general. At the `small_cf_sensor` point of the tool against ngspice the gain deck still lands in it, and with 1e12 ohm that point passes but a current deck at another point lands in it instead (note on predictions).
+Every transient deck of the TIA (gain, linearity, current and reset, and through them the state decks of the loop and noise benches) sets `.option rshunt=1e15`. It puts 1e15 ohm from each node to ground, which is 0.35 fA on each input node at `vcmi`. In the first sign-off run of the degenerated folded cascode (on 288ea11), one mismatch sample of the gain deck (tt, seed 14) and one of the linearity deck (seed 10) left the source node of the degenerated sinks at 5.6e8 V to 6.3e8 V. There the body of the kit's `res_xhigh_po` reads a large negative resistance and carries almost no current, and both decks failed. With the shunt every sample converges. Against signoff sim runs of the same netlist without it, the figures moved by at most 0.0004 dB of gain, 0.0016 % of nonlinearity, 0.0022 fA/rtHz of noise and 0.0001 dB of loop gain. The shunt alone does not cure the false state. At the `small_cf_sensor` point of the tool against ngspice the gain deck still landed in it, and with 1e12 ohm that point passed but a current deck at another point landed in it instead (`odelta predict` runs of 2026-12-25). Each of these decks therefore also gives Newton a start near the working point for the sinks' sources (40 mV), the folding nodes (0.22 V), the tail (0.8 V) and the boosters' outputs (0.9 V) in a `.nodeset`. With the PMOS cascodes at 8 um, four of the 30 mismatch runs at tt found the sinks' sources in the false state without it, and one of them stayed there through the transient, which then read a CMFB drift of -91 mV; with the nodeset all four read like the other samples. With the sources alone in the nodeset that run still failed. An `.ic` of the sources cured all four too, but it moves the state from which the transient starts, and the linearity deck's CMFB drift then read -2.30 mV at ss_cold and -1.48 mV at ff_cold against 1.4 mV. A nodeset only guides Newton, and at ss_cold and ff_cold the deck reads the same with it as without (ngspice runs of 2026-12-26). With it `small_cf_sensor` lands (note on predictions). The nodeset names the schematic's nets; on a netlist without them ngspice warns and goes on without it.
 
 ## Common-mode feedback state
 
@@ -38,7 +38,7 @@ Every deck therefore estimates the steady state first and releases each later ru
 
 The first period after the release moves the node by a different amount from the rest, so it is left out. The previous estimate read the starts of periods 0, 1 and 2. It gave 1.60 at ff_cold, and -2.17 to 1.94 over 20 mismatch samples there (signoff sim of 2026-12-25 on the previous decks), and at tt it released the node 4.4 mV from its steady state. Runs of 30 and 40 periods from `v(ibias)` show why (ngspice runs of the gain deck's netlist at the chosen codes, 2026-12-25). At tt the first two steps were -2.09 mV and -0.80 mV, and from period 2 on each step was 0.84 to 0.88 of the one before, until the steps fell below 20 uV. At ff_cold the first two steps were -0.09 mV and -0.14 mV, which gave the ratio of 1.60, and from period 2 on the ratio was again 0.77 to 0.88, so the node settled 1.0 mV below its start. ff_hot and fs_hot behave in the same way. The loop settles by about 0.86 a period at every corner, not between -0.89 and 0.73 as this note read before.
 
-With the present estimate, `cmfb_rho` reads 0.852 to 0.888 in the four decks at the eight corners, and 0.855 to 0.866 over the 20 gain samples at tt (sign-off run of 2026-12-25 on 75e57c9).
+With the present estimate, `cmfb_rho` reads 0.851 to 0.888 in the four decks at the eight corners, and 0.859 to 0.874 over the 20 gain samples at tt (sign-off run of 2026-12-26 on 362f2ca).
 
 Each deck checks the start after every estimate and the node after the measurement. A failed check reads a vector that does not exist, which is an ngspice error, so sign-off voids the run. Each check reads its inputs first, because ngspice skips an `if` on a missing vector without an error.
 
@@ -48,14 +48,14 @@ Each deck checks the start after every estimate and the node after the measureme
 | step | `cmfb_step_uv`, the move from period 2 to period 5, is below 10 uV, twice the scatter of one reading, so the ratio is undecided |
 | drift | `cmfb_drift_mv`, the move from the release to the start of the period after the last measured one, exceeds the deck's limit |
 
-Each drift limit holds the error that the drift causes in the deck's own figure to a fiftieth of its row or goal. The errors were measured by releasing the node 5 mV and 15 mV above and below its steady state (ngspice runs of the decks of 2026-12-25). The nonlinearity suffers more from a start above the steady state than from one below. The drifts in the last column are from the sign-off run of 2026-12-25 on 75e57c9.
+Each drift limit holds the error that the drift causes in the deck's own figure to a fiftieth of its row or goal. The errors were measured by releasing the node 5 mV and 15 mV above and below its steady state (ngspice runs of the decks of 2026-12-25). The nonlinearity suffers more from a start above the steady state than from one below. The drifts in the last column are from the sign-off run of 2026-12-26 on 362f2ca.
 
 | Deck | Error measured | Limit | Drift over the eight corners |
 |---|---|---|---|
-| gain | 0.021 dB for 9.0 mV at fs_hot | 10 mV, the largest drift that the runs covered | -1.69 mV to 0.60 mV |
-| linearity | 0.031 % for 4.3 mV at fs_hot | 1.4 mV | -1.18 mV to 0.10 mV |
-| current | 58 nA for 6.0 mV at tt | 5 mV | -1.77 mV to 1.17 mV |
-| reset | 0.0058 % for 9.8 mV at ss_cold | 3 mV | -2.02 mV to -0.10 mV |
+| gain | 0.021 dB for 9.0 mV at fs_hot | 10 mV, the largest drift that the runs covered | -1.67 mV to 0.60 mV |
+| linearity | 0.031 % for 4.3 mV at fs_hot | 1.4 mV | -1.19 mV to 0.12 mV |
+| current | 58 nA for 6.0 mV at tt | 5 mV | -1.75 mV to 1.17 mV |
+| reset | 0.0058 % for 9.8 mV at ss_cold | 3 mV | -1.99 mV to -0.05 mV |
 
 The drift is largest at ss_cold in every deck. Before this estimate the gain deck's node moved by 0.3 mV to 4.6 mV in the measured periods, which this note put down to the signal. Most of it was the start.
 
@@ -89,7 +89,7 @@ At each reset `vcmo` returns both outputs from their common mode at the end of i
 
 The bench reads 2.8 % below the hand figure. `vcmi` sinks 0.22 nA. A test runs the current deck at tt and holds `ivcmo_ua` within 10 % of the same calculation.
 
-Over the eight corners `vcmo` delivers 2.7 nA (ff_cold) to 37.0 nA (ss_hot), and 15.6 nA at tt, where the outputs end 14.6 mV below it (sign-off run of 2026-12-25 on 75e57c9). The current row reads at most 2.414 uA (fs_hot), 86 nA under the limit, and 2.401 uA at tt. The slow boosted design drew 22.3 nA to 48.7 nA from `vcmo`, and 31.9 nA at tt, in its sign-off run, and the design with 30 fF on the boosters 21.6 nA to 47.0 nA, and 30.9 nA at tt (signoff sim of 2026-12-25). On the latter, with the previous start, which released the control node 4.4 mV above its steady state at tt, the review of the sized TIA read 43.6 nA there (design review, finding 19). Released 5 mV above, the present deck reads 45.3 nA on that design (ngspice run of 2026-12-25), so the difference is the start.
+Over the eight corners `vcmo` delivers 2.9 nA (ff_cold) to 36.9 nA (ss_hot), and 15.6 nA at tt, where the outputs end 14.6 mV below it (sign-off run of 2026-12-26 on 362f2ca). The current row reads at most 2.413 uA (fs_hot), 87 nA under the limit, and 2.400 uA at tt. The slow boosted design drew 22.3 nA to 48.7 nA from `vcmo`, and 31.9 nA at tt, in its sign-off run, and the design with 30 fF on the boosters 21.6 nA to 47.0 nA, and 30.9 nA at tt (signoff sim of 2026-12-25). On the latter, with the previous start, which released the control node 4.4 mV above its steady state at tt, the review of the sized TIA read 43.6 nA there (design review, finding 19). Released 5 mV above, the present deck reads 45.3 nA on that design (ngspice run of 2026-12-25), so the difference is the start.
 
 ## Loop probe
 
@@ -115,11 +115,11 @@ The nodeset used to hold the five nodes alone, which failed on the amplifier stu
 
 The noise bench now does the same. Its state deck reads every net of the amplifier, and the nodeset of its later decks holds them all, because on the degenerated folded cascode its amplifier deck failed its operating point at tt_low with the five state nodes alone. Where both versions converged, the noise figures agree within 0.003 fA/rtHz.
 
-At full scale the transient inputs stand apart by the ramp's dynamic error, the differential input that the amplifier needs to move its outputs at I/C_F. It is 40 mV at tt and 55 mV at fs_hot (sign-off run of 2026-12-25 on 75e57c9). No operating point keeps it, because the DC loop pulls the inputs together, so each C_F path is set to put its output at the transient value above the inputs' common mode. On the slow boosted design, holding each C_F at its transient voltage instead pushed both outputs further out than the transient state (19 mV at tt, 24 mV at fs_hot), and at fs_hot the probe then read 54.2 dB with a cascode 37.6 mV out of saturation (probe of 2026-12-25, not kept). At ss_cold the full-scale operating points did not converge with the inputs nodeset at their transient values, nor with ngspice's default of 100 DC iterations, so the deck sets `itl1=1000`.
+At full scale the transient inputs stand apart by the ramp's dynamic error, the differential input that the amplifier needs to move its outputs at I/C_F. It is 42 mV at tt and 58 mV at fs_hot (sign-off run of 2026-12-26 on 362f2ca). No operating point keeps it, because the DC loop pulls the inputs together, so each C_F path is set to put its output at the transient value above the inputs' common mode. On the slow boosted design, holding each C_F at its transient voltage instead pushed both outputs further out than the transient state (19 mV at tt, 24 mV at fs_hot), and at fs_hot the probe then read 54.2 dB with a cascode 37.6 mV out of saturation (probe of 2026-12-25, not kept). At ss_cold the full-scale operating points did not converge with the inputs nodeset at their transient values, nor with ngspice's default of 100 DC iterations, so the deck sets `itl1=1000`.
 
 The differential runs inject in antiphase and the common-mode runs in phase. From each pair of runs the script forms T_v = -v_a/v_b and T_i = -i_driver/i_load on difference or sum quantities and combines them as Middlebrook's double injection, T = (T_v T_i - 1)/(T_v + T_i + 2), which is exact for one injection point. The phase margin is taken at every downward unity crossing and the least is kept. A response that never falls through unity fails the run.
 
-The loop gain's low-frequency value is read as the top of the plateau between 1 Hz and 10 kHz (`dc_db`, at `dc_hz`). Below it the open switches' leakage lets the feedback fall away, and with boosting the amplifier's dominant pole, the unity-gain frequency over the plateau, lies near 68 Hz at tt and 135 Hz at fs_hot, so the two corners overlap and no single frequency lies on a flat plateau. The top reads the plateau low, never high. At tt it is 84.40 dB in the `zero` run, at 17.8 Hz (sign-off run of 2026-12-25 on 75e57c9). On the slow boosted design it was 86.0 dB there, where the voltage-injection ratio, which leaves out the load capacitance, read 87.0 dB. On the unboosted design the plateau was flat from 30 Hz to 100 Hz and the figure was read at 100 Hz.
+The loop gain's low-frequency value is read as the top of the plateau between 1 Hz and 10 kHz (`dc_db`, at `dc_hz`). Below it the open switches' leakage lets the feedback fall away, and with boosting the amplifier's dominant pole, the unity-gain frequency over the plateau, lies near 68 Hz at tt and 135 Hz at fs_hot, so the two corners overlap and no single frequency lies on a flat plateau. The top reads the plateau low, never high. At tt it is 85.64 dB in the `zero` run, at 14.1 Hz (sign-off run of 2026-12-26 on 362f2ca). On the slow boosted design it was 86.0 dB there, where the voltage-injection ratio, which leaves out the load capacitance, read 87.0 dB. On the unboosted design the plateau was flat from 30 Hz to 100 Hz and the figure was read at 100 Hz.
 
 ### Figures and judging
 
@@ -142,26 +142,26 @@ A last line names the run that gives each least figure and the device with the l
 
 The bench fails when `settle_uv` exceeds 100 uV either way. The loop settles by about 0.86 a period, so a move of 100 uV over ten periods leaves at most about 30 uV to come, which is 0.003 dB of loop gain at the steepest corner. A run's operating-point error is the largest distance of `outp`, `outn` and the inputs' common mode from its transient state. The bench fails when the error of any run exceeds 10 mV, when any amplifier transistor in any run has |V_DS| below its |V_DSAT| as ngspice reports it, or when a full-scale period ends more than 4 mV from 400 mV (the nonlinearity row's 0.5 % of the 0.8 V span). A failed check does not hide the figures. The script prints every figure first and then exits non-zero, so sign-off takes no value from the run and the two rows read "not measured" at that corner, while the command's log keeps the figures for the pending rows. A device out of saturation at full scale is a fault of the design, and the loop gain of that state is the figure that its pending row must quote.
 
-From the sign-off run of 2026-12-25 on 75e57c9, each corner's command log:
+From the sign-off run of 2026-12-26 on 362f2ca, each corner's command log:
 
-| Corner | code | zero (dB) | pos (dB) | neg (dB) | pm_deg | sat_margin_mv | op_error_mv | exit |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11 | 84.40 | 83.53 | 83.54 | 86.89 | 48.66 (zero, `xmreplica_sink_f0`) | 0.62 | 0 |
-| tt_low | 10 | 81.22 | 76.87 | 76.83 | 86.39 | 30.80 (pos, `xmsinka_f0`) | 0.62 | 0 |
-| ss_cold | 0 | 81.38 | 79.03 | 79.01 | 86.00 | 24.32 (pos, `xmsinka_f0`) | 0.49 | 0 |
-| ff_hot | 28 | 78.65 | 70.64 | 70.59 | 86.89 | 40.56 (zero, `xmreplica_sink_f0`) | 0.81 | 0 |
-| ss_hot | 29 | 82.32 | 72.92 | 72.93 | 86.99 | 23.22 (pos, `xmcascode_na_f0`) | 0.67 | 0 |
-| ff_cold | 0 | 82.76 | 82.48 | 82.48 | 86.14 | 31.87 (pos, `xmsinka_f0`) | 0.59 | 0 |
-| sf_cold | 0 | 79.83 | 77.88 | 77.86 | 85.75 | 10.05 (pos, `xmsinka_f0`) | 0.63 | 0 |
-| fs_hot | 28 | 76.53 | 65.88 | 65.91 | 87.84 | 14.13 (zero, `xmboost_refa_f0`) | 0.68 | 0 |
+| Corner | code | zero (dB) | pos (dB) | neg (dB) | pm_deg | sat_margin_mv | op_error_mv | settle_uv | exit |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 85.64 | 84.62 | 84.63 | 87.26 | 48.66 (zero, `xmreplica_sink_f0`) | 0.61 | -2.9 | 0 |
+| tt_low | 4 | 82.64 | 78.71 | 78.69 | 86.81 | 30.93 (pos, `xmsinka_f0`) | 0.61 | -5.8 | 0 |
+| ss_cold | 0 | 82.58 | 80.64 | 80.62 | 86.36 | 24.46 (pos, `xmsinka_f0`) | 0.44 | -2.0 | 0 |
+| ff_hot | 20 | 80.06 | 72.01 | 71.98 | 87.26 | 40.56 (zero, `xmreplica_sink_f0`) | 0.82 | -3.1 | 0 |
+| ss_hot | 21 | 83.75 | 74.22 | 74.24 | 87.39 | 24.37 (pos, `xmcascode_na_f0`) | 0.65 | -29.7 | 0 |
+| ff_cold | 0 | 83.78 | 83.47 | 83.48 | 86.49 | 32.09 (pos, `xmsinka_f0`) | 0.59 | -3.9 | 0 |
+| sf_cold | 0 | 80.83 | 79.19 | 79.17 | 86.13 | 10.28 (pos, `xmsinka_f0`) | 0.62 | -1.8 | 0 |
+| fs_hot | 20 | 77.49 | 66.78 | 66.80 | 88.11 | 14.13 (zero, `xmboost_refa_f0`) | 0.66 | -14.5 | 0 |
 
-The logs do not print the exit status. Every run's figures pass the script's checks, and sign-off, which takes no value from a non-zero exit, took them at every corner. The least phase margin lies in the `zero` run at every corner but ff_cold, where the `neg` run reads 86.144 degrees against 86.146 in the `zero` run. Where two runs print the same figure, the script names the one that is less before rounding. At the hot corners the full-scale runs lose 8.0 dB to 10.6 dB against the `zero` run. The sink `xmsinka_f0` comes nearest to leaving saturation at tt_low and the three cold corners, by 10.05 mV at sf_cold, and the booster's reference `xmboost_refa_f0` at fs_hot, by 14.13 mV. The NMOS cascode `xmcascode_na_f0` keeps 23.22 mV at ss_hot. The row misses at fs_hot only, by 4.1 dB, and holds at ff_hot with 0.59 dB to spare.
+The logs do not print the exit status. Every run's figures pass the script's checks, and sign-off, which takes no value from a non-zero exit, took them at every corner. The probe's codes lie below the gain deck's (5 against 11 at tt, 20 against 28 at fs_hot), because the extracted bank carries more capacitance at a code than the schematic bank that the gain deck runs. The least phase margin lies in the `zero` run at every corner. Where two runs print the same figure, the script names the one that is less before rounding. At the hot corners the full-scale runs lose 8.1 dB to 10.7 dB against the `zero` run. The sink `xmsinka_f0` comes nearest to leaving saturation at tt_low and the three cold corners, by 10.28 mV at sf_cold, and the booster's reference `xmboost_refa_f0` at fs_hot, by 14.13 mV. The NMOS cascode `xmcascode_na_f0` keeps 24.37 mV at ss_hot. The row misses at fs_hot only, by 3.2 dB, and holds at ff_hot with 1.98 dB to spare. With the PMOS cascodes at 4 um the same probe read 69.90 dB at ff_hot and 65.49 dB at fs_hot (signoff sim of 2026-12-26); at ff_hot the top of the swing left them 0.21 V of V_SD.
 
 On the slow boosted design, with the gain deck's previous CMFB start, from which this bench takes its states, the output common mode at the end of a period sat 18 mV lower at fs_hot (0.546 V against 0.564 V). From those states the bench read 60.35 dB at fs_hot and 69.99 dB at ss_hot, with `xmcascode_na_f0` 9.97 mV and 14.71 mV out of saturation, and exited 1 at both (signoff sim of 2026-12-25). The previous gain deck run on that design's netlists gave the same at fs_hot, 60.36 dB with 9.92 mV out of saturation, and that design's gain deck on the previous netlists gave its 63.89 dB (signoff sim of each at fs_hot, 2026-12-25), so the change was the start's and not the netlists'. A device out of saturation at full scale is the fault that finding 15 of the design review describes, and the bench fails on it.
 
 ## Results on the schematic
 
-The figures below are from the sign-off run of 2026-12-25 on 75e57c9 (`signoff run signoff/tia.toml`) of the degenerated folded cascode. It is the boosted design with its boosters slowed by 3 pF and shorted in reset, with `res_xhigh_po_0p35` resistors under the sinks (42.5 mV at design current) and under each nfet on `ibias` (24.5 mV). The rows are from the run's table and the rest from each bench's log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` with this tree's tables.
+The figures below are from the sign-off run of 2026-12-26 on 362f2ca (`signoff run signoff/tia.toml`) of the degenerated folded cascode. It is the boosted design with its boosters slowed by 3 pF and shorted in reset, with `res_xhigh_po_0p35` resistors under the sinks (42.5 mV at design current) and under each nfet on `ibias` (24.5 mV), and PMOS cascodes of 8 um. The rows are from the run's table and the rest from each bench's log in the run's folder. The sizer's predictions are from `odelta size specs/tia.toml` with this tree's tables.
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -169,45 +169,45 @@ The figures below are from the sign-off run of 2026-12-25 on 75e57c9 (`signoff r
 | sizer | | 138.03 | 137.99 | 137.83 | 137.92 | 137.92 | 137.88 | 137.82 | 137.91 |
 | trim code |  | 11 | 10 | 0 | 28 | 29 | 0 | 0 | 28 |
 | sizer | | 12 | 12 | 0 | 30 | 30 | 0 | 0 | 30 |
-| nonlinearity (%) | at most 0.5 | 0.071 | 0.096 | 0.115 | 0.110 | 0.094 | 0.079 | 0.144 | 0.195 |
+| nonlinearity (%) | at most 0.5 | 0.072 | 0.097 | 0.116 | 0.113 | 0.096 | 0.080 | 0.145 | 0.201 |
 | sizer | | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| span of the end points (mV) | at least 800 | 802.0 | 802.0 | 802.0 | 801.9 | 801.9 | 802.2 | 801.9 | 802.3 |
-| current (uA) | at most 2.5 | 2.401 | 2.290 | 2.199 | 2.384 | 2.333 | 2.379 | 2.182 | 2.414 |
-| of which `vcmo` (nA) |  | 15.6 | 21.9 | 18.7 | 23.0 | 37.0 | 2.7 | 17.3 | 26.6 |
-| sizer | | 2.29 | 2.19 | 2.09 | 2.28 | 2.22 | 2.28 | 2.06 | 2.32 |
-| loop gain, least of three runs (dB) | at least 70 | 83.53 | 76.83 | 79.01 | 70.59 | 72.92 | 82.48 | 77.86 | 65.88 |
-| loop gain, `zero` run (dB) |  | 84.40 | 81.22 | 81.38 | 78.65 | 82.32 | 82.76 | 79.83 | 76.53 |
-| sizer, at the swing ends | | 81.53 | 71.49 | 74.71 | 63.70 | 66.46 | 81.15 | 74.95 | 61.56 |
-| phase margin (deg) | at least 60 | 86.9 | 86.4 | 86.0 | 86.9 | 87.0 | 86.1 | 85.7 | 87.8 |
-| sizer | | 85.3 | 85.3 | 84.9 | 85.5 | 85.4 | 85.1 | 85.2 | 85.6 |
-| unity gain (MHz) |  | 1.14 | 1.06 | 1.11 | 0.98 | 1.03 | 1.19 | 1.06 | 0.90 |
-| common-mode margin, least of three (deg) |  | 88.1 | 88.1 | 88.0 | 88.2 | 88.3 | 87.8 | 88.1 | 88.2 |
-| operating point error, greatest of three (mV) | at most 10 | 0.62 | 0.62 | 0.49 | 0.81 | 0.67 | 0.59 | 0.63 | 0.68 |
-| least saturation margin of three (mV) | above 0 | 48.7 | 30.8 | 24.3 | 40.6 | 23.2 | 31.9 | 10.1 | 14.1 |
+| span of the end points (mV) | at least 800 | 802.0 | 802.0 | 802.0 | 801.9 | 801.9 | 802.2 | 801.9 | 802.2 |
+| current (uA) | at most 2.5 | 2.400 | 2.289 | 2.197 | 2.383 | 2.333 | 2.377 | 2.181 | 2.413 |
+| of which `vcmo` (nA) |  | 15.6 | 21.9 | 18.8 | 22.8 | 36.9 | 2.9 | 17.4 | 26.5 |
+| sizer | | 2.29 | 2.19 | 2.09 | 2.28 | 2.22 | 2.28 | 2.05 | 2.32 |
+| loop gain, least of three runs (dB) | at least 70 | 84.62 | 78.69 | 80.62 | 71.98 | 74.22 | 83.47 | 79.17 | 66.78 |
+| loop gain, `zero` run (dB) |  | 85.64 | 82.64 | 82.58 | 80.06 | 83.75 | 83.78 | 80.83 | 77.49 |
+| sizer, at the swing ends | | 82.65 | 74.49 | 77.19 | 66.19 | 69.32 | 82.16 | 77.33 | 63.96 |
+| phase margin (deg) | at least 60 | 87.3 | 86.8 | 86.4 | 87.3 | 87.4 | 86.5 | 86.1 | 88.1 |
+| sizer | | 85.3 | 85.3 | 84.9 | 85.5 | 85.4 | 85.1 | 85.1 | 85.6 |
+| unity gain (MHz) |  | 1.00 | 0.93 | 1.01 | 0.86 | 0.90 | 1.08 | 0.96 | 0.79 |
+| common-mode margin, least of three (deg) |  | 88.1 | 88.2 | 88.1 | 88.3 | 88.4 | 87.9 | 88.2 | 88.3 |
+| operating point error, greatest of three (mV) | at most 10 | 0.61 | 0.61 | 0.44 | 0.82 | 0.65 | 0.59 | 0.62 | 0.66 |
+| least saturation margin of three (mV) | above 0 | 48.7 | 30.9 | 24.5 | 40.6 | 24.4 | 32.1 | 10.3 | 14.1 |
 | reset residue (%) | at most 0.1 | 0.022 | 0.023 | 0.019 | 0.027 | 0.035 | 0.016 | 0.016 | 0.034 |
-| noise (fA/rtHz) | at most 50 | 49.8 | 50.3 | 44.0 | 61.8 | 60.6 | 43.7 | 44.8 | 64.4 |
-| sizer |  | 52.04 | 53.01 | 46.86 | 62.47 | 61.71 | 46.06 | 46.45 | 64.36 |
-| noise, 256-period transient |  | 49.6 | 46.5 | 41.6 | 56.3 | 58.9 | 43.4 | 43.1 | 58.9 |
-| repeat (uV) |  | 45.4 | 38.9 | 104.5 | 52.3 | 72.9 | 40.7 | -2.5 | 218.9 |
-| CMFB ratio, gain deck | -0.95 to 0.95 | 0.864 | 0.868 | 0.888 | 0.852 | 0.861 | 0.857 | 0.873 | 0.871 |
-| CMFB drift, gain deck (mV) | at most 10 | -0.32 | -0.27 | -1.69 | 0.60 | 0.11 | -0.64 | -0.54 | 0.06 |
+| noise (fA/rtHz) | at most 50 | 49.7 | 50.2 | 44.0 | 61.8 | 60.6 | 43.6 | 44.7 | 64.3 |
+| sizer |  | 52.00 | 52.97 | 46.80 | 62.43 | 61.67 | 46.02 | 46.39 | 64.31 |
+| noise, 256-period transient |  | 49.5 | 46.4 | 41.6 | 56.2 | 58.8 | 43.3 | 43.0 | 58.8 |
+| repeat (uV) |  | 45.6 | 39.2 | 104.6 | 51.7 | 72.9 | 40.2 | -3.0 | 219.3 |
+| CMFB ratio, gain deck | -0.95 to 0.95 | 0.863 | 0.868 | 0.888 | 0.851 | 0.861 | 0.858 | 0.872 | 0.871 |
+| CMFB drift, gain deck (mV) | at most 10 | -0.31 | -0.26 | -1.67 | 0.60 | 0.11 | -0.67 | -0.53 | 0.06 |
 
-Under mismatch at tt, the run's 20 samples of the gain read 137.98 dB to 138.06 dB at codes 10 and 11, and its 10 samples of the nonlinearity 0.063 % to 0.106 % at the same codes, with spans of 802.0 mV to 802.1 mV. Every sample passed the CMFB checks, with drifts of -0.66 mV to 0.01 mV. Every row that these benches measure holds on the schematic at every corner except two. Noise misses at tt_low, ff_hot, ss_hot and fs_hot and meets the row at tt, ss_cold, ff_cold and sf_cold (see the noise note), and loop gain misses at fs_hot.
+Under mismatch at tt, the run's 20 samples of the gain read 137.98 dB to 138.05 dB at codes 10 to 12, and its 10 samples of the nonlinearity 0.065 % to 0.137 % at the same codes, with spans of 802.0 mV to 802.1 mV. Every sample passed the CMFB checks, with drifts of -0.66 mV to 0.14 mV. The longer PMOS cascodes changed the number of devices, so the seeds now draw other dice than in the runs before them. Every row that these benches measure holds on the schematic at every corner except two. Noise misses at tt_low, ff_hot, ss_hot and fs_hot and meets the row at tt, ss_cold, ff_cold and sf_cold (see the noise note), and loop gain misses at fs_hot.
 
 Notes on these figures:
 
 - The cap-high corners (ss_cold, ff_cold, sf_cold) stop at code 0 and read 137.64 dB to 137.75 dB. Code 0 is already more C_F than they need at 27 C, so they cannot reach 138.02 dB. The row still holds with 0.64 dB to spare, inside the 138 +/- 0.7 dB that needs no re-centring of the bank.
 - The lag behind the ideal ramp, from the gain and the sizer's C_F at the chosen code, is 179 ns (ff_cold) to 245 ns (fs_hot), 9.0 % to 12.3 % of T. On the slow boosted design it was 170 ns to 252 ns. The sizer's formula gives 151 ns to 192 ns and counts no booster, so its codes run one or two steps high. Its gain agrees within 0.19 dB at every corner.
-- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.071 % to 0.195 %, worst at fs_hot as on the slow boosted design (0.264 %).
-- The sizer holds the loop gain at the ends of the swing, where by its model the sinks leave saturation at every corner and the PMOS cascodes at 125 C, so it reads 61.6 dB to 66.5 dB at the hot corners. The probe, also run from both full-scale states, reads 65.88 dB to 72.92 dB there, and misses at fs_hot.
-- The least saturation margin of the probe's three operating points, 10.05 mV at sf_cold, belongs to `xmsinka_f0` at positive full scale. In the `zero` run there it is 10.11 mV. At fs_hot the least is 14.13 mV, in `xmboost_refa_f0` in the `zero` run.
+- The sizer's nonlinearity counts only the change of A_0 over the swing and reads 0.00 %. The decks read 0.072 % to 0.201 %, worst at fs_hot as on the slow boosted design (0.264 %).
+- The sizer holds the loop gain at the ends of the swing, where by its model the sinks leave saturation at every corner and the PMOS cascodes at 125 C, so it reads 64.0 dB to 69.3 dB at the hot corners. The probe, also run from both full-scale states, reads 66.78 dB to 74.22 dB there, and misses at fs_hot.
+- The least saturation margin of the probe's three operating points, 10.28 mV at sf_cold, belongs to `xmsinka_f0` at positive full scale. In the `zero` run there it is 10.33 mV. At fs_hot the least is 14.13 mV, in `xmboost_refa_f0` in the `zero` run.
 - The reset leaves at most 0.035 % (ss_hot). What differs between two +I periods (`repeat_uv`) is at most 219 uV (fs_hot, 0.07 % of the output). On the slow boosted design, whose slow boosters carry it over although their outputs are shorted in reset, it was at most 253 uV, and without the short 776 uV (amplifier study).
 
-The design before this one, the slow boosted design without resistors, read 47.7 to 71.3 fA/rtHz of noise, at least 63.97 dB of loop gain (fs_hot), at most 2.476 uA (ff_cold) and at most 0.264 % of nonlinearity (fs_hot) in its sign-off run. Before gain boosting, the sign-off run read 137.70 dB to 138.02 dB of gain, 0.066 % to 0.287 % of nonlinearity, 2.114 uA to 2.358 uA, 59.9 dB to 69.0 dB of loop gain and 85.7 to 86.7 degrees of phase margin.
+With PMOS cascodes of 4 um the design read 43.65 to 64.41 fA/rtHz of noise and at most 0.195 % of nonlinearity in its sign-off run of 2026-12-25 on 75e57c9. The design before it, the slow boosted design without resistors, read 47.7 to 71.3 fA/rtHz of noise, at least 63.97 dB of loop gain (fs_hot), at most 2.476 uA (ff_cold) and at most 0.264 % of nonlinearity (fs_hot) in its sign-off run. Before gain boosting, the sign-off run read 137.70 dB to 138.02 dB of gain, 0.066 % to 0.287 % of nonlinearity, 2.114 uA to 2.358 uA, 59.9 dB to 69.0 dB of loop gain and 85.7 to 86.7 degrees of phase margin.
 
 ## Run time
 
-The sign-off run of 2026-12-25 on 75e57c9 spent 230 s in the spec check and 122 s in the faults check. Neither its console output nor its report gives the time of the whole run. On the slow boosted design a whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of this machine, with the loop bench's three runs (215 s in the spec check, 139 s in the faults check). Before those, with the noise bench and its fault, it took 5 min 4 s (183 s and 121 s; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
+The sign-off run of 2026-12-26 on 362f2ca took 7 min 19 s on the eight cores of this machine, 248 s of it in the spec check and 190 s in the faults check; its loop bench runs 106 periods at each corner for the settled states. The sign-off run of 2026-12-25 on 75e57c9 spent 230 s in the spec check and 122 s in the faults check. On the slow boosted design a whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of this machine, with the loop bench's three runs (215 s in the spec check, 139 s in the faults check). Before those, with the noise bench and its fault, it took 5 min 4 s (183 s and 121 s; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
 
 ## Tests
 
@@ -228,7 +228,7 @@ The sign-off run of 2026-12-25 on 75e57c9 spent 230 s in the spec check and 122 
 | linear stand-in | `inl_pct` below 0.001 %, `span_mv` 802 mV within 0.2 mV, full scale 0.401 V over 2T/C_F within 0.2 % |
 | 1.5 uA drawn from `vdd` | 1.58 uA within 1 % |
 | 2.5 kohm in series with `outp`, then with `outn` | the exp(-9.85 ns / 2.5 ns) residue within 2 % |
-| every transient deck of the TIA | `.option rshunt=1e15` once, ahead of its control section |
+| every transient deck of the TIA | `.option rshunt=1e15` once, and a nodeset with the sinks' sources at 40 mV, ahead of its control section |
 | sized schematic at tt, gain deck | the lag that the gain implies, T - gain x C_F/2, within 25 % of the sizer's; no lag, twice the lag on either side and a code ten steps off each fail the comparison |
 | sized schematic at tt, current deck | within 10 % of the sizer's, the sum of its parts, and `ivcmo_ua` within 10 % of the charge of each reset (Reference currents) |
 
@@ -241,12 +241,16 @@ The sign-off run of 2026-12-25 on 75e57c9 spent 230 s in the spec check and 122 
 | two humps of unequal height, in both orders | the higher |
 | a response that never falls through unity, above or below it | the script fails, naming why |
 | a missing, garbled, short or unsorted `.ac` output; no environment; a netlist without `ota` | the script fails |
+| the extracted bank in place of the schematic bank; no extracted bank, one with other ports, a netlist or a file without `cf_bank` | the bank's lines replace the schematic's; the others fail |
+| the specification's wiring; a negative, NaN or infinite capacitance, and a specification without `c_wiring`, garbled or with text | 10 fF on each input node in both decks; the others fail |
+| the state deck | states read at the ends of periods 100, 103 and 106 of its last run, the settling read from period 90 |
+| `settle_uv` of 99.9 and -99.9, 100.1 and -100.1 uV, NaN, garbled or missing | the first two pass, the others fail |
 | each of the three runs given an operating-point error of 9.9, 10.1 and -10.1 mV, and a saturation margin of 0.1 and -0.1 mV | 9.9 mV and 0.1 mV pass, the others fail and name the run; the figures are printed either way |
 | the operating-point error with the inputs at their common mode, one output moved, both inputs moved, one input moved | 0, 3.7, 20 and 10 mV |
 | full-scale periods ending at 396.1 and -403.9 mV, and one end at 395.9, 404.1, -395.9, -404.1 mV or NaN | the first passes, the others fail, also through the script |
 | the held C_F sources for a full-scale state | each output's transient value less the inputs' common mode |
 | loop gains of 71.0, 75.5 and 80.2 dB in all six orders over the runs | 71.0 dB, with its phase margin and saturation margin, and the run named |
 | a figure missing, NaN or infinite in any run; a state log with a value missing or garbled; a negative full-scale current | the script fails, naming the run or value |
-| sized schematic at tt, three runs | each within 10 mV of its transient and saturated; full scale at 400 mV within 4 mV; the current 0.4 V over the measured gain within 0.1 %; the figures the least of the three |
-| sized schematic at tt, `zero_dc_db` | within 0.8 dB of an open-loop `.ac` of `ota` times C_F/(C_F + C_IN + C_P), whose feedback factor is 0.95 dB |
+| sized schematic at tt, three runs | the extracted bank in both netlists, 10 fF of wiring and `settle_uv` inside its limit; each within 10 mV of its transient and saturated; full scale at 400 mV within 4 mV; the current 0.4 V over the measured gain within 0.1 %; the figures the least of the three |
+| sized schematic at tt, `zero_dc_db` | within 0.8 dB of an open-loop `.ac` of `ota` times C_F/(C_F + C_IN + C_P), whose feedback factor is 1.00 dB; it reads 1.07 dB under, a listed miss (`odelta:miss:loop_dc_against_open_loop_tt`) |
 | sized schematic at tt, a second break at the amplifier's inputs | phase margin within 5 degrees, unity gain within 5 %, plateau within 0.5 dB |

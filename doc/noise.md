@@ -100,31 +100,31 @@ The amplifier's density is referred to the probe source, which sits between the 
 
 The bench prints `noise.in_10k_fa`, its two parts, the fitted densities, the bandwidth, the noise gain, C_F, the node and the trim code, and then runs the transient cross-check below. It fails beyond 10 mV between its operating point and the transient state, and beyond three standard errors between the transient and the `.noise` figure. A figure that is not a finite number fails both checks. A test holds the rest of its referral equal to `odelta.noise.capacitive` to 1e-9, given the equations' noise gain.
 
-Results on the schematic of the adopted design, the boosted amplifier with its boosters slowed by 3 pF (`doc/sizing.md`, Amplifier study), from `signoff run signoff/tia.toml` of 2026-12-25 on this tree, and the sizer's prediction from `odelta size specs/tia.toml` on the same tree:
+Results on the schematic of the adopted design, the degenerated folded cascode with its boosters slowed by 3 pF and PMOS cascodes of 8 um (`doc/sizing.md`), from the sign-off run of 2026-12-26 on 362f2ca, and the sizer's prediction from `odelta size specs/tia.toml` on the same tree:
 
 | Corner | Total (fA/rtHz) | Amplifier | Reset | Noise gain | White (nV/rtHz) | 1/f at 10 kHz (nV/rtHz) | Transient (fA/rtHz) | Sizer |
 |---|---|---|---|---|---|---|---|---|
-| tt | 54.3 | 41.6 | 34.8 | 1.0136 | 115.4 | 78.1 | 56.1 | 54.98 |
-| tt_low | 54.3 | 41.6 | 34.9 | 1.0121 | 119.4 | 79.4 | 50.3 | 54.81 |
-| ss_cold | 47.8 | 36.3 | 31.1 | 1.0088 | 97.1 | 77.0 | 45.4 | 48.66 |
-| ff_hot | 67.4 | 53.4 | 41.1 | 1.0149 | 157.7 | 84.2 | 61.8 | 64.77 |
-| ss_hot | 65.5 | 51.3 | 40.8 | 1.0154 | 148.7 | 83.3 | 63.4 | 64.55 |
-| ff_cold | 47.7 | 36.3 | 30.9 | 1.0085 | 94.7 | 72.3 | 47.4 | 48.66 |
-| sf_cold | 48.0 | 36.5 | 31.2 | 1.0083 | 97.9 | 78.6 | 46.0 | 48.58 |
-| fs_hot | 71.3 | 57.8 | 41.7 | 1.0139 | 178.5 | 100.5 | 65.0 | 63.84 |
+| tt | 49.7 | 35.4 | 34.9 | 1.0135 | 97.6 | 70.5 | 49.5 | 52.00 |
+| tt_low | 50.2 | 36.0 | 35.0 | 1.0121 | 102.4 | 73.8 | 46.4 | 52.97 |
+| ss_cold | 44.0 | 30.9 | 31.2 | 1.0087 | 81.7 | 72.0 | 41.6 | 46.80 |
+| ff_hot | 61.8 | 46.2 | 41.0 | 1.0134 | 136.7 | 77.5 | 56.2 | 62.43 |
+| ss_hot | 60.6 | 44.7 | 40.8 | 1.0153 | 128.8 | 76.6 | 58.8 | 61.67 |
+| ff_cold | 43.6 | 30.6 | 31.0 | 1.0085 | 79.4 | 65.5 | 43.3 | 46.02 |
+| sf_cold | 44.7 | 31.8 | 31.4 | 1.0082 | 84.9 | 77.3 | 43.0 | 46.39 |
+| fs_hot | 64.3 | 49.1 | 41.5 | 1.0139 | 150.2 | 87.9 | 58.8 | 64.31 |
 
-The row holds at the three cold corners and misses at the other five. With 30 fF on the boosters the same bench read 51.1 fA/rtHz (ff_cold) to 108.4 (fs_hot) in the sign-off run of 39aa97d, and 126.2 at fs_hot with the gain deck's previous CMFB start; under the bench's earlier referral through node/C_F it read up to 131.0, and the unboosted design 48.3 to 66.9. At fs_hot, with 30 fF and the previous start, the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) was:
+The row holds at tt and the three cold corners and misses at the other four. The slow boosted design before the degenerated one read 47.7 fA/rtHz (ff_cold) to 71.3 (fs_hot) in its sign-off run of 2026-12-25 and missed at five corners. With 30 fF on the boosters the same bench read 51.1 fA/rtHz (ff_cold) to 108.4 (fs_hot) in the sign-off run of 39aa97d, and 126.2 at fs_hot with the gain deck's previous CMFB start; under the bench's earlier referral through node/C_F it read up to 131.0, and the unboosted design 48.3 to 66.9. At fs_hot, with 30 fF and the previous start, the noise split by device groups at 10 kHz (a single-point `.noise` with contributions, run on the deck of that run's folder) was:
 - 69 % of the amplifier's noise power from the boosters, most of it from their wide nfet mirrors in weak inversion;
 - 14 % from the sinks;
 - 10 % from the input pair.
 
 The boosters' noise reaches the output through the folding node's conductance, which is largest at the hot corners, where the input pair has little V_DS. With 3 pF the boosters follow the folding node only up to about 10 kHz, so most of their white noise no longer aliases; at fs_hot they still give 54 % of the amplifier's noise power at 10 kHz (`tests/test_noise_bench.py`). The sizer counts their noise that way and lies within -10.4 % to +2.1 % of the bench (last column); `doc/sizing.md` compares its split with the bench's at fs_hot.
 
-The reset part is 30.9 to 31.2 fA/rtHz at -40 C, 34.8 to 34.9 at 27 C and 40.8 to 41.7 at 125 C, close to the floor of the plan's noise budget.
+The reset part is 31.0 to 31.4 fA/rtHz at -40 C, 34.9 to 35.0 at 27 C and 40.8 to 41.5 at 125 C (sign-off run of 2026-12-26 on 362f2ca), close to the floor of the plan's noise budget.
 
 ### Input node against the sizer
 
-The input node reads 477 fF to 490 fF against C_F of 454 fF to 470 fF, so C_IN + C_P is 20 fF to 27 fF on the schematic. The sizer counts 52.9 fF at tt. We split the bench's node with a zero-volt source in front of the pair's gates and another in front of the C_F bank, on the node runs of the noise bench at tt and fs_hot with the previous CMFB start (2026-12-25; the node less C_F at tt reads 22.57 fF in this tree's sign-off run against 22.49 fF there):
+The input node reads 473 fF to 490 fF against C_F of 450 fF to 470 fF, so C_IN + C_P is 19 fF to 26 fF on the schematic (sign-off run of 2026-12-26 on 362f2ca). The sizer counts 52.7 fF at tt. We split the bench's node with a zero-volt source in front of the pair's gates and another in front of the C_F bank, on the node runs of the noise bench at tt and fs_hot with the previous CMFB start (2026-12-25; the node less C_F at tt reads 23.35 fF in the sign-off run of 2026-12-26 on 362f2ca against 22.49 fF there):
 
 | Part (fF) | tt, code 12 | fs_hot, code 29 | Sizer at tt |
 |---|---|---|---|
@@ -195,13 +195,13 @@ The periodogram fit's standard error is taken from the Fisher information at the
 
 ## Half-width pair
 
-`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). Sign-off plants it in a copy and runs the noise bench on it; from the fault's run in the sign-off run of 2026-12-25 on this tree:
+`tests/faults/half_width_pair.patch` draws the input pair at half its sized width in the netlist (and the layout, which reads the same description). Sign-off plants it in a copy and runs the noise bench on it; from the fault's run in the sign-off run of 2026-12-26 on 362f2ca:
 
 | Corner | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| clean (fA/rtHz) | 54.3 | 54.3 | 47.8 | 67.4 | 65.5 | 47.7 | 48.0 | 71.3 |
-| half-width pair | 57.4 | 57.3 | 50.9 | 71.0 | 69.5 | 50.9 | 50.7 | 76.4 |
+| clean (fA/rtHz) | 49.7 | 50.2 | 44.0 | 61.8 | 60.6 | 43.6 | 44.7 | 64.3 |
+| half-width pair | 52.2 | 52.7 | 46.6 | 65.1 | 63.5 | 46.2 | 47.1 | 68.0 |
 
-The fault raises the noise by 2.7 to 5.1 fA/rtHz at every corner and takes the three cold corners, which meet the row on the clean design, past 50 fA/rtHz. Sign-off judges the row over all corners, and the clean design misses it at five, so it reports that the fault can catch nothing; the entry stays listed in `signoff/pending` until the clean design meets the row. With 30 fF on the boosters, a run on a copy outside sign-off (2026-12-25, node/C_F referral, previous CMFB start) had moved the noise by 3 to 4 fA/rtHz and at ff_hot down by 0.7.
+The fault raises the noise by 2.4 to 3.7 fA/rtHz at every corner and takes tt, which meets the row on the clean design, past 50 fA/rtHz; the three cold corners stay under it. Sign-off judges the row over all corners, and the clean design misses it at four, so it reports that the fault can catch nothing; the entry stays listed in `signoff/pending` until the clean design meets the row.
 
 A test compares the reset source's size with the integrated `.noise` of the reset-phase network at tt. There the two input nodes' differential noise reads 2kT over 377 fF, against the 481 fF measured by admittance. The kit's on switch gives 27 % more noise power than its conductance would. The case stays as a listed miss (`odelta:miss:reset_noise_against_kt_over_c`), and the bench keeps kT over the measured capacitance.

@@ -54,29 +54,29 @@ The C_F bank follows the point. Its unit stays the drawn 7.01 um square. The fix
 
 ### Three points of our own
 
-Each is a case in `tests/cases/`, sized by `odelta size tests/cases/NAME.toml` on this tree (runs of 2026-12-25), and `tests/test_point.py` sizes each one. The rows below are the sizer's, with the limits file's rows moved as above; none has been run through the benches.
+Each is a case in `tests/cases/`, sized by `odelta size tests/cases/NAME.toml` on this tree (runs of 2026-12-26), and `tests/test_point.py` sizes each one. The rows below are the sizer's, with the limits file's rows moved as above; none has been run through the benches.
 
 `point_large_cf_cold`: C_F of 1 pF, a 0.5 pF sensor with 1 pA of leakage, at 1.2 V and -40 C over the five processes. The gain target is 132.00 dB.
 
 | Row | Limit | cold_tt | cold_ss | cold_sf | cold_ff | cold_fs |
 |---|---|---|---|---|---|---|
 | gain (dB) | 130.98 to 132.98 | 132.13 | 132.17 | 132.15 | 132.15 | 132.20 |
-| noise (fA/rtHz) | at most 50 | 99.69 | 99.36 | 97.89 | 99.75 | 102.06 |
-| current (uA) | at most 2.5 | 2.12 | 2.09 | 2.06 | 2.16 | 2.17 |
-| loop gain (dB) | at least 70 | 70.83 | 71.19 | 71.42 | 70.36 | 69.76 |
-| phase margin (deg) | at least 60 | 87.41 | 87.29 | 87.41 | 87.57 | 87.54 |
+| noise (fA/rtHz) | at most 50 | 99.55 | 99.19 | 97.72 | 99.60 | 101.89 |
+| current (uA) | at most 2.5 | 2.12 | 2.09 | 2.05 | 2.15 | 2.17 |
+| loop gain (dB) | at least 70 | 73.50 | 73.67 | 73.80 | 73.04 | 72.34 |
+| phase margin (deg) | at least 60 | 87.41 | 87.28 | 87.40 | 87.57 | 87.53 |
 
-The bank takes 7 fixed units and an 8 fF LSB. One unit more reads 131.09 dB at cold_sf, inside the row, so at 1 pF a 7.01 um unit is too small for the row to catch the fault. The same point without the sensor reads 77.90 to 81.64 fA/rtHz and 73.70 to 75.38 dB of loop gain, so the sensor's 0.5 pF, half again the input node, raises the noise by about a quarter and takes about 4 dB of loop gain through the feedback factor.
+The bank takes 7 fixed units and an 8 fF LSB. One unit more reads 131.09 dB at cold_sf, inside the row, so at 1 pF a 7.01 um unit is too small for the row to catch the fault. The same point without the sensor reads 77.80 to 81.51 fA/rtHz and 76.29 to 77.76 dB of loop gain, so the sensor's 0.5 pF, half again the input node, raises the noise by about a quarter and takes about 4 dB of loop gain through the feedback factor.
 
 `point_short_period`: a 1 us period (T of 0.99 us) at 1.8 V over five processes at the tables' three temperatures. The gain target is 131.95 dB.
 
 | Row | Limit | tt | ss_cold | sf_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
 | gain (dB) | 130.94 to 132.94 | 131.98 | 131.19 | 131.20 | 131.76 | 131.74 |
-| noise (fA/rtHz) | at most 50 | 77.20 | 71.96 | 71.09 | 92.65 | 96.80 |
+| noise (fA/rtHz) | at most 50 | 77.16 | 71.90 | 71.04 | 92.62 | 96.76 |
 | current (uA) | at most 2.5 | 2.18 | 2.12 | 2.11 | 2.25 | 2.29 |
-| loop gain (dB) | at least 70 | 83.74 | 83.37 | 83.55 | 81.73 | 79.89 |
-| phase margin (deg) | at least 60 | 82.56 | 81.87 | 82.02 | 83.05 | 83.08 |
+| loop gain (dB) | at least 70 | 84.59 | 84.26 | 84.44 | 82.36 | 80.39 |
+| phase margin (deg) | at least 60 | 82.55 | 81.84 | 81.98 | 83.04 | 83.07 |
 
 At 1.8 V the specification's split reads 2.40 uA at worst, just over the budget less the sizer's 0.1 uA margin, so the sizer scales it to 0.95 with 0.1 more of it in the tail (1.468 uA in the tail, 0.192 uA in each branch). The bank keeps 4 units with a 3 fF LSB. The lag is a larger part of the shorter T, so the cap-high corners sit 0.76 dB under the target at code 0.
 
@@ -85,18 +85,18 @@ At 1.8 V the specification's split reads 2.40 uA at worst, just over the budget 
 | Row | Limit | tt_hot | ff_hot | ss_hot | fs_hot | sf_hot |
 |---|---|---|---|---|---|---|
 | gain (dB) | 137 to 139 | 137.84 | 137.86 | 137.86 | 137.91 | 137.87 |
-| noise (fA/rtHz) | at most 50 | 60.26 | 61.03 | 60.43 | 62.30 | 59.98 |
+| noise (fA/rtHz) | at most 50 | 60.24 | 61.01 | 60.41 | 62.28 | 59.96 |
 | current (uA) | at most 1.8 | 1.64 | 1.60 | 1.56 | 1.63 | 1.56 |
-| loop gain (dB) | at least 70 | 83.09 | 68.03 | 70.74 | 65.88 | 71.79 |
-| phase margin (deg) | at least 60 | 84.84 | 84.92 | 84.75 | 84.92 | 84.82 |
+| loop gain (dB) | at least 70 | 83.85 | 70.43 | 73.48 | 68.19 | 74.64 |
+| phase margin (deg) | at least 60 | 84.83 | 84.91 | 84.75 | 84.92 | 84.82 |
 
-The sizer scales the split to 0.65 with 0.1 more in the tail (1.004 uA and 0.132 uA), 1.64 uA at worst. By its own model that design reads 62.30 fA/rtHz and 65.88 dB at fs_hot against 64.36 fA/rtHz and 61.56 dB for the specification's split, so here the budget costs nothing: the lower branch currents lower the sinks' noise and their g_ds on the folding node, which carries the boosters' noise into the signal. The same holds at the specification's own point by the sizer's model: 0.1 more of the split in the tail reads 61.20 fA/rtHz and 65.85 dB at worst against 64.36 fA/rtHz and 61.56 dB, at 2.30 uA. We have not run such a split through the benches, and the sizer's fixed part of the noise and its loop gain are the parts it reads least well (see The sizer against the benches), so this is a lead for the noise row and not a result.
+The sizer scales the split to 0.65 with 0.1 more in the tail (1.004 uA and 0.132 uA), 1.64 uA at worst. By its own model that design reads 62.28 fA/rtHz and 68.19 dB at fs_hot against 64.31 fA/rtHz and 63.96 dB for the specification's split, so here the budget costs nothing: the lower branch currents lower the sinks' noise and their g_ds on the folding node, which carries the boosters' noise into the signal. The same holds at the specification's own point by the sizer's model: 0.1 more of the split in the tail reads 61.18 fA/rtHz and 68.18 dB at worst against 64.31 fA/rtHz and 63.96 dB, at 2.30 uA. We have not run such a split through the benches, and the sizer's fixed part of the noise and its loop gain are the parts it reads least well (see The sizer against the benches), so this is a lead for the noise row and not a result.
 
 ## How each group is chosen
 
 The currents start from the plan's split, with the tail trimmed from 1.4 to 1.35 uA, because an earlier sizing run of 2026-12-24 with 1.4 uA predicted 2.53 uA at ff_cold: 1.35 uA in the tail, 0.3 uA in each load branch, and 80 nA into `ibias`. Each group's width comes from its gm/ID and current at tt and 27 C. Fingers stay near the tables' 2 um reference width: the open-loop bench of the tests, run on an earlier sizing of 2026-12-24 with fingers of 4.5 um, read a tail current 19 % below the table, because a wider finger falls in another model bin. At every corner the design is evaluated at fixed widths. The description's node rules and currents are solved pass after pass from the tables until no node moves by more than 0.1 uV and no current by more than 1e-7 of itself; the adopted design settles in 11 passes at tt_low, and 80 passes are allowed before the sizer stops with a message. Every device's operating point is then read at its own V_DS and V_SB. The supply current is the current of every device with its drain or source on `vdd`, on both sides, plus `ibias`.
 
-A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 4 um at gm/ID = 15. The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below and, for their 3 pF, by the amplifier study, not by the search. Each resistor's value is its drop over its group's design current, drawn as the fewest equal units of at most 60 um at the kit's 7376 ohm/um less 213 ohm of ends (tt, 27 C, from DC runs of lone units). Its group's output conductance falls by 1 + g R and its drain noise by (1 + g R)^2, and the resistor's 4kT/R reaches the drain as (g R/(1 + g R))^2 of itself, with g the group's gm + gmb; the sizer counts that part apart (`sink_r` in its split).
+A search over the [L, gm/ID] points of the input pair, the sinks and the loads that `[search]` of `specs/tia.toml` lists keeps the candidate whose least margin is largest. The grid used to be the pair at L = 1 or 2 um and gm/ID = 15 or 20, and the sinks and loads at L = 4 or 8 um and gm/ID = 10 or 14. Once the sizer counts the boosters' noise, that grid picks the pair at (2, 15) and the loads at (8, 10), whose noise the benches read at 85.8 fA/rtHz at fs_hot but whose NMOS cascode they read 310 mV out of saturation at tt_low (study run `resized`, below). The amplifier study kept the landed point, so the list now holds it alone. Margins are counted in units of the sizer's own margin on each row, over four corners (tt_low, ss_cold, ff_hot, fs_hot), and the least saturation margin counts too. The PMOS cascodes use L = 8 um at gm/ID = 15. At the top of the swing at the hot 1.2 V corners they keep only about 0.2 V of V_SD, and the longer channel holds their output resistance there (Loop gain: what was tried). The boosted NMOS cascodes use L = 1 um at gm/ID = 20, since the booster gives them their gain and a short gate loads it less. The sinks and loads keep 0.16 V at the design point (`stack_vds`). Sizing runs with 0.16, 0.18, 0.2 and 0.22 V on the unboosted tree (2026-12-24) gave worst-case loop gains of 56.9, 53.9, 52.3 and 48.2 dB and scores of -8.44, -8.47, -8.83 and -10.91, so 0.16 V was kept. The boosters' sizes are inputs (`[boost]` of `specs/tia.toml`), chosen by the loop probe runs below and, for their 3 pF, by the amplifier study, not by the search. Each resistor's value is its drop over its group's design current, drawn as the fewest equal units of at most 60 um at the kit's 7376 ohm/um less 213 ohm of ends (tt, 27 C, from DC runs of lone units). Its group's output conductance falls by 1 + g R and its drain noise by (1 + g R)^2, and the resistor's 4kT/R reaches the drain as (g R/(1 + g R))^2 of itself, with g the group's gm + gmb; the sizer counts that part apart (`sink_r` in its split).
 
 Per corner the sizer computes:
 
@@ -116,7 +116,7 @@ The sizer prints the boosters' gain (30.6 dB to 31.8 dB over the corners in the 
 
 ## The sized design
 
-From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the characterisation run of 2026-12-25, in sign-off's mode). The transistors are those of the boosted design before it; the resistors are new:
+From `odelta size specs/tia.toml`, run of 2026-12-26 on this tree (tables of the characterisation run of 2026-12-26, in sign-off's mode). The transistors are those of the boosted design before it, with the PMOS cascodes at 8 um in place of 4 um; the resistors are new:
 
 | Group | Device | W (um) | L (um) | Fingers or units | I_D (uA) | gm/ID at tt, 27 C |
 |---|---|---|---|---|---|---|
@@ -125,16 +125,16 @@ From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the
 | sink | `nfet_01v8_lvt` | 4.74 | 8 | 3 | 0.975 | 14 |
 | sink_r, one a side | `res_xhigh_po_0p35` | 0.35 | 5.94 | 1 | 0.975 | |
 | cascode_n | `nfet_01v8_lvt` | 0.63 | 1 | 1 | 0.3 | 20 |
-| cascode_p | `pfet_01v8_lvt` | 8.5 | 4 | 5 | 0.3 | 15 |
+| cascode_p | `pfet_01v8_lvt` | 15.6 | 8 | 8 | 0.3 | 15 |
 | load | `pfet_01v8_lvt` | 14.14 | 8 | 7 | 0.3 | 14 |
 | bias_n, mirror_n | `nfet_01v8_lvt` | 0.57 | 12.71 | 1 | 0.08 | 13.9 |
 | bias_r, mirror_r | `res_xhigh_po_0p35` | 0.35 | 41.55 | 1 | 0.08 | |
 | bias_p | `pfet_01v8_lvt` | 3.6 | 8 | 2 | 0.08 | 14.2 |
 | bias_cn | `nfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.061 | 11.7 |
 | mirror_p | `pfet_01v8_lvt` | 2.74 | 8 | 2 | 0.061 | 14.2 |
-| bias_cp | `pfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.024 | 8.1 |
-| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.024 | 13.8 |
-| mirror2_r | `res_xhigh_po_0p35` | 0.35 | 45.7 | 3 | 0.024 | |
+| bias_cp | `pfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.028 | 7.7 |
+| mirror_n2 | `nfet_01v8_lvt` | 0.42 | 19.99 | 1 | 0.028 | 13.8 |
+| mirror2_r | `res_xhigh_po_0p35` | 0.35 | 58.77 | 2 | 0.028 | |
 | replica | `nfet_01v8_lvt` | 2 | 4 | 1 | 0.036 | |
 | replica_sink | `nfet_01v8_lvt` | 0.42 | 20 | 1 | 0.036 | |
 | replica_r | `res_xhigh_po_0p35` | 0.35 | 45.57 | 2 | 0.036 | |
@@ -148,17 +148,17 @@ From `odelta size specs/tia.toml`, run of 2026-12-25 on this tree (tables of the
 | CMFB switches | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
 | booster reset | `nfet_01v8_lvt` | 1 | 0.15 | 1 | | |
 
-The resistors take their drops at the design currents: the sizer puts 24 nA in `mirror_n2`, where ngspice's operating point of the boosted design read 37 nA, so its resistor is 1.01 MOhm against the study's 662 kOhm, and at 32 to 37 nA it drops about 35 mV rather than 24.5. The input reset switch is 2/0.25 um. An earlier sizing run of 2026-12-24 with a 5/0.15 um switch predicted 369 pA of leakage at ff_hot, more than the 50 pA that is 0.1 % of full scale.
+The resistors take their drops at the design currents: the sizer puts 28 nA in `mirror_n2`, so its resistor is 866 kOhm. On the design with 4 um PMOS cascodes it put 24 nA there, where ngspice's operating point read 37 nA, and the resistor of 1.01 MOhm then dropped about 35 mV rather than 24.5. The input reset switch is 2/0.25 um. An earlier sizing run of 2026-12-24 with a 5/0.15 um switch predicted 369 pA of leakage at ff_hot, more than the 50 pA that is 0.1 % of full scale.
 
 Predicted rows:
 
 | Row | Limit | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gain (dB) | 137 to 139 | 138.03 | 137.99 | 137.83 | 137.92 | 137.92 | 137.88 | 137.82 | 137.91 |
-| noise (fA/rtHz) | at most 50 | 52.04 | 53.01 | 46.86 | 62.47 | 61.71 | 46.06 | 46.45 | 64.36 |
-| current (uA) | at most 2.5 | 2.29 | 2.19 | 2.09 | 2.28 | 2.22 | 2.28 | 2.06 | 2.32 |
-| loop gain (dB) | at least 70 | 81.53 | 71.49 | 74.71 | 63.70 | 66.46 | 81.15 | 74.95 | 61.56 |
-| phase margin (deg) | at least 60 | 85.34 | 85.28 | 84.94 | 85.55 | 85.38 | 85.06 | 85.15 | 85.55 |
+| noise (fA/rtHz) | at most 50 | 52.00 | 52.97 | 46.80 | 62.43 | 61.67 | 46.02 | 46.39 | 64.31 |
+| current (uA) | at most 2.5 | 2.29 | 2.19 | 2.09 | 2.28 | 2.22 | 2.28 | 2.05 | 2.32 |
+| loop gain (dB) | at least 70 | 82.65 | 74.49 | 77.19 | 66.19 | 69.32 | 82.16 | 77.33 | 63.96 |
+| phase margin (deg) | at least 60 | 85.33 | 85.28 | 84.93 | 85.55 | 85.38 | 85.05 | 85.13 | 85.55 |
 | nonlinearity (%) | at most 0.5 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
 | trim code | | 12 | 12 | 0 | 30 | 30 | 0 | 0 | 30 |
 
@@ -166,7 +166,7 @@ The current at tt, 1.8 V and 125 C is 2.33 uA. The boosters give 30.7 to 31.9 dB
 
 The longest diodes are 19.99 um (the replica sink keeps 20 um), not the 20.2 um at the top of the last model bin. Sign-off runs ngspice in HSPICE mode (`ngbehavior=hsa`), which finds no bin for an L on that edge, and the first run of the gain bench stopped there (2026-12-25). The sizer keeps its longest diodes 1 % inside the tables' longest length, and `tests/test_netlist.py` checks that every L lies below the top edge. The least saturation margin is -131 mV, in the sinks at fs_hot by the sizer's measure (4 U_T plus the overdrive): the resistor's drop comes out of their V_DS, and the sizer puts `vref` at 0.167 V at tt where ngspice's operating point of the open-loop test reads 0.193 V (the narrow diodes on `ibias` and `vbn2` read 19 and 32 mV higher in ngspice than in the W = 2 um tables), so it sees the sinks at 0.126 V of V_DS against ngspice's 0.167 V. The loop bench reads 10.1 mV of margin at sf_cold as the least over the runs by ngspice's own V_DSAT. Reset leaves at most 5e-5 % of the swing after 10 ns (tau below 0.7 ns). The input switch leaks 23 pA at ff_hot.
 
-Misses: noise at five corners (worst 64.36 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 61.56 dB at fs_hot), and saturation at every corner. The loop gain is held at the ends of the swing here; the loop bench measures it from the states at the end of a period with no input and at both full scales. The hot corners also run the trim near its top code. The causes, in the order to mend them:
+Misses: noise at five corners (worst 64.31 fA/rtHz at fs_hot), the loop gain at ff_hot, ss_hot and fs_hot by the sizer's own model (worst 63.96 dB at fs_hot), and saturation at every corner. The loop gain is held at the ends of the swing here; the loop bench measures it from the states at the end of a period with no input and at both full scales. The hot corners also run the trim near its top code. The causes, in the order to mend them:
 
 - By the sizer's count the boosters carry 64 % of the amplifier's noise power at 10 kHz at fs_hot, the pair 17 % and the sinks with their resistors 15 % (the bench's split is below).
 - 1.2 V leaves 0.4 V for two stacked devices at each end of the swing, so every stacked device runs with little margin, and the resistor's drop comes out of the sinks' share. The PMOS cascodes' bias is a narrow, long diode that does not follow them over temperature.
@@ -174,20 +174,20 @@ Misses: noise at five corners (worst 64.36 fA/rtHz at fs_hot), the loop gain at 
 
 ## The sizer against the benches
 
-The sizer's rows against the benches at every corner, sizer first. The benches are the `signoff sim` runs of `degenerated_sized` of 2026-12-25 (Amplifier study), on the netlist that `cells/` holds, and the sign-off run of the same tree reads the same (note on the benches); the sizer is `odelta size specs/tia.toml` on this tree. The sizer counts no current of `vcmo` and `vcmi`; the bench does.
+The sizer's rows against the benches at every corner, sizer first. The benches are the sign-off run of 2026-12-26 on 362f2ca (note on the benches); the sizer is `odelta size specs/tia.toml` on this tree. The sizer counts no current of `vcmo` and `vcmi`; the bench does.
 
 | Row | Held to | tt | tt_low | ss_cold | ff_hot | ss_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| noise (fA/rtHz) | 20 % | 52.04 / 49.77 | 53.01 / 50.27 | 46.86 / 44.01 | 62.47 / 61.82 | 61.71 / 60.60 | 46.06 / 43.65 | 46.45 / 44.77 | 64.36 / 64.41 |
+| noise (fA/rtHz) | 20 % | 52.00 / 49.72 | 52.97 / 50.22 | 46.80 / 43.95 | 62.43 / 61.75 | 61.67 / 60.56 | 46.02 / 43.59 | 46.39 / 44.71 | 64.31 / 64.34 |
 | gain (dB) | 0.3 dB | 138.03 / 137.99 | 137.99 / 138.00 | 137.83 / 137.68 | 137.92 / 137.88 | 137.92 / 137.88 | 137.88 / 137.75 | 137.82 / 137.64 | 137.91 / 137.77 |
-| current (uA) | 5 % | 2.29 / 2.40 | 2.19 / 2.29 | 2.09 / 2.20 | 2.28 / 2.38 | 2.22 / 2.33 | 2.28 / 2.38 | 2.06 / 2.18 | 2.32 / 2.41 |
-| loop gain (dB) | 3 dB | 81.53 / 83.53 | 71.49 / 76.83 | 74.71 / 79.01 | 63.70 / 70.59 | 66.46 / 72.92 | 81.15 / 82.48 | 74.95 / 77.86 | 61.56 / 65.88 |
+| current (uA) | 5 % | 2.29 / 2.40 | 2.19 / 2.29 | 2.09 / 2.20 | 2.28 / 2.38 | 2.22 / 2.33 | 2.28 / 2.38 | 2.05 / 2.18 | 2.32 / 2.41 |
+| loop gain (dB) | 3 dB | 82.65 / 84.62 | 74.49 / 78.69 | 77.19 / 80.62 | 66.19 / 71.98 | 69.32 / 74.22 | 82.16 / 83.47 | 77.33 / 79.17 | 63.96 / 66.78 |
 
-The noise holds at every corner, within -0.1 % (fs_hot) to +6.5 % (ss_cold), and the gain within 0.18 dB. The current lies 3.9 % to 5.8 % under the bench and misses at sf_cold (`odelta:miss:sizer_current_sf_cold`); on the slow design it lay within 1.6 %. The bench's part from `vcmo` is 3 nA (ff_cold) to 37 nA (ss_hot), 17 nA at sf_cold; the rest is not yet traced (the sizer's mirror that biases the tail carries 79.2 nA at tt with degeneration against 85.0 nA without, and ngspice's bias diodes read 19 to 32 mV above the tables, see the sized design). The sizer before the description took the tail's and the loads' currents at guessed V_DS; solving every node moved its rows by at most 0.7 dB of loop gain, 0.4 fA/rtHz of noise and 0.04 uA of current. The boosters' aliased part is the aliasing gain of the booster's and the loop's poles less the baseband of the same poles (`tests/test_sizing.py` sums the aliases one by one against it). The boosters' noise counts through the folding node's conductance and through their own band, the booster pair's gm over the 3 pF (7.4 kHz to 11.2 kHz).
+The noise holds at every corner, within -0.05 % (fs_hot) to +6.5 % (ss_cold), and the gain within 0.18 dB. The current lies 3.9 % to 6.0 % under the bench and misses at sf_cold (`odelta:miss:sizer_current_sf_cold`); on the slow design it lay within 1.6 %. The bench's part from `vcmo` is 3 nA (ff_cold) to 37 nA (ss_hot), 17 nA at sf_cold; the rest is not yet traced (the sizer's mirror that biases the tail carries 79.2 nA at tt with degeneration against 85.0 nA without, and ngspice's bias diodes read 19 to 32 mV above the tables, see the sized design). The sizer before the description took the tail's and the loads' currents at guessed V_DS; solving every node moved its rows by at most 0.7 dB of loop gain, 0.4 fA/rtHz of noise and 0.04 uA of current. The boosters' aliased part is the aliasing gain of the booster's and the loop's poles less the baseband of the same poles (`tests/test_sizing.py` sums the aliases one by one against it). The boosters' noise counts through the folding node's conductance and through their own band, the booster pair's gm over the 3 pF (7.4 kHz to 11.2 kHz).
 
-The loop gain misses at five corners, 4.3 dB (fs_hot, ss_cold) to 6.9 dB (ff_hot) under the probe, and holds at tt, ff_cold and sf_cold (1.3 to 2.9 dB under). The sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'; on the slow design taking the mean instead read 0.7 dB under to 11.2 dB over the probe and would have shown the row met at fs_hot, so the least was kept. On this design the sizer also puts `vref` 26 mV under ngspice's, which leaves its sinks at 0.126 V of V_DS against 0.167 V and their g_ds three times ngspice's at tt; the open-loop test reads A_0 at 83.6 dB against ngspice's 85.8 dB (`odelta:miss:open_loop_a0_degenerated`). Each loop-gain miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
+The loop gain misses at four corners, 3.4 dB (ss_cold) to 5.8 dB (ff_hot) under the probe, and holds at tt, ff_cold, sf_cold and fs_hot (1.3 to 2.8 dB under). The sizer takes the least of the gains at the swing's centre and at each of its ends, while at full scale one output sits at each end and the differential gain is the mean of the two halves'; on the slow design taking the mean instead read 0.7 dB under to 11.2 dB over the probe and would have shown the row met at fs_hot, so the least was kept. On this design the sizer also puts `vref` 26 mV under ngspice's, which leaves its sinks at 0.126 V of V_DS against 0.167 V and their g_ds three times ngspice's at tt; the open-loop test reads A_0 at 84.9 dB against ngspice's 87.7 dB (`odelta:miss:open_loop_a0_degenerated`). Each loop-gain miss is on `signoff/pending` as `odelta:miss:sizer_loop_gain_CORNER`.
 
-At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain):
+At tt the noise splits as follows (sizer against the noise bench of the tests, which refers the bench's printed white and flicker densities through its printed gain and noise gain; runs of 2026-12-25 with the PMOS cascodes at 4 um, whose lengthening moved the sign-off noise by at most 0.07 fA/rtHz at any corner):
 
 | Part | Sizer (fA/rtHz) | Bench (fA/rtHz) |
 |---|---|---|
@@ -197,7 +197,7 @@ At tt the noise splits as follows (sizer against the noise bench of the tests, w
 
 The reset and aliased parts hold within 20 %; the fixed part lies 48 % over (`odelta:miss:sizer_fixed_part_tt`). The bench's fit of white plus 1/f over 100 Hz to 100 kHz takes the boosters' band, flat below about 10 kHz and falling above, partly as 1/f; its fixed part is its fit at 10 kHz, and its raw `.noise` density there reads 10 % above the fit (tt_low, 139.6 against 126.4 nV/rtHz). The per-device `.noise` of the bench's deck at tt_low gives the boosters 25 % of the amplifier's noise power at 10 kHz, where the sizer gives them 54 %: at tt_low the sizer's folding node carries the sinks' inflated g_ds, which turns more of the boosters' input noise into signal current. Neither cause was checked by a run that removes it.
 
-At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run, which adds back the kit resistors' noise) against the sizer's split, in percent of the amplifier's noise power, each within 30 %:
+At fs_hot the five largest groups of the noise bench's per-device summary at 10 kHz (the test's own run of 2026-12-25 with the PMOS cascodes at 4 um, which adds back the kit resistors' noise) against the sizer's split, in percent of the amplifier's noise power, each within 30 %:
 
 | Group | Bench | Sizer |
 |---|---|---|
@@ -207,7 +207,7 @@ At fs_hot the five largest groups of the noise bench's per-device summary at 10 
 | boost_diode_ref | 10.8 | 11.8 |
 | boost_diode_in | 10.4 | 11.8 |
 
-The boosters together carry 56.2 % by the bench and 64.0 % by the sizer, and the sinks' resistors 4.9 % and 3.9 %. On the slow design the pair and three booster groups lay more than 30 % off; there the sizer gave the sinks 35.7 % against 27.9 %. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.955 MHz against the probe's 0.904 MHz.
+The boosters together carry 56.2 % by the bench and 64.0 % by the sizer, and the sinks' resistors 4.9 % and 3.9 %. On the slow design the pair and three booster groups lay more than 30 % off; there the sizer gave the sinks 35.7 % against 27.9 %. The probe's unity-gain frequency at fs_hot lies within 20 % of beta g_m/(2 pi C_Leff) from the sizer's g_m and capacitances (`tests/test_loop_bench.py`); the sizer's own f_u at code 0 reads 0.955 MHz against the probe's 0.793 MHz, which carries the extracted bank and 10 fF of wiring on each input node.
 
 ## Loop gain: what was tried
 
@@ -226,8 +226,10 @@ The loop probe (`benches/loop.py`) on the unboosted design read 59.9 dB (fs_hot)
 | booster pair 0.42/8 um | 74.6 to 80.9 | 77.8 to 85.2 | sized by the sizer as below |
 | sized design, mirrors 4/2 um | 75.5 to 86.0 | 76.5 to 84.5 | yes |
 | sized design, mirrors 8/2 um | 75.8 to 86.0 | 78.3 to 86.6 | no: the two +I periods of the gain bench then differ by up to 1.0 mV at fs_hot, against 86 uV |
+| PMOS cascodes at L = 8 um in place of 4 um, degenerated design | 66.8 to 84.6 | 86.1 to 88.1 | yes |
+| PMOS cascodes at L = 12 um and 16 um | 72.60 and 72.44 at ff_hot, against 72.62 with 8 um | | no: no more than 8 um |
 
-The last two rows are whole sign-off runs of 2026-12-25. The booster costs 27 nA of tail and as much again in its mirrors on each side, and the replica 36 nA. To pay for it, the `vbn2` diode now carries 61 nA instead of 143 nA, since it only drives the replica's gate.
+The two rows on the sized design are whole sign-off runs of 2026-12-25. The last two rows are of 2026-12-26. At the top of the swing the PMOS cascodes keep about 0.21 V of V_SD at ff_hot, and with 4 um the probe, run from the settled periodic state with the extracted C_F bank and 10 fF of wiring, read 69.90 dB there (signoff sim). The 8 um row is the sign-off run on 362f2ca, with the same probe; the 12 um and 16 um figures are signoff sim runs at ff_hot and fs_hot only, on the probe before its settled state, where 8 um read 72.62 dB. The booster costs 27 nA of tail and as much again in its mirrors on each side, and the replica 36 nA. To pay for it, the `vbn2` diode now carries 61 nA instead of 143 nA, since it only drives the replica's gate.
 
 ## Amplifier study
 
@@ -250,7 +252,7 @@ python3 doc/studies/amplifier/collect.py RUNS boosted plain quiet resized slow d
 | resized | the boosted design as the sizer sizes it over its earlier search grid once it counts the boosters' noise: pair at L = 2 um, loads at gm/ID = 10 |
 | degenerated, degenerated_low, degenerated_centred | the slow design with every sink finger and every nfet on `ibias` (the CMFB's reference diode and its mirrors) over its own resistor to `vss`, sized from the device's current at tt for a drop of 75, 50 and 50 mV under the sinks and 75, 50 and 35 mV on the bias side; the first also lifts `vref` by 18 mV with a resistor under the `vbn2` diode. The resistors are ngspice's plain `R`, a study stand-in for `res_xhigh_po` with its thermal noise and without its process spread or temperature coefficient |
 | degenerated_kit, degenerated_kit_cold, degenerated_kit_bias | the same with `res_xhigh_po_0p35` units (at most 60 um, in series) in place of the ideal resistors, their lengths from the kit's 7376 ohm/um at tt; the drops are 50 and 35 mV, 42.5 and 30 mV, and 42.5 and 24.5 mV. The units read 15 % more at the cold corners and 15 % less at the hot ones, and ngspice applies no temperature coefficient to their body |
-| degenerated_sized | `degenerated_kit_bias` as `odelta size` and `odelta netlist` draw it from `odelta/topologies/degenerated_folded_cascode.toml`: one resistor a side under the three sink fingers, and each bias resistor from the sizer's design current rather than ngspice's (1.01 MOhm under `mirror_n2` against 662 kOhm); adopted |
+| degenerated_sized | `degenerated_kit_bias` as `odelta size` and `odelta netlist` draw it from `odelta/topologies/degenerated_folded_cascode.toml`: one resistor a side under the three sink fingers, and each bias resistor from the sizer's design current rather than ngspice's (1.01 MOhm under `mirror_n2` against 662 kOhm); adopted, and later drawn with PMOS cascodes of 8 um in place of 4 um (Loop gain: what was tried) |
 | csboost, csboost_tail, csboost_small | the slow design with each booster replaced by one nfet common-source device (gate on the folding node, drain on the cascode's gate) and a 0.42/8 um pfet source from `vbp`, about 10 nA; the replica and the `vbn2` branch go, and the 3 pF stay. The device is 16/4 um, 16/4 um with the freed current in four more tail fingers, and 8/2 um with that tail |
 | slow | the boosted design with 3 pF in place of 30 fF on each booster's output, as two 1.5 pF units, which slows the boosters from about 1 MHz to about 10 kHz of unity gain (7.7 kHz to 11.8 kHz over the corners, the booster pair's gm over the capacitance, by the sizer) |
 | quiet | plain resized for noise, with sizes chosen from the tables and edited into the netlist by `candidates.py`: tail 28 to 34 fingers, pair 3 to 6 fingers, load branches 7 to 4 fingers and PMOS cascodes 5 to 3, sinks 2 x 1.6/8 um at a higher current density (lower gm/ID) with the CMFB's reference diode at 0.42/19 um to match them, and the PMOS cascodes' diode 1.26/19.99 um for the larger current that the new reference mirrors into it |
@@ -339,6 +341,6 @@ The two-stage candidate (a folded cascode, a class-A stage per side and Miller c
 
 ## Check against ngspice
 
-`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. The test runs it on the adopted and on the unboosted description. On the adopted design it reads 85.8 dB of A_0 against the sizer's 83.6 dB at the centre of the swing, a listed miss (`odelta:miss:open_loop_a0_degenerated`, cause in the sized design above), 1.47 MHz of unity-gain frequency against 1.54 MHz and 14.0 fF of input capacitance against 13.8 fF; on the unboosted description it reads 69.5 dB against 68.9 dB and 1.45 MHz against 1.63 MHz (runs of 2026-12-25 with the sizer of this tree). The tail, load and sink currents agree within 10 % on both. The boosted design before it read 87.5 dB against the sizer's 87.1 dB.
+`tests/test_sizing.py` runs `ota` open-loop at tt, 1.8 V and 27 C with 1 pF per output. The bench adds a common-mode servo on `cmfb`, not part of the block, so that the open loop has a DC point. The test runs it on the adopted and on the unboosted description. On the adopted design it reads 87.7 dB of A_0 against the sizer's 84.9 dB at the centre of the swing, a listed miss (`odelta:miss:open_loop_a0_degenerated`, cause in the sized design above; run of 2026-12-26). With the PMOS cascodes at 4 um it read 85.8 dB against 83.6 dB, 1.47 MHz of unity-gain frequency against 1.54 MHz and 14.0 fF of input capacitance against 13.8 fF; on the unboosted description it reads 69.5 dB against 68.9 dB and 1.45 MHz against 1.63 MHz (runs of 2026-12-25). The tail, load and sink currents agree within 10 % on both. The boosted design before it read 87.5 dB against the sizer's 87.1 dB.
 
 The transient benches of the whole TIA, and how their gain, codes, nonlinearity and current compare with these predictions, are in the note on the benches.
