@@ -17,9 +17,11 @@ Each NMOS cascode's gate is driven by a booster that holds its folding node at `
 | outp, outn | outputs |
 | vcmi, vcmo | input and output reset levels |
 | ibias | bias current, sunk |
-| rst, rst_b | reset and its complement for the dummies |
-| phi1, phi2 | CMFB phases |
-| trim[4] to trim[0] | C_F trim code |
+| rst, rst_b | reset and its complement for the dummies, 0 to 1.8 V at every supply |
+| phi1, phi2 | CMFB phases, 0 to 1.8 V at every supply |
+| trim[4] to trim[0] | C_F trim code, 0 to 1.8 V at every supply |
+
+The TIA has no logic supply pin and makes `trim_b*` from `vdd`, but its clocks and trim code must come from 1.8 V logic: driven from a 1.2 V `vdd`, the output reset switches (`nfet_01v8_lvt`, passing 0.6 V with 1.2 V on the gate) do not return the outputs to `vcmo` within the 10 ns reset, and the TIA fails.
 
 The amplifier is a description, not code. `specs/tia.toml` names it (`topology = "degenerated_folded_cascode"`), and `odelta/topologies/degenerated_folded_cascode.toml` holds it: every group's device, the nets of each side's device, how the group is sized at tt and 27 C, its current at a corner, how its noise reaches the output, the rule that solves each node, and the resistors with the drops that `[degeneration]` of `specs/tia.toml` gives them. The sizer and the netlister read only the description, so another amplifier is another file. `odelta/topologies/boosted_folded_cascode.toml` is the design adopted before, without the resistors, and `tests/cases/boosted_folded_cascode.toml` sizes it; `odelta/topologies/folded_cascode.toml` is the unboosted folded cascode of the amplifier study (`plain`), sized by `tests/cases/folded_cascode.toml` with the same currents and search point; `tests/cases/degenerated_folded_cascode.toml` sizes the adopted description with the study's first kit drops (50 and 35 mV). A description holds:
 
