@@ -93,7 +93,7 @@ Over the eight corners `vcmo` delivers 2.9 nA (ff_cold) to 36.9 nA (ss_hot), and
 
 ## Loop probe
 
-`loop.py` is run by sign-off once per corner with the corner's header and netlist. It first puts in the netlist's place of the schematic `cf_bank` the drawn bank as sign-off extracts it (`build/extracted/cf_bank.spice`, which `make layout` writes with `signoff extract signoff/tia.toml cf_bank`), and it refuses to run without it or with other ports. Every deck of the script also hangs the specification's wiring capacitance (`c_wiring` of `specs/tia.toml`, 10 fF) from each input node to ground. Its first deck runs the gain deck's control section up to its measurement (the 27 C trim search, then the CMFB steady state at the corner's temperature) and then two transients at the chosen code:
+`loop.py` is run by sign-off once per corner with the corner's header and netlist. It first replaces the schematic `cf_bank` in the netlist with the drawn bank as sign-off extracts it (`build/extracted/cf_bank.spice`, which `make layout` writes with `signoff extract signoff/tia.toml cf_bank`). It refuses to run without that file or when its ports differ. Every deck of the script also hangs the specification's wiring capacitance (`c_wiring` of `specs/tia.toml`, 10 fF) from each input node to ground. Its first deck runs the gain deck's control section up to its measurement (the 27 C trim search, then the CMFB steady state at the corner's temperature) and then two transients at the chosen code:
 
 - the gain deck's periods at 0, +I, +I, -I and -I with I = 40 nA, which give the gain at the code;
 - one run of 100 periods with no input, then three periods at +full scale and three at -full scale, with the current scaled from that gain so that a full-scale period ends at 0.4 V of differential output (each output 0.2 V from the common mode). It is read at the end of periods 100, 103 and 106, the last of each group.
