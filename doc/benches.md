@@ -207,7 +207,7 @@ With PMOS cascodes of 4 um the design read 43.65 to 64.41 fA/rtHz of noise and a
 
 ## Run time
 
-The sign-off run of 2026-12-26 on 362f2ca took 7 min 19 s on the eight cores of this machine, 248 s of it in the spec check and 190 s in the faults check; its loop bench runs 106 periods at each corner for the settled states. The sign-off run of 2026-12-25 on 75e57c9 spent 230 s in the spec check and 122 s in the faults check. On the slow boosted design a whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of this machine, with the loop bench's three runs (215 s in the spec check, 139 s in the faults check). Before those, with the noise bench and its fault, it took 5 min 4 s (183 s and 121 s; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
+The sign-off run of 2026-12-26 on 362f2ca took 7 min 19 s on the eight cores of this machine, 248 s of it in the spec check and 190 s in the faults check; its loop bench runs 106 periods at each corner for the settled states. A clean clone of 336e93b (the same benches and cells) under `.ci/run`, pinned to two cores with `taskset -c 0,1` and an empty HOME, took 42 min 1 s: 233 s of tables, 800 s of tests and 1466 s of sign-off (735 s in the spec check and 730 s in the faults check). The sign-off run of 2026-12-25 on 75e57c9 spent 230 s in the spec check and 122 s in the faults check. On the slow boosted design a whole `signoff run signoff/tia.toml` took 5 min 54 s on the eight cores of this machine, with the loop bench's three runs (215 s in the spec check, 139 s in the faults check). Before those, with the noise bench and its fault, it took 5 min 4 s (183 s and 121 s; run of 2026-12-25). An earlier run of the same day, before the fault and before the noise sources moved from `trnoise` to `trrandom`, took 11 min 4 s on two cores (`taskset -c 0,1`), 663 s of it in the spec check; the final tree was not timed on two cores. Before the loop and noise benches, the run took 48 s on eight cores.
 
 ## Tests
 
