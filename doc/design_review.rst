@@ -219,6 +219,6 @@ Found while drawing
      - Sign-off's lvs item on ``cf_bank``.
      - Fixed. A met5 wire over the bottom dummy row joins both ``vcmi`` buses and carries the port's label.
    * - 3
-     - The loop probe read ff_hot at 70.59 dB: short of the periodic steady state, on the schematic bank, without wiring.
-     - ``benches/loop.py`` and ``tests/test_loop_bench.py``: 100 settling periods, ``settle_uv``, extracted bank, 10 fF.
-     - Fixed; 8 um PMOS cascodes: 71.98 dB.
+     - The loop probe read ff_hot at 70.59 dB (75e57c9) short of the settled state, on the schematic bank, without wiring.
+     - ``benches/loop.py``, ``tests/test_loop_bench.py``: 100 settling periods, ``settle_uv``, extracted bank, 10 fF.
+     - Fixed; 8 um PMOS cascodes: 71.98 dB (362f2ca).

@@ -98,7 +98,7 @@ Over the eight corners `vcmo` delivers 2.9 nA (ff_cold) to 36.9 nA (ss_hot), and
 - the gain deck's periods at 0, +I, +I, -I and -I with I = 40 nA, which give the gain at the code;
 - one run of 100 periods with no input, then three periods at +full scale and three at -full scale, with the current scaled from that gain so that a full-scale period ends at 0.4 V of differential output (each output 0.2 V from the common mode). It is read at the end of periods 100, 103 and 106, the last of each group.
 
-Each reading takes `outp`, `outn`, `inp`, `inn`, `cmfb` and every other net of the amplifier (its own nets, and `ga` and `gb` of `tia`), and the three readings are the probe's states `zero`, `pos` and `neg`. The 100 periods bring the loop to its periodic steady state. The CMFB start alone, the Aitken estimate of the gain deck, leaves the control node about 1 mV off it at ff_hot, and each mV there moves the outputs' common mode at the end of a period by about 10 mV. `settle_uv` is how far that common mode moved over the ten periods before the `zero` reading. The script then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and from each state it runs a deck in the integration phase (`rst` low, `phi2` high) at the same code.
+Each reading takes `outp`, `outn`, `inp`, `inn`, `cmfb` and every other net of the amplifier (its own nets, and `ga` and `gb` of `tia`), and the three readings are the probe's states `zero`, `pos` and `neg`. The 100 periods bring the loop to its periodic steady state, from which the CMFB start of the gain deck, an extrapolation over three readings, can lie a little apart. At ff_hot a run of 300 periods ended with the outputs' common mode where the 100-period run did, at 0.58167 V (ngspice runs of the state deck of 8db20b4, 2026-12-26). `settle_uv` is how far that common mode moved over the ten periods before the `zero` reading. The script then edits the netlist so that the amplifier's outputs inside `tia` move to two new nets, and from each state it runs a deck in the integration phase (`rst` low, `phi2` high) at the same code.
 
 | Element | Where | Purpose |
 |---|---|---|
@@ -140,7 +140,7 @@ The loop gain's low-frequency value is read as the top of the plateau between 1 
 
 A last line names the run that gives each least figure and the device with the least saturation margin.
 
-The bench fails when `settle_uv` exceeds 100 uV either way. The loop settles by about 0.86 a period, so a move of 100 uV over ten periods leaves at most about 30 uV to come, which is 0.003 dB of loop gain at the steepest corner. A run's operating-point error is the largest distance of `outp`, `outn` and the inputs' common mode from its transient state. The bench fails when the error of any run exceeds 10 mV, when any amplifier transistor in any run has |V_DS| below its |V_DSAT| as ngspice reports it, or when a full-scale period ends more than 4 mV from 400 mV (the nonlinearity row's 0.5 % of the 0.8 V span). A failed check does not hide the figures. The script prints every figure first and then exits non-zero, so sign-off takes no value from the run and the two rows read "not measured" at that corner, while the command's log keeps the figures for the pending rows. A device out of saturation at full scale is a fault of the design, and the loop gain of that state is the figure that its pending row must quote.
+The bench fails when `settle_uv` exceeds 100 uV either way. The loop settles by about 0.86 a period (Common-mode feedback state), so a move of 100 uV over ten periods leaves at most about 30 uV to come. A run's operating-point error is the largest distance of `outp`, `outn` and the inputs' common mode from its transient state. The bench fails when the error of any run exceeds 10 mV, when any amplifier transistor in any run has |V_DS| below its |V_DSAT| as ngspice reports it, or when a full-scale period ends more than 4 mV from 400 mV (the nonlinearity row's 0.5 % of the 0.8 V span). A failed check does not hide the figures. The script prints every figure first and then exits non-zero, so sign-off takes no value from the run and the two rows read "not measured" at that corner, while the command's log keeps the figures for the pending rows. A device out of saturation at full scale is a fault of the design, and the loop gain of that state is the figure that its pending row must quote.
 
 From the sign-off run of 2026-12-26 on 362f2ca, each corner's command log:
 
